@@ -1,0 +1,52 @@
+# ----------------------------------------------------------------------
+# Makefile   Build, characterise and sign off the fabiser library
+# ----------------------------------------------------------------------
+
+SHELL    := /bin/bash
+ROOT     := $(abspath .)
+BUILD    := build
+CELLS    := fabiser_celem_1
+CONFIG   := signoff/fabiser.toml
+JOBS     ?= $(shell nproc)
+PYTHON   ?= $(or $(PYTHON_EXE),python3)
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+
+.PHONY: all views cells extract lib block tests check signoff pending clean
+.DELETE_ON_ERROR:
+
+all: views
+
+include template/cells.mk
+include char/char.mk
+include block/block.mk
+include tests/tests.mk
+
+# ----------------------------------------------------------------------
+# Extraction
+# ----------------------------------------------------------------------
+
+extract: $(CELLS:%=$(BUILD)/extracted/%.spice)
+
+$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cells/%/%.spice
+	signoff extract $(CONFIG) $*
+
+# ----------------------------------------------------------------------
+# Views and checks
+# ----------------------------------------------------------------------
+
+views: cells extract lib block
+
+signoff: views
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@sed 's/^/  /' signoff/pending
+
+check: views
+	$(MAKE) tests
+	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+
+clean:
+	rm -rf $(BUILD)

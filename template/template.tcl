@@ -1,0 +1,114 @@
+# ----------------------------------------------------------------------
+# template.tcl   Template numbers of the fabiser cells
+# ----------------------------------------------------------------------
+# All lengths in um. doc/template.rst gives the same numbers in prose.
+
+namespace eval ::template {
+    variable site_name      fabiser_site
+    variable site_width     0.48
+    variable height         3.36
+    variable m1_pitch       0.42
+    variable m2_pitch       0.48
+    variable m2_offset      0.24
+
+    # rails
+    variable rail_half      0.15
+    variable vss_y          0.0
+    variable vdd_y          3.36
+
+    # signal pins
+    variable pin_tracks     {2 3 4 5 6}
+    variable pin_pad        0.29
+
+    # ties
+    variable tie_pitch      0.34
+    variable ptie_inset     0.12
+    variable ntie_inset     0.24
+
+    # wells and implants
+    variable nwell_y        {1.57 3.75}
+    variable psd_bands      {{-0.18 0.18} {1.58 3.18}}
+
+    # device zones
+    variable nmos_zone      {0.48 1.26}
+    variable pmos_zone      {1.88 2.88}
+    variable nmos_side      0.11
+    variable pmos_side      0.31
+    variable poly_endcap    0.18
+}
+
+# ----------------------------------------------------------------------
+# Tracks and checks
+# ----------------------------------------------------------------------
+
+proc ::template::m1_track_y {k} {
+    variable m1_pitch
+    if {![string is integer -strict $k] || $k < 1 || $k > 7} {
+        error "template: Metal1 track $k does not exist (tracks 1 to 7)"
+    }
+    return [format %.3f [expr {$m1_pitch * $k}]]
+}
+
+proc ::template::m2_track_x {k} {
+    variable m2_pitch
+    variable m2_offset
+    if {![string is integer -strict $k] || $k < 0} {
+        error "template: Metal2 track $k does not exist"
+    }
+    return [format %.3f [expr {$m2_offset + $m2_pitch * $k}]]
+}
+
+# A pin pad on track 1 or 7 lies 0.125 um from a rail, under M1.b.
+proc ::template::check_pin_track {pin k} {
+    variable pin_tracks
+    if {$k ni $pin_tracks} {
+        error "template: pin $pin on Metal1 track $k, pins must lie on tracks [join $pin_tracks {, }]"
+    }
+    return $k
+}
+
+proc ::template::check_width {cell width} {
+    variable site_width
+    set sites [expr {$width / $site_width}]
+    if {$width <= 0 || abs($sites - round($sites)) > 1e-6} {
+        error "template: $cell is $width um wide, not a multiple of $site_width um"
+    }
+    return [expr {int(round($sites))}]
+}
+
+# Contact centres of a tie from x0 to x1, at the tie pitch, as many as fit.
+proc ::template::tie_contacts {x0 x1 {contact 0.16} {enclosure 0.07}} {
+    variable tie_pitch
+    set span [expr {$x1 - $x0 - 2 * $enclosure - $contact}]
+    if {$span < -1e-9} {
+        return {}
+    }
+    set count [expr {int(floor($span / $tie_pitch + 1e-9)) + 1}]
+    set used  [expr {($count - 1) * $tie_pitch}]
+    set first [expr {($x0 + $x1 - $used) / 2.0}]
+    set centres {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend centres [format %.3f [expr {$first + $i * $tie_pitch}]]
+    }
+    return $centres
+}
+
+# The check of a device's Activ against its zone of the template.
+proc ::template::check_activ {kind x0 y0 x1 y1 width} {
+    variable nmos_zone
+    variable pmos_zone
+    variable nmos_side
+    variable pmos_side
+    switch -- $kind {
+        nmos { lassign $nmos_zone lo hi; set side $nmos_side }
+        pmos { lassign $pmos_zone lo hi; set side $pmos_side }
+        default { error "template: unknown device kind $kind" }
+    }
+    if {$y0 < $lo - 1e-6 || $y1 > $hi + 1e-6} {
+        error "template: $kind Activ y = $y0 to $y1 leaves the zone $lo to $hi"
+    }
+    if {$x0 < $side - 1e-6 || $x1 > $width - $side + 1e-6} {
+        error "template: $kind Activ x = $x0 to $x1 comes nearer than $side um to a side edge"
+    }
+    return 1
+}

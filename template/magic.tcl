@@ -44,8 +44,8 @@ proc ::draw::begin {name width port_order} {
     set ports      $port_order
     set labelled   {}
 
-    # Repeatable output: GDS structure names and LEF order depend on it.
-    random seed 20240101
+    # A fixed seed keeps rebuilt views equal to the committed ones.
+    random seed 1
     units microns
     load $name -silent
     set ::draw::width $width

@@ -2,12 +2,9 @@
 # ----------------------------------------------------------------------
 # psd.py   Full-width pSD bands on a Magic cell GDS
 # ----------------------------------------------------------------------
-"""Usage: psd.py SOURCE.gds TARGET.gds [--cell NAME]
-
-Magic stops its pSD short of the cell's side edges, so two abutted cells
-can leave a notch under pSD.b. The bands of the template reach both edges
-of the cell boundary and merge with the neighbour's.
-"""
+# Magic stops its pSD short of the cell's side edges, so two abutted cells
+# can leave a notch under pSD.b. The template's bands reach both edges of
+# the cell boundary and merge with the neighbour's.
 
 import argparse
 import os

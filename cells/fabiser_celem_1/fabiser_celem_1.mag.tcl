@@ -77,13 +77,23 @@ proc ::celem::bridge {x y gate length} {
 # ----------------------------------------------------------------------
 # S1 | IN1 | IN2 | OUT | K | S2 | F | OUT_N, with S1 and S2 on the rails
 
+# The OUT strip on Metal2 track 3 and the keeper's poly contact beside it
+set out_x    [::template::m2_track_x 3]
+set out_left [expr {$out_x - $pin_pad / 2}]
+set out_edge [expr {$out_x + $pin_pad / 2}]
+set pad_half [expr {$contact / 2 + $poly_cover}]
+set cut_half [expr {$contact / 2}]
+set k_pc     [expr {$out_edge + $m1_space + $cut_half}]
+
 set x_s1   [expr {$side + $cover}]
 set x_in1  [expr {$x_s1 + $contact + $contact_gate}]
 set x_in2  [expr {$x_in1 + $stack_l + $gate_space}]
 set x_out  [expr {$x_in2 + $stack_l + $contact_gate}]
 set x_k    [expr {$x_out + $contact + max([celem::gap $w(keep_n) $w(stack_n)], [celem::gap $w(keep_p) $w(stack_p)])}]
-set x_s2   [expr {$x_k + $keep_l + max([celem::gap $w(keep_n) $s2_n], [celem::gap $w(keep_p) $s2_p])}]
-set x_f    [expr {$x_s2 + $contact + max([celem::gap $w(fwd_n) $s2_n], [celem::gap $w(fwd_p) $s2_p])}]
+set x_s2   [expr {max($x_k + $keep_l + max([celem::gap $w(keep_n) $s2_n], [celem::gap $w(keep_p) $s2_p]),
+                   $out_edge + $m1_space)}]
+set x_f    [expr {max($x_s2 + $contact + max([celem::gap $w(fwd_n) $s2_n], [celem::gap $w(fwd_p) $s2_p]),
+                   $k_pc + $pad_half + $poly_space)}]
 set x_outn [expr {$x_f + $fwd_l + max([celem::gap $w(fwd_n) $outn_n], [celem::gap $w(fwd_p) $outn_p])}]
 set right  [expr {$x_outn + $contact + $cover}]
 
@@ -94,8 +104,6 @@ set width  [expr {$sites * $::template::site_width}]
 set pin_m1   {3 4}
 set pin_low  [expr {[::template::m1_track_y 3] - $pin_pad / 2}]
 set pin_high [expr {[::template::m1_track_y 4] + $pin_pad / 2}]
-set pad_half [expr {$contact / 2 + $poly_cover}]
-set cut_half [expr {$contact / 2}]
 
 # ----------------------------------------------------------------------
 # Frame
@@ -199,9 +207,6 @@ celem::bridge $in2_pc $pc_y $x_in2 $l(stack_n)
 # ----------------------------------------------------------------------
 # A strip on Metal2 track 3 joins both drains around the IN2 pin
 
-set out_x    [::template::m2_track_x 3]
-set out_left [expr {$out_x - $pin_pad / 2}]
-set out_edge [expr {$out_x + $pin_pad / 2}]
 if {$out_left - ($x_out + $contact) < -1e-6 || $out_left - ($in2_x + $pin_pad / 2) < $m1_space - 1e-6} {
     error "$cell: the OUT strip at x = $out_x does not fit between the IN2 pin and the OUT contacts"
 }
@@ -222,7 +227,6 @@ draw::rect metal1 $out_left $strip_low $out_edge $y1
 set lane_n [::template::m1_track_y 3]
 set lane_p [expr {([::template::m1_track_y 4] + [::template::m1_track_y 5]) / 2.0}]
 
-set k_pc [expr {$out_edge + $m1_space + $cut_half}]
 draw::poly_contact $k_pc $lane_n vertical
 celem::bridge $k_pc $lane_n $x_k $l(keep_n)
 lassign $outn_nc x0 y0 x1 y1

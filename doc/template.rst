@@ -1,0 +1,159 @@
+..
+   ----------------------------------------------------------------------
+   template.rst   Cell template of the fabiser library
+   ----------------------------------------------------------------------
+
+==================
+fabiser template
+==================
+
+1 Template
+==========
+
+Every fabiser cell is drawn on one template of 3.36 um height for IHP
+SG13G2. The numbers below live in ``template/template.tcl``, and the
+drawing procedures of ``template/magic.tcl`` take them from there. All
+lengths are in um, and W is the cell width.
+
+1.1 Site and tracks
+-------------------
+
+The site and the routing grid are given in the following table.
+
+=================  ==================================================
+Item               Value
+=================  ==================================================
+Site               ``fabiser_site``, CLASS CORE, 0.48 x 3.36, SYMMETRY Y
+Height             3.36, eight Metal1 pitches of 0.42
+Width              a multiple of 0.48
+Rows               every other row flipped, so that rows share a rail
+Metal1 tracks      horizontal at y = 0.42 k, k = 1 to 7
+Metal2 tracks      vertical at x = 0.24 + 0.48 k
+=================  ==================================================
+
+1.2 Rails, ties and wells
+-------------------------
+
+Every cell ties both wells under its own rails. The rails, ties and
+implants are listed in the following table.
+
+=================  =================  =================  =================================
+Layer              x                  y                  Remark
+=================  =================  =================  =================================
+VSS rail           0 to W             -0.15 to 0.15      Metal1, port VSS
+VDD rail           0 to W             3.21 to 3.51       Metal1, port VDD
+Substrate tie      0.12 to W - 0.12   -0.15 to 0.15      p+ Activ, Magic ``psd``/``psc``
+Well tie           0.24 to W - 0.24   3.21 to 3.51       n+ Activ, Magic ``nsd``/``nsc``
+NWell              0 to W             1.57 to 3.75
+pSD band           0 to W             -0.18 to 0.18      added by the pSD step
+pSD band           0 to W             1.58 to 3.18       added by the pSD step
+=================  =================  =================  =================================
+
+Tie contacts sit at a 0.34 pitch, as many as fit in the tie, and are
+centred in it.
+
+1.3 Devices
+-----------
+
+Transistors are ``sg13_lv_nmos`` and ``sg13_lv_pmos`` with vertical
+gates. Their Activ must stay inside the zones of the following table.
+
+=========  =============  ==================  =======================
+Device     Activ y        Largest finger      Distance to side edge
+=========  =============  ==================  =======================
+nMOS       0.48 to 1.26   0.78                at least 0.11
+pMOS       1.88 to 2.88   1.00                at least 0.31
+=========  =============  ==================  =======================
+
+Gates have end caps of 0.18. The nMOS zone follows from pSD.j (0.30 from
+the substrate tie's pSD to an nFET gate) and NW.d, the pMOS zone from
+NW.c, pSD.i and the well tie.
+
+1.4 Pins and upper metal
+------------------------
+
+A signal pin is Metal1 on one Metal2 track, across two Metal1 tracks
+between 2 and 6. Around each of its two crossings it holds 0.29 x 0.29 of
+Metal1, room for a via1 with its M1.c1 enclosure, so that a router can
+reach the pin from either track. Metal2 inside a cell runs vertically on
+Metal2 tracks, leaves the Metal2 track of every pin free and appears as
+OBS in the LEF. Metal3 is used only inside the flip-flops, horizontally
+on a 0.42 pitch, and appears as OBS as well.
+
+2 Design notes
+==============
+
+2.1 Pins avoid tracks 1 and 7
+-----------------------------
+
+A 0.29 via1 pad centred on track 1 spans y = 0.275 to 0.565 and lies
+0.125 from the VSS rail, under the 0.18 of M1.b. Track 7 fails against
+VDD in the same way. ``::template::check_pin_track`` therefore refuses a
+pin on either track, and the pin procedure calls it for both tracks of
+every pin.
+
+2.2 pSD step
+------------
+
+Magic generates pSD around each p+ Activ and pMOS gate, and that pSD stops
+short of the cell's side edges. Two abutted cells then leave a pSD notch
+under the 0.31 of pSD.b. The pSD step (``template/psd.py``, run with
+KLayout's Python module) reads the GDS that Magic wrote, adds the two pSD
+bands of section 1.2 across the full width of the cell boundary and
+merges them with Magic's own pSD. The bands of neighbouring cells then
+merge into one. A missing or unreadable GDS, or one without the cell or
+its boundary, stops the step with an error that names the file, and the
+GDS built before stays in place.
+
+2.3 Tie types
+-------------
+
+Ties use Magic's ``psd`` and ``nsd`` types. The ``ptap`` and ``ntap``
+types belong to the kit's pnp device. An ``ntap`` inside an NWell turns
+the whole well into nBuLay and every pFET in it into ``pnpMPA``.
+
+3 Build
+=======
+
+``make cells`` builds every cell of ``CELLS`` in the steps of the
+following table. Magic runs as ``magic -dnull -noconsole -rcfile``
+with the kit's ``ihp-sg13g2.magicrc``.
+
+======================================  ===========================================
+Output                                  Written by
+======================================  ===========================================
+``cells/NAME/NAME.spice``               ``NAME.net.tcl``, when the sizes change
+``build/gds/NAME.magic.gds``            ``NAME.mag.tcl`` under Magic
+``build/lef/NAME.lef``                  ``NAME.mag.tcl``, Magic ``lef write``
+``build/gds/NAME.gds``                  the pSD step
+======================================  ===========================================
+
+The Magic script reads the same sizes file as the netlist script, so LVS
+compares two views of one design point. Magic runs with a fixed random
+seed, so a rebuilt LEF equals the committed one. ``make update-lef``
+copies the built LEF files to ``lef/``. ``lef/fabiser_site.lef`` holds
+the site.
+
+4 fabiser_celem_1
+=================
+
+The inverting C-element is 3.36 wide, seven sites. Its columns are, from
+left to right, a supply contact, the IN1 and IN2 gates of the series
+stacks, the OUT drains, the keeper gate (OUT_N), a second supply contact,
+the forward gate (OUT) and the OUT_N drains. The nMOS sit at the bottom of
+their zone and the pMOS at the top, so the narrow keeper devices leave
+room between them for the two gate contacts of the keeper. The pins are
+given in the following table.
+
+=====  =========  =============  ==============  ========
+Pin    Direction  Metal2 track   Metal1 tracks   x
+=====  =========  =============  ==============  ========
+IN1    input      1              3 and 4         0.72
+IN2    input      2              3 and 4         1.20
+OUT    output     3              3 and 4         1.68
+VDD    power      rail           rail
+VSS    ground     rail           rail
+=====  =========  =============  ==============  ========
+
+The cell has no Metal2. A keeper channel longer than 0.54 widens the cell to
+eight sites.

@@ -17,23 +17,19 @@ update-lef: $(CELLS:%=$(BUILD)/lef/%.lef)
 # ----------------------------------------------------------------------
 # Rules of one cell
 # ----------------------------------------------------------------------
-# Magic returns 0 even when the script stops on an error, so the recipe
-# removes the old outputs first and fails on a missing one.
+# Magic exits with 0 when a script it was given stops on an error, so the
+# script is sourced under catch and an error becomes exit status 1.
 
 define cell_rules
 cells/$(1)/$(1).spice: cells/$(1)/$(1).net.tcl cells/$(1)/$(1).sizes.tcl template/netlist.tcl
 	tclsh cells/$(1)/$(1).net.tcl
 
 $(BUILD)/gds/$(1).magic.gds $(BUILD)/lef/$(1).lef &: cells/$(1)/$(1).mag.tcl cells/$(1)/$(1).sizes.tcl $(TEMPLATE)
-	@mkdir -p $(BUILD)/magic/$(1) $(BUILD)/gds $(BUILD)/lef
-	rm -f $(BUILD)/gds/$(1).magic.gds $(BUILD)/lef/$(1).lef
-	cd $(BUILD)/magic/$(1) && FABISER_BUILD=$(ROOT)/$(BUILD) \
-	    $(MAGIC) $(ROOT)/cells/$(1)/$(1).mag.tcl < /dev/null > magic.log 2>&1 || true
-	@if grep -q '^Error' $(BUILD)/magic/$(1)/magic.log || \
-	    [ ! -s $(BUILD)/gds/$(1).magic.gds ] || [ ! -s $(BUILD)/lef/$(1).lef ]; then \
-	    grep -A2 '^Error' $(BUILD)/magic/$(1)/magic.log; \
-	    echo "cells.mk: Magic failed on $(1), see $(BUILD)/magic/$(1)/magic.log" >&2; \
-	    rm -f $(BUILD)/gds/$(1).magic.gds $(BUILD)/lef/$(1).lef; exit 1; fi
+	@mkdir -p $(BUILD)/magic/$(1)
+	cd $(BUILD)/magic/$(1) && \
+	    echo 'if {[catch {source $(ROOT)/cells/$(1)/$(1).mag.tcl} message]} {puts stderr "$(1).mag.tcl: $$$$message"; exit 1}' | \
+	    FABISER_BUILD=$(ROOT)/$(BUILD) $(MAGIC) > magic.log 2>&1 || \
+	    { tail -n 3 magic.log >&2; echo "cells.mk: Magic failed on $(1), see $(BUILD)/magic/$(1)/magic.log" >&2; exit 1; }
 	@grep "^$(1):" $(BUILD)/magic/$(1)/magic.log
 
 $(BUILD)/gds/$(1).gds: $(BUILD)/gds/$(1).magic.gds template/psd.py template/template.tcl

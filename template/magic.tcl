@@ -242,10 +242,11 @@ proc ::draw::finish {gds_file lef_file generator} {
     }
     select top cell
     file mkdir [file dirname $gds_file] [file dirname $lef_file]
-    file delete -force $gds_file
-    gds write $gds_file
-    if {![file exists $gds_file]} {
-        error "draw: Magic wrote no GDS to $gds_file"
+    set temporary [file rootname $gds_file].tmp.gds
+    file delete -force $temporary
+    gds write $temporary
+    if {![file exists $temporary]} {
+        error "draw: Magic wrote no GDS to $temporary"
     }
 
     set raw [file rootname $lef_file].magic.lef
@@ -265,6 +266,7 @@ proc ::draw::finish {gds_file lef_file generator} {
     puts -nonewline $channel $text
     close $channel
     file rename -force $lef_file.tmp $lef_file
+    file rename -force $temporary $gds_file
     file delete $raw
     return $cell
 }

@@ -21,10 +21,15 @@ if {![info exists ::sizes::sizes]} {
 }
 
 proc ::celem::size {group key} {
+    global cell sizes_file
     if {![dict exists $::sizes::sizes $group $key]} {
-        error "fabiser_celem_1: no size $key for group $group"
+        error "$cell: $sizes_file has no size $key for group $group"
     }
-    return [dict get $::sizes::sizes $group $key]
+    set value [dict get $::sizes::sizes $group $key]
+    if {![string is double -strict $value] || $value <= 0} {
+        error "$cell: size $key of group $group in $sizes_file is not a positive number"
+    }
+    return $value
 }
 
 namespace upvar ::template \
@@ -117,12 +122,12 @@ draw::frame
 # ----------------------------------------------------------------------
 # nMOS at the bottom of their zone, pMOS at the top
 
-set n0 $n_low
-set p1 $p_high
-set k_left  [expr {$x_out + $contact + $cover}]
-set s2_left [expr {$x_s2 - $cover}]
+set n0       $n_low
+set p1       $p_high
+set k_left   [expr {$x_out + $contact + $cover}]
+set s2_left  [expr {$x_s2 - $cover}]
 set s2_right [expr {$x_s2 + $contact + $cover}]
-set on_left [expr {$x_outn - $cover}]
+set on_left  [expr {$x_outn - $cover}]
 
 draw::diffusion nmos $side $n0 $k_left [expr {$n0 + $w(stack_n)}]
 draw::diffusion nmos $k_left $n0 $s2_left [expr {$n0 + $w(keep_n)}]
@@ -157,8 +162,8 @@ celem::column $x_f   fwd_n   fwd_p
 
 set stack_n_top [expr {min($n0 + $w(stack_n) - $cover, $pin_low - $m1_space - $m1_end)}]
 set stack_p_low [expr {max($p1 - $w(stack_p) + $cover, $pin_high + $m1_space + $m1_end)}]
-set n_cut0 [expr {$n0 + $cover}]
-set p_cut1 [expr {$p1 - $cover}]
+set n_cut0      [expr {$n0 + $cover}]
+set p_cut1      [expr {$p1 - $cover}]
 
 set vss_s1  [draw::sd_contacts nmos $x_s1 $n_cut0 $stack_n_top]
 set vdd_s1  [draw::sd_contacts pmos $x_s1 $stack_p_low $p_cut1]
@@ -172,11 +177,11 @@ set outn_pc [draw::sd_contacts pmos $x_outn [expr {$p1 - $outn_p + $cover}] $p_c
 # supply straps
 set rail_vss $::template::rail_half
 set rail_vdd [expr {$::template::vdd_y - $::template::rail_half}]
-foreach {shape} [list $vss_s1 $vss_s2] {
+foreach shape [list $vss_s1 $vss_s2] {
     lassign $shape x0 y0 x1 y1
     draw::rect metal1 $x0 $rail_vss $x1 $y1
 }
-foreach {shape} [list $vdd_s1 $vdd_s2] {
+foreach shape [list $vdd_s1 $vdd_s2] {
     lassign $shape x0 y0 x1 y1
     draw::rect metal1 $x0 $y0 $x1 $rail_vdd
 }
@@ -187,8 +192,8 @@ foreach {shape} [list $vdd_s1 $vdd_s2] {
 
 set pc_y [expr {($n_high + $p_low) / 2.0}]
 
-set in1_x [::template::m2_track_x 1]
-set in2_x [::template::m2_track_x 2]
+set in1_x  [::template::m2_track_x 1]
+set in2_x  [::template::m2_track_x 2]
 set in1_pc [expr {min($in1_x, $x_in2 - $poly_space - $pad_half)}]
 set in2_pc [expr {max($in2_x, $x_in1 + $stack_l + $poly_space + $pad_half)}]
 foreach {name track centre} [list IN1 1 $in1_pc IN2 2 $in2_pc] {

@@ -46,12 +46,10 @@ namespace eval ::template {
     variable contact_space  0.18    ;# Cnt.b
     variable activ_cover    0.07    ;# Cnt.c
     variable poly_cover     0.07    ;# Cnt.d
-    variable pc_to_activ    0.14    ;# Cnt.e
     variable contact_gate   0.11    ;# Cnt.f
     variable poly_space     0.18    ;# Gat.b
     variable gate_space     0.25    ;# Gat.b1
     variable poly_to_activ  0.07    ;# Gat.d
-    variable activ_notch    0.21    ;# Act.b
     variable m1_width       0.16    ;# M1.a
     variable m1_space       0.18    ;# M1.b
     variable m1_end         0.05    ;# M1.c1

@@ -1,0 +1,33 @@
+// ----------------------------------------------------------------------
+// fabiser_block.v   Duplicated C-element completion detector
+// ----------------------------------------------------------------------
+// Two C-element trees take the same four requests. A third C-element
+// votes between them, so an upset in one tree never reaches done. The
+// last C-element has both inputs tied and restores the polarity.
+
+module fabiser_block (
+    input  [3:0] req,
+    output       done,
+    inout        VDD,
+    inout        VSS
+);
+
+    wire a_lo_n, a_hi_n, a_all;
+    wire b_lo_n, b_hi_n, b_all;
+    wire done_n;
+
+    // tree a
+    fabiser_celem_1 a_lo  (.IN1(req[0]), .IN2(req[1]), .OUT(a_lo_n), .VDD(VDD), .VSS(VSS));
+    fabiser_celem_1 a_hi  (.IN1(req[2]), .IN2(req[3]), .OUT(a_hi_n), .VDD(VDD), .VSS(VSS));
+    fabiser_celem_1 a_top (.IN1(a_lo_n), .IN2(a_hi_n), .OUT(a_all),  .VDD(VDD), .VSS(VSS));
+
+    // tree b
+    fabiser_celem_1 b_lo  (.IN1(req[0]), .IN2(req[1]), .OUT(b_lo_n), .VDD(VDD), .VSS(VSS));
+    fabiser_celem_1 b_hi  (.IN1(req[2]), .IN2(req[3]), .OUT(b_hi_n), .VDD(VDD), .VSS(VSS));
+    fabiser_celem_1 b_top (.IN1(b_lo_n), .IN2(b_hi_n), .OUT(b_all),  .VDD(VDD), .VSS(VSS));
+
+    // vote and output
+    fabiser_celem_1 vote    (.IN1(a_all),  .IN2(b_all),  .OUT(done_n), .VDD(VDD), .VSS(VSS));
+    fabiser_celem_1 restore (.IN1(done_n), .IN2(done_n), .OUT(done),   .VDD(VDD), .VSS(VSS));
+
+endmodule

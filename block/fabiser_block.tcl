@@ -189,16 +189,18 @@ foreach line [split [string trim [read $handle]] \n] {
 }
 close $handle
 
-set violations 0
-if {[file exists $out_dir/route_drc.rpt]} {
-    set handle [open $out_dir/route_drc.rpt]
-    foreach line [split [read $handle] \n] {
-        if {[string match "violation type:*" [string trim $line]]} {
-            incr violations
-        }
-    }
-    close $handle
+# The router writes its marker file even when it is clean.
+if {![file readable $out_dir/route_drc.rpt]} {
+    fail "detailed routing wrote no $out_dir/route_drc.rpt"
 }
+set violations 0
+set handle [open $out_dir/route_drc.rpt]
+foreach line [split [read $handle] \n] {
+    if {[string match "violation type:*" [string trim $line]]} {
+        incr violations
+    }
+}
+close $handle
 
 set handle [open $out_dir/report.txt.tmp w]
 puts $handle "# report.txt   Routed block written by block/fabiser_block.tcl"

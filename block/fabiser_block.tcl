@@ -11,10 +11,10 @@ set site_lef  lef/fabiser_site.lef
 set cell_lefs [expr {[info exists ::env(BLOCK_LEF)] ? $::env(BLOCK_LEF) : "lef/fabiser_celem_1.lef"}]
 
 # The floorplan snaps the core to whole rows, so the margin below it is one row.
-set site      fabiser_site
-set row_h     3.36
-set margin_x  1.92
-set margin_y  3.36
+set site       fabiser_site
+set row_height 3.36
+set margin_x   1.92
+set margin_y   3.36
 
 # Rows from the bottom up. Each row is filled edge to edge, because a gap of
 # one site leaves NWell spacing under NW.b and no fill cell exists yet.
@@ -58,7 +58,6 @@ read_verilog $verilog
 link_design $design
 
 set block [ord::get_db_block]
-set dbu   [$block getDbUnitsPerMicron]
 
 # ----------------------------------------------------------------------
 # Floorplan
@@ -87,14 +86,14 @@ foreach inst [$block getInsts] {
     }
 }
 
-set core_w  [um [lindex $row_widths 0]]
-set core_h  [expr {$row_h * [llength $rows]}]
-set die_w   [expr {$core_w + 2 * $margin_x}]
-set die_h   [expr {$core_h + 2 * $margin_y}]
+set core_width  [um [lindex $row_widths 0]]
+set core_height [expr {$row_height * [llength $rows]}]
+set die_width   [expr {$core_width + 2 * $margin_x}]
+set die_height  [expr {$core_height + 2 * $margin_y}]
 
 initialize_floorplan -site $site \
-    -die_area  [list 0 0 $die_w $die_h] \
-    -core_area [list $margin_x $margin_y [expr {$margin_x + $core_w}] [expr {$margin_y + $core_h}]]
+    -die_area  [list 0 0 $die_width $die_height] \
+    -core_area [list $margin_x $margin_y [expr {$margin_x + $core_width}] [expr {$margin_y + $core_height}]]
 
 if {[llength [$block getRows]] != [llength $rows]} {
     fail "floorplan made [llength [$block getRows]] rows, not [llength $rows]"
@@ -114,13 +113,13 @@ make_tracks Metal4 -x_offset 0.24 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 set y $margin_y
 set index 0
 foreach row $rows {
-    set orient [expr {$index % 2 ? "MX" : "R0"}]
+    set orientation [expr {$index % 2 ? "MX" : "R0"}]
     set x $margin_x
     foreach name $row {
-        place_inst -name $name -location [list $x $y] -orientation $orient -status FIRM
+        place_inst -name $name -location [list $x $y] -orientation $orientation -status FIRM
         set x [expr {$x + [um [[[$block findInst $name] getMaster] getWidth]]}]
     }
-    set y [expr {$y + $row_h}]
+    set y [expr {$y + $row_height}]
     incr index
 }
 
@@ -173,7 +172,7 @@ foreach inst [$block getInsts] {
     set master [$inst getMaster]
     set cell_area [expr {$cell_area + [um [$master getWidth]] * [um [$master getHeight]]}]
 }
-set core_area [expr {$core_w * $core_h}]
+set core_area [expr {$core_width * $core_height}]
 
 # Detailed-route lengths of the signal nets, one line a net
 report_wire_length -net * -detailed_route -file $out_dir/wire_length.txt
@@ -205,8 +204,8 @@ close $handle
 set handle [open $out_dir/report.txt.tmp w]
 puts $handle "# report.txt   Routed block written by block/fabiser_block.tcl"
 puts $handle [format "%-22s %s" design $design]
-puts $handle [format "%-22s %.2f x %.2f um" die $die_w $die_h]
-puts $handle [format "%-22s %.2f x %.2f um" core $core_w $core_h]
+puts $handle [format "%-22s %.2f x %.2f um" die $die_width $die_height]
+puts $handle [format "%-22s %.2f x %.2f um" core $core_width $core_height]
 puts $handle [format "%-22s %d" rows [llength $rows]]
 puts $handle [format "%-22s %d" instances [llength [$block getInsts]]]
 puts $handle [format "%-22s %.1f %%" utilisation [expr {100.0 * $cell_area / $core_area}]]

@@ -28,9 +28,6 @@ include tests/tests.mk
 
 extract: $(CELLS:%=$(BUILD)/extracted/%.spice)
 
-$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cells/%/%.spice
-	signoff extract $(CONFIG) $*
-
 # ----------------------------------------------------------------------
 # Views and checks
 # ----------------------------------------------------------------------

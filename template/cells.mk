@@ -35,8 +35,7 @@ $(BUILD)/gds/$(1).magic.gds $(BUILD)/lef/$(1).lef &: cells/$(1)/$(1).mag.tcl cel
 $(BUILD)/gds/$(1).gds: $(BUILD)/gds/$(1).magic.gds template/psd.py template/template.tcl
 	$(PYTHON) template/psd.py $$< $$@ --cell $(1)
 
-# The Makefile's pattern rule for this never matches: make replaces only
-# the first % of cells/%/%.spice.
+# extraction, which also runs the LVS match
 $(BUILD)/extracted/$(1).spice: $(BUILD)/gds/$(1).gds cells/$(1)/$(1).spice
 	signoff extract $(CONFIG) $(1)
 endef

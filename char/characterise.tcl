@@ -1,0 +1,269 @@
+# ----------------------------------------------------------------------
+# characterise.tcl   Liberty of the fabiser cells from ngspice
+# ----------------------------------------------------------------------
+# tclsh char/characterise.tcl ?-jobs N? ?-build DIR? ?-corners LIST? CELL ...
+
+set char_dir [file dirname [file normalize [info script]]]
+foreach part {cellspec spice measure liberty} {
+    source [file join $char_dir $part.tcl]
+}
+
+namespace eval ::characterise {
+    variable generator char/characterise.tcl
+}
+
+# ----------------------------------------------------------------------
+# Views of a cell
+# ----------------------------------------------------------------------
+
+proc ::characterise::lef_area {file cell} {
+    if {![file readable $file]} {
+        error "characterise: cannot read LEF $file for the area of $cell"
+    }
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp {^\s*MACRO\s+(\S+)} $line -> name]} {
+            set inside [expr {$name eq $cell}]
+        }
+        if {$inside && [regexp {^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $line -> width height]} {
+            if {![string is double -strict $width] || ![string is double -strict $height]} {
+                error "characterise: LEF $file has a garbled SIZE for $cell"
+            }
+            return [expr {$width * $height}]
+        }
+    }
+    error "characterise: LEF $file has no SIZE for $cell"
+}
+
+proc ::characterise::Pattern {pattern cell} {
+    string map [list \{cell\} $cell] $pattern
+}
+
+# ----------------------------------------------------------------------
+# Jobs
+# ----------------------------------------------------------------------
+
+proc ::characterise::jobs {spec corner netlist ports root} {
+    set cell [dict get $spec name]
+    set dir  [file join $root $corner $cell]
+    set jobs {}
+    foreach arc [dict get $spec arcs] {
+        foreach edge {rise fall} {
+            set index 0
+            foreach state [cellspec::side_states $spec $arc $edge] {
+                set name arc_[dict get $arc related]_[dict get $arc output]_${edge}_$index
+                lappend jobs [measure::arc_job $spec $arc $edge $state $corner $netlist $ports \
+                    [file join $dir $name]]
+                incr index
+            }
+        }
+    }
+    foreach pin [cellspec::inputs $spec] {
+        foreach edge {rise fall} {
+            lappend jobs [measure::pin_job $spec $pin $edge $corner $netlist $ports \
+                [file join $dir pin_${pin}_$edge]]
+        }
+    }
+    if {[llength [dict get $spec leakage]] > 0} {
+        lappend jobs [measure::leakage_job $spec $corner $netlist $ports [file join $dir leakage]]
+    }
+    return $jobs
+}
+
+# ----------------------------------------------------------------------
+# Cell data for the Liberty writer
+# ----------------------------------------------------------------------
+
+proc ::characterise::Opposite {edge} {
+    expr {$edge eq "rise" ? "fall" : "rise"}
+}
+
+proc ::characterise::cell_data {spec area corner jobs results} {
+    set cell [dict get $spec name]
+    set loads [measure::loads $spec]
+    set data [dict create name $cell area $area statetable [dict get $spec statetable] \
+        inputs {} outputs {} leakage {}]
+
+    # inputs
+    foreach pin [cellspec::inputs $spec] {
+        set entry [dict create max_transition [lindex $measure::slews end]]
+        foreach edge {rise fall} {
+            foreach job $jobs {
+                if {[dict get $job kind] eq "pin" && [dict get $job pin] eq $pin && [dict get $job edge] eq $edge} {
+                    dict set entry $edge [measure::pin_capacitance $job [dict get $results [dict get $job dir]] $corner]
+                }
+            }
+        }
+        dict set entry capacitance [expr {([lindex [dict get $entry rise] 0] + [lindex [dict get $entry fall] 0]) / 2.0}]
+        dict set data inputs $pin $entry
+    }
+
+    # outputs
+    foreach output [cellspec::outputs $spec] {
+        set entry {}
+        if {[dict exists $spec function $output]} {
+            dict set entry function [dict get $spec function $output]
+        } else {
+            dict set entry state_function [dict get $spec state_function $output]
+        }
+        set max_load [lindex $loads end]
+        if {[dict exists $spec options max_capacitance]} {
+            set max_load [dict get $spec options max_capacitance]
+        }
+        dict set entry max_capacitance $max_load
+        dict set entry timing {}
+        dict set entry power {}
+        foreach arc [dict get $spec arcs] {
+            if {[dict get $arc output] ne $output} { continue }
+            lassign [arc_tables $spec $arc $corner $jobs $results] timing power
+            dict lappend entry timing $timing
+            dict lappend entry power $power
+        }
+        dict set data outputs $output $entry
+    }
+
+    # leakage
+    foreach job $jobs {
+        if {[dict get $job kind] ne "leakage"} { continue }
+        set values [measure::leakage_power $spec $job [dict get $results [dict get $job dir]] $corner]
+        foreach when [dict get $spec leakage] value $values {
+            dict lappend data leakage [list $when $value]
+        }
+    }
+    return $data
+}
+
+# Timing and power groups of one arc from the slowest side states.
+proc ::characterise::arc_tables {spec arc corner jobs results} {
+    set related [dict get $arc related]
+    set sense   [dict get $arc sense]
+    set measured {rise {} fall {}}
+    foreach job $jobs {
+        if {[dict get $job kind] ne "arc" || [dict get $job arc] ne $arc} { continue }
+        set edge [dict get $job edge]
+        set out  [dict get $job state out]
+        if {($sense eq "positive_unate" && $out ne $edge) || ($sense eq "negative_unate" && $out eq $edge)} {
+            error "characterise: [dict get $spec file]: $related $edge takes [dict get $arc output]\
+                to $out, which a $sense arc does not allow"
+        }
+        dict lappend measured $out [measure::arc_tables $job [dict get $results [dict get $job dir]] $corner]
+    }
+    set slews $measure::slews
+    set loads [measure::loads $spec]
+    set timing [dict create related $related sense $sense when [dict get $arc when] tables {}]
+    set power  [dict create related $related when [dict get $arc when] tables {}]
+    foreach out {rise fall} {
+        set tables [dict get $measured $out]
+        if {[llength $tables] == 0} {
+            error "characterise: [dict get $spec file]: no side state lets $related move\
+                [dict get $arc output] to $out"
+        }
+        foreach {kind name} [list delay cell_$out slew ${out}_transition energy ${out}_power] {
+            set values [measure::slowest [lmap table $tables {dict get $table $kind}]]
+            set table [dict create index_1 $slews index_2 $loads values $values]
+            if {$kind eq "energy"} {
+                dict set power tables $name $table
+            } else {
+                dict set timing tables $name $table
+            }
+        }
+    }
+    return [list $timing $power]
+}
+
+# ----------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------
+
+proc ::characterise::main {argv} {
+    variable generator
+    set parallel 2
+    set build    build
+    set corners  {tt ss}
+    set netlist  "{build}/extracted/{cell}.spice"
+    set lef      "lef/{cell}.lef"
+    set cells    {}
+    while {[llength $argv] > 0} {
+        set argv [lassign $argv word]
+        switch -- $word {
+            -jobs    { set argv [lassign $argv parallel] }
+            -build   { set argv [lassign $argv build] }
+            -corners { set argv [lassign $argv corners] }
+            -netlist { set argv [lassign $argv netlist] }
+            -lef     { set argv [lassign $argv lef] }
+            default  {
+                if {[string match -* $word]} {
+                    error "characterise: unknown option $word"
+                }
+                lappend cells $word
+            }
+        }
+    }
+    if {![string is integer -strict $parallel] || $parallel < 1} {
+        error "characterise: -jobs needs a count, not \"$parallel\""
+    }
+    if {[llength $cells] == 0} {
+        error "characterise: no cell given"
+    }
+    set netlist [string map [list \{build\} $build] $netlist]
+    set root [file join $build char]
+
+    # cells
+    set specs {}
+    set all_jobs {}
+    foreach cell $cells {
+        set spec [cellspec::load [file join cells $cell $cell.cell.tcl] $cell]
+        set file [Pattern $netlist $cell]
+        set ports [spice::subckt_ports $file $cell]
+        measure::check_ports $spec $ports $file
+        set area [lef_area [Pattern $lef $cell] $cell]
+        dict set specs $cell [list $spec $area]
+        foreach corner $corners {
+            measure::corner $corner
+            set jobs [jobs $spec $corner $file $ports $root]
+            dict set all_jobs $cell $corner $jobs
+        }
+    }
+
+    # runs
+    set start [clock milliseconds]
+    set flat {}
+    dict for {cell by_corner} $all_jobs {
+        dict for {corner jobs} $by_corner {
+            foreach job $jobs {
+                dict set job name [dict get $job dir]
+                lappend flat $job
+            }
+        }
+    }
+    set results [spice::run $flat $parallel]
+    set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    puts "characterise: [llength $flat] ngspice runs ready in [format %.1f $seconds] s"
+
+    # libraries
+    file mkdir [file join $build lib]
+    foreach corner $corners {
+        set conditions [measure::corner $corner]
+        set library [dict get $conditions library]
+        set data {}
+        foreach cell $cells {
+            lassign [dict get $specs $cell] spec area
+            set jobs [dict get $all_jobs $cell $corner]
+            lappend data [cell_data $spec $area $corner $jobs $results]
+        }
+        set header [liberty::header $library $conditions $generator $measure::slews $measure::loads]
+        set file [file join $build lib $library.lib]
+        spice::write_file $file [liberty::library $header $data]
+        puts "characterise: wrote $file"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {characterise::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,0 +1,395 @@
+# ----------------------------------------------------------------------
+# measure.tcl   Characterisation decks and measured tables
+# ----------------------------------------------------------------------
+
+namespace eval ::measure {
+
+    # corners       process  vdd   temp  library
+    variable corners {
+        tt {process mos_tt vdd 1.20 temp 25  library fabiser_tt_1p20V_25C}
+        ss {process mos_ss vdd 1.08 temp 125 library fabiser_ss_1p08V_125C}
+    }
+
+    # table index, ns and pF
+    variable slews {0.02 0.04 0.12 0.4 1.2}
+    variable loads {0.001 0.004 0.01 0.04 0.15}
+
+    # stimulus timing, ns
+    variable move_ns      3.0
+    variable move_ramp_ns 0.05
+    variable settle_ns    1.5
+    variable settle_ns_pf 40.0
+    variable max_step_ns  0.005
+    variable quiet_ns     18000.0
+    variable average_ns   2000.0
+
+    # pin capacitance point
+    variable pin_slew_ns 0.04
+    variable pin_load_pf 0.01
+}
+
+proc ::measure::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        error "measure: unknown corner $name"
+    }
+    return [dict get $corners $name]
+}
+
+proc ::measure::loads {spec} {
+    variable loads
+    if {[dict exists $spec options loads]} {
+        return [dict get $spec options loads]
+    }
+    return $loads
+}
+
+proc ::measure::Number {value} {
+    format %.6g $value
+}
+
+# ----------------------------------------------------------------------
+# Deck pieces
+# ----------------------------------------------------------------------
+
+proc ::measure::header {cell title corner netlist} {
+    set conditions [corner $corner]
+    set text "* $cell $title at $corner\n"
+    append text "* netlist sha1 [spice::file_sha1 $netlist]\n"
+    append text ".lib cornerMOSlv.lib [dict get $conditions process]\n"
+    append text ".include [file normalize $netlist]\n"
+    append text ".temp [dict get $conditions temp]\n"
+    append text "\n"
+    return $text
+}
+
+# One instance: supply, its input sources and the cell. Every input
+# follows the preconditioning path, one move each move_ns, and the pins
+# in `edges` then switch at edge_ns. A pulse source carries that edge
+# where the deck alters the ramp, so such a pin must not move before.
+proc ::measure::instance {prefix spec ports path vdd edges edge_ns ramp_ns {style pwl}} {
+    variable move_ns
+    variable move_ramp_ns
+    set cell [dict get $spec name]
+    set text ""
+    append text "v${prefix}VDD ${prefix}VDD 0 $vdd\n"
+    append text "v${prefix}VSS ${prefix}VSS 0 0\n"
+    foreach pin [cellspec::inputs $spec] {
+        set level  [dict get [lindex $path 0] $pin]
+        set points [list 0 [expr {$level * $vdd}]]
+        for {set step 1} {$step < [llength $path]} {incr step} {
+            set next [dict get [lindex $path $step] $pin]
+            if {$next == $level} { continue }
+            set begin [expr {$step * $move_ns}]
+            lappend points [Number $begin]n [expr {$level * $vdd}]
+            lappend points [Number [expr {$begin + $move_ramp_ns}]]n [expr {$next * $vdd}]
+            set level $next
+        }
+        if {[dict exists $edges $pin]} {
+            set to [dict get $edges $pin]
+            if {$to == $level} {
+                error "measure: $cell has $pin at $to before its edge"
+            }
+            if {$style eq "pulse"} {
+                if {[llength $points] > 2} {
+                    error "measure: $cell moves $pin before its edge"
+                }
+                append text "v${prefix}$pin ${prefix}$pin 0 pulse([expr {$level * $vdd}] [expr {$to * $vdd}]\
+                    [Number $edge_ns]n [Number $ramp_ns]n [Number $ramp_ns]n 1 2)\n"
+                continue
+            }
+            lappend points [Number $edge_ns]n [expr {$level * $vdd}]
+            lappend points [Number [expr {$edge_ns + $ramp_ns}]]n [expr {$to * $vdd}]
+        }
+        if {[llength $points] == 2} {
+            append text "v${prefix}$pin ${prefix}$pin 0 [lindex $points 1]\n"
+        } else {
+            append text "v${prefix}$pin ${prefix}$pin 0 pwl($points)\n"
+        }
+    }
+    set nodes {}
+    foreach port $ports {
+        lappend nodes $prefix$port
+    }
+    append text "x${prefix}dut $nodes $cell\n"
+    return $text
+}
+
+proc ::measure::check_ports {spec ports netlist} {
+    set wanted [concat [dict keys [dict get $spec pins]] VDD VSS]
+    foreach pin $wanted {
+        if {$pin ni $ports} {
+            error "measure: netlist $netlist has no port $pin for [dict get $spec name]"
+        }
+    }
+    foreach port $ports {
+        if {$port ni $wanted} {
+            error "measure: netlist $netlist has port $port, which [dict get $spec file] does not describe"
+        }
+    }
+}
+
+# ----------------------------------------------------------------------
+# Arc decks
+# ----------------------------------------------------------------------
+
+# One deck a side state and edge, with every slew and load in turn.
+proc ::measure::arc_job {spec arc edge state corner netlist ports dir} {
+    variable slews
+    variable move_ns
+    variable settle_ns
+    variable settle_ns_pf
+    variable max_step_ns
+    set vdd     [dict get [corner $corner] vdd]
+    set related [dict get $arc related]
+    set output  [dict get $arc output]
+    set path    [cellspec::precondition $spec [dict get $state before] [dict get $state q] [list $related]]
+    set edge_ns [expr {[llength $path] * $move_ns}]
+    set to      [expr {$edge eq "rise" ? 1 : 0}]
+    set out     [dict get $state out]
+    set half    [expr {$vdd / 2.0}]
+    set low     [expr {0.2 * $vdd}]
+    set high    [expr {0.8 * $vdd}]
+    set loads   [loads $spec]
+
+    set text [header [dict get $spec name] "arc $related $edge to $output $out" $corner $netlist]
+    append text [instance "" $spec $ports $path $vdd [list $related $to] $edge_ns \
+        [expr {[lindex $slews 0] / 0.6}] pulse]
+    append text "cload $output 0 [lindex $loads 0]p\n\n"
+    append text ".control\nset num_threads=1\n"
+    set keys {}
+    set i 0
+    foreach slew $slews {
+        set ramp [expr {$slew / 0.6}]
+        set j 0
+        foreach load $loads {
+            set end  [expr {$edge_ns + $ramp + $settle_ns + $settle_ns_pf * $load}]
+            set step $max_step_ns
+            set from [expr {$to ? 0 : $vdd}]
+            append text "\n* slew $slew load $load\n"
+            append text "alter @v$related\[pulse\] = \[ $from [expr {$to * $vdd}] [Number $edge_ns]n\
+                [Number $ramp]n [Number $ramp]n 1 2 \]\n"
+            append text "alter cload = [Number $load]p\n"
+            append text "tran [Number $step]n [Number $end]n 0 [Number $step]n\n"
+            append text "meas tran delay trig v($related) val=$half $edge=1 td=[Number $edge_ns]n\
+                targ v($output) val=$half $out=1 td=[Number $edge_ns]n\n"
+            if {$out eq "rise"} {
+                append text "meas tran slew trig v($output) val=$low rise=1 td=[Number $edge_ns]n\
+                    targ v($output) val=$high rise=1 td=[Number $edge_ns]n\n"
+            } else {
+                append text "meas tran slew trig v($output) val=$high fall=1 td=[Number $edge_ns]n\
+                    targ v($output) val=$low fall=1 td=[Number $edge_ns]n\n"
+            }
+            append text "meas tran charge integ i(vVDD) from=[Number $edge_ns]n to=[Number $end]n\n"
+            append text "meas tran current avg i(vVDD) from=[Number [expr {$end - 0.2}]]n to=[Number $end]n\n"
+            append text "meas tran final find v($output) at=[Number [expr {$end - 0.01}]]n\n"
+            foreach key {delay slew charge current final} {
+                append text "echo \"@@ ${key}_${i}_$j \$&$key\"\n"
+                lappend keys ${key}_${i}_$j
+            }
+            append text "destroy all\n"
+            incr j
+        }
+        incr i
+    }
+    append text "quit\n.endc\n.end\n"
+    return [dict create name [file tail $dir] dir $dir deck $text keys $keys kind arc \
+        arc $arc edge $edge state $state edge_ns $edge_ns slews $slews loads $loads]
+}
+
+# Tables of one arc job: delay, slew (ns) and internal energy (pJ).
+proc ::measure::arc_tables {job results corner} {
+    variable settle_ns
+    variable settle_ns_pf
+    set vdd    [dict get [corner $corner] vdd]
+    set out    [dict get $job state out]
+    set target [expr {$out eq "rise" ? $vdd : 0.0}]
+    set tables {delay {} slew {} energy {}}
+    set i 0
+    foreach slew [dict get $job slews] {
+        set rows {delay {} slew {} energy {}}
+        set j 0
+        foreach load [dict get $job loads] {
+            foreach key {delay slew charge current final} {
+                set measured($key) [dict get $results ${key}_${i}_$j]
+            }
+            set final $measured(final)
+            if {abs($final - $target) > 0.1 * $vdd} {
+                error "measure: [dict get $job dir]/deck.sp: $out of [dict get $job arc output]\
+                    at slew $slew, load $load ends at $final V"
+            }
+            set ramp   [expr {$slew / 0.6}]
+            set window [expr {($ramp + $settle_ns + $settle_ns_pf * $load) * 1e-9}]
+            set energy [expr {-$vdd * $measured(charge) + $vdd * $measured(current) * $window}]
+            if {$out eq "rise"} {
+                set energy [expr {$energy - $load * 1e-12 * $vdd * $vdd}]
+            }
+            dict lappend rows delay  [expr {$measured(delay) * 1e9}]
+            dict lappend rows slew   [expr {$measured(slew) * 1e9}]
+            dict lappend rows energy [expr {$energy * 1e12}]
+            incr j
+        }
+        dict for {name row} $rows {
+            dict lappend tables $name $row
+        }
+        incr i
+    }
+    return $tables
+}
+
+# Entry by entry, the greatest value over the side states.
+proc ::measure::slowest {tables} {
+    if {[llength $tables] == 0} {
+        error "measure: no side state to choose from"
+    }
+    set result [lindex $tables 0]
+    foreach table [lrange $tables 1 end] {
+        if {[llength $table] != [llength $result]} {
+            error "measure: side-state tables differ in size"
+        }
+        set merged {}
+        foreach row $result other $table {
+            if {[llength $row] != [llength $other]} {
+                error "measure: side-state tables differ in size"
+            }
+            set line {}
+            foreach a $row b $other {
+                lappend line [expr {max($a, $b)}]
+            }
+            lappend merged $line
+        }
+        set result $merged
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------
+# Pin capacitance and leakage decks
+# ----------------------------------------------------------------------
+
+proc ::measure::pin_job {spec pin edge corner netlist ports dir} {
+    variable move_ns
+    variable pin_slew_ns
+    variable pin_load_pf
+    variable settle_ns
+    variable settle_ns_pf
+    variable max_step_ns
+    set vdd    [dict get [corner $corner] vdd]
+    set states [cellspec::pin_states $spec $pin $edge]
+    set to     [expr {$edge eq "rise" ? 1 : 0}]
+    set ramp   [expr {$pin_slew_ns / 0.6}]
+    set paths  {}
+    set longest 1
+    foreach state $states {
+        set path [cellspec::precondition $spec [dict get $state before] [dict get $state q] {}]
+        lappend paths $path
+        set longest [expr {max($longest, [llength $path])}]
+    }
+    set edge_ns [expr {$longest * $move_ns}]
+    set end [expr {$edge_ns + $ramp + $settle_ns + $settle_ns_pf * $pin_load_pf}]
+
+    set text [header [dict get $spec name] "capacitance of $pin, $edge" $corner $netlist]
+    set keys {}
+    set k 0
+    foreach path $paths {
+        append text [instance k${k}_ $spec $ports $path $vdd [list $pin $to] $edge_ns $ramp]
+        foreach output [cellspec::outputs $spec] {
+            append text "ck${k}_$output k${k}_$output 0 [Number $pin_load_pf]p\n"
+        }
+        incr k
+    }
+    append text "\n.control\nset num_threads=1\n"
+    append text "tran [Number $max_step_ns]n [Number $end]n 0 [Number $max_step_ns]n\n"
+    for {set k 0} {$k < [llength $paths]} {incr k} {
+        append text "meas tran charge_$k integ i(vk${k}_$pin) from=[Number $edge_ns]n to=[Number $end]n\n"
+        append text "echo \"@@ charge_$k \$&charge_$k\"\n"
+        lappend keys charge_$k
+    }
+    append text "quit\n.endc\n.end\n"
+    return [dict create name [file tail $dir] dir $dir deck $text keys $keys kind pin pin $pin edge $edge]
+}
+
+# Capacitances (pF) of one pin job: mean, least and greatest.
+proc ::measure::pin_capacitance {job results corner} {
+    set vdd [dict get [corner $corner] vdd]
+    set values {}
+    foreach key [dict get $job keys] {
+        lappend values [expr {abs([dict get $results $key]) / $vdd * 1e12}]
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+    return [list $mean [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+}
+
+proc ::measure::leakage_job {spec corner netlist ports dir} {
+    variable move_ns
+    variable quiet_ns
+    variable average_ns
+    set vdd [dict get [corner $corner] vdd]
+    set paths {}
+    set states {}
+    set longest 1
+    foreach when [dict get $spec leakage] {
+        set state [cellspec::leakage_state $spec $when]
+        set path [cellspec::precondition $spec [dict get $state before] [dict get $state q] {}]
+        lappend states $state
+        lappend paths $path
+        set longest [expr {max($longest, [llength $path])}]
+    }
+    set from [expr {$longest * $move_ns + $quiet_ns}]
+    set to   [expr {$from + $average_ns}]
+
+    set text [header [dict get $spec name] leakage $corner $netlist]
+    set k 0
+    foreach path $paths {
+        append text [instance k${k}_ $spec $ports $path $vdd {} 0 0]
+        incr k
+    }
+    append text "\n.control\nset num_threads=1\n"
+    append text "tran 10p [Number $to]n 0 100n\n"
+    set keys {}
+    set k 0
+    foreach state $states {
+        foreach source [concat VDD [cellspec::inputs $spec]] {
+            set key current_${k}_$source
+            append text "meas tran $key avg i(vk${k}_$source) from=[Number $from]n to=[Number $to]n\n"
+            append text "echo \"@@ $key \$&$key\"\n"
+            lappend keys $key
+        }
+        foreach output [cellspec::outputs $spec] {
+            append text "meas tran level_${k}_$output find v(k${k}_$output) at=[Number [expr {$to - 0.01}]]n\n"
+            append text "echo \"@@ level_${k}_$output \$&level_${k}_$output\"\n"
+            lappend keys level_${k}_$output
+        }
+        incr k
+    }
+    append text "quit\n.endc\n.end\n"
+    return [dict create name [file tail $dir] dir $dir deck $text keys $keys kind leakage states $states]
+}
+
+# Leakage power (pW) of each state, in the order of the description,
+# from every source: the inputs held high feed gate leakage too.
+proc ::measure::leakage_power {spec job results corner} {
+    set vdd [dict get [corner $corner] vdd]
+    set values {}
+    set k 0
+    foreach state [dict get $job states] when [dict get $spec leakage] {
+        foreach output [cellspec::outputs $spec] {
+            set expected [cellspec::output_value $spec $output [dict get $state before] [dict get $state q]]
+            set level [dict get $results level_${k}_$output]
+            if {abs($level - $expected * $vdd) > 0.1 * $vdd} {
+                error "measure: [dict get $job dir]/deck.sp: $output is at $level V in leakage state \"$when\""
+            }
+        }
+        set power [expr {-$vdd * [dict get $results current_${k}_VDD]}]
+        dict for {pin level} [dict get $state before] {
+            set power [expr {$power - $level * $vdd * [dict get $results current_${k}_$pin]}]
+        }
+        set power [expr {$power * 1e12}]
+        if {$power <= 0} {
+            error "measure: [dict get $job dir]/deck.sp: leakage state \"$when\" draws no current from VDD"
+        }
+        lappend values $power
+        incr k
+    }
+    return $values
+}

@@ -1,0 +1,205 @@
+# ----------------------------------------------------------------------
+# spice.tcl   ngspice runs and their results
+# ----------------------------------------------------------------------
+
+package require sha1
+
+namespace eval ::spice {
+    variable running  0
+    variable finished {}
+    variable kit_init {}
+}
+
+# ----------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------
+
+# Ports of the subckt in a netlist, in order.
+proc ::spice::subckt_ports {file cell} {
+    if {![file readable $file]} {
+        error "spice: cannot read netlist $file"
+    }
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    regsub -all {\n\+} $text " " text
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line -> name rest]} {
+            if {[string equal -nocase $name $cell]} {
+                set ports {}
+                foreach word $rest {
+                    if {[string first = $word] >= 0} { break }
+                    lappend ports $word
+                }
+                return $ports
+            }
+        }
+    }
+    error "spice: netlist $file has no subckt $cell"
+}
+
+proc ::spice::file_sha1 {file} {
+    if {![file readable $file]} {
+        error "spice: cannot read $file"
+    }
+    sha1::sha1 -hex -file $file
+}
+
+# ----------------------------------------------------------------------
+# Reading results
+# ----------------------------------------------------------------------
+
+# Results are echoed by the deck as lines "@@ KEY VALUE".
+proc ::spice::read_results {file keys} {
+    if {![file readable $file]} {
+        error "spice: cannot read ngspice output $file"
+    }
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^Error} $line] && ![regexp {^Error: (measure|&\S+: no such variable)} $line]} {
+            error "spice: $file reports \"[string trim $line]\""
+        }
+        if {![regexp {^@@\s+(\S+)\s*(.*)$} $line -> key value]} { continue }
+        set value [string trim $value]
+        if {[dict exists $found $key]} {
+            error "spice: $file gives $key twice"
+        }
+        dict set found $key $value
+    }
+    set result {}
+    foreach key $keys {
+        if {![dict exists $found $key]} {
+            error "spice: $file has no result for $key"
+        }
+        set value [dict get $found $key]
+        if {$value eq ""} {
+            error "spice: $file has a failed measurement $key"
+        }
+        if {![string is double -strict $value]} {
+            error "spice: $file has no number for $key: \"$value\""
+        }
+        dict set result $key [expr {double($value)}]
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------
+# Running decks
+# ----------------------------------------------------------------------
+
+proc ::spice::kit_init {} {
+    variable kit_init
+    if {$kit_init eq ""} {
+        if {![info exists ::env(PDK_ROOT)]} {
+            error "spice: PDK_ROOT is not set"
+        }
+        set kit_init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+        if {![file readable $kit_init]} {
+            error "spice: cannot read the kit's $kit_init"
+        }
+    }
+    return $kit_init
+}
+
+proc ::spice::write_file {file text} {
+    set channel [open $file.tmp w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $file.tmp $file
+}
+
+proc ::spice::read_file {file} {
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Each job is a dict: name, dir, deck (text), keys. A job whose folder
+# holds the same deck and complete results is not run again. Returns a
+# dict name -> results.
+proc ::spice::run {jobs parallel} {
+    variable running
+    variable finished
+    set ::env(OMP_NUM_THREADS) 1
+    set ::env(PDK) ihp-sg13g2
+    set init [kit_init]
+
+    set results {}
+    set pending {}
+    foreach job $jobs {
+        set dir  [dict get $job dir]
+        set deck [file join $dir deck.sp]
+        set done [file join $dir results.txt]
+        file mkdir $dir
+        if {[file exists $deck] && [file exists $done] && [read_file $deck] eq [dict get $job deck]} {
+            if {![catch {read_results $done [dict get $job keys]} values]} {
+                dict set results [dict get $job name] $values
+                continue
+            }
+        }
+        file delete -force $done [file join $dir run.log]
+        write_file $deck [dict get $job deck]
+        file copy -force $init [file join $dir .spiceinit]
+        lappend pending $job
+    }
+
+    set failures {}
+    set finished {}
+    set running 0
+    set here [pwd]
+    while {[llength $pending] > 0 || $running > 0} {
+        while {$running < $parallel && [llength $pending] > 0} {
+            set pending [lassign $pending job]
+            cd [dict get $job dir]
+            set channel [open "|ngspice -b -o run.log deck.sp 2>@1" r]
+            cd $here
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list ::spice::Drain $channel $job]
+            incr running
+        }
+        vwait ::spice::running
+        foreach entry $finished {
+            lassign $entry job status
+            set log [file join [dict get $job dir] run.log]
+            if {[catch {read_results $log [dict get $job keys]} values]} {
+                lappend failures $values
+                continue
+            }
+            if {$status ne ""} {
+                lappend failures "spice: ngspice failed on [dict get $job dir]/deck.sp: $status"
+                continue
+            }
+            set text ""
+            dict for {key value} $values {
+                append text "@@ $key $value\n"
+            }
+            write_file [file join [dict get $job dir] results.txt] $text
+            dict set results [dict get $job name] $values
+        }
+        set finished {}
+    }
+    if {[llength $failures] > 0} {
+        error [join $failures \n]
+    }
+    return $results
+}
+
+proc ::spice::Drain {channel job} {
+    variable running
+    variable finished
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status ""
+    if {[catch {close $channel} message]} {
+        set status [string trim $message]
+    }
+    lappend finished [list $job $status]
+    incr running -1
+}

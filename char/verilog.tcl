@@ -1,0 +1,188 @@
+# ----------------------------------------------------------------------
+# verilog.tcl   Verilog models with delays from the typical Liberty
+# ----------------------------------------------------------------------
+# tclsh char/verilog.tcl LIBERTY CELL OUTPUT
+
+set char_dir [file dirname [file normalize [info script]]]
+foreach part {cellspec spice liberty} {
+    source [file join $char_dir $part.tcl]
+}
+
+namespace eval ::verilog {
+    variable generator char/verilog.tcl
+
+    # table point of the specify delays, ns and pF
+    variable slew 0.04
+    variable load 0.01
+}
+
+# ----------------------------------------------------------------------
+# Delays from Liberty
+# ----------------------------------------------------------------------
+
+proc ::verilog::Nearest {index value} {
+    set best 0
+    set distance Inf
+    set position 0
+    foreach entry $index {
+        set gap [expr {abs(log($entry / $value))}]
+        if {$gap < $distance} {
+            set distance $gap
+            set best $position
+        }
+        incr position
+    }
+    return $best
+}
+
+# Dict related -> {rise fall}, in ns, for one output of one cell.
+proc ::verilog::delays {statements cell output} {
+    variable slew
+    variable load
+    set library [liberty::groups $statements library]
+    if {[llength $library] != 1} {
+        error "verilog: the Liberty holds [llength $library] libraries"
+    }
+    set group [liberty::groups [lindex $library 0 3] cell $cell]
+    if {[llength $group] != 1} {
+        error "verilog: the Liberty has no cell $cell"
+    }
+    set pin [liberty::groups [lindex $group 0 3] pin $output]
+    if {[llength $pin] != 1} {
+        error "verilog: cell $cell has no pin $output in the Liberty"
+    }
+    set result {}
+    foreach timing [liberty::groups [lindex $pin 0 3] timing] {
+        set related [liberty::attribute $timing related_pin]
+        set pair {}
+        foreach kind {cell_rise cell_fall} {
+            set tables [liberty::groups [lindex $timing 3] $kind]
+            if {[llength $tables] != 1} {
+                error "verilog: $cell $related to $output has no $kind table"
+            }
+            set table [liberty::table_of [lindex $tables 0]]
+            set row    [Nearest [dict get $table index_1] $slew]
+            set column [Nearest [dict get $table index_2] $load]
+            set value  [lindex [dict get $table values] $row $column]
+            if {![string is double -strict $value]} {
+                error "verilog: $cell $related to $output has a garbled $kind table"
+            }
+            lappend pair $value
+        }
+        if {[dict exists $result $related]} {
+            set old [dict get $result $related]
+            set pair [list [expr {max([lindex $old 0], [lindex $pair 0])}] \
+                           [expr {max([lindex $old 1], [lindex $pair 1])}]]
+        }
+        dict set result $related $pair
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------
+# Model text
+# ----------------------------------------------------------------------
+
+proc ::verilog::expression {text} {
+    string map {! ~ * & + |} $text
+}
+
+proc ::verilog::model {spec delays_by_output} {
+    variable generator
+    variable slew
+    variable load
+    set cell    [dict get $spec name]
+    set inputs  [cellspec::inputs $spec]
+    set outputs [cellspec::outputs $spec]
+    set ports   [concat $inputs $outputs]
+
+    set text "// ----------------------------------------------------------------------\n"
+    append text "// $cell.v   Verilog model of $cell\n"
+    append text "// ----------------------------------------------------------------------\n"
+    append text "// Written by $generator from the typical Liberty, do not edit.\n"
+    append text "// Delays are the table entries at [expr {$slew * 1000}] ps and [expr {$load * 1000}] fF.\n\n"
+    append text "`timescale 1ns/1ps\n`celldefine\n"
+    append text "module $cell ([join $ports {, }]);\n"
+    foreach pin $inputs {
+        append text "    input  $pin;\n"
+    }
+    foreach pin $outputs {
+        append text "    output $pin;\n"
+    }
+
+    # state
+    if {[cellspec::sequential $spec]} {
+        set table [dict get $spec statetable]
+        set node  [dict get $table node]
+        set table_inputs [dict get $table inputs]
+        set uses_state 0
+        foreach row [dict get $table rows] {
+            if {[lindex $row 1] ne "-"} { set uses_state 1 }
+        }
+        set selector $table_inputs
+        if {$uses_state} { lappend selector $node }
+        set width [llength $selector]
+        append text "    reg    $node;\n\n"
+        append text "    always @([join $table_inputs { or }])\n"
+        append text "        casez (\{[join $selector {, }]\})\n"
+        foreach row [dict get $table rows] {
+            lassign $row levels present next
+            set bits [string map {L 0 H 1 - ?} [join $levels ""]]
+            if {$uses_state} {
+                append bits [string map {L 0 H 1 - ?} $present]
+            }
+            switch -- $next {
+                L { set action "$node = 1'b0;" }
+                H { set action "$node = 1'b1;" }
+                N { set action ";" }
+            }
+            append text "            $width'b$bits: $action\n"
+        }
+        append text "            default: $node = 1'bx;\n"
+        append text "        endcase\n\n"
+    } else {
+        append text "\n"
+    }
+
+    # outputs
+    foreach output $outputs {
+        if {[dict exists $spec function $output]} {
+            append text "    assign $output = [expression [dict get $spec function $output]];\n"
+        } else {
+            append text "    assign $output = [expression [dict get $spec state_function $output]];\n"
+        }
+    }
+
+    # timing
+    append text "\n    specify\n"
+    foreach output $outputs {
+        dict for {related pair} [dict get $delays_by_output $output] {
+            lassign $pair rise fall
+            append text "        ($related => $output) = ([format %.4f $rise], [format %.4f $fall]);\n"
+        }
+    }
+    append text "    endspecify\nendmodule\n`endcelldefine\n"
+    return $text
+}
+
+proc ::verilog::main {argv} {
+    if {[llength $argv] != 3} {
+        error "usage: tclsh char/verilog.tcl LIBERTY CELL OUTPUT"
+    }
+    lassign $argv library cell output
+    set spec [cellspec::load [file join cells $cell $cell.cell.tcl] $cell]
+    set statements [liberty::read $library]
+    set delays {}
+    foreach pin [cellspec::outputs $spec] {
+        dict set delays $pin [delays $statements $cell $pin]
+    }
+    file mkdir [file dirname $output]
+    spice::write_file $output [model $spec $delays]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {verilog::main $argv} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

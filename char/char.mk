@@ -13,11 +13,16 @@ lib: $(CHAR_LIBS:%=$(BUILD)/lib/%.lib) $(CELLS:%=$(BUILD)/verilog/%.v)
 # Both corners come from one run, so that one pool of $(JOBS) ngspice
 # runs serves every cell and corner.
 $(CHAR_LIBS:%=$(BUILD)/lib/%.lib) &: $(CELLS:%=$(BUILD)/extracted/%.spice) \
-		$(CELLS:%=cells/%/%.cell.tcl) $(CELLS:%=lef/%.lef) $(CHAR_SOURCES)
+		$(foreach cell,$(CELLS),cells/$(cell)/$(cell).cell.tcl) $(CELLS:%=lef/%.lef) $(CHAR_SOURCES)
 	OMP_NUM_THREADS=1 tclsh char/characterise.tcl -jobs $(JOBS) -build $(BUILD) $(CELLS)
 
-$(BUILD)/verilog/%.v: $(CHAR_TYPICAL) cells/%/%.cell.tcl char/verilog.tcl
-	tclsh char/verilog.tcl $(CHAR_TYPICAL) $* $@
+# A pattern rule replaces only the first % of a prerequisite, so each
+# cell gets its own Verilog rule.
+define CHAR_VERILOG
+$(BUILD)/verilog/$(1).v: $(CHAR_TYPICAL) cells/$(1)/$(1).cell.tcl char/verilog.tcl
+	tclsh char/verilog.tcl $(CHAR_TYPICAL) $(1) $$@
+endef
+$(foreach cell,$(CELLS),$(eval $(call CHAR_VERILOG,$(cell))))
 
 # ----------------------------------------------------------------------
 # Committed copies

@@ -243,8 +243,8 @@ proc ::characterise::main {argv} {
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     puts "characterise: [llength $flat] ngspice runs ready in [format %.1f $seconds] s"
 
-    # libraries
-    file mkdir [file join $build lib]
+    # libraries, written only once every corner is complete
+    set texts {}
     foreach corner $corners {
         set conditions [measure::corner $corner]
         set library [dict get $conditions library]
@@ -255,8 +255,11 @@ proc ::characterise::main {argv} {
             lappend data [cell_data $spec $area $corner $jobs $results]
         }
         set header [liberty::header $library $conditions $generator $measure::slews $measure::loads]
-        set file [file join $build lib $library.lib]
-        spice::write_file $file [liberty::library $header $data]
+        dict set texts [file join $build lib $library.lib] [liberty::library $header $data]
+    }
+    file mkdir [file join $build lib]
+    dict for {file text} $texts {
+        spice::write_file $file $text
         puts "characterise: wrote $file"
     }
 }

@@ -12,7 +12,7 @@ PYTHON   ?= $(or $(PYTHON_EXE),python3)
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all views cells extract lib block tests check signoff pending clean
+.PHONY: all views cells extract lib block tests check signoff pending update clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -33,6 +33,9 @@ extract: $(CELLS:%=$(BUILD)/extracted/%.spice)
 # ----------------------------------------------------------------------
 
 views: cells extract lib block
+
+# committed copies of the generated views
+update: update-spice update-lef update-lib
 
 signoff: views
 	signoff run $(CONFIG)

@@ -1,1 +1,34 @@
-# placeholder
+# ----------------------------------------------------------------------
+# char.mk   Liberty and Verilog views from the extracted netlists
+# ----------------------------------------------------------------------
+
+CHAR_LIBS    := fabiser_tt_1p20V_25C fabiser_ss_1p08V_125C
+CHAR_TYPICAL := $(BUILD)/lib/fabiser_tt_1p20V_25C.lib
+CHAR_SOURCES := $(wildcard char/*.tcl)
+
+.PHONY: update-lib
+
+lib: $(CHAR_LIBS:%=$(BUILD)/lib/%.lib) $(CELLS:%=$(BUILD)/verilog/%.v)
+
+# Both corners come from one run, so that one pool of $(JOBS) ngspice
+# runs serves every cell and corner.
+$(CHAR_LIBS:%=$(BUILD)/lib/%.lib) &: $(CELLS:%=$(BUILD)/extracted/%.spice) \
+		$(foreach cell,$(CELLS),cells/$(cell)/$(cell).cell.tcl) $(CELLS:%=lef/%.lef) $(CHAR_SOURCES)
+	OMP_NUM_THREADS=1 tclsh char/characterise.tcl -jobs $(JOBS) -build $(BUILD) $(CELLS)
+
+# A pattern rule replaces only the first % of a prerequisite, so each
+# cell gets its own Verilog rule.
+define CHAR_VERILOG
+$(BUILD)/verilog/$(1).v: $(CHAR_TYPICAL) cells/$(1)/$(1).cell.tcl char/verilog.tcl
+	tclsh char/verilog.tcl $(CHAR_TYPICAL) $(1) $$@
+endef
+$(foreach cell,$(CELLS),$(eval $(call CHAR_VERILOG,$(cell))))
+
+# ----------------------------------------------------------------------
+# Committed copies
+# ----------------------------------------------------------------------
+
+update-lib: lib
+	mkdir -p lib
+	$(foreach name,$(CHAR_LIBS),cp $(BUILD)/lib/$(name).lib lib/$(name).lib;)
+	$(foreach cell,$(CELLS),cp $(BUILD)/verilog/$(cell).v cells/$(cell)/$(cell).v;)

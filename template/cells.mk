@@ -6,13 +6,16 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
 TEMPLATE := template/template.tcl template/magic.tcl
 
-.PHONY: cells update-lef
+.PHONY: cells update-lef update-spice
 
-cells: $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice) $(CELLS:%=$(BUILD)/gds/%.gds) $(CELLS:%=$(BUILD)/lef/%.lef)
+cells: $(CELLS:%=$(BUILD)/spice/%.spice) $(CELLS:%=$(BUILD)/gds/%.gds) $(CELLS:%=$(BUILD)/lef/%.lef)
 
 update-lef: $(CELLS:%=$(BUILD)/lef/%.lef)
 	@mkdir -p lef
 	cp $^ lef/
+
+update-spice: $(CELLS:%=$(BUILD)/spice/%.spice)
+	$(foreach cell,$(CELLS),cp $(BUILD)/spice/$(cell).spice cells/$(cell)/$(cell).spice;)
 
 # ----------------------------------------------------------------------
 # Rules of one cell
@@ -21,8 +24,9 @@ update-lef: $(CELLS:%=$(BUILD)/lef/%.lef)
 # script is sourced under catch and an error becomes exit status 1.
 
 define cell_rules
-cells/$(1)/$(1).spice: cells/$(1)/$(1).net.tcl cells/$(1)/$(1).sizes.tcl template/netlist.tcl
-	tclsh cells/$(1)/$(1).net.tcl
+$(BUILD)/spice/$(1).spice: cells/$(1)/$(1).net.tcl cells/$(1)/$(1).sizes.tcl template/netlist.tcl
+	@mkdir -p $(BUILD)/spice
+	tclsh cells/$(1)/$(1).net.tcl cells/$(1)/$(1).sizes.tcl $$@
 
 $(BUILD)/gds/$(1).magic.gds $(BUILD)/lef/$(1).lef &: cells/$(1)/$(1).mag.tcl cells/$(1)/$(1).sizes.tcl $(TEMPLATE)
 	@mkdir -p $(BUILD)/magic/$(1)

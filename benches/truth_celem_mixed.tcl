@@ -1,0 +1,178 @@
+# ----------------------------------------------------------------------
+# truth_celem_mixed.tcl   C-element truth bench at the mixed MOS corners
+# ----------------------------------------------------------------------
+# Run by signoff as a command bench, once a corner. The deck of truth_celem
+# runs again with the MOS section of the corner's header swapped for mos_sf
+# and mos_fs, at the corner's own supply and temperature.
+
+namespace eval ::mixed {
+    variable root     [file dirname [file dirname [file normalize [info script]]]]
+    variable deck     benches/truth_celem.sp
+    variable corners  {mos_sf mos_fs}
+    variable figures  {
+        rows_ok
+        hold_one_droop_frac
+        hold_zero_rise_frac
+        fight_pulldown_frac
+        fight_pullup_frac
+    }
+}
+
+proc ::mixed::read_text {path} {
+    if {![file readable $path]} {
+        error "truth_celem_mixed: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ::mixed::write_text {path text} {
+    set channel [open $path.tmp w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $path.tmp $path
+}
+
+# ----------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------
+
+# The header holds one .lib line of cornerMOSlv.lib, and possibly one of
+# cornerMOShv.lib; both take the mixed corner.
+proc ::mixed::swap_corner {header corner} {
+    set found 0
+    set lines {}
+    foreach line [split $header \n] {
+        if {[regexp {^\s*\.lib\s+\S*cornerMOS(lv|hv)\.lib\s+mos_\w+\s*$} $line -> kind]} {
+            if {$kind eq "lv"} {
+                incr found
+            }
+            regsub {mos_\w+\s*$} $line $corner line
+        }
+        lappend lines $line
+    }
+    if {$found != 1} {
+        error "truth_celem_mixed: the header holds $found lines of cornerMOSlv.lib, expected one"
+    }
+    return [join $lines \n]
+}
+
+# Title, header, cells, then the bench deck without its own title line.
+proc ::mixed::compose {corner header netlist deck_text} {
+    set body [join [lrange [split $deck_text \n] 1 end] \n]
+    if {![regexp -line {^\s*Xdut\s} $body]} {
+        error "truth_celem_mixed: the bench deck instantiates no Xdut"
+    }
+    set text "truth_celem at $corner\n"
+    append text [swap_corner $header $corner] \n
+    append text ".include $netlist\n"
+    append text $body
+    return $text
+}
+
+# ----------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------
+
+# Every name of figures must have one number in the log. An error line of
+# ngspice, or a measurement that failed, voids the run.
+proc ::mixed::measures {log_text log_path names} {
+    foreach line [split $log_text \n] {
+        if {[regexp {^\s*Error\M} $line]} {
+            error "truth_celem_mixed: ngspice error in $log_path: [string trim $line]"
+        }
+    }
+    set values {}
+    foreach name $names {
+        set pattern [format {^\s*%s\s*=\s*(\S+)} $name]
+        set hits [regexp -all -inline -line $pattern $log_text]
+        if {[llength $hits] == 0} {
+            error "truth_celem_mixed: $log_path gives no value for $name"
+        }
+        if {[llength $hits] > 2} {
+            error "truth_celem_mixed: $log_path gives $name more than once"
+        }
+        set value [lindex $hits 1]
+        if {![string is double -strict $value]} {
+            error "truth_celem_mixed: $log_path gives $name as '$value', not a number"
+        }
+        dict set values $name $value
+    }
+    return $values
+}
+
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
+
+proc ::mixed::environment {} {
+    set settings {}
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER PDK_ROOT} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            error "truth_celem_mixed: $name is not set"
+        }
+        dict set settings $name $::env($name)
+    }
+    return $settings
+}
+
+# The kit's .spiceinit loads the OSDI models through $PDK_ROOT and $PDK.
+proc ::mixed::spiceinit {folder} {
+    set source [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    set text [read_text $source]
+    append text "\nset num_threads=1\n"
+    write_text [file join $folder .spiceinit] $text
+}
+
+proc ::mixed::simulate {settings corner} {
+    variable root
+    variable deck
+    variable figures
+
+    set folder [dict get $settings SIGNOFF_DIR]
+    set deck_path [file join $folder truth_celem_$corner.sp]
+    set log_path  [file join $folder truth_celem_$corner.log]
+
+    set header [read_text [dict get $settings SIGNOFF_HEADER]]
+    set netlist [file normalize [dict get $settings SIGNOFF_NETLIST]]
+    read_text $netlist
+    write_text $deck_path [compose $corner $header $netlist [read_text [file join $root $deck]]]
+
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $deck_path >& $log_path} message]
+    cd $here
+    if {$failed} {
+        error "truth_celem_mixed: ngspice failed on $deck_path, see $log_path: $message"
+    }
+    return [measures [read_text $log_path] $log_path $figures]
+}
+
+proc ::mixed::main {} {
+    variable corners
+    variable figures
+
+    set ::env(PDK) ihp-sg13g2
+    set ::env(OMP_NUM_THREADS) 1
+    set settings [environment]
+    spiceinit [dict get $settings SIGNOFF_DIR]
+
+    # Every value printed under a name is judged, so each mixed corner
+    # prints the same names.
+    foreach corner $corners {
+        set values [simulate $settings $corner]
+        puts "$corner at corner [dict get $settings SIGNOFF_CORNER]"
+        foreach name $figures {
+            puts [format "%-20s = %s" $name [dict get $values $name]]
+        }
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {::mixed::main} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,1 +1,6 @@
-# placeholder
+# ----------------------------------------------------------------------
+# tests.mk   Unit tests of the fabiser library
+# ----------------------------------------------------------------------
+
+tests:
+	PYTHON_EXE=$(PYTHON) tclsh tests/run.tcl

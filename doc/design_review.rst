@@ -1,0 +1,120 @@
+..
+   ----------------------------------------------------------------------
+   design_review.rst   Design review findings and their coverage
+   ----------------------------------------------------------------------
+
+=======================
+fabiser design review
+=======================
+
+1 Findings of the plan review
+=============================
+
+The plan of the library was read by three reviewers, who reported seven
+findings, each with a worked failing case. Each finding changed the plan as
+its fix column says. The following table gives every finding with the test
+or run that covers it. Where the part it concerns is not built yet, the
+table says so, and ``signoff/pending`` holds a row for that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - DR-1
+     - Full constraint tables and the first strike bench need 80 to 240
+       minutes on two cores, past the 60 minutes of CI.
+     - high
+     - D constraint tables of 2 x 2, SCI, B1 and B2 scalar. Seven-step
+       bisection in one ngspice session with ``alter``. Strikes at 1000 fC
+       first, bisection only where a net upsets, states set with ``.ic``.
+     - A whole ``.ci/run`` held to two cores with ``taskset -c 0,1``, timed.
+       It has not been run yet, so no time is recorded.
+   * - DR-2
+     - In the BILBO flip-flop, Q falls with no clock edge when B2 falls
+       while CLK is high, which an ``ff`` group cannot describe.
+     - high
+     - Liberty ``statetable`` with internal nodes, B1 and B2 arcs while CLK
+       is high, a latch-level Verilog model, and a trial through
+       ``signoff`` on the schematic before the layout.
+     - The ``logic``, ``liberty`` and ``arcs`` checks of ``signoff`` on
+       ``fabiser_bilbo_1``, and the ``modes_bilbo`` and ``reset_bilbo``
+       benches. The cell is not built yet.
+   * - DR-3
+     - Negative-unate arcs on the reconfigurable C-element, whose IN1 edge
+       moves OUT either way depending on B2.
+     - medium
+     - Non-unate arcs from IN1, IN2 and B2, split by ``when``, with opposite
+       senses on IN1_N and IN2_N, tried through ``signoff`` before the
+       layout.
+     - The ``liberty`` check (senses fit the function) and the ``arcs``
+       check of ``signoff`` on ``fabiser_rcelem_1``. The cell is not built
+       yet.
+   * - DR-4
+     - A strike on one clock buffer shared by both halves opens M1 and M2
+       together, so Q upsets well below 150 fC.
+     - high
+     - One clock buffer for each half, at least 2 um apart and counted in
+       the distance pairs. Strikes in eight states, D equal to and opposite
+       the stored value.
+     - The ``seu_biser`` and ``seu_bilbo`` benches (rows ``biser_qcrit``
+       and ``bilbo_qcrit``) and the ``distance_biser`` and
+       ``distance_bilbo`` benches. The flip-flops are not built yet.
+   * - DR-5
+     - A via1 pad on Metal1 track 1 or 7 lies 0.125 um from a rail, under
+       M1.b, and a two-site well tie holds one contact, not two.
+     - medium
+     - Pins on tracks 2 to 6 only, tie contacts at a 0.34 um pitch, as many
+       as fit.
+     - ``tests/template.test`` (pin tracks and tie contacts), and the
+       ``drc`` and ``abutment`` checks of ``signoff`` on every drawn cell.
+   * - DR-6
+     - At ss in XNOR mode, a minimum N3 pulls OUT to about 0.7 V against
+       the transmission-gate path, instead of within 10% of VDD.
+     - medium
+     - The sizing chain "pull-up path much stronger than N3, N3 stronger
+       than the keeper's pull-up" at both corners, every output level
+       judged against 10% of the rails, and an own load index up to 20 fF
+       with a ``max_capacitance``.
+     - The ``truth_rcelem`` bench (row ``rcelem_truth_rows``), which judges
+       levels as ``truth_celem`` does. The cell and bench are not built
+       yet.
+   * - DR-7
+     - Interleaved flip-flops need about six horizontal nets over one
+       device group, where Metal1 has about three free tracks.
+     - high
+     - Horizontal Metal3 inside the flip-flops, declared as OBS, with Metal2
+       vertical and clear of every pin's track.
+     - The ``lef``, ``drc`` and ``routed`` checks of ``signoff`` on the
+       flip-flop layouts. The flip-flops are not built yet.
+
+2 Cases of the second review
+============================
+
+A second review of the plan raised further cases. The following table gives
+each case with the work done on it and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 36 30
+
+   * - Case
+     - Finding
+     - Work done
+     - Covering test or run
+   * - 5
+     - Ratioed nMOS-pMOS fights are checked only where both device types
+       shift together, because the locked corners are tt and ss.
+     - The ``truth_celem`` deck also runs at the kit's mixed corners
+       ``mos_sf`` and ``mos_fs``, at 1.20 V and 25 C and at 1.08 V and
+       125 C. Its rows and both fights of a stack against the keeper are
+       judged there. The ``truth_rcelem`` bench needs the same run once it
+       exists, because its N3 and keeper ratios are fights of the same
+       kind.
+     - The command bench ``truth_celem_mixed`` in ``signoff run``, with the
+       rows ``celem_truth_rows_mixed``, ``celem_fight_pulldown_mixed`` and
+       ``celem_fight_pullup_mixed``, and ``tests/truth_celem.test``.

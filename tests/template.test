@@ -1,0 +1,162 @@
+# ----------------------------------------------------------------------
+# template.test   Template numbers and checks of template.tcl
+# ----------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] template template.tcl]
+
+# ----------------------------------------------------------------------
+# Metal1 and Metal2 tracks
+# ----------------------------------------------------------------------
+
+test template-track-1.1 {Metal1 tracks lie at 0.42 um steps} -body {
+    lmap k {1 2 3 4 5 6 7} {template::m1_track_y $k}
+} -result {0.420 0.840 1.260 1.680 2.100 2.520 2.940}
+
+test template-track-1.2 {no Metal1 track on a rail} -body {
+    template::m1_track_y 0
+} -returnCodes error -match glob -result {*track 0 does not exist*}
+
+test template-track-1.3 {no Metal1 track above track 7} -body {
+    template::m1_track_y 8
+} -returnCodes error -match glob -result {*track 8 does not exist*}
+
+test template-track-1.4 {a Metal1 track number is an integer} -body {
+    template::m1_track_y 2.5
+} -returnCodes error -match glob -result {*does not exist*}
+
+test template-track-1.5 {Metal2 tracks lie at 0.24 + 0.48 k} -body {
+    lmap k {0 1 2 6} {template::m2_track_x $k}
+} -result {0.240 0.720 1.200 3.120}
+
+test template-track-1.6 {no Metal2 track left of the cell} -body {
+    template::m2_track_x -1
+} -returnCodes error -match glob -result {*track -1 does not exist*}
+
+# ----------------------------------------------------------------------
+# Pin tracks
+# ----------------------------------------------------------------------
+
+test template-pin-1.1 {a pin on track 1 is refused} -body {
+    template::check_pin_track A 1
+} -returnCodes error -match glob -result {*pin A on Metal1 track 1*}
+
+test template-pin-1.2 {a pin on track 7 is refused} -body {
+    template::check_pin_track A 7
+} -returnCodes error -match glob -result {*pin A on Metal1 track 7*}
+
+test template-pin-1.3 {pins on tracks 2 to 6 are accepted} -body {
+    lmap k {2 3 4 5 6} {template::check_pin_track Y $k}
+} -result {2 3 4 5 6}
+
+# ----------------------------------------------------------------------
+# Cell width
+# ----------------------------------------------------------------------
+
+test template-width-1.1 {multiples of the site are accepted} -body {
+    lmap width {0.48 0.96 1.44 3.36 10.08} {template::check_width cell $width}
+} -result {1 2 3 7 21}
+
+test template-width-1.2 {a width just over one site is refused} -body {
+    template::check_width cell 0.49
+} -returnCodes error -match glob -result {*0.49 um wide, not a multiple of 0.48 um*}
+
+test template-width-1.3 {a width just under two sites is refused} -body {
+    template::check_width cell 0.95
+} -returnCodes error -match glob -result {*not a multiple*}
+
+test template-width-1.4 {a zero width is refused} -body {
+    template::check_width cell 0
+} -returnCodes error -match glob -result {*not a multiple*}
+
+test template-width-1.5 {a negative width is refused} -body {
+    template::check_width cell -0.48
+} -returnCodes error -match glob -result {*not a multiple*}
+
+# ----------------------------------------------------------------------
+# Tie contacts
+# ----------------------------------------------------------------------
+# A contact is 0.16 um with 0.07 um of Activ around it, so a tie of length
+# L holds floor((L - 0.30) / 0.34) + 1 contacts.
+
+test template-tie-1.1 {the well tie of a two-site cell holds one contact} -body {
+    template::tie_contacts 0.24 0.72
+} -result {0.480}
+
+test template-tie-1.2 {the substrate tie of a two-site cell holds two contacts} -body {
+    template::tie_contacts 0.12 0.84
+} -result {0.310 0.650}
+
+test template-tie-1.3 {a one-site cell has room for no well contact} -body {
+    template::tie_contacts 0.24 0.24
+} -result {}
+
+test template-tie-1.4 {a one-site cell has room for no substrate contact} -body {
+    template::tie_contacts 0.12 0.36
+} -result {}
+
+test template-tie-1.5 {a tie of 0.64 um holds two contacts} -body {
+    llength [template::tie_contacts 0.0 0.64]
+} -result 2
+
+test template-tie-1.6 {a tie just under 0.64 um holds one contact} -body {
+    llength [template::tie_contacts 0.0 0.63]
+} -result 1
+
+test template-tie-1.7 {a tie of 0.30 um holds one contact} -body {
+    template::tie_contacts 0.0 0.30
+} -result {0.150}
+
+test template-tie-1.8 {a tie just under 0.30 um holds none} -body {
+    template::tie_contacts 0.0 0.29
+} -result {}
+
+test template-tie-1.9 {contacts of a wide tie lie at a 0.34 um pitch} -body {
+    set centres [template::tie_contacts 0.12 [expr {3.36 - 0.12}]]
+    set steps {}
+    foreach a [lrange $centres 0 end-1] b [lrange $centres 1 end] {
+        lappend steps [format %.3f [expr {$b - $a}]]
+    }
+    list [llength $centres] [lsort -unique $steps]
+} -result {9 0.340}
+
+test template-tie-1.10 {contacts are centred on the tie} -body {
+    set centres [template::tie_contacts 0.24 [expr {3.36 - 0.24}]]
+    format %.3f [expr {([lindex $centres 0] + [lindex $centres end]) / 2.0}]
+} -result {1.680}
+
+# ----------------------------------------------------------------------
+# Device zones
+# ----------------------------------------------------------------------
+
+test template-activ-1.1 {an nMOS Activ filling its zone is accepted} -body {
+    template::check_activ nmos 0.11 0.48 0.85 1.26 0.96
+} -result 1
+
+test template-activ-1.2 {an nMOS Activ above its zone is refused} -body {
+    template::check_activ nmos 0.11 0.48 0.85 1.27 0.96
+} -returnCodes error -match glob -result {*leaves the zone*}
+
+test template-activ-1.3 {an nMOS Activ too near the side is refused} -body {
+    template::check_activ nmos 0.10 0.48 0.85 1.26 0.96
+} -returnCodes error -match glob -result {*nearer than 0.11 um*}
+
+test template-activ-1.4 {a pMOS Activ filling its zone is accepted} -body {
+    template::check_activ pmos 0.31 1.88 0.65 2.88 0.96
+} -result 1
+
+test template-activ-1.5 {a pMOS Activ below its zone is refused} -body {
+    template::check_activ pmos 0.31 1.87 0.65 2.88 0.96
+} -returnCodes error -match glob -result {*leaves the zone*}
+
+test template-activ-1.6 {a pMOS Activ too near the right side is refused} -body {
+    template::check_activ pmos 0.31 1.88 0.66 2.88 0.96
+} -returnCodes error -match glob -result {*nearer than 0.31 um*}
+
+test template-activ-1.7 {an unknown device kind is refused} -body {
+    template::check_activ diode 0.31 1.88 0.65 2.88 0.96
+} -returnCodes error -match glob -result {*unknown device kind diode*}
+
+cleanupTests

@@ -66,7 +66,11 @@ proc run_tcltest {file} {
     set status [catch {exec [info nameofexecutable] $driver [file join $work tmp] $file 2>@1} output]
     cd $here
     regsub {\n?child process exited abnormally$} $output {} output
-    puts $output
+    foreach line [split $output \n] {
+        if {![regexp {^(---- \S+ start|\+\+\+\+ \S+ PASSED)$} $line]} {
+            puts $line
+        }
+    }
 
     set started {}
     set finished {}

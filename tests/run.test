@@ -128,4 +128,9 @@ test run-2.9 {a skipped Tcl test counts as failed} -body {
         test_a.py $passing_python]] 0 1
 } -result {1 {2 passed, 1 failed}}
 
+test run-2.10 {a skipped Python test counts as failed} -body {
+    lrange [run_tree [list misses "" a.test $passing_tcl test_a.py \
+        "import pytest\n\n@pytest.mark.skip(reason='absent')\ndef test_one():\n    pass\n\ndef test_two():\n    pass\n"]] 0 1
+} -result {1 {2 passed, 1 failed}}
+
 cleanupTests

@@ -137,7 +137,9 @@ proc ::mixed::simulate {settings corner} {
 
     set header [read_text [dict get $settings SIGNOFF_HEADER]]
     set netlist [file normalize [dict get $settings SIGNOFF_NETLIST]]
-    read_text $netlist
+    if {![file readable $netlist]} {
+        error "truth_celem_mixed: cannot read $netlist"
+    }
     write_text $deck_path [compose $corner $header $netlist [read_text [file join $root $deck]]]
 
     set here [pwd]

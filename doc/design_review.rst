@@ -10,9 +10,8 @@ fabiser design review
 1 Findings of the plan review
 =============================
 
-The plan of the library was read by three reviewers, who reported seven
-findings, each with a worked failing case. Each finding changed the plan as
-its fix column says. The following table gives every finding with the test
+The review of the plan gave seven findings, each with a worked failing
+case. Each finding changed the plan as its fix column says. The following table gives every finding with the test
 or run that covers it. Where the part it concerns is not built yet, the
 table says so, and ``signoff/pending`` holds a row for that part.
 
@@ -95,8 +94,11 @@ table says so, and ``signoff/pending`` holds a row for that part.
 2 Cases of the second review
 ============================
 
-A second review of the plan raised further cases. The following table gives
-each case with the work done on it and the run that covers it.
+A second review of the plan raised five further cases, found by reading.
+Each held for the plan as written. The following table gives each case with
+the work done on it and the run that covers it. Where the part is not built
+yet, the rule that its build must follow is given, and ``signoff/pending``
+holds the case.
 
 .. list-table::
    :header-rows: 1
@@ -106,6 +108,39 @@ each case with the work done on it and the run that covers it.
      - Finding
      - Work done
      - Covering test or run
+   * - 1
+     - The distance rows leave out pairs whose joint upset flips Q. A strike
+       over clock buffer 1 and M2 while CLK is high opens M1 to D as M2
+       flips, so C1 sees two equal wrong inputs.
+     - Not built yet. The distance benches must also measure each clock
+       buffer against the other half's latches and both keepers, and each
+       master against each slave, all to the 2 um limit.
+     - ``distance_biser`` and ``distance_bilbo``, pending.
+   * - 2
+     - A setup or hold offset judged only at Q accepts a capture in which
+       one master already holds the other value, through the BILBO
+       selector's delay or the skew of the BISER clock buffers.
+     - Not built yet. A setup or hold trial of the flip-flops counts as a
+       pass only when both masters, probed by net name, also hold the
+       intended value through the high phase.
+     - The sequential characterisation of ``fabiser_biser_1`` and
+       ``fabiser_bilbo_1``, pending.
+   * - 3
+     - The reset's third step is timed to no clock edge. B2 falling late
+       before the falling CLK edge leaves the slaves on the old value, and
+       the reset bench, which ends with CLK high, cannot show it.
+     - Not built yet. B2 gets setup and hold to the falling CLK edge for the
+       reset step, and ``reset_bilbo`` runs on through CLK low with B2 at
+       that setup limit, with Q there counted in ``q_after_frac``.
+     - ``reset_bilbo`` and the characterisation of ``fabiser_bilbo_1``,
+       pending.
+   * - 4
+     - One setup table of D cannot serve both the BISER mode and the MISR
+       mode, where C1 falls through the weak N3 alone.
+     - Not built yet. D gets setup and hold tables split by ``when`` on B1
+       and B2, and the MISR table covers both SCI values and both D edges,
+       including the fall of C1 through N3.
+     - The characterisation of ``fabiser_bilbo_1``, pending.
    * - 5
      - Ratioed nMOS-pMOS fights are checked only where both device types
        shift together, because the locked corners are tt and ss.

@@ -17,23 +17,7 @@ namespace eval ::mixed {
         fight_pullup_frac
     }
 }
-
-proc ::mixed::read_text {path} {
-    if {![file readable $path]} {
-        error "truth_celem_mixed: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc ::mixed::write_text {path text} {
-    set channel [open $path.tmp w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $path.tmp $path
-}
+source [file join $::mixed::root char files.tcl]
 
 # ----------------------------------------------------------------------
 # Deck
@@ -121,9 +105,9 @@ proc ::mixed::environment {} {
 # The kit's .spiceinit loads the OSDI models through $PDK_ROOT and $PDK.
 proc ::mixed::spiceinit {folder} {
     set source [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
-    set text [read_text $source]
+    set text [files::read_text $source]
     append text "\nset num_threads=1\n"
-    write_text [file join $folder .spiceinit] $text
+    files::write_text [file join $folder .spiceinit] $text
 }
 
 proc ::mixed::simulate {settings corner} {
@@ -135,12 +119,12 @@ proc ::mixed::simulate {settings corner} {
     set deck_path [file join $folder truth_celem_$corner.sp]
     set log_path  [file join $folder truth_celem_$corner.log]
 
-    set header [read_text [dict get $settings SIGNOFF_HEADER]]
+    set header [files::read_text [dict get $settings SIGNOFF_HEADER]]
     set netlist [file normalize [dict get $settings SIGNOFF_NETLIST]]
     if {![file readable $netlist]} {
         error "truth_celem_mixed: cannot read $netlist"
     }
-    write_text $deck_path [compose $corner $header $netlist [read_text [file join $root $deck]]]
+    files::write_text $deck_path [compose $corner $header $netlist [files::read_text [file join $root $deck]]]
 
     set here [pwd]
     cd $folder
@@ -149,7 +133,7 @@ proc ::mixed::simulate {settings corner} {
     if {$failed} {
         error "truth_celem_mixed: ngspice failed on $deck_path, see $log_path: $message"
     }
-    return [measures [read_text $log_path] $log_path $figures]
+    return [measures [files::read_text $log_path] $log_path $figures]
 }
 
 proc ::mixed::main {} {

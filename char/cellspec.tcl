@@ -26,10 +26,7 @@ proc ::cellspec::load {file {name ""}} {
     foreach command {pin function statetable state_function arc legal leakage option} {
         interp alias $child $command {} ::cellspec::Declare_$command
     }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    set failed [catch {interp eval $child $text} message]
+    set failed [catch {interp eval $child [files::read_text $file "cellspec: cannot read $file"]} message]
     interp delete $child
     if {$failed} {
         error "cellspec: $file: $message"

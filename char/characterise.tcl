@@ -4,7 +4,7 @@
 # tclsh char/characterise.tcl ?-jobs N? ?-build DIR? ?-corners LIST? CELL ...
 
 set char_dir [file dirname [file normalize [info script]]]
-foreach part {cellspec spice measure liberty} {
+foreach part {files cellspec spice measure liberty} {
     source [file join $char_dir $part.tcl]
 }
 
@@ -17,12 +17,7 @@ namespace eval ::characterise {
 # ----------------------------------------------------------------------
 
 proc ::characterise::lef_area {file cell} {
-    if {![file readable $file]} {
-        error "characterise: cannot read LEF $file for the area of $cell"
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
+    set text [files::read_text $file "characterise: cannot read LEF $file for the area of $cell"]
     set inside 0
     foreach line [split $text \n] {
         if {[regexp {^\s*MACRO\s+(\S+)} $line -> name]} {
@@ -259,7 +254,7 @@ proc ::characterise::main {argv} {
     }
     file mkdir [file join $build lib]
     dict for {file text} $texts {
-        spice::write_file $file $text
+        files::write_text $file $text
         puts "characterise: wrote $file"
     }
 }

@@ -241,13 +241,7 @@ proc ::liberty::parse {text {file text}} {
 }
 
 proc ::liberty::read {file} {
-    if {![file readable $file]} {
-        error "liberty: cannot read $file"
-    }
-    set channel [open $file r]
-    set text [::read $channel]
-    close $channel
-    parse $text $file
+    parse [files::read_text $file "liberty: cannot read $file"] $file
 }
 
 # Tokens: {kind text line}, kind word, string or punct.

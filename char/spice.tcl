@@ -16,12 +16,7 @@ namespace eval ::spice {
 
 # Ports of the subckt in a netlist, in order.
 proc ::spice::subckt_ports {file cell} {
-    if {![file readable $file]} {
-        error "spice: cannot read netlist $file"
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
+    set text [files::read_text $file "spice: cannot read netlist $file"]
     regsub -all {\n\+} $text " " text
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $line -> name rest]} {
@@ -51,12 +46,7 @@ proc ::spice::file_sha1 {file} {
 
 # Results are echoed by the deck as lines "@@ KEY VALUE".
 proc ::spice::read_results {file keys} {
-    if {![file readable $file]} {
-        error "spice: cannot read ngspice output $file"
-    }
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
+    set text [files::read_text $file "spice: cannot read ngspice output $file"]
     set found {}
     foreach line [split $text \n] {
         if {[regexp {^Error} $line] && ![regexp {^Error: (measure|&\S+: no such variable)} $line]} {
@@ -104,20 +94,6 @@ proc ::spice::kit_init {} {
     return $kit_init
 }
 
-proc ::spice::write_file {file text} {
-    set channel [open $file.tmp w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $file.tmp $file
-}
-
-proc ::spice::read_file {file} {
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Each job is a dict: name, dir, deck (text), keys. A job whose folder
 # holds the same deck and complete results is not run again. Returns a
 # dict name -> results.
@@ -135,14 +111,14 @@ proc ::spice::run {jobs parallel} {
         set deck [file join $dir deck.sp]
         set done [file join $dir results.txt]
         file mkdir $dir
-        if {[file exists $deck] && [file exists $done] && [read_file $deck] eq [dict get $job deck]} {
+        if {[file exists $deck] && [file exists $done] && [files::read_text $deck] eq [dict get $job deck]} {
             if {![catch {read_results $done [dict get $job keys]} values]} {
                 dict set results [dict get $job name] $values
                 continue
             }
         }
         file delete -force $done [file join $dir run.log]
-        write_file $deck [dict get $job deck]
+        files::write_text $deck [dict get $job deck]
         file copy -force $init [file join $dir .spiceinit]
         lappend pending $job
     }
@@ -177,7 +153,7 @@ proc ::spice::run {jobs parallel} {
             dict for {key value} $values {
                 append text "@@ $key $value\n"
             }
-            write_file [file join [dict get $job dir] results.txt] $text
+            files::write_text [file join [dict get $job dir] results.txt] $text
             dict set results [dict get $job name] $values
         }
         set finished {}

@@ -4,7 +4,7 @@
 # tclsh char/verilog.tcl LIBERTY CELL OUTPUT
 
 set char_dir [file dirname [file normalize [info script]]]
-foreach part {cellspec spice liberty} {
+foreach part {files cellspec spice liberty} {
     source [file join $char_dir $part.tcl]
 }
 
@@ -177,7 +177,7 @@ proc ::verilog::main {argv} {
         dict set delays $pin [delays $statements $cell $pin]
     }
     file mkdir [file dirname $output]
-    spice::write_file $output [model $spec $delays]
+    files::write_text $output [model $spec $delays]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -6,7 +6,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {cellspec spice measure liberty characterise verilog} {
+foreach part {files cellspec spice measure liberty characterise verilog} {
     source [file join $root char $part.tcl]
 }
 

@@ -67,9 +67,9 @@ proc judge {levels {glitches {}}} {
     file mkdir $folder
     set deck [file join $folder synthetic.sp]
     set log  [file join $folder synthetic.log]
-    mixed::write_text $deck [synthetic_deck $levels $glitches]
+    files::write_text $deck [synthetic_deck $levels $glitches]
     exec ngspice -b $deck >& $log
-    return [mixed::measures [mixed::read_text $log] $log $figures]
+    return [mixed::measures [files::read_text $log] $log $figures]
 }
 
 proc figure {values name {digits 4}} {
@@ -233,7 +233,7 @@ test mixed-run-1.1 {a missing setting is an error} -setup {
 test mixed-run-1.2 {a missing netlist is an error naming it} -setup {
     set folder [file join [temporaryDirectory] mixed]
     file mkdir $folder
-    mixed::write_text [file join $folder header.spice] $header
+    files::write_text [file join $folder header.spice] $header
 } -body {
     mixed::simulate [dict create SIGNOFF_HEADER [file join $folder header.spice] \
         SIGNOFF_NETLIST [file join $folder absent.spice] SIGNOFF_DIR $folder] mos_sf

@@ -20,7 +20,7 @@ set netlist [file join $root cells fabiser_celem_1 fabiser_celem_1.spice]
 file delete -force $folder
 file mkdir $folder
 
-mixed::write_text [file join $folder header.spice] [join [list \
+files::write_text [file join $folder header.spice] [join [list \
     "* tt" \
     ".lib $kit/cornerMOSlv.lib mos_tt" \
     ".temp 25" \

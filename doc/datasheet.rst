@@ -15,7 +15,8 @@ fabiser cells are drawn for IHP SG13G2 on a 3.36 um template with
 Every figure below is taken from the committed Liberty files, which
 ``char/characterise.tcl`` wrote from the netlists that ``signoff extract``
 made of the drawn layout, in the characterisation run committed as
-6e41f96 and rebuilt unchanged by every CI run since. The characterisation corners are given in the
+6e41f96. Every CI run compares them with a fresh build in signoff's
+``rebuilt`` check. The characterisation corners are given in the
 following table.
 
 ======  ===========  ======  ============  ================================

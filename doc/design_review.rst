@@ -31,8 +31,12 @@ table says so, and ``signoff/pending`` holds a row for that part.
      - D constraint tables of 2 x 2, SCI, B1 and B2 scalar. Seven-step
        bisection in one ngspice session with ``alter``. Strikes at 1000 fC
        first, bisection only where a net upsets, states set with ``.ic``.
-     - A whole ``.ci/run`` held to two cores with ``taskset -c 0,1``, timed.
-       It has not been run yet, so no time is recorded.
+     - A whole ``.ci/run`` held to two cores with ``taskset -c 0,1``, on a
+       clean clone of commit 6b35203 with an empty HOME, on 2026-12-19: 120 s
+       in all, exit status 0, SIGNOFF OPEN. That library holds
+       ``fabiser_celem_1`` alone. The constraint tables and strike benches
+       that the finding is about are not built yet, so the run must be
+       repeated with each flip-flop.
    * - DR-2
      - In the BILBO flip-flop, Q falls with no clock edge when B2 falls
        while CLK is high, which an ``ff`` group cannot describe.

@@ -73,7 +73,9 @@ table says so, and ``signoff/pending`` holds a row for that part.
      - medium
      - Pins on tracks 2 to 6 only, tie contacts at a 0.34 um pitch, as many
        as fit.
-     - ``tests/template.test`` (pin tracks and tie contacts), and the
+     - ``tests/template.test`` (pin tracks and tie contacts),
+       ``tests/magic_pin.test`` (a pin on track 1 or 7 refused by the
+       Magic drawing procedure), and the
        ``drc`` and ``abutment`` checks of ``signoff`` on every drawn cell.
    * - DR-6
      - At ss in XNOR mode, a minimum N3 pulls OUT to about 0.7 V against

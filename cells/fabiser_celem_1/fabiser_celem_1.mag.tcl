@@ -107,6 +107,23 @@ set width  [expr {$sites * $::template::site_width}]
 
 # Pins on Metal2 tracks 1 to 3, across Metal1 tracks 3 and 4
 set pin_m1   {3 4}
+
+# The keeper gate (OUT_N) is contacted low, the forward gate (OUT) high,
+# so the two crossing Metal1 runs lie on separate heights.
+set lane_n [::template::m1_track_y 3]
+set lane_p [expr {([::template::m1_track_y 4] + [::template::m1_track_y 5]) / 2.0}]
+set lane_p_low [expr {$lane_p - $m1_width / 2}]
+
+# Both gate contacts lie beside Activ, which must stay clear of their
+# poly pads by Gat.d.
+set activ_n_top [expr {$n_low + max($w(keep_n), $s2_n, $w(fwd_n), $outn_n)}]
+set activ_p_low [expr {$p_high - max($w(keep_p), $s2_p, $w(fwd_p), $outn_p)}]
+if {$lane_n - $pad_half - $activ_n_top < $poly_to_activ - 1e-6} {
+    error "$cell: an nMOS of the keeper columns wider than [format %.2f [expr {$lane_n - $pad_half - $poly_to_activ - $n_low}]] um reaches the keeper gate contact, see $sizes_file"
+}
+if {$activ_p_low - ($lane_p + $pad_half) < $poly_to_activ - 1e-6} {
+    error "$cell: a pMOS of the keeper columns wider than [format %.2f [expr {$p_high - $lane_p - $pad_half - $poly_to_activ}]] um reaches the forward gate contact, see $sizes_file"
+}
 set pin_low  [expr {[::template::m1_track_y 3] - $pin_pad / 2}]
 set pin_high [expr {[::template::m1_track_y 4] + $pin_pad / 2}]
 
@@ -169,8 +186,8 @@ set vss_s1  [draw::sd_contacts nmos $x_s1 $n_cut0 $stack_n_top]
 set vdd_s1  [draw::sd_contacts pmos $x_s1 $stack_p_low $p_cut1]
 set out_n   [draw::sd_contacts nmos $x_out $n_cut0 $stack_n_top]
 set out_p   [draw::sd_contacts pmos $x_out $stack_p_low $p_cut1]
-set vss_s2  [draw::sd_contacts nmos $x_s2 $n_cut0 [expr {$n0 + $s2_n - $cover}]]
-set vdd_s2  [draw::sd_contacts pmos $x_s2 [expr {$p1 - $s2_p + $cover}] $p_cut1]
+set vss_s2  [draw::sd_contacts nmos $x_s2 $n_cut0 [expr {min($n0 + $s2_n - $cover, $lane_n - $m1_width / 2 - $m1_space - $m1_end)}]]
+set vdd_s2  [draw::sd_contacts pmos $x_s2 [expr {max($p1 - $s2_p + $cover, $lane_p_low + $m1_space + $m1_end)}] $p_cut1]
 set outn_nc [draw::sd_contacts nmos $x_outn $n_cut0 [expr {$n0 + $outn_n - $cover}]]
 set outn_pc [draw::sd_contacts pmos $x_outn [expr {$p1 - $outn_p + $cover}] $p_cut1]
 
@@ -226,12 +243,6 @@ draw::rect metal1 $out_left $strip_low $out_edge $y1
 # ----------------------------------------------------------------------
 # Keeper gates
 # ----------------------------------------------------------------------
-# The keeper gate (OUT_N) is contacted low, the forward gate (OUT) high,
-# so the two crossing Metal1 runs lie on separate heights.
-
-set lane_n [::template::m1_track_y 3]
-set lane_p [expr {([::template::m1_track_y 4] + [::template::m1_track_y 5]) / 2.0}]
-
 draw::poly_contact $k_pc $lane_n vertical
 celem::bridge $k_pc $lane_n $x_k $l(keep_n)
 lassign $outn_nc x0 y0 x1 y1

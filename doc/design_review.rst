@@ -158,4 +158,8 @@ holds the case.
        kind.
      - The command bench ``truth_celem_mixed`` in ``signoff run``, with the
        rows ``celem_truth_rows_mixed``, ``celem_fight_pulldown_mixed`` and
-       ``celem_fight_pullup_mixed``, and ``tests/truth_celem.test``.
+       ``celem_fight_pullup_mixed``, ``tests/truth_celem.test`` and
+       ``tests/truth_celem_mixed.test``. The planted fault
+       ``celem_keeper_short_nmos`` (keeper nMOS channel cut to 0.22 um)
+       passes the fights at tt and ss and is caught at ``mos_fs`` by
+       ``celem_fight_pullup_mixed``.

@@ -22,6 +22,10 @@ library is not signed off then. The unit tests close with a line of the
 form `N passed, N failed`, and failing tests that are kept on purpose are
 listed in `tests/misses` with their reason.
 
+The LEF, Liberty, Verilog models and schematics are generated and
+committed. `make update` copies freshly built ones over the committed
+files, and the `rebuilt` check of `signoff` compares the two in every run.
+
 ## 2 Tools
 
 The tools in the following table must be on `PATH`. `.ci/run` installs the

@@ -28,6 +28,9 @@ proc ::netlist::begin {sizes_file} {
             if {![dict exists $size $key] || ![string is double -strict [dict get $size $key]]} {
                 error "netlist: group $group in $sizes_file has no number for $key"
             }
+            if {[dict get $size $key] <= 0} {
+                error "netlist: size $key of group $group in $sizes_file is not a positive number"
+            }
         }
     }
     return $sizes

@@ -7,30 +7,13 @@
 set cell fabiser_celem_1
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. template magic.tcl]
+source [file join $here .. .. template netlist.tcl]
 
 set sizes_file [expr {[info exists env(FABISER_SIZES)] ? $env(FABISER_SIZES) : "$here/$cell.sizes.tcl"}]
 set build      [expr {[info exists env(FABISER_BUILD)] ? $env(FABISER_BUILD) : "build"}]
 
-if {![file readable $sizes_file]} {
-    error "$cell: cannot read sizes file $sizes_file"
-}
+netlist::begin $sizes_file
 namespace eval ::celem {}
-namespace eval ::sizes [list source $sizes_file]
-if {![info exists ::sizes::sizes]} {
-    error "$cell: $sizes_file sets no sizes"
-}
-
-proc ::celem::size {group key} {
-    global cell sizes_file
-    if {![dict exists $::sizes::sizes $group $key]} {
-        error "$cell: $sizes_file has no size $key for group $group"
-    }
-    set value [dict get $::sizes::sizes $group $key]
-    if {![string is double -strict $value] || $value <= 0} {
-        error "$cell: size $key of group $group in $sizes_file is not a positive number"
-    }
-    return $value
-}
 
 namespace upvar ::template \
     contact contact  activ_cover cover  contact_gate contact_gate \
@@ -46,8 +29,8 @@ lassign $pmos_zone p_low p_high
 # ----------------------------------------------------------------------
 
 foreach group {stack_n stack_p fwd_n fwd_p keep_n keep_p} {
-    set w($group) [celem::size $group w]
-    set l($group) [celem::size $group l]
+    set w($group) [netlist::size $group w]
+    set l($group) [netlist::size $group l]
 }
 set stack_l [expr {max($l(stack_n), $l(stack_p))}]
 set keep_l  [expr {max($l(keep_n), $l(keep_p))}]

@@ -7,12 +7,13 @@ ROOT     := $(abspath .)
 BUILD    := build
 CELLS    := fabiser_celem_1
 CONFIG   := signoff/fabiser.toml
-JOBS     ?= $(shell nproc)
+# nproc reads OMP_NUM_THREADS, which CI sets to 1 for ngspice.
+JOBS     ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all views cells extract lib block tests check signoff pending update clean
+.PHONY: all views cells extract lib block points tests check signoff pending update clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -45,6 +46,7 @@ pending:
 	@sed 's/^/  /' signoff/pending
 
 check: views
+	$(MAKE) points
 	$(MAKE) tests
 	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 

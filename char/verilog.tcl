@@ -102,13 +102,15 @@ proc ::verilog::model {spec delays_by_output} {
     append text "// Written by $generator from the typical Liberty, do not edit.\n"
     append text "// Delays are the table entries at [expr {$slew * 1000}] ps and [expr {$load * 1000}] fF.\n\n"
     append text "`timescale 1ns/1ps\n`celldefine\n"
-    append text "module $cell ([join $ports {, }]);\n"
+    append text "module $cell ([join $ports {, }]\n"
+    append text "`ifdef USE_POWER_PINS\n    , VDD, VSS\n`endif\n);\n"
     foreach pin $inputs {
         append text "    input  $pin;\n"
     }
     foreach pin $outputs {
         append text "    output $pin;\n"
     }
+    append text "`ifdef USE_POWER_PINS\n    inout  VDD;\n    inout  VSS;\n`endif\n"
 
     # state
     if {[cellspec::sequential $spec]} {

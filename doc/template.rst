@@ -134,6 +134,29 @@ seed, so a rebuilt LEF equals the committed one. ``make update-lef``
 copies the built LEF files to ``lef/``. ``lef/fabiser_site.lef`` holds
 the site.
 
+Every width, length and knob bound lies on the kit's manufacturing grid of
+0.005 um. The sizes loader of ``template/netlist.tcl`` refuses a value off
+the grid with an error that names the group and the sizes file, and it
+refuses a committed size that lies outside its knob. A value that Tcl reads
+a little off a grid step, such as 0.20499999, is taken as that step. The
+schematic carries each size exactly, with three decimals where the third
+is not zero (``w=0.205u``, ``w=0.20u``).
+
+3.1 Design points
+-----------------
+
+The sizing loop may ask for any point of a cell's knob box, so each cell
+with knobs has a fixed list of design points in
+``tests/cases/NAME.points``. ``make check`` runs ``tests/points.tcl``,
+which draws each point from its own sizes file with the cell rules above,
+in its own project folder under ``build/points/NAME/``. Each folder gets
+the pSD step, ``signoff extract`` (which proves LVS) and
+``signoff run --only drc,lvs,abutment,lef`` on a configuration written for
+it. A point listed as ``refused`` must stop the netlist or layout script
+with an error that names its sizes file and gives the listed reason.
+``tests/points.test`` judges every outcome against the list, one test a
+point.
+
 4 fabiser_celem_1
 =================
 
@@ -157,3 +180,10 @@ VSS    ground     rail           rail
 
 The cell has no Metal2. A keeper channel longer than 0.54 widens the cell to
 eight sites.
+
+The layout script refuses a pMOS wider than 0.77 in the keeper columns, and
+an nMOS wider than 0.56, because their Activ would reach a gate contact. Its
+design points are the two corners of the knob box, the two corners with
+strong stacks and weak keepers and the reverse, three points off the 0.01
+grid, the widest keeper devices the columns hold and one grid step past
+each, and a width between grid steps.

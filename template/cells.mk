@@ -20,19 +20,24 @@ update-spice: $(CELLS:%=$(BUILD)/spice/%.spice)
 # ----------------------------------------------------------------------
 # Rules of one cell
 # ----------------------------------------------------------------------
+# SIZES draws the cells from another sizes file, as the design points of
+# tests/points.tcl do in their own build folders.
+
+sizes_file = $(or $(SIZES),cells/$(1)/$(1).sizes.tcl)
+
 # Magic exits with 0 when a script it was given stops on an error, so the
 # script is sourced under catch and an error becomes exit status 1.
 
 define cell_rules
-$(BUILD)/spice/$(1).spice: cells/$(1)/$(1).net.tcl cells/$(1)/$(1).sizes.tcl template/netlist.tcl
+$(BUILD)/spice/$(1).spice: cells/$(1)/$(1).net.tcl $(call sizes_file,$(1)) template/netlist.tcl
 	@mkdir -p $(BUILD)/spice
-	tclsh cells/$(1)/$(1).net.tcl cells/$(1)/$(1).sizes.tcl $$@
+	tclsh cells/$(1)/$(1).net.tcl $(call sizes_file,$(1)) $$@
 
-$(BUILD)/gds/$(1).magic.gds $(BUILD)/lef/$(1).lef &: cells/$(1)/$(1).mag.tcl cells/$(1)/$(1).sizes.tcl $(TEMPLATE)
+$(BUILD)/gds/$(1).magic.gds $(BUILD)/lef/$(1).lef &: cells/$(1)/$(1).mag.tcl $(call sizes_file,$(1)) $(TEMPLATE)
 	@mkdir -p $(BUILD)/magic/$(1)
 	cd $(BUILD)/magic/$(1) && \
 	    echo 'if {[catch {source $(ROOT)/cells/$(1)/$(1).mag.tcl} message]} {puts stderr "$(1).mag.tcl: $$$$message"; exit 1}' | \
-	    FABISER_BUILD=$(ROOT)/$(BUILD) $(MAGIC) > magic.log 2>&1 || \
+	    FABISER_SIZES=$(ROOT)/$(call sizes_file,$(1)) FABISER_BUILD=$(ROOT)/$(BUILD) $(MAGIC) > magic.log 2>&1 || \
 	    { tail -n 3 magic.log >&2; echo "cells.mk: Magic failed on $(1), see $(BUILD)/magic/$(1)/magic.log" >&2; exit 1; }
 	@grep "^$(1):" $(BUILD)/magic/$(1)/magic.log
 

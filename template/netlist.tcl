@@ -5,35 +5,90 @@
 namespace eval ::netlist {
     variable devices {}
     variable sizes   {}
+    variable knobs   {}
     variable models  {n sg13_lv_nmos p sg13_lv_pmos}
+
+    # manufacturing grid of the kit, in nm
+    variable grid_nm 5
+}
+
+# ----------------------------------------------------------------------
+# Sizes file
+# ----------------------------------------------------------------------
+
+# A size on the kit's grid, written as the schematic carries it: three
+# decimals in um, or two where the third is 0 (0.205, 0.20, 1.00).
+proc ::netlist::on_grid {value what file} {
+    variable grid_nm
+    if {![string is double -strict $value] || $value <= 0} {
+        error "netlist: $what in $file is not a positive number"
+    }
+    set steps [expr {round($value * 1000.0 / $grid_nm)}]
+    if {abs($value * 1000.0 - $steps * $grid_nm) > 1e-3} {
+        error "netlist: $what = $value in $file is off the kit's [format %.3f [expr {$grid_nm / 1000.0}]] um grid"
+    }
+    set text [format %.3f [expr {$steps * $grid_nm / 1000.0}]]
+    if {[string index $text end] eq "0"} {
+        set text [string range $text 0 end-1]
+    }
+    return $text
 }
 
 proc ::netlist::begin {sizes_file} {
     variable devices
     variable sizes
+    variable knobs
     if {![file readable $sizes_file]} {
         error "netlist: cannot read sizes file $sizes_file"
     }
     set devices {}
-    set sizes [namespace eval ::netlist::load [list apply {{file} {
+    lassign [namespace eval ::netlist::load [list apply {{file} {
         source $file
         if {![info exists sizes]} {
             error "netlist: $file sets no sizes"
         }
-        return $sizes
-    }} $sizes_file]]
+        if {![info exists knobs]} {
+            set knobs {}
+        }
+        return [list $sizes $knobs]
+    }} $sizes_file]] given given_knobs
     namespace delete ::netlist::load
-    foreach {group size} $sizes {
+
+    set sizes {}
+    foreach {group size} $given {
         foreach key {w l} {
             if {![dict exists $size $key] || ![string is double -strict [dict get $size $key]]} {
                 error "netlist: group $group in $sizes_file has no number for $key"
             }
-            if {[dict get $size $key] <= 0} {
-                error "netlist: size $key of group $group in $sizes_file is not a positive number"
-            }
+            dict set sizes $group $key [on_grid [dict get $size $key] "size $key of group $group" $sizes_file]
         }
     }
+
+    # The loop searches each knob between its bounds, which hold the
+    # committed size and lie on the grid too.
+    set knobs {}
+    foreach knob $given_knobs {
+        if {[llength $knob] != 4} {
+            error "netlist: knob \"$knob\" in $sizes_file is not {group key low high}"
+        }
+        lassign $knob group key low high
+        if {![dict exists $sizes $group] || $key ni {w l}} {
+            error "netlist: knob $group $key in $sizes_file names no size"
+        }
+        set low  [on_grid $low  "low bound of knob $group $key" $sizes_file]
+        set high [on_grid $high "high bound of knob $group $key" $sizes_file]
+        set value [dict get $sizes $group $key]
+        if {$low > $value || $value > $high} {
+            error "netlist: size $key = $value of group $group in $sizes_file lies outside its knob, $low to $high"
+        }
+        lappend knobs [list $group $key $low $high]
+    }
     return $sizes
+}
+
+proc ::netlist::knobs {} {
+    variable knobs
+    return $knobs
 }
 
 proc ::netlist::size {group key} {
@@ -53,7 +108,7 @@ proc ::netlist::mos {name type drain gate source bulk group} {
     }
     set w [size $group w]
     set l [size $group l]
-    lappend devices [format "X%s %s %s %s %s %s w=%.2fu l=%.2fu ng=1 m=1" \
+    lappend devices [format "X%s %s %s %s %s %s w=%su l=%su ng=1 m=1" \
         $name $drain $gate $source $bulk [dict get $models $type] $w $l]
 }
 

@@ -37,5 +37,100 @@ test netlist-sizes-1.5 {a missing file is refused with its name} -body {
     netlist::begin [file join [temporaryDirectory] absent.sizes.tcl]
 } -returnCodes error -match glob -result {*cannot read sizes file *absent.sizes.tcl}
 
-file delete -force [file join [temporaryDirectory] trial.sizes.tcl]
+# ----------------------------------------------------------------------
+# Grid
+# ----------------------------------------------------------------------
+
+test netlist-grid-1.1 {a width of 0.205 um stays 0.205} -body {
+    netlist::begin [sizes_file {set sizes {fwd {w 0.205 l 0.13}}}]
+    netlist::size fwd w
+} -result 0.205
+
+test netlist-grid-1.2 {a width of 0.2025 um is refused, naming the group and the file} -body {
+    netlist::begin [sizes_file {set sizes {fwd {w 0.2025 l 0.13}}}]
+} -returnCodes error -match glob -result {*size w of group fwd = 0.2025 in *trial.sizes.tcl is off the kit's 0.005 um grid}
+
+test netlist-grid-1.3 {a length off the grid is refused} -body {
+    netlist::begin [sizes_file {set sizes {keep {w 0.15 l 0.502}}}]
+} -returnCodes error -match glob -result {*size l of group keep = 0.502 in *trial.sizes.tcl is off the kit's 0.005 um grid}
+
+test netlist-grid-1.4 {a size read as 0.20499999 lands on 0.205} -body {
+    netlist::begin [sizes_file {set sizes {fwd {w 0.20499999 l 0.13}}}]
+    netlist::size fwd w
+} -result 0.205
+
+test netlist-grid-1.5 {a size computed in floating point lands on its grid step} -body {
+    netlist::begin [sizes_file "set sizes {fwd {w [expr {0.1 + 0.2}] l [expr {0.13 * 3}]}}"]
+    list [netlist::size fwd w] [netlist::size fwd l]
+} -result {0.30 0.39}
+
+test netlist-grid-1.6 {the schematic carries 0.205 and 0.20 as given} -body {
+    netlist::begin [sizes_file {set sizes {a {w 0.205 l 0.13} b {w 0.2 l 1}}}]
+    netlist::mos M1 n d g s b a
+    netlist::mos M2 p d g s b b
+    set file [netlist::write trial {d g s b} [file join [temporaryDirectory] trial.spice] netlist.test]
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    regexp -all -inline {w=\S+ l=\S+} $text
+} -result {{w=0.205u l=0.13u} {w=0.20u l=1.00u}}
+
+# ----------------------------------------------------------------------
+# Knobs
+# ----------------------------------------------------------------------
+
+test netlist-knobs-1.1 {knob bounds are read on the grid} -body {
+    netlist::begin [sizes_file {
+        set sizes {fwd {w 0.2 l 0.13}}
+        set knobs {{fwd w 0.15 0.405}}
+    }]
+    netlist::knobs
+} -result {{fwd w 0.15 0.405}}
+
+test netlist-knobs-1.2 {a knob bound off the grid is refused} -body {
+    netlist::begin [sizes_file {
+        set sizes {fwd {w 0.2 l 0.13}}
+        set knobs {{fwd w 0.15 0.4025}}
+    }]
+} -returnCodes error -match glob -result {*high bound of knob fwd w = 0.4025 in *trial.sizes.tcl is off the kit's 0.005 um grid}
+
+test netlist-knobs-1.3 {a committed size just below its knob is refused} -body {
+    netlist::begin [sizes_file {
+        set sizes {fwd {w 0.145 l 0.13}}
+        set knobs {{fwd w 0.15 0.40}}
+    }]
+} -returnCodes error -match glob -result {*size w = 0.145 of group fwd in *trial.sizes.tcl lies outside its knob, 0.15 to 0.40}
+
+test netlist-knobs-1.4 {a committed size just above its knob is refused} -body {
+    netlist::begin [sizes_file {
+        set sizes {fwd {w 0.405 l 0.13}}
+        set knobs {{fwd w 0.15 0.40}}
+    }]
+} -returnCodes error -match glob -result {*size w = 0.405 of group fwd in *trial.sizes.tcl lies outside its knob, 0.15 to 0.40}
+
+test netlist-knobs-1.5 {a knob of an unknown group is refused} -body {
+    netlist::begin [sizes_file {
+        set sizes {fwd {w 0.2 l 0.13}}
+        set knobs {{keep l 0.13 1.00}}
+    }]
+} -returnCodes error -match glob -result {*knob keep l in *trial.sizes.tcl names no size}
+
+test netlist-knobs-1.6 {a garbled knob is refused} -body {
+    netlist::begin [sizes_file {
+        set sizes {fwd {w 0.2 l 0.13}}
+        set knobs {{fwd w 0.15}}
+    }]
+} -returnCodes error -match glob -result {*knob "fwd w 0.15" in *trial.sizes.tcl is not {group key low high}}
+
+test netlist-knobs-1.7 {the committed sizes of every cell lie in their knobs} -body {
+    set outside {}
+    foreach file [glob [file join $root cells * *.sizes.tcl]] {
+        if {[catch {netlist::begin $file} message]} {
+            lappend outside $message
+        }
+    }
+    set outside
+} -result {}
+
+file delete -force [file join [temporaryDirectory] trial.sizes.tcl] [file join [temporaryDirectory] trial.spice]
 cleanupTests

@@ -95,7 +95,9 @@ set pin_m1   {3 4}
 # so the two crossing Metal1 runs lie on separate heights.
 set lane_n [::template::m1_track_y 3]
 set lane_p [expr {([::template::m1_track_y 4] + [::template::m1_track_y 5]) / 2.0}]
-set lane_p_low [expr {$lane_p - $m1_width / 2}]
+# Top of the forward gate contact's Metal1, which lies diagonally near
+# the S2 pMOS contacts
+set lane_p_top [expr {$lane_p + $contact / 2 + $m1_end}]
 
 # Both gate contacts lie beside Activ, which must stay clear of their
 # poly pads by Gat.d.
@@ -170,7 +172,7 @@ set vdd_s1  [draw::sd_contacts pmos $x_s1 $stack_p_low $p_cut1]
 set out_n   [draw::sd_contacts nmos $x_out $n_cut0 $stack_n_top]
 set out_p   [draw::sd_contacts pmos $x_out $stack_p_low $p_cut1]
 set vss_s2  [draw::sd_contacts nmos $x_s2 $n_cut0 [expr {min($n0 + $s2_n - $cover, $lane_n - $m1_width / 2 - $m1_space - $m1_end)}]]
-set vdd_s2  [draw::sd_contacts pmos $x_s2 [expr {max($p1 - $s2_p + $cover, $lane_p_low + $m1_space + $m1_end)}] $p_cut1]
+set vdd_s2  [draw::sd_contacts pmos $x_s2 [expr {max($p1 - $s2_p + $cover, $lane_p_top + $m1_space + $m1_end)}] $p_cut1]
 set outn_nc [draw::sd_contacts nmos $x_outn $n_cut0 [expr {$n0 + $outn_n - $cover}]]
 set outn_pc [draw::sd_contacts pmos $x_outn [expr {$p1 - $outn_p + $cover}] $p_cut1]
 

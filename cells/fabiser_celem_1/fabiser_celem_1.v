@@ -6,10 +6,18 @@
 
 `timescale 1ns/1ps
 `celldefine
-module fabiser_celem_1 (IN1, IN2, OUT);
+module fabiser_celem_1 (IN1, IN2, OUT
+`ifdef USE_POWER_PINS
+    , VDD, VSS
+`endif
+);
     input  IN1;
     input  IN2;
     output OUT;
+`ifdef USE_POWER_PINS
+    inout  VDD;
+    inout  VSS;
+`endif
     reg    IQ;
 
     always @(IN1 or IN2)

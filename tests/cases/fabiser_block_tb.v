@@ -1,0 +1,45 @@
+// ----------------------------------------------------------------------
+// fabiser_block_tb.v   Gate-level testbench of the routed block's netlist
+// ----------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module fabiser_block_tb;
+
+    reg  [3:0] req;
+    wire       done;
+    wire       VDD = 1'b1;
+    wire       VSS = 1'b0;
+    integer    errors = 0;
+
+    fabiser_block dut (.req(req), .done(done), .VDD(VDD), .VSS(VSS));
+
+    task expect_done(input [3:0] value, input expected);
+        begin
+            req = value;
+            #5;
+            if (done !== expected) begin
+                $display("req %b: done is %b, expected %b", value, done, expected);
+                errors = errors + 1;
+            end
+        end
+    endtask
+
+    // done rises once every request is 1 and falls once every one is 0,
+    // while each C-element of the trees holds as long as its inputs differ
+    initial begin
+        expect_done(4'b0000, 1'b0);
+        expect_done(4'b0101, 1'b0);
+        expect_done(4'b1110, 1'b0);
+        expect_done(4'b1111, 1'b1);
+        expect_done(4'b0111, 1'b1);
+        expect_done(4'b0011, 1'b1);
+        expect_done(4'b0000, 1'b0);
+        if (errors == 0)
+            $display("fabiser_block_tb: PASS");
+        else
+            $display("fabiser_block_tb: FAIL, %0d errors", errors);
+        $finish;
+    end
+
+endmodule

@@ -14,13 +14,18 @@ below. Built files go to `build/`, which git ignores.
 | Command | Work |
 |---|---|
 | `make` | builds every cell and view: schematics, layout, extracted netlists, LEF, Liberty, Verilog and the routed block. Once the sizing loop exists, it also runs the loop on `fabiser_biser_1` with its default budget. |
-| `make check` | builds what CI builds, runs the unit tests and `signoff run signoff/fabiser.toml`, and prints `signoff/pending`. `.ci/run` calls it. |
+| `make check` | builds what CI builds, draws and checks the design points of `tests/cases/`, runs the unit tests and `signoff run signoff/fabiser.toml`, and prints `signoff/pending`. `.ci/run` calls it. |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed stands in `signoff/pending`, and the
 library is not signed off then. The unit tests close with a line of the
 form `N passed, N failed`, and failing tests that are kept on purpose are
 listed in `tests/misses` with their reason.
+
+The Verilog models have the ports of the kit's own models. Defining
+`USE_POWER_PINS` adds VDD and VSS, so that a structural netlist that
+connects them, such as the routed block's, runs in a gate-level
+simulation.
 
 The LEF, Liberty, Verilog models and schematics are generated and
 committed. `make update` copies freshly built ones over the committed
@@ -41,6 +46,7 @@ that is missing.
 | ngspice 45 | benches and characterisation, one thread a run |
 | OpenROAD and OpenROAD-flow-scripts | routed block, with the kit's platform under `$FLOW_HOME` |
 | Yosys | Liberty check inside `signoff` |
+| Icarus Verilog 13 | gate-level simulation of the block's netlist in the unit tests |
 | tclsh 8.6, tcllib, tcltest | netlists, characteriser, benches and unit tests |
 | Python with pytest and the klayout module | tests of the KLayout steps, named by `$PYTHON_EXE` |
 | GNU make | the two commands |

@@ -3,11 +3,17 @@
 // ----------------------------------------------------------------------
 // Two C-element trees take the same four requests. A third C-element
 // votes between them, so an upset in one tree never reaches done. The
-// last C-element has both inputs tied and restores the polarity.
+// last C-element has both inputs tied and restores the polarity. Two
+// reconfigurable C-elements take done and done_n as both input pairs: as
+// C-elements (mode = 1) they give done_n and done again, as XNOR gates
+// (mode = 0) a constant 1.
 
 module fabiser_block (
     input  [3:0] req,
+    input        mode,
     output       done,
+    output       check_n,
+    output       check,
     inout        VDD,
     inout        VSS
 );
@@ -29,5 +35,11 @@ module fabiser_block (
     // vote and output
     fabiser_celem_1 vote    (.IN1(a_all),  .IN2(b_all),  .OUT(done_n), .VDD(VDD), .VSS(VSS));
     fabiser_celem_1 restore (.IN1(done_n), .IN2(done_n), .OUT(done),   .VDD(VDD), .VSS(VSS));
+
+    // reconfigurable C-elements
+    fabiser_rcelem_1 check_a (.IN1(done), .IN1_N(done_n), .IN2(done), .IN2_N(done_n),
+                              .B2(mode), .OUT(check_n), .VDD(VDD), .VSS(VSS));
+    fabiser_rcelem_1 check_b (.IN1(done_n), .IN1_N(done), .IN2(done_n), .IN2_N(done),
+                              .B2(mode), .OUT(check), .VDD(VDD), .VSS(VSS));
 
 endmodule

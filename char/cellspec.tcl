@@ -112,11 +112,16 @@ proc ::cellspec::Declare_leakage {when} {
     dict lappend current leakage $when
 }
 
-# Per-cell settings: loads (pF index), max_capacitance (pF).
+# Per-cell settings: loads (pF index), max_capacitance (pF), settle (ns
+# after an edge and ns per pF of load).
 proc ::cellspec::Declare_option {key value} {
     variable current
-    if {$key ni {loads max_capacitance}} {
+    if {$key ni {loads max_capacitance settle}} {
         error "unknown option $key"
+    }
+    if {$key eq "settle" && ([llength $value] != 2
+            || ![string is double -strict [lindex $value 0]] || ![string is double -strict [lindex $value 1]])} {
+        error "option settle needs ns and ns per pF, not \"$value\""
     }
     dict set current options $key $value
 }
@@ -309,6 +314,32 @@ proc ::cellspec::legal_values {spec values} {
     evaluate [dict get $spec legal] $values
 }
 
+# The inputs that switch with pin from these values, so that the values
+# after the edge stay legal: none where the pin alone keeps them legal,
+# else the one input whose flip restores them (a pin and its complement).
+proc ::cellspec::partners {spec values pin} {
+    set after [dict replace $values $pin [expr {![dict get $values $pin]}]]
+    if {[legal_values $spec $after]} {
+        return {}
+    }
+    foreach other [inputs $spec] {
+        if {$other eq $pin} { continue }
+        set both [dict replace $after $other [expr {![dict get $after $other]}]]
+        if {[legal_values $spec $both]} {
+            return [list $other]
+        }
+    }
+    return -code error "cellspec: no legal edge of $pin from [Show $values] in [dict get $spec name]"
+}
+
+# Values after an edge of pin, its partners switching with it.
+proc ::cellspec::flip {spec values pin} {
+    foreach name [concat [list $pin] [partners $spec $values $pin]] {
+        dict set values $name [expr {![dict get $values $name]}]
+    }
+    return $values
+}
+
 # Every assignment of the pins, first pin most significant.
 proc ::cellspec::assignments {pins} {
     set result {}
@@ -337,15 +368,16 @@ proc ::cellspec::side_states {spec arc edge} {
     set result {}
     foreach side [assignments $others] {
         set before [dict merge $side [list $related $from]]
-        set after  [dict merge $side [list $related [expr {!$from}]]]
-        if {![legal_values $spec $before] || ![legal_values $spec $after]} { continue }
+        if {![legal_values $spec $before]} { continue }
         if {![evaluate $when $before]} { continue }
+        set after [flip $spec $before $related]
         foreach q [stable_states $spec $before] {
             set old [output_value $spec $output $before $q]
             set q_after [settle $spec $after $q]
             set new [output_value $spec $output $after $q_after]
             if {$old == $new} { continue }
-            lappend result [dict create before $before q $q out [expr {$new ? "rise" : "fall"}]]
+            lappend result [dict create before $before q $q out [expr {$new ? "rise" : "fall"}] \
+                partners [partners $spec $before $related]]
         }
     }
     return $result
@@ -358,10 +390,10 @@ proc ::cellspec::pin_states {spec pin edge} {
     set result {}
     foreach side [assignments $others] {
         set before [dict merge $side [list $pin $from]]
-        set after  [dict merge $side [list $pin [expr {!$from}]]]
-        if {![legal_values $spec $before] || ![legal_values $spec $after]} { continue }
+        if {![legal_values $spec $before]} { continue }
+        set moved [partners $spec $before $pin]
         foreach q [stable_states $spec $before] {
-            lappend result [dict create before $before q $q]
+            lappend result [dict create before $before q $q partners $moved]
         }
     }
     return $result
@@ -407,8 +439,9 @@ proc ::cellspec::leakage_state {spec when} {
 # ----------------------------------------------------------------------
 
 # Input vectors that lead to the target values with state q, one pin
-# changing at a time, the fixed pins never moving. The first vector
-# forces q whatever the state was at power-up.
+# changing at a time (with its complement where legal asks for it), the
+# fixed pins never moving. The first vector forces q whatever the state
+# was at power-up.
 proc ::cellspec::precondition {spec target q fixed} {
     if {![sequential $spec]} {
         return [list $target]
@@ -435,9 +468,22 @@ proc ::cellspec::precondition {spec target q fixed} {
         }
         foreach pin $free {
             set previous [dict replace $values $pin [expr {![dict get $values $pin]}]]
+            if {![legal_values $spec $previous]} {
+                # a pin and its complement move together
+                set found 0
+                foreach other $free {
+                    if {$other eq $pin} { continue }
+                    set both [dict replace $previous $other [expr {![dict get $previous $other]}]]
+                    if {[legal_values $spec $both]} {
+                        set previous $both
+                        set found 1
+                        break
+                    }
+                }
+                if {!$found} { continue }
+            }
             set key [Key $previous]
             if {[dict exists $seen $key]} { continue }
-            if {![legal_values $spec $previous]} { continue }
             if {[settle $spec $previous $q] != $q} { continue }
             dict set seen $key $values
             lappend queue $previous

@@ -45,14 +45,28 @@ proc ::characterise::jobs {spec corner netlist ports root} {
     set cell [dict get $spec name]
     set dir  [file join $root $corner $cell]
     set jobs {}
+    # Arcs split by when share their pins, so the count runs over all of
+    # them. An edge of a pin and the opposite edge of its complement are one
+    # stimulus, whose 50% points coincide, so the second arc reads the
+    # first one's run.
+    set count {}
+    set runs {}
     foreach arc [dict get $spec arcs] {
         foreach edge {rise fall} {
-            set index 0
+            set prefix arc_[dict get $arc related]_[dict get $arc output]_$edge
             foreach state [cellspec::side_states $spec $arc $edge] {
-                set name arc_[dict get $arc related]_[dict get $arc output]_${edge}_$index
-                lappend jobs [measure::arc_job $spec $arc $edge $state $corner $netlist $ports \
+                dict incr count $prefix
+                set name ${prefix}_[expr {[dict get $count $prefix] - 1}]
+                set job [measure::arc_job $spec $arc $edge $state $corner $netlist $ports \
                     [file join $dir $name]]
-                incr index
+                set stimulus [dict get $job stimulus]
+                if {[dict exists $runs $stimulus]} {
+                    dict set job dir [dict get $runs $stimulus]
+                    dict set job shared 1
+                } else {
+                    dict set runs $stimulus [dict get $job dir]
+                }
+                lappend jobs $job
             }
         }
     }
@@ -150,11 +164,16 @@ proc ::characterise::arc_tables {spec arc corner jobs results} {
     set loads [measure::loads $spec]
     set timing [dict create related $related sense $sense when [dict get $arc when] tables {}]
     set power  [dict create related $related when [dict get $arc when] tables {}]
+    if {[llength [dict get $measured rise]] + [llength [dict get $measured fall]] == 0} {
+        error "characterise: [dict get $spec file]: no side state lets $related move\
+            [dict get $arc output] when \"[dict get $arc when]\""
+    }
+
+    # An arc split by when may move the output one way only.
     foreach out {rise fall} {
         set tables [dict get $measured $out]
         if {[llength $tables] == 0} {
-            error "characterise: [dict get $spec file]: no side state lets $related move\
-                [dict get $arc output] to $out"
+            continue
         }
         foreach {kind name} [list delay cell_$out slew ${out}_transition energy ${out}_power] {
             set values [measure::slowest [lmap table $tables {dict get $table $kind}]]
@@ -229,6 +248,7 @@ proc ::characterise::main {argv} {
     dict for {cell by_corner} $all_jobs {
         dict for {corner jobs} $by_corner {
             foreach job $jobs {
+                if {[dict exists $job shared]} { continue }
                 dict set job name [dict get $job dir]
                 lappend flat $job
             }

@@ -45,6 +45,18 @@ proc ::measure::loads {spec} {
     return $loads
 }
 
+# Time after an edge until the output has settled, ns and ns per pF: the
+# template's, or the cell's own where a weak device drives an edge.
+proc ::measure::settle {spec} {
+    variable settle_ns
+    variable settle_ns_pf
+    set result [list $settle_ns $settle_ns_pf]
+    if {[dict exists $spec options settle]} {
+        set result [dict get $spec options settle]
+    }
+    return $result
+}
+
 proc ::measure::Number {value} {
     format %.6g $value
 }
@@ -134,28 +146,41 @@ proc ::measure::check_ports {spec ports netlist} {
 # Arc decks
 # ----------------------------------------------------------------------
 
+# Levels after the edge: the related pin's, and the opposite one of each
+# complement that switches with it.
+proc ::measure::Edges {state related to} {
+    set edges [list $related $to]
+    foreach pin [dict get $state partners] {
+        dict set edges $pin [expr {![dict get $state before $pin]}]
+    }
+    return $edges
+}
+
 # One deck a side state and edge, with every slew and load in turn.
 proc ::measure::arc_job {spec arc edge state corner netlist ports dir} {
     variable slews
     variable move_ns
-    variable settle_ns
-    variable settle_ns_pf
     variable max_step_ns
     set vdd     [dict get [corner $corner] vdd]
     set related [dict get $arc related]
     set output  [dict get $arc output]
-    set path    [cellspec::precondition $spec [dict get $state before] [dict get $state q] [list $related]]
+    set moved   [dict get $state partners]
+    set path    [cellspec::precondition $spec [dict get $state before] [dict get $state q] \
+        [concat [list $related] $moved]]
     set edge_ns [expr {[llength $path] * $move_ns}]
     set to      [expr {$edge eq "rise" ? 1 : 0}]
+    set edges   [Edges $state $related $to]
     set out     [dict get $state out]
     set half    [expr {$vdd / 2.0}]
     set low     [expr {0.2 * $vdd}]
     set high    [expr {0.8 * $vdd}]
     set loads   [loads $spec]
+    lassign [settle $spec] settle_ns settle_ns_pf
 
     set text [header [dict get $spec name] "arc $related $edge to $output $out" $corner $netlist]
-    append text [instance "" $spec $ports $path $vdd [list $related $to] $edge_ns \
+    set sources [instance "" $spec $ports $path $vdd $edges $edge_ns \
         [expr {[lindex $slews 0] / 0.6}] pulse]
+    append text $sources
     append text "cload $output 0 [lindex $loads 0]p\n\n"
     append text ".control\nset num_threads=1\n"
     set keys {}
@@ -165,10 +190,11 @@ proc ::measure::arc_job {spec arc edge state corner netlist ports dir} {
         set j 0
         foreach load $loads {
             set end  [expr {$edge_ns + $ramp + $settle_ns + $settle_ns_pf * $load}]
-            set from [expr {$to ? 0 : $vdd}]
             append text "\n* slew $slew load $load\n"
-            append text "alter @v$related\[pulse\] = \[ $from [expr {$to * $vdd}] [Number $edge_ns]n\
-                [Number $ramp]n [Number $ramp]n 1 2 \]\n"
+            dict for {pin level} $edges {
+                append text "alter @v$pin\[pulse\] = \[ [expr {$level ? 0 : $vdd}] [expr {$level * $vdd}]\
+                    [Number $edge_ns]n [Number $ramp]n [Number $ramp]n 1 2 \]\n"
+            }
             append text "alter cload = [Number $load]p\n"
             append text "tran [Number $max_step_ns]n [Number $end]n 0 [Number $max_step_ns]n\n"
             append text "meas tran delay trig v($related) val=$half $edge=1 td=[Number $edge_ns]n\
@@ -194,13 +220,13 @@ proc ::measure::arc_job {spec arc edge state corner netlist ports dir} {
     }
     append text "quit\n.endc\n.end\n"
     return [dict create name [file tail $dir] dir $dir deck $text keys $keys kind arc \
-        arc $arc edge $edge state $state edge_ns $edge_ns slews $slews loads $loads]
+        arc $arc edge $edge state $state edge_ns $edge_ns slews $slews loads $loads \
+        settle [list $settle_ns $settle_ns_pf] stimulus [list $corner $output $sources]]
 }
 
 # Tables of one arc job: delay, slew (ns) and internal energy (pJ).
 proc ::measure::arc_tables {job results corner} {
-    variable settle_ns
-    variable settle_ns_pf
+    lassign [dict get $job settle] settle_ns settle_ns_pf
     set vdd    [dict get [corner $corner] vdd]
     set out    [dict get $job state out]
     set target [expr {$out eq "rise" ? $vdd : 0.0}]
@@ -272,9 +298,8 @@ proc ::measure::pin_job {spec pin edge corner netlist ports dir} {
     variable move_ns
     variable pin_slew_ns
     variable pin_load_pf
-    variable settle_ns
-    variable settle_ns_pf
     variable max_step_ns
+    lassign [settle $spec] settle_ns settle_ns_pf
     set vdd    [dict get [corner $corner] vdd]
     set states [cellspec::pin_states $spec $pin $edge]
     set to     [expr {$edge eq "rise" ? 1 : 0}]
@@ -292,8 +317,8 @@ proc ::measure::pin_job {spec pin edge corner netlist ports dir} {
     set text [header [dict get $spec name] "capacitance of $pin, $edge" $corner $netlist]
     set keys {}
     set k 0
-    foreach path $paths {
-        append text [instance k${k}_ $spec $ports $path $vdd [list $pin $to] $edge_ns $ramp]
+    foreach path $paths state $states {
+        append text [instance k${k}_ $spec $ports $path $vdd [Edges $state $pin $to] $edge_ns $ramp]
         foreach output [cellspec::outputs $spec] {
             append text "ck${k}_$output k${k}_$output 0 [Number $pin_load_pf]p\n"
         }

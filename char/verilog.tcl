@@ -54,11 +54,16 @@ proc ::verilog::delays {statements cell output} {
     set result {}
     foreach timing [liberty::groups [lindex $pin 0 3] timing] {
         set related [liberty::attribute $timing related_pin]
+        # A timing group split by when may hold one edge only.
         set pair {}
         foreach kind {cell_rise cell_fall} {
             set tables [liberty::groups [lindex $timing 3] $kind]
-            if {[llength $tables] != 1} {
-                error "verilog: $cell $related to $output has no $kind table"
+            if {[llength $tables] > 1} {
+                error "verilog: $cell $related to $output has [llength $tables] $kind tables in one group"
+            }
+            if {[llength $tables] == 0} {
+                lappend pair ""
+                continue
             }
             set table [liberty::table_of [lindex $tables 0]]
             set row    [Nearest [dict get $table index_1] $slew]
@@ -70,11 +75,26 @@ proc ::verilog::delays {statements cell output} {
             lappend pair $value
         }
         if {[dict exists $result $related]} {
-            set old [dict get $result $related]
-            set pair [list [expr {max([lindex $old 0], [lindex $pair 0])}] \
-                           [expr {max([lindex $old 1], [lindex $pair 1])}]]
+            set merged {}
+            foreach old [dict get $result $related] new $pair {
+                if {$old eq ""} {
+                    lappend merged $new
+                } elseif {$new eq ""} {
+                    lappend merged $old
+                } else {
+                    lappend merged [expr {max($old, $new)}]
+                }
+            }
+            set pair $merged
         }
         dict set result $related $pair
+    }
+    dict for {related pair} $result {
+        foreach value $pair kind {cell_rise cell_fall} {
+            if {$value eq ""} {
+                error "verilog: $cell $related to $output has no $kind table"
+            }
+        }
     }
     return $result
 }
@@ -140,7 +160,15 @@ proc ::verilog::model {spec delays_by_output} {
             }
             append text "            $width'b$bits: $action\n"
         }
-        append text "            default: $node = 1'bx;\n"
+
+        # Where inputs are legal only in pairs, a pair that switches passes
+        # through an illegal vector for a moment; the state keeps its value
+        # there and only the output shows x.
+        if {[dict get $spec legal] eq ""} {
+            append text "            default: $node = 1'bx;\n"
+        } else {
+            append text "            default: ;\n"
+        }
         append text "        endcase\n\n"
     } else {
         append text "\n"
@@ -149,10 +177,14 @@ proc ::verilog::model {spec delays_by_output} {
     # outputs
     foreach output $outputs {
         if {[dict exists $spec function $output]} {
-            append text "    assign $output = [expression [dict get $spec function $output]];\n"
+            set value [expression [dict get $spec function $output]]
         } else {
-            append text "    assign $output = [expression [dict get $spec state_function $output]];\n"
+            set value [expression [dict get $spec state_function $output]]
         }
+        if {[dict get $spec legal] ne ""} {
+            set value "([expression [dict get $spec legal]]) ? $value : 1'bx"
+        }
+        append text "    assign $output = $value;\n"
     }
 
     # timing

@@ -49,8 +49,12 @@ pSD band           0 to W             -0.18 to 0.18      added by the pSD step
 pSD band           0 to W             1.58 to 3.18       added by the pSD step
 =================  =================  =================  =================================
 
-Tie contacts sit at a 0.34 pitch, as many as fit in the tie, and are
-centred in it.
+Tie contacts sit on every site boundary inside the cell that the tie
+holds, 0.48 apart, as the kit's cells place theirs. Cells in rows that
+share a rail then put their tie contacts on the same spots whatever their
+widths. At a pitch of 0.34, as first planned, the contacts of a 3.36 wide
+and an 8.64 wide cell overlapped into bars under a shared rail (CntB.a1,
+CntB.b and CntB.b2 in the abutment check of ``signoff``).
 
 1.3 Devices
 -----------

@@ -100,14 +100,17 @@ proc ::draw::diffusion {kind x0 y0 x1 y1} {
 
 # One gate column shared by an nMOS and a pMOS device. Each range is the
 # Activ the gate crosses; the poly is capped beyond both and joined
-# half way between them.
-proc ::draw::gate_column {x0 n_length n_range p_length p_range} {
+# half way between them. Each half starts at its own x, the column's x0
+# unless given.
+proc ::draw::gate_column {x0 n_length n_range p_length p_range {n_x ""} {p_x ""}} {
     set cap $::template::poly_endcap
     lassign $n_range n0 n1
     lassign $p_range p0 p1
+    if {$n_x eq ""} { set n_x $x0 }
+    if {$p_x eq ""} { set p_x $x0 }
     set middle [expr {($n1 + $p0) / 2.0}]
-    rect poly $x0 [expr {$n0 - $cap}] [expr {$x0 + $n_length}] $middle
-    rect poly $x0 $middle [expr {$x0 + $p_length}] [expr {$p1 + $cap}]
+    rect poly $n_x [expr {$n0 - $cap}] [expr {$n_x + $n_length}] $middle
+    rect poly $p_x $middle [expr {$p_x + $p_length}] [expr {$p1 + $cap}]
 }
 
 # Source or drain contacts in one column: as many as fit between y0 and
@@ -146,6 +149,229 @@ proc ::draw::poly_contact {x y {direction horizontal}} {
 }
 
 # ----------------------------------------------------------------------
+# Rows of columns
+# ----------------------------------------------------------------------
+# A cell's devices stand in columns, left to right, alternately diffusion
+# and gate columns:
+#   {d NAME PNET NNET ?EXTRA?}       diffusion, one net a row
+#   {g NAME PGROUP NGROUP ?OPTIONS?}  gate, one size group a row
+# A net is contacted, "-" for shared diffusion with no contact, "=" for
+# the same with a contact's width (room for two gate contacts side by
+# side), or "" for no diffusion. A group is "" where the row has no
+# device there. OPTIONS may hold align, a dict of row (p or n) to left or
+# right for a device shorter than its column, and split 1 for a column
+# whose two devices take different gate nets. nMOS stand at the bottom of
+# their zone and pMOS at the top. Returns a dict of column name to its
+# geometry, and under "" the cell's right edge and the column names.
+# EXTRA widens the stretch after a diffusion column's contact, to put the
+# columns after it on the Metal2 grid.
+
+proc ::draw::Row_device {group} {
+    if {$group eq ""} {
+        return {}
+    }
+    return [list [::netlist::size $group w] [::netlist::size $group l]]
+}
+
+# Gate to diffusion: wider where the Activ widens next to the gate, so
+# the field poly beside the narrow channel keeps Gat.d to the step.
+proc ::draw::Row_gap {width height} {
+    if {$width < $height - 1e-6} {
+        return [expr {max($::template::contact_gate, $::template::poly_to_activ + $::template::activ_cover)}]
+    }
+    return $::template::contact_gate
+}
+
+proc ::draw::columns {columns} {
+    set contact $::template::contact
+    set cover   $::template::activ_cover
+
+    # devices and diffusion heights
+    set count [llength $columns]
+    for {set i 0} {$i < $count} {incr i} {
+        set column [lindex $columns $i]
+        set kind [lindex $column 0]
+        if {$kind eq "g"} {
+            lassign $column kind name p_group n_group options
+            set dev($i,p) [Row_device $p_group]
+            set dev($i,n) [Row_device $n_group]
+            set group($i,p) $p_group
+            set group($i,n) $n_group
+            set align($i) [expr {[dict exists $options align] ? [dict get $options align] : {}}]
+            set joined($i) [expr {$p_group ne "" && $n_group ne "" && ![dict exists $options split]}]
+        } elseif {$kind eq "d"} {
+            lassign $column kind name p_net n_net extra
+            set net($i,p) $p_net
+            set net($i,n) $n_net
+            set slack($i) [expr {$extra eq "" ? 0.0 : $extra}]
+        } else {
+            error "draw: column \"$column\" is no d or g column"
+        }
+        if {$kind ne [expr {$i % 2 ? "g" : "d"}]} {
+            error "draw: column $name stands where a [expr {$i % 2 ? "gate" : "diffusion"}] column belongs"
+        }
+        set names($i) $name
+    }
+    if {$count % 2 == 0} {
+        error "draw: a row of columns ends with a diffusion column"
+    }
+    foreach row {p n} {
+        for {set i 0} {$i < $count} {incr i 2} {
+            if {$net($i,$row) eq ""} {
+                set height($i,$row) 0
+                continue
+            }
+            set h [expr {$net($i,$row) in {- =} ? 0 : $contact + 2 * $cover}]
+            foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+                if {$j > 0 && $j < $count && [llength $dev($j,$row)] > 0} {
+                    set h [expr {max($h, [lindex $dev($j,$row) 0])}]
+                }
+            }
+            set height($i,$row) $h
+        }
+    }
+
+    # x positions
+    set side(p) $::template::pmos_side
+    set side(n) $::template::nmos_side
+    set x 0.0
+    foreach row {p n} {
+        if {$net(0,$row) ne ""} {
+            set x [expr {max($x, $side($row) + $cover)}]
+        }
+    }
+    set result {}
+    for {set i 0} {$i < $count} {incr i} {
+        if {$i % 2 == 0} {
+            set tight [expr {$net($i,p) in {- ""} && $net($i,n) in {- ""}
+                             && ($net($i,p) eq "-" || $net($i,n) eq "-")}]
+            set width [expr {$tight ? $::template::gate_space : $contact}]
+            dict set result $names($i) [dict create x0 $x x1 [expr {$x + $width}] \
+                p $net($i,p) n $net($i,n) p_height $height($i,p) n_height $height($i,n)]
+            set x [expr {$x + $width + $slack($i)}]
+            if {$i + 1 < $count && !$tight} {
+                set gap $::template::contact_gate
+                foreach row {p n} {
+                    if {[llength $dev([expr {$i + 1}],$row)] > 0} {
+                        set gap [expr {max($gap, [Row_gap [lindex $dev([expr {$i + 1}],$row) 0] $height($i,$row)])}]
+                    }
+                }
+                set x [expr {$x + $gap}]
+            }
+        } else {
+            set length 0.0
+            foreach row {p n} {
+                if {[llength $dev($i,$row)] > 0} {
+                    set length [expr {max($length, [lindex $dev($i,$row) 1])}]
+                }
+            }
+            set entry [dict create x0 $x x1 [expr {$x + $length}] joined $joined($i)]
+            foreach row {p n} {
+                if {[llength $dev($i,$row)] == 0} { continue }
+                lassign $dev($i,$row) w l
+                set start $x
+                if {[dict exists $align($i) $row] && [dict get $align($i) $row] eq "right"} {
+                    set start [expr {$x + $length - $l}]
+                }
+                dict set entry $row [dict create group $group($i,$row) w $w l $l x0 $start x1 [expr {$start + $l}]]
+            }
+            dict set result $names($i) $entry
+            set x [expr {$x + $length}]
+            set next [expr {$i + 1}]
+            if {!($net($next,p) in {- ""} && $net($next,n) in {- ""}
+                  && ($net($next,p) eq "-" || $net($next,n) eq "-"))} {
+                set gap $::template::contact_gate
+                foreach row {p n} {
+                    if {[llength $dev($i,$row)] > 0} {
+                        set gap [expr {max($gap, [Row_gap [lindex $dev($i,$row) 0] $height($next,$row)])}]
+                    }
+                }
+                set x [expr {$x + $gap}]
+            }
+        }
+    }
+    set right [dict get $result $names([expr {$count - 1}]) x1]
+    set edge 0.0
+    foreach row {p n} {
+        if {$net([expr {$count - 1}],$row) ne ""} {
+            set edge [expr {max($edge, $right + $cover + $side($row))}]
+        }
+    }
+    dict set result "" [dict create right $edge names [lmap i [lsort -integer [array names names]] {set names($i)}]]
+    return $result
+}
+
+# Activ and poly of a row placed by draw::columns. Each run of diffusion
+# in a row is drawn piece by piece: every device at its width, every
+# stretch between devices at its column's height. Where a stretch is
+# wider than the device beside it, it keeps the device's width for Gat.d
+# next to the gate, so the field poly stays clear of the step.
+proc ::draw::devices {placed} {
+    set cover $::template::activ_cover
+    set step  $::template::poly_to_activ
+    set names [dict get $placed "" names]
+    lassign $::template::nmos_zone n_low n_high
+    lassign $::template::pmos_zone p_low p_high
+    foreach row {p n} kind {pmos nmos} {
+        for {set i 0} {$i < [llength $names]} {incr i} {
+            set column [dict get $placed [lindex $names $i]]
+            if {$i % 2 == 1} {
+                if {[dict exists $column $row]} {
+                    set device [dict get $column $row]
+                    Row_activ $kind [dict get $device x0] [dict get $device x1] [dict get $device w] $n_low $p_high
+                }
+                continue
+            }
+            if {[dict get $column $row] eq ""} {
+                continue
+            }
+            set height [dict get $column ${row}_height]
+            set from [expr {[dict get $column x0] - $cover}]
+            set to   [expr {[dict get $column x1] + $cover}]
+            if {$i > 0 && [dict exists [dict get $placed [lindex $names [expr {$i - 1}]]] $row]} {
+                set left [dict get $placed [lindex $names [expr {$i - 1}]] $row]
+                set from [dict get $left x1]
+                if {[dict get $left w] < $height - 1e-6} {
+                    Row_activ $kind $from [expr {$from + $step}] [dict get $left w] $n_low $p_high
+                    set from [expr {$from + $step}]
+                }
+            }
+            if {$i + 1 < [llength $names] && [dict exists [dict get $placed [lindex $names [expr {$i + 1}]]] $row]} {
+                set right [dict get $placed [lindex $names [expr {$i + 1}]] $row]
+                set to [dict get $right x0]
+                if {[dict get $right w] < $height - 1e-6} {
+                    Row_activ $kind [expr {$to - $step}] $to [dict get $right w] $n_low $p_high
+                    set to [expr {$to - $step}]
+                }
+            }
+            Row_activ $kind $from $to $height $n_low $p_high
+        }
+    }
+
+    # gates: joined where both rows have a device on the same column
+    for {set i 1} {$i < [llength $names]} {incr i 2} {
+        set column [dict get $placed [lindex $names $i]]
+        if {[dict exists $column p] && [dict exists $column n] && [dict get $column joined]} {
+            set p [dict get $column p]
+            set n [dict get $column n]
+            gate_column [dict get $column x0] [dict get $n l] [list $n_low [expr {$n_low + [dict get $n w]}]] \
+                [dict get $p l] [list [expr {$p_high - [dict get $p w]}] $p_high] [dict get $n x0] [dict get $p x0]
+        }
+    }
+}
+
+proc ::draw::Row_activ {kind x0 x1 height n_low p_high} {
+    if {$x1 - $x0 < 1e-6} {
+        return
+    }
+    if {$kind eq "nmos"} {
+        diffusion nmos $x0 $n_low $x1 [expr {$n_low + $height}]
+    } else {
+        diffusion pmos $x0 [expr {$p_high - $height}] $x1 $p_high
+    }
+}
+
+# ----------------------------------------------------------------------
 # Metal2 and via1
 # ----------------------------------------------------------------------
 
@@ -158,6 +384,29 @@ proc ::draw::via1 {x y} {
     rect metal1 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
     rect metal2 [expr {$x - $line}] [expr {$y - $pad}] [expr {$x + $line}] [expr {$y + $pad}]
     rect via1 [expr {$x - $draw}] [expr {$y - $draw}] [expr {$x + $draw}] [expr {$y + $draw}]
+}
+
+# The same one level up: Metal2 along its track, Metal3 along its lane.
+proc ::draw::via2 {x y} {
+    set half [expr {$::template::via1 / 2.0}]
+    set pad  [expr {$::template::pin_pad / 2.0}]
+    set line [expr {$::template::m2_width / 2.0}]
+    set draw [expr {$half + 0.005}]
+    rect metal2 [expr {$x - $line}] [expr {$y - $pad}] [expr {$x + $line}] [expr {$y + $pad}]
+    rect metal3 [expr {$x - $pad}] [expr {$y - $line}] [expr {$x + $pad}] [expr {$y + $line}]
+    rect via2 [expr {$x - $draw}] [expr {$y - $draw}] [expr {$x + $draw}] [expr {$y + $draw}]
+}
+
+# Metal3 runs only horizontally, on a Metal1 track's height, between the
+# via2 centres x0 and x1.
+proc ::draw::metal3 {y x0 x1} {
+    set k [expr {round($y / $::template::m1_pitch)}]
+    if {abs($y - $k * $::template::m1_pitch) > 1e-6} {
+        error "draw: Metal3 at y = $y is off the 0.42 um pitch"
+    }
+    set pad  [expr {$::template::pin_pad / 2.0}]
+    set line [expr {$::template::m2_width / 2.0}]
+    rect metal3 [expr {min($x0, $x1) - $pad}] [expr {$y - $line}] [expr {max($x0, $x1) + $pad}] [expr {$y + $line}]
 }
 
 # Metal2 runs only vertically, on a Metal2 track that no pin uses.

@@ -21,7 +21,6 @@ namespace eval ::template {
     variable pin_pad        0.29
 
     # ties
-    variable tie_pitch      0.34
     variable ptie_inset     0.12
     variable ntie_inset     0.24
 
@@ -96,19 +95,17 @@ proc ::template::check_width {cell width} {
     return [expr {int(round($sites))}]
 }
 
-# Contact centres of a tie from x0 to x1, at the tie pitch, as many as fit.
+# Contact centres of a tie from x0 to x1: every site boundary that the
+# tie holds with its Activ around the contact. Cells in rows that share a
+# rail then put their tie contacts on the same spots whatever their
+# widths, where contacts at any other pitch would overlap into bars.
 proc ::template::tie_contacts {x0 x1 {contact 0.16} {enclosure 0.07}} {
-    variable tie_pitch
-    set span [expr {$x1 - $x0 - 2 * $enclosure - $contact}]
-    if {$span < -1e-9} {
-        return {}
-    }
-    set count [expr {int(floor($span / $tie_pitch + 1e-9)) + 1}]
-    set used  [expr {($count - 1) * $tie_pitch}]
-    set first [expr {($x0 + $x1 - $used) / 2.0}]
+    variable site_width
+    set low  [expr {$x0 + $enclosure + $contact / 2.0}]
+    set high [expr {$x1 - $enclosure - $contact / 2.0}]
     set centres {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend centres [format %.3f [expr {$first + $i * $tie_pitch}]]
+    for {set k [expr {int(ceil($low / $site_width - 1e-9))}]} {$k * $site_width <= $high + 1e-9} {incr k} {
+        lappend centres [format %.3f [expr {$k * $site_width}]]
     }
     return $centres
 }

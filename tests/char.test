@@ -15,7 +15,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     configure -tmpdir [file join $root build tests tmp]
 }
 
-set celem_file [file join $root cells fabiser_celem_1 fabiser_celem_1.cell.tcl]
+set celem_file  [file join $root cells fabiser_celem_1 fabiser_celem_1.cell.tcl]
+set rcelem_file [file join $root cells fabiser_rcelem_1 fabiser_rcelem_1.cell.tcl]
 
 # A 5 x 5 table whose entries are base + row + column / 10.
 proc grid {base} {
@@ -121,7 +122,7 @@ test char-cell-1.1 {each C-element edge has one side state} -body {
     set spec [cellspec::load $celem_file]
     set arc [lindex [dict get $spec arcs] 0]
     list [cellspec::side_states $spec $arc rise] [cellspec::side_states $spec $arc fall]
-} -result {{{before {IN2 1 IN1 0} q 1 out fall}} {{before {IN2 0 IN1 1} q 0 out rise}}}
+} -result {{{before {IN2 1 IN1 0} q 1 out fall partners {}}} {{before {IN2 0 IN1 1} q 0 out rise partners {}}}}
 
 test char-cell-1.2 {a hold state is reached through the forcing inputs} -body {
     set spec [cellspec::load $celem_file]
@@ -132,6 +133,125 @@ test char-cell-1.3 {a hold state the fixed pin cannot reach fails} -body {
     set spec [cellspec::load $celem_file]
     cellspec::precondition $spec {IN1 0 IN2 1} 0 {IN1}
 } -returnCodes error -match glob -result {*no input sequence*}
+
+# ----------------------------------------------------------------------
+# Inputs legal in complementary pairs
+# ----------------------------------------------------------------------
+
+proc rcelem_arc {related when} {
+    global rcelem_file
+    set spec [cellspec::load $rcelem_file]
+    foreach arc [dict get $spec arcs] {
+        if {[dict get $arc related] eq $related && [dict get $arc when] eq $when} {
+            return [list $spec $arc]
+        }
+    }
+    error "no arc $related when $when"
+}
+
+test char-pair-1.1 {an input switches with its complement} -body {
+    set spec [cellspec::load $rcelem_file]
+    cellspec::partners $spec {IN1 0 IN1_N 1 IN2 1 IN2_N 0 B2 1} IN1
+} -result IN1_N
+
+test char-pair-1.2 {an input of a cell without pairs switches alone} -body {
+    set spec [cellspec::load $celem_file]
+    cellspec::partners $spec {IN1 0 IN2 1} IN1
+} -result {}
+
+test char-pair-1.3 {an edge that no second input makes legal fails} -setup {
+    set file [makeFile "pin A input\npin B input\npin Y output\nfunction Y {A&B}\nlegal {A&B}\n" both.cell.tcl]
+} -body {
+    set spec [cellspec::load $file both]
+    cellspec::partners $spec {A 1 B 1} A
+} -returnCodes error -match glob -result {*no legal edge of A*}
+
+test char-pair-1.4 {every step to a hold state moves a whole pair} -body {
+    set spec [cellspec::load $rcelem_file]
+    set path [cellspec::precondition $spec {IN1 1 IN1_N 0 IN2 0 IN2_N 1 B2 1} 1 {}]
+    set legal 1
+    foreach values $path {
+        set legal [expr {$legal && [cellspec::legal_values $spec $values]}]
+    }
+    list $legal [lindex $path end] [cellspec::settle $spec [lindex $path 0] 0]
+} -result {1 {IN1 1 IN1_N 0 IN2 0 IN2_N 1 B2 1} 1}
+
+test char-pair-1.5 {a C-mode arc split by the other input moves OUT one way} -body {
+    lassign [rcelem_arc IN1 B2&IN2] spec arc
+    list [lmap state [cellspec::side_states $spec $arc rise] {dict get $state out}] \
+        [llength [cellspec::side_states $spec $arc fall]]
+} -result {fall 0}
+
+test char-pair-1.6 {the complement gets the opposite edge in the arc deck} -body {
+    lassign [rcelem_arc IN1 !B2&IN2] spec arc
+    set state [lindex [cellspec::side_states $spec $arc rise] 0]
+    set netlist [makeFile ".subckt fabiser_rcelem_1 IN1 IN1_N IN2 IN2_N B2 OUT VDD VSS\n.ends\n" rcelem.spice]
+    set job [measure::arc_job $spec $arc rise $state tt $netlist {IN1 IN1_N IN2 IN2_N B2 OUT VDD VSS} \
+        [file join [temporaryDirectory] pair]]
+    set deck [dict get $job deck]
+    list [regexp {alter @vIN1\[pulse\] = \[ 0 1.2 } $deck] [regexp {alter @vIN1_N\[pulse\] = \[ 1.2 0.0 } $deck]
+} -result {1 1}
+
+test char-pair-1.7 {an arc of a complement reads the run of its pin} -body {
+    set spec [cellspec::load $rcelem_file]
+    set netlist [makeFile ".subckt fabiser_rcelem_1 IN1 IN1_N IN2 IN2_N B2 OUT VDD VSS\n.ends\n" rcelem.spice]
+    set jobs [characterise::jobs $spec tt $netlist {IN1 IN1_N IN2 IN2_N B2 OUT VDD VSS} [temporaryDirectory]]
+    set runs 0
+    set shared 0
+    foreach job $jobs {
+        if {[dict get $job kind] ne "arc"} { continue }
+        if {[dict exists $job shared]} { incr shared } else { incr runs }
+    }
+    list $runs $shared
+} -result {16 12}
+
+# ----------------------------------------------------------------------
+# Arcs that move the output one way
+# ----------------------------------------------------------------------
+
+proc oneway_tables {edges} {
+    lassign [rcelem_arc IN1 B2&IN2] spec arc
+    set jobs {}
+    set results {}
+    foreach edge $edges {
+        foreach state [cellspec::side_states $spec $arc $edge] {
+            set dir [file join [temporaryDirectory] oneway_$edge]
+            set job [dict create kind arc arc $arc edge $edge state $state dir $dir \
+                slews {0.02} loads {0.001} edge_ns 6.0 settle {1.5 40.0}]
+            dict set results $dir {delay_0_0 1e-10 slew_0_0 1e-10 charge_0_0 -1e-15 current_0_0 0 final_0_0 0.0}
+            lappend jobs $job
+        }
+    }
+    set measure::slews {0.02}
+    try {
+        lassign [characterise::arc_tables $spec $arc tt $jobs $results] timing power
+    } finally {
+        set measure::slews {0.02 0.04 0.12 0.4 1.2}
+    }
+    list [lsort [dict keys [dict get $timing tables]]] [lsort [dict keys [dict get $power tables]]]
+}
+
+test char-oneway-1.1 {an arc that only lowers OUT has fall tables alone} -body {
+    oneway_tables {rise fall}
+} -result {{cell_fall fall_transition} fall_power}
+
+test char-oneway-1.2 {an arc with no side state at all fails} -body {
+    oneway_tables {fall}
+} -returnCodes error -match glob -result {*no side state lets IN1 move OUT when "B2&IN2"*}
+
+test char-settle-2.1 {a cell's own settling time is read} -body {
+    measure::settle [cellspec::load $rcelem_file]
+} -result {8.0 300.0}
+
+test char-settle-2.2 {the template's settling time serves a cell without its own} -body {
+    measure::settle [cellspec::load $celem_file]
+} -result {1.5 40.0}
+
+test char-settle-2.3 {a garbled settling time fails} -setup {
+    set file [makeFile "pin A input\npin Y output\nfunction Y {!A}\noption settle {8 ns}\n" settle.cell.tcl]
+} -body {
+    cellspec::load $file
+} -returnCodes error -match glob -result {*option settle needs ns and ns per pF*}
 
 test char-cell-1.4 {a garbled description fails with its name} -setup {
     set file [makeFile "pin A input\npin Y outptu\n" garbled.cell.tcl]
@@ -248,14 +368,14 @@ test char-slowest-2.2 {the arc takes the slowest of three side states, slowest f
 
 test char-settle-1.1 {an output that does not reach its rail fails with the deck} -body {
     set job [dict create dir /x/arc state {out rise} arc {output OUT} edge_ns 6.0 \
-        slews {0.02} loads {0.001} keys {}]
+        slews {0.02} loads {0.001} keys {} settle {1.5 40.0}]
     set results {delay_0_0 1e-11 slew_0_0 1e-11 charge_0_0 -1e-15 current_0_0 0 final_0_0 1.07}
     measure::arc_tables $job $results tt
 } -returnCodes error -match glob -result {*/x/arc/deck.sp: rise of OUT at slew 0.02, load 0.001 ends at 1.07 V*}
 
 test char-settle-1.2 {an output within 10% of its rail is taken} -body {
     set job [dict create dir /x/arc state {out rise} arc {output OUT} edge_ns 6.0 \
-        slews {0.02} loads {0.001} keys {}]
+        slews {0.02} loads {0.001} keys {} settle {1.5 40.0}]
     set results {delay_0_0 1e-11 slew_0_0 2e-11 charge_0_0 -1e-15 current_0_0 0 final_0_0 1.09}
     lmap value [dict get [measure::arc_tables $job $results tt] slew] {format %.3f [lindex $value 0]}
 } -result 0.020
@@ -296,5 +416,44 @@ test char-verilog-1.1 {specify delays are the 40 ps, 10 fF entries} -body {
 test char-verilog-1.2 {a cell missing from the Liberty fails} -body {
     verilog::delays [liberty::parse "library (x) \{\n\}\n"] c Y
 } -returnCodes error -match glob -result {*has no cell c*}
+
+# Timing groups of one pin, each with the tables named, values from base.
+proc split_groups {groups} {
+    set table [dict create index_1 {0.02 0.04 0.12 0.4 1.2} index_2 {0.001 0.004 0.01 0.04 0.15}]
+    set text "library (x) \{\n cell (c) \{\n  pin (Y) \{\n"
+    foreach {kinds base} $groups {
+        append text "   timing () \{\n    related_pin : \"A\";\n"
+        foreach kind $kinds {
+            append text [liberty::table 4 $kind delay_5x5 [dict merge $table [list values [grid $base]]]]
+        }
+        append text "   \}\n"
+    }
+    append text "  \}\n \}\n\}\n"
+    liberty::parse $text
+}
+
+test char-verilog-2.1 {groups of one edge each give both delays, the slower of each} -body {
+    verilog::delays [split_groups {cell_fall 1 cell_rise 7 cell_fall 3}] c Y
+} -result {A {8.2 4.2}}
+
+test char-verilog-2.2 {groups of one edge each give both delays, in the other order} -body {
+    verilog::delays [split_groups {cell_fall 3 cell_rise 7 cell_fall 1}] c Y
+} -result {A {8.2 4.2}}
+
+test char-verilog-2.3 {a pin whose groups lack every rise fails} -body {
+    verilog::delays [split_groups {cell_fall 1 cell_fall 3}] c Y
+} -returnCodes error -match glob -result {*A to Y has no cell_rise table*}
+
+test char-verilog-3.1 {a cell with input pairs keeps its state through an illegal vector} -body {
+    set spec [cellspec::load $rcelem_file]
+    set text [verilog::model $spec {OUT {IN1 {1 2} IN1_N {1 2} IN2 {1 2} IN2_N {1 2} B2 {1 2}}}]
+    list [regexp {default: ;} $text] [regexp {assign OUT = \(\(IN1 \^ IN1_N\) & \(IN2 \^ IN2_N\)\) \? IQ : 1'bx;} $text]
+} -result {1 1}
+
+test char-verilog-3.2 {a cell without pairs goes to x on an undefined vector} -body {
+    set spec [cellspec::load $celem_file]
+    set text [verilog::model $spec {OUT {IN1 {1 2} IN2 {1 2}}}]
+    list [regexp {default: IQ = 1'bx;} $text] [regexp {assign OUT = IQ;} $text]
+} -result {1 1}
 
 cleanupTests

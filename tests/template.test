@@ -78,16 +78,16 @@ test template-width-1.5 {a negative width is refused} -body {
 # ----------------------------------------------------------------------
 # Tie contacts
 # ----------------------------------------------------------------------
-# A contact is 0.16 um with 0.07 um of Activ around it, so a tie of length
-# L holds floor((L - 0.30) / 0.34) + 1 contacts.
+# A contact is 0.16 um with 0.07 um of Activ around it. Contacts sit on
+# the site boundaries that a tie holds, 0.48 um apart.
 
 test template-tie-1.1 {the well tie of a two-site cell holds one contact} -body {
     template::tie_contacts 0.24 0.72
 } -result {0.480}
 
-test template-tie-1.2 {the substrate tie of a two-site cell holds two contacts} -body {
+test template-tie-1.2 {the substrate tie of a two-site cell holds one contact} -body {
     template::tie_contacts 0.12 0.84
-} -result {0.310 0.650}
+} -result {0.480}
 
 test template-tie-1.3 {a one-site cell has room for no well contact} -body {
     template::tie_contacts 0.24 0.24
@@ -97,35 +97,38 @@ test template-tie-1.4 {a one-site cell has room for no substrate contact} -body 
     template::tie_contacts 0.12 0.36
 } -result {}
 
-test template-tie-1.5 {a tie of 0.64 um holds two contacts} -body {
-    llength [template::tie_contacts 0.0 0.64]
-} -result 2
+test template-tie-1.5 {a tie just long enough for the contact on its boundary holds it} -body {
+    template::tie_contacts 0.0 0.63
+} -result {0.480}
 
-test template-tie-1.6 {a tie just under 0.64 um holds one contact} -body {
-    llength [template::tie_contacts 0.0 0.63]
-} -result 1
-
-test template-tie-1.7 {a tie of 0.30 um holds one contact} -body {
-    template::tie_contacts 0.0 0.30
-} -result {0.150}
-
-test template-tie-1.8 {a tie just under 0.30 um holds none} -body {
-    template::tie_contacts 0.0 0.29
+test template-tie-1.6 {a tie just short of that holds none} -body {
+    template::tie_contacts 0.0 0.625
 } -result {}
 
-test template-tie-1.9 {contacts of a wide tie lie at a 0.34 um pitch} -body {
-    set centres [template::tie_contacts 0.12 [expr {3.36 - 0.12}]]
-    set steps {}
-    foreach a [lrange $centres 0 end-1] b [lrange $centres 1 end] {
-        lappend steps [format %.3f [expr {$b - $a}]]
-    }
-    list [llength $centres] [lsort -unique $steps]
-} -result {9 0.340}
+test template-tie-1.7 {a tie starting just right of the room for the first boundary loses it} -body {
+    template::tie_contacts 0.335 1.20
+} -result {0.960}
 
-test template-tie-1.10 {contacts are centred on the tie} -body {
-    set centres [template::tie_contacts 0.24 [expr {3.36 - 0.24}]]
-    format %.3f [expr {([lindex $centres 0] + [lindex $centres end]) / 2.0}]
-} -result {1.680}
+test template-tie-1.8 {a tie starting just left of that keeps it} -body {
+    template::tie_contacts 0.33 1.20
+} -result {0.480 0.960}
+
+test template-tie-1.9 {a seven-site cell has a contact on each inner boundary} -body {
+    list [template::tie_contacts 0.24 [expr {3.36 - 0.24}]] [template::tie_contacts 0.12 [expr {3.36 - 0.12}]]
+} -result {{0.480 0.960 1.440 1.920 2.400 2.880} {0.480 0.960 1.440 1.920 2.400 2.880}}
+
+test template-tie-1.10 {cells of any width put their contacts on the site grid} -body {
+    set off {}
+    foreach width {0.96 3.36 8.64 13.92} {
+        foreach x [template::tie_contacts 0.24 [expr {$width - 0.24}]] {
+            set sites [expr {$x / 0.48}]
+            if {abs($sites - round($sites)) > 1e-9} {
+                lappend off $width:$x
+            }
+        }
+    }
+    set off
+} -result {}
 
 # ----------------------------------------------------------------------
 # Device zones

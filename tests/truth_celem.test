@@ -6,7 +6,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root benches truth_celem_mixed.tcl]
+source [file join $root benches truth_mixed.tcl]
 
 # ----------------------------------------------------------------------
 # Synthetic OUT
@@ -193,12 +193,12 @@ test mixed-swap-1.3 {a header with two MOS sections is refused} -body {
 } -returnCodes error -match glob -result {*holds 2 lines of cornerMOSlv.lib*}
 
 test mixed-compose-1.1 {the deck keeps its body and drops its title} -body {
-    set text [mixed::compose mos_sf $header /run/cells.spice "title\nXdut a b c vdd 0 cell\n.end"]
+    set text [mixed::compose truth_celem mos_sf $header /run/cells.spice "title\nXdut a b c vdd 0 cell\n.end"]
     lrange [split $text \n] end-3 end
 } -result {{.param vdd=1.08} {.include /run/cells.spice} {Xdut a b c vdd 0 cell} .end}
 
 test mixed-compose-1.2 {a deck with no cell is refused} -body {
-    mixed::compose mos_sf $header /run/cells.spice "title\nVDD vdd 0 1\n.end"
+    mixed::compose truth_celem mos_sf $header /run/cells.spice "title\nVDD vdd 0 1\n.end"
 } -returnCodes error -match glob -result {*instantiates no Xdut*}
 
 test mixed-measures-1.1 {every figure is read} -body {
@@ -236,8 +236,24 @@ test mixed-run-1.2 {a missing netlist is an error naming it} -setup {
     files::write_text [file join $folder header.spice] $header
 } -body {
     mixed::simulate [dict create SIGNOFF_HEADER [file join $folder header.spice] \
-        SIGNOFF_NETLIST [file join $folder absent.spice] SIGNOFF_DIR $folder] mos_sf
+        SIGNOFF_NETLIST [file join $folder absent.spice] SIGNOFF_DIR $folder] \
+        benches/truth_celem.sp {rows_ok} mos_sf
 } -returnCodes error -match glob -result {*cannot read */absent.spice}
+
+test mixed-run-1.3 {a missing bench deck is an error naming it} -setup {
+    set folder [file join [temporaryDirectory] mixed]
+    file mkdir $folder
+    files::write_text [file join $folder header.spice] $header
+    files::write_text [file join $folder cells.spice] "* cells\n"
+} -body {
+    mixed::simulate [dict create SIGNOFF_HEADER [file join $folder header.spice] \
+        SIGNOFF_NETLIST [file join $folder cells.spice] SIGNOFF_DIR $folder] \
+        benches/absent.sp {rows_ok} mos_sf
+} -returnCodes error -match glob -result {*cannot read the bench deck */benches/absent.sp}
+
+test mixed-run-1.4 {a run without figures is refused} -body {
+    mixed::main benches/truth_celem.sp
+} -returnCodes error -match glob -result {usage: *}
 
 file delete -force [file join [temporaryDirectory] truth_celem] [file join [temporaryDirectory] mixed]
 cleanupTests

@@ -7,12 +7,16 @@
 module fabiser_block_tb;
 
     reg  [3:0] req;
+    reg        mode;
     wire       done;
+    wire       check_n;
+    wire       check;
     wire       VDD = 1'b1;
     wire       VSS = 1'b0;
     integer    errors = 0;
 
-    fabiser_block dut (.req(req), .done(done), .VDD(VDD), .VSS(VSS));
+    fabiser_block dut (.req(req), .mode(mode), .done(done), .check_n(check_n), .check(check),
+                       .VDD(VDD), .VSS(VSS));
 
     task expect_done(input [3:0] value, input expected);
         begin
@@ -22,18 +26,32 @@ module fabiser_block_tb;
                 $display("req %b: done is %b, expected %b", value, done, expected);
                 errors = errors + 1;
             end
+            if (mode && (check_n !== !expected || check !== expected)) begin
+                $display("req %b, C-element mode: check_n %b and check %b, expected %b and %b",
+                         value, check_n, check, !expected, expected);
+                errors = errors + 1;
+            end
+            if (!mode && (check_n !== 1'b1 || check !== 1'b1)) begin
+                $display("req %b, XNOR mode: check_n %b and check %b, expected 1 and 1",
+                         value, check_n, check);
+                errors = errors + 1;
+            end
         end
     endtask
 
     // done rises once every request is 1 and falls once every one is 0,
     // while each C-element of the trees holds as long as its inputs differ
     initial begin
+        mode = 1'b1;
         expect_done(4'b0000, 1'b0);
         expect_done(4'b0101, 1'b0);
         expect_done(4'b1110, 1'b0);
         expect_done(4'b1111, 1'b1);
         expect_done(4'b0111, 1'b1);
         expect_done(4'b0011, 1'b1);
+        expect_done(4'b0000, 1'b0);
+        mode = 1'b0;
+        expect_done(4'b1111, 1'b1);
         expect_done(4'b0000, 1'b0);
         if (errors == 0)
             $display("fabiser_block_tb: PASS");

@@ -1,21 +1,16 @@
 # ----------------------------------------------------------------------
-# truth_celem_mixed.tcl   C-element truth bench at the mixed MOS corners
+# truth_mixed.tcl   Truth benches at the mixed MOS corners
 # ----------------------------------------------------------------------
-# Run by signoff as a command bench, once a corner. The deck of truth_celem
-# runs again with the MOS section of the corner's header swapped for mos_sf
-# and mos_fs, at the corner's own supply and temperature.
+# tclsh benches/truth_mixed.tcl DECK FIGURE ...
+#
+# Run by signoff as a command bench, once a corner. The deck runs again
+# with the MOS section of the corner's header swapped for mos_sf and
+# mos_fs, at the corner's own supply and temperature, and prints the
+# figures named.
 
 namespace eval ::mixed {
     variable root     [file dirname [file dirname [file normalize [info script]]]]
-    variable deck     benches/truth_celem.sp
     variable corners  {mos_sf mos_fs}
-    variable figures  {
-        rows_ok
-        hold_one_droop_frac
-        hold_zero_rise_frac
-        fight_pulldown_frac
-        fight_pullup_frac
-    }
 }
 source [file join $::mixed::root char files.tcl]
 
@@ -38,18 +33,18 @@ proc ::mixed::swap_corner {header corner} {
         lappend lines $line
     }
     if {$found != 1} {
-        error "truth_celem_mixed: the header holds $found lines of cornerMOSlv.lib, expected one"
+        error "truth_mixed: the header holds $found lines of cornerMOSlv.lib, expected one"
     }
     return [join $lines \n]
 }
 
 # Title, header, cells, then the bench deck without its own title line.
-proc ::mixed::compose {corner header netlist deck_text} {
+proc ::mixed::compose {bench corner header netlist deck_text} {
     set body [join [lrange [split $deck_text \n] 1 end] \n]
     if {![regexp -line {^\s*Xdut\s} $body]} {
-        error "truth_celem_mixed: the bench deck instantiates no Xdut"
+        error "truth_mixed: the bench deck instantiates no Xdut"
     }
-    set text "truth_celem at $corner\n"
+    set text "$bench at $corner\n"
     append text [swap_corner $header $corner] \n
     append text ".include $netlist\n"
     append text $body
@@ -65,7 +60,7 @@ proc ::mixed::compose {corner header netlist deck_text} {
 proc ::mixed::measures {log_text log_path names} {
     foreach line [split $log_text \n] {
         if {[regexp {^\s*Error\M} $line]} {
-            error "truth_celem_mixed: ngspice error in $log_path: [string trim $line]"
+            error "truth_mixed: ngspice error in $log_path: [string trim $line]"
         }
     }
     set values {}
@@ -73,14 +68,14 @@ proc ::mixed::measures {log_text log_path names} {
         set pattern [format {^\s*%s\s*=\s*(\S+)} $name]
         set hits [regexp -all -inline -line $pattern $log_text]
         if {[llength $hits] == 0} {
-            error "truth_celem_mixed: $log_path gives no value for $name"
+            error "truth_mixed: $log_path gives no value for $name"
         }
         if {[llength $hits] > 2} {
-            error "truth_celem_mixed: $log_path gives $name more than once"
+            error "truth_mixed: $log_path gives $name more than once"
         }
         set value [lindex $hits 1]
         if {![string is double -strict $value]} {
-            error "truth_celem_mixed: $log_path gives $name as '$value', not a number"
+            error "truth_mixed: $log_path gives $name as '$value', not a number"
         }
         dict set values $name $value
     }
@@ -95,7 +90,7 @@ proc ::mixed::environment {} {
     set settings {}
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER PDK_ROOT} {
         if {![info exists ::env($name)] || $::env($name) eq ""} {
-            error "truth_celem_mixed: $name is not set"
+            error "truth_mixed: $name is not set"
         }
         dict set settings $name $::env($name)
     }
@@ -110,35 +105,38 @@ proc ::mixed::spiceinit {folder} {
     files::write_text [file join $folder .spiceinit] $text
 }
 
-proc ::mixed::simulate {settings corner} {
+proc ::mixed::simulate {settings deck figures corner} {
     variable root
-    variable deck
-    variable figures
-
+    set bench [file rootname [file tail $deck]]
     set folder [dict get $settings SIGNOFF_DIR]
-    set deck_path [file join $folder truth_celem_$corner.sp]
-    set log_path  [file join $folder truth_celem_$corner.log]
+    set deck_path [file join $folder ${bench}_$corner.sp]
+    set log_path  [file join $folder ${bench}_$corner.log]
 
     set header [files::read_text [dict get $settings SIGNOFF_HEADER]]
     set netlist [file normalize [dict get $settings SIGNOFF_NETLIST]]
     if {![file readable $netlist]} {
-        error "truth_celem_mixed: cannot read $netlist"
+        error "truth_mixed: cannot read $netlist"
     }
-    files::write_text $deck_path [compose $corner $header $netlist [files::read_text [file join $root $deck]]]
+    set source [file join $root $deck]
+    files::write_text $deck_path [compose $bench $corner $header $netlist \
+        [files::read_text $source "truth_mixed: cannot read the bench deck $source"]]
 
     set here [pwd]
     cd $folder
     set failed [catch {exec ngspice -b $deck_path >& $log_path} message]
     cd $here
     if {$failed} {
-        error "truth_celem_mixed: ngspice failed on $deck_path, see $log_path: $message"
+        error "truth_mixed: ngspice failed on $deck_path, see $log_path: $message"
     }
     return [measures [files::read_text $log_path] $log_path $figures]
 }
 
-proc ::mixed::main {} {
+proc ::mixed::main {argv} {
     variable corners
-    variable figures
+    if {[llength $argv] < 2} {
+        error "usage: tclsh benches/truth_mixed.tcl DECK FIGURE ..."
+    }
+    set figures [lassign $argv deck]
 
     set ::env(PDK) ihp-sg13g2
     set ::env(OMP_NUM_THREADS) 1
@@ -148,16 +146,16 @@ proc ::mixed::main {} {
     # Every value printed under a name is judged, so each mixed corner
     # prints the same names.
     foreach corner $corners {
-        set values [simulate $settings $corner]
+        set values [simulate $settings $deck $figures $corner]
         puts "$corner at corner [dict get $settings SIGNOFF_CORNER]"
         foreach name $figures {
-            puts [format "%-20s = %s" $name [dict get $values $name]]
+            puts [format "%-24s = %s" $name [dict get $values $name]]
         }
     }
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch {::mixed::main} message]} {
+    if {[catch {::mixed::main $::argv} message]} {
         puts stderr $message
         exit 1
     }

@@ -97,3 +97,96 @@ The C-element is slower than the NOR gate because its output also carries
 the keeper's forward inverter and the drain of the feedback pair, and each
 edge must overcome the keeper. Its leakage includes the keeper, which the
 NOR gate lacks.
+
+3 fabiser_rcelem_1
+==================
+
+3.1 Function
+------------
+
+``fabiser_rcelem_1`` is the reconfigurable C-element of Construction of
+BILBO FF with Soft-Error-Tolerant Capability, section 3.1. With B2 = 1 it
+is an inverting C-element. With B2 = 0 the transmission gates pull OUT up
+to B2_N when both inputs are 1, the series pMOS pull it up when both are
+0, and the weak N3 pulls it down when they differ, so OUT is the XNOR of
+IN1 and IN2. The keeper's pull-up is off while B2 = 0. The function is
+given in the following table, from the paper's Table 1.
+
+=====  =====  =====  ==========
+IN1    IN2    B2     OUT
+=====  =====  =====  ==========
+0      0      0      1
+0      1      0      0
+1      0      0      0
+1      1      0      1
+0      0      1      1
+0      1      1      holds
+1      0      1      holds
+1      1      1      0
+=====  =====  =====  ==========
+
+IN1_N and IN2_N must always be the complements of IN1 and IN2, as the
+master latches of the BILBO flip-flop give them. The Liberty and Verilog
+models state this, and the Verilog model's OUT is x while a pair is not
+complementary.
+
+3.2 Pins and size
+-----------------
+
+The pins are listed in the following table. Capacitances are the mean of
+rise and fall, from the committed Liberty.
+
+=====  =========  ============  ============
+Pin    Direction  C at tt       C at ss
+=====  =========  ============  ============
+IN1    input      2.16 fF       2.09 fF
+IN1_N  input      1.06 fF       1.04 fF
+IN2    input      1.94 fF       1.89 fF
+IN2_N  input      1.03 fF       1.02 fF
+B2     input      2.97 fF       2.86 fF
+OUT    output     up to 20 fF   up to 20 fF
+VDD    power
+VSS    ground
+=====  =========  ============  ============
+
+The cell is 8.64 um wide, eighteen sites, and has an area of 29.03 um2.
+Its Liberty has its own load index of 1, 2, 5, 10 and 20 fF and a
+``max_capacitance`` of 20 fF, the load of the two slave latches it drives
+in the BILBO flip-flop.
+
+3.3 Timing and power beside the kit
+-----------------------------------
+
+The kit has no reconfigurable C-element. Its ``sg13g2_xnor2_1`` is set
+beside the XNOR mode, and ``fabiser_celem_1`` beside the C-element mode,
+in the following table. The fabiser figures are grid points of the
+committed Liberty of commit b162790 at an input slew of 40 ps and a load
+of 10 fF, from IN1. The kit figures are the kit's own Liberty at the same
+slew and load, from pin A, interpolated linearly between its grid points,
+and its leakage is its mean over states.
+
+======================================  ===========  ===========  ===========  ===========
+Figure                                  rcelem tt    other tt     rcelem ss    other ss
+======================================  ===========  ===========  ===========  ===========
+Area (beside xnor2_1)                   29.03 um2    14.52 um2    29.03 um2    14.52 um2
+XNOR mode, OUT rising (xnor2_1)         220.8 ps     108.8 ps     326.7 ps     165.4 ps
+XNOR mode, OUT falling (xnor2_1)        1083 ps      119.8 ps     2075 ps      181.7 ps
+C-element mode, OUT rising (celem)      135.0 ps     134.5 ps     201.4 ps     196.9 ps
+C-element mode, OUT falling (celem)     133.2 ps     87.5 ps      214.9 ps     136.0 ps
+Input capacitance of IN1 (xnor2_1)      2.16 fF      5.62 fF      2.09 fF      5.08 fF
+Leakage, C-element mode, worst state    0.32 nW      0.19 nW      1.70 nW      0.86 nW
+Leakage, XNOR mode, equal inputs        10.6 uW      0.19 nW      4.59 uW      0.86 nW
+======================================  ===========  ===========  ===========  ===========
+
+The XNOR mode's falling edge is slow because N3 alone pulls OUT down, and
+its equal-input states draw a static current through N3 against the
+pull-up path. Both belong to the test mode of the BILBO flip-flop, and
+N3 is weak on purpose: the pull-up path must hold OUT within 10% of VDD
+against it. The C-element mode falls more slowly than ``fabiser_celem_1``
+because its pull-down runs through two transmission gates and the B2_N
+inverter's nMOS.
+
+The ``truth_rcelem`` bench of the ``signoff run`` on commit b162790 gives
+the XNOR mode's lowest high level at ss as 3.9% of VDD below the rail
+(1.038 V), and its fall from IN1 to OUT into 20 fF, with a 50 ps input
+edge, as 3.27 ns at ss and 1.71 ns at tt.

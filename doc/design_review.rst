@@ -55,9 +55,14 @@ table says so, and ``signoff/pending`` holds a row for that part.
      - Non-unate arcs from IN1, IN2 and B2, split by ``when``, with opposite
        senses on IN1_N and IN2_N, tried through ``signoff`` before the
        layout.
-     - The ``liberty`` check (senses fit the function) and the ``arcs``
-       check of ``signoff`` on ``fabiser_rcelem_1``. The cell is not built
-       yet.
+     - Before the layout, ``signoff run --only logic,liberty,arcs`` on a
+       configuration of kind ``models`` that named the schematic of
+       ``fabiser_rcelem_1``, its ``legal`` pairs and a Liberty
+       characterised from that schematic, on 2026-12-19: logic 4 of 4,
+       liberty 15 of 15 (no arc against the function), arcs 268 of 268.
+       Since then the ``liberty``, ``logic`` and ``arcs`` checks of every
+       ``signoff run`` on the drawn cell, and ``tests/char.test``
+       (``char-pair``, ``char-oneway``).
    * - DR-4
      - A strike on one clock buffer shared by both halves opens M1 and M2
        together, so Q upsets well below 150 fC.
@@ -72,8 +77,11 @@ table says so, and ``signoff/pending`` holds a row for that part.
      - A via1 pad on Metal1 track 1 or 7 lies 0.125 um from a rail, under
        M1.b, and a two-site well tie holds one contact, not two.
      - medium
-     - Pins on tracks 2 to 6 only, tie contacts at a 0.34 um pitch, as many
-       as fit.
+     - Pins on tracks 2 to 6 only. Tie contacts on every site boundary
+       inside the tie, one a site, as the kit places them. The 0.34 um
+       pitch first chosen made the contacts of cells of different widths
+       overlap under a shared rail, which the ``abutment`` check showed
+       once ``fabiser_rcelem_1`` met ``fabiser_celem_1``.
      - ``tests/template.test`` (pin tracks and tie contacts),
        ``tests/magic_pin.test`` (a pin on track 1 or 7 refused by the
        Magic drawing procedure), and the
@@ -87,16 +95,21 @@ table says so, and ``signoff/pending`` holds a row for that part.
        judged against 10% of the rails, and an own load index up to 20 fF
        with a ``max_capacitance``.
      - The ``truth_rcelem`` bench (row ``rcelem_truth_rows``), which judges
-       levels as ``truth_celem`` does. The cell and bench are not built
-       yet.
+       every level against 10% of the rails at tt and ss with 20 fF on
+       OUT, and its own rows ``rcelem_fight_pulldown``,
+       ``rcelem_fight_pullup`` and ``rcelem_fight_xnor_pullup``. N3 is
+       0.15 / 2.50 and the keeper's nMOS 0.15 / 1.00, and the keeper's
+       pull-up is gated off while B2 = 0. ``tests/truth_rcelem.test``
+       puts each judgement just past its limit.
    * - DR-7
      - Interleaved flip-flops need about six horizontal nets over one
        device group, where Metal1 has about three free tracks.
      - high
      - Horizontal Metal3 inside the flip-flops, declared as OBS, with Metal2
        vertical and clear of every pin's track.
-     - The ``lef``, ``drc`` and ``routed`` checks of ``signoff`` on the
-       flip-flop layouts. The flip-flops are not built yet.
+     - The ``lef``, ``drc`` and ``routed`` checks of ``signoff`` on
+       ``fabiser_rcelem_1``, whose B2_N crosses its input pins on Metal3
+       under the same rule. The flip-flops are not built yet.
 
 2 Cases of the second review
 ============================
@@ -151,16 +164,19 @@ holds the case.
    * - 5
      - Ratioed nMOS-pMOS fights are checked only where both device types
        shift together, because the locked corners are tt and ss.
-     - The ``truth_celem`` deck also runs at the kit's mixed corners
-       ``mos_sf`` and ``mos_fs``, at 1.20 V and 25 C and at 1.08 V and
-       125 C. Its rows and both fights of a stack against the keeper are
-       judged there. The ``truth_rcelem`` bench needs the same run once it
-       exists, because its N3 and keeper ratios are fights of the same
-       kind.
-     - The command bench ``truth_celem_mixed`` in ``signoff run``, with the
-       rows ``celem_truth_rows_mixed``, ``celem_fight_pulldown_mixed`` and
-       ``celem_fight_pullup_mixed``, ``tests/truth_celem.test`` and
-       ``tests/truth_celem_mixed.test``. The planted fault
+     - The ``truth_celem`` and ``truth_rcelem`` decks also run at the
+       kit's mixed corners ``mos_sf`` and ``mos_fs``, at 1.20 V and 25 C
+       and at 1.08 V and 125 C, through ``benches/truth_mixed.tcl``. Their
+       rows and the fights of a pull-up or pull-down path against the
+       keeper, and for the reconfigurable C-element of the XNOR pull-up
+       against N3 and the keeper, are judged there.
+     - The command benches ``truth_celem_mixed`` and ``truth_rcelem_mixed``
+       in ``signoff run``, with the rows ``celem_truth_rows_mixed``,
+       ``celem_fight_pulldown_mixed``, ``celem_fight_pullup_mixed``,
+       ``rcelem_truth_rows_mixed``, ``rcelem_fight_pulldown_mixed``,
+       ``rcelem_fight_pullup_mixed`` and
+       ``rcelem_fight_xnor_pullup_mixed``, ``tests/truth_celem.test`` and
+       ``tests/truth_mixed.test``. The planted fault
        ``celem_keeper_short_nmos`` (keeper nMOS channel cut to 0.22 um)
        passes the fights at tt and ss and is caught at ``mos_fs`` by
        ``celem_fight_pullup_mixed``.

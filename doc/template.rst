@@ -81,8 +81,11 @@ between 2 and 6. Around each of its two crossings it holds 0.29 x 0.29 of
 Metal1, room for a via1 with its M1.c1 enclosure, so that a router can
 reach the pin from either track. Metal2 inside a cell runs vertically on
 Metal2 tracks, leaves the Metal2 track of every pin free and appears as
-OBS in the LEF. Metal3 is used only inside the flip-flops, horizontally
-on a 0.42 pitch, and appears as OBS as well.
+OBS in the LEF. Metal3 is used only inside the flip-flops and the
+reconfigurable C-element, horizontally on a 0.42 pitch, and appears as
+OBS as well. The reconfigurable C-element needs it for the same reason as
+the flip-flops: six signal pins and two long nets over one row of
+devices are more than the free Metal1 tracks and vertical Metal2 carry.
 
 2 Design notes
 ==============
@@ -146,7 +149,20 @@ a little off a grid step, such as 0.20499999, is taken as that step. The
 schematic carries each size exactly, with three decimals where the third
 is not zero (``w=0.205u``, ``w=0.20u``).
 
-3.1 Design points
+3.1 Columns
+-----------
+
+A cell's devices stand in columns, left to right, alternately diffusion
+columns and gate columns, and ``draw::columns`` in ``template/magic.tcl``
+places them from the sizes. A diffusion column names its net in each row,
+contacted or shared without a contact. A gate column names the size group
+of its device in each row, and its two devices share one gate unless the
+column is split. Each gap from a gate to a contact is 0.11, or 0.14 where
+the diffusion widens next to the gate, and ``draw::devices`` keeps the
+device's own width for 0.07 beside the gate there (Gat.d). Routes, pins
+and gate contacts stay in the cell's script.
+
+3.2 Design points
 -----------------
 
 The sizing loop may ask for any point of a cell's knob box, so each cell
@@ -191,3 +207,59 @@ design points are the two corners of the knob box, the two corners with
 strong stacks and weak keepers and the reverse, three points off the 0.01
 grid, the widest keeper devices the columns hold and one grid step past
 each, and a width between grid steps.
+
+5 fabiser_rcelem_1
+==================
+
+The reconfigurable C-element is 8.64 wide, eighteen sites. Its columns
+are given in the following table, from left to right. The long N3 stands
+under the gate column of the keeper's gating pMOS, and the
+transmission-gate pMOS stand over a VSS strip that carries the source of
+the B2_N inverter's nMOS to the contact of column c3.
+
+======  ==========================  ==========================
+Column  pMOS row                    nMOS row
+======  ==========================  ==========================
+c0      OUT_N                       OUT_N
+out     PF, forward inverter        NF, forward inverter
+c1      VDD                         VSS
+out_n   PK, keeper                  NK, keeper
+c2      kp, no contact              OUT
+b2_n    PG, keeper gating           N3, weak pull-down
+c3      OUT                         VSS
+in2_n   PT2, transmission gate      none
+in1_n   PT1, transmission gate      none
+c5      B2_N                        VSS, no contact
+b2      PB, B2 inverter             NB, B2 inverter
+c6      VDD                         B2_N
+in1     P1, pull-up stack           N1, transmission gate
+in2     P2, pull-up stack           N2, transmission gate
+c8      OUT                         OUT
+======  ==========================  ==========================
+
+OUT runs along Metal1 track 5, under the pMOS contacts, so every pMOS
+column holds one contact. OUT_N takes a lane at y = 1.20 to the keeper's
+gate. B2_N leaves the long gate through via1 and via2 onto Metal3 at
+Metal1 track 3 and reaches the inverter's drains through a Metal2 strap.
+The pins are given in the following table, with their Metal2 tracks at
+the committed sizes. The layout script picks the tracks from the placed
+columns, and a stretch of diffusion after c3 and after c6 sets the input
+columns on the Metal2 grid.
+
+======  =========  =============  ==============
+Pin     Direction  Metal2 track   Metal1 tracks
+======  =========  =============  ==============
+OUT     output     5              3 and 4
+IN2_N   input      11             3 and 4
+IN1_N   input      12             3 and 4
+B2      input      14             3 and 4
+IN1     input      15             3 and 4
+IN2     input      16             3 and 4
+VDD     power      rail           rail
+VSS     ground     rail           rail
+======  =========  =============  ==============
+
+The design points of ``tests/cases/fabiser_rcelem_1.points`` are the two
+corners of the knob box, the corners with wide transmission gates beside
+a narrow inverter and stack and the reverse, two points off the 0.01 grid
+and a length between grid steps.

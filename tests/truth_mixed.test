@@ -26,7 +26,9 @@ files::write_text [file join $folder header.spice] [join [list \
     ".temp 25" \
     ".param vdd=1.2"] \n]
 
-proc signoff_figures {bench} {
+# signoff sim prints the first figures only, so they are read from the
+# log of its run, in the folder it names.
+proc signoff_figures {bench figures} {
     global root
     set here [pwd]
     cd $root
@@ -35,15 +37,11 @@ proc signoff_figures {bench} {
     if {$failed} {
         error "signoff sim $bench failed: $output"
     }
-    if {![regexp -line "^$bench tt: (.*)\$" $output -> line]} {
-        error "signoff sim $bench printed no figures: $output"
+    if {![regexp -line {runs in (\S+)$} $output -> folder]} {
+        error "signoff sim $bench named no run folder: $output"
     }
-    set values {}
-    foreach pair [split $line ,] {
-        lassign [split [string trim $pair] =] name value
-        dict set values $name $value
-    }
-    return $values
+    set log [file join $root $folder $bench tt run.log]
+    return [mixed::measures [files::read_text $log "no log of signoff's run at $log"] $log $figures]
 }
 
 proc runner_figures {bench cell figures} {
@@ -62,13 +60,14 @@ proc agree {left right} {
 
 set celem_figures  {rows_ok fight_pulldown_frac fight_pullup_frac}
 set rcelem_figures {rows_ok fight_pulldown_frac fight_pullup_frac fight_xnor_pullup_frac xnor_high_frac}
-set reference [dict create truth_celem [signoff_figures truth_celem] truth_rcelem [signoff_figures truth_rcelem]]
+set reference [dict create truth_celem [signoff_figures truth_celem $celem_figures] \
+    truth_rcelem [signoff_figures truth_rcelem $rcelem_figures]]
 set runner [dict create truth_celem [runner_figures truth_celem fabiser_celem_1 $celem_figures] \
     truth_rcelem [runner_figures truth_rcelem fabiser_rcelem_1 $rcelem_figures]]
 
 test mixed-reference-1.1 {C-element rows at tt agree with signoff's run} -body {
     list [dict get $runner truth_celem rows_ok] [dict get $reference truth_celem rows_ok]
-} -match regexp -result {^4\.0*(e\+0+)? 4$}
+} -match regexp -result {^4\.0*(e\+0+)? 4\.0*(e\+0+)?$}
 
 test mixed-reference-1.2 {C-element pull-down fight at tt agrees with signoff's run} -body {
     agree [dict get $runner truth_celem fight_pulldown_frac] [dict get $reference truth_celem fight_pulldown_frac]
@@ -80,7 +79,7 @@ test mixed-reference-1.3 {C-element pull-up fight at tt agrees with signoff's ru
 
 test mixed-reference-2.1 {reconfigurable C-element rows at tt agree with signoff's run} -body {
     list [dict get $runner truth_rcelem rows_ok] [dict get $reference truth_rcelem rows_ok]
-} -match regexp -result {^8\.0*(e\+0+)? 8$}
+} -match regexp -result {^8\.0*(e\+0+)? 8\.0*(e\+0+)?$}
 
 foreach {index name} {2 fight_pulldown_frac 3 fight_pullup_frac 4 fight_xnor_pullup_frac 5 xnor_high_frac} {
     test mixed-reference-2.$index "reconfigurable C-element $name at tt agrees with signoff's run" -body {

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] template.tcl]
+source [file join [file dirname [file normalize [info script]]] netlist.tcl]
 
 namespace eval ::draw {
     variable cell        ""
@@ -11,6 +12,22 @@ namespace eval ::draw {
     variable m2_tracks   {}
     variable ports       {}
     variable labelled    {}
+}
+
+# Sizes file and build folder of a layout script, the cell's own or those
+# that FABISER_SIZES and FABISER_BUILD name; the sizes are read.
+proc ::draw::open_sizes {cell folder} {
+    global env
+    set sizes_file [file join $folder $cell.sizes.tcl]
+    if {[info exists env(FABISER_SIZES)]} {
+        set sizes_file $env(FABISER_SIZES)
+    }
+    set build build
+    if {[info exists env(FABISER_BUILD)]} {
+        set build $env(FABISER_BUILD)
+    }
+    ::netlist::begin $sizes_file
+    return [list $sizes_file $build]
 }
 
 proc ::draw::um {value} {

@@ -16,6 +16,21 @@ namespace eval ::netlist {
 # Sizes file
 # ----------------------------------------------------------------------
 
+# Sizes file and schematic of a netlist script: its arguments, or the
+# cell's own files beside it. The sizes are read.
+proc ::netlist::open_sizes {argv cell folder} {
+    set sizes_file [file join $folder $cell.sizes.tcl]
+    set out_file   [file join $folder $cell.spice]
+    if {[llength $argv] > 0} {
+        set sizes_file [lindex $argv 0]
+    }
+    if {[llength $argv] > 1} {
+        set out_file [lindex $argv 1]
+    }
+    begin $sizes_file
+    return [list $sizes_file $out_file]
+}
+
 # A size on the kit's grid, written as the schematic carries it: three
 # decimals in um, or two where the third is 0 (0.205, 0.20, 1.00).
 proc ::netlist::on_grid {value what file} {

@@ -37,6 +37,19 @@ test netlist-sizes-1.5 {a missing file is refused with its name} -body {
     netlist::begin [file join [temporaryDirectory] absent.sizes.tcl]
 } -returnCodes error -match glob -result {*cannot read sizes file *absent.sizes.tcl}
 
+test netlist-args-1.1 {a netlist script reads the cell's own files by default} -body {
+    set folder [file dirname [sizes_file {set sizes {keep {w 0.15 l 0.50}}}]]
+    file rename -force [file join $folder trial.sizes.tcl] [file join $folder cell.sizes.tcl]
+    netlist::open_sizes {} cell $folder
+} -cleanup {
+    file delete -force [file join $folder cell.sizes.tcl]
+} -match glob -result {*/cell.sizes.tcl */cell.spice}
+
+test netlist-args-1.2 {a netlist script reads the files it is given} -body {
+    set sizes [sizes_file {set sizes {keep {w 0.15 l 0.50}}}]
+    netlist::open_sizes [list $sizes /out/other.spice] cell /nowhere
+} -match glob -result {*/trial.sizes.tcl /out/other.spice}
+
 # ----------------------------------------------------------------------
 # Grid
 # ----------------------------------------------------------------------

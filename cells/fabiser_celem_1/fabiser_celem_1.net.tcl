@@ -6,10 +6,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. template netlist.tcl]
 
-set sizes_file [expr {[llength $argv] > 0 ? [lindex $argv 0] : "$here/fabiser_celem_1.sizes.tcl"}]
-set out_file   [expr {[llength $argv] > 1 ? [lindex $argv 1] : "$here/fabiser_celem_1.spice"}]
-
-netlist::begin $sizes_file
+lassign [netlist::open_sizes $argv fabiser_celem_1 $here] sizes_file out_file
 
 # series stacks
 netlist::mos P1 p pn   IN1 VDD  VDD stack_p

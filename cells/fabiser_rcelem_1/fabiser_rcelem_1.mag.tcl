@@ -7,12 +7,7 @@
 set cell fabiser_rcelem_1
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. template magic.tcl]
-source [file join $here .. .. template netlist.tcl]
-
-set sizes_file [expr {[info exists env(FABISER_SIZES)] ? $env(FABISER_SIZES) : "$here/$cell.sizes.tcl"}]
-set build      [expr {[info exists env(FABISER_BUILD)] ? $env(FABISER_BUILD) : "build"}]
-
-netlist::begin $sizes_file
+lassign [draw::open_sizes $cell $here] sizes_file build
 
 namespace upvar ::template \
     contact contact  activ_cover cover  poly_cover poly_cover  poly_space poly_space \

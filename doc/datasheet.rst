@@ -12,11 +12,13 @@ fabiser datasheet
 
 fabiser cells are drawn for IHP SG13G2 on a 3.36 um template with
 ``sg13_lv_nmos`` and ``sg13_lv_pmos`` devices only (``doc/template.rst``).
-Every figure below is taken from the committed Liberty files, which
-``char/characterise.tcl`` wrote from the netlists that ``signoff extract``
-made of the drawn layout, in the characterisation run committed as
-6e41f96. Every CI run compares them with a fresh build in signoff's
-``rebuilt`` check. The characterisation corners are given in the
+Every timing, capacitance and leakage figure below is taken from the
+committed Liberty files, which ``char/characterise.tcl`` wrote from the
+netlists that ``signoff extract`` made of the drawn layout: those of
+``fabiser_celem_1`` in the characterisation run committed as 6e41f96,
+those of ``fabiser_rcelem_1`` in the run committed as b162790, which left
+the C-element's figures unchanged. Every CI run compares the files with a
+fresh build in signoff's ``rebuilt`` check. The characterisation corners are given in the
 following table.
 
 ======  ===========  ======  ============  ================================

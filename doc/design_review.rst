@@ -32,12 +32,14 @@ table says so, and ``signoff/pending`` holds a row for that part.
        bisection in one ngspice session with ``alter``. Strikes at 1000 fC
        first, bisection only where a net upsets, states set with ``.ic``.
      - A whole ``.ci/run`` held to two cores with ``taskset -c 0,1``, on a
-       clean clone of commit 3d8e9df with an empty HOME, on 2026-12-19:
-       167 s in all, exit status 0, SIGNOFF OPEN, with the two planted
-       faults of the C-element. That library holds ``fabiser_celem_1``
-       alone. The constraint tables and strike benches
-       that the finding is about are not built yet, so the run must be
-       repeated with each flip-flop.
+       clean clone of commit 3d1ae22 with an empty HOME, on 2026-12-19:
+       453 s in all, exit status 0, SIGNOFF OPEN, with the three planted
+       faults of the C-elements. The library holds ``fabiser_celem_1``
+       and ``fabiser_rcelem_1``. Its characterisation took 177 s of that
+       run, and ``make points``, timed alone on the same clone and cores,
+       163 s for the 19 design points. The constraint tables and strike
+       benches that the finding is about are not built yet, so the run
+       must be repeated with each flip-flop.
    * - DR-2
      - In the BILBO flip-flop, Q falls with no clock edge when B2 falls
        while CLK is high, which an ``ff`` group cannot describe.

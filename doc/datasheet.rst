@@ -156,6 +156,13 @@ Its Liberty has its own load index of 1, 2, 5, 10 and 20 fF and a
 ``max_capacitance`` of 20 fF, the load of the two slave latches it drives
 in the BILBO flip-flop.
 
+Note that a held 1 dips when IN2 rises while IN1 = 0 and B2 = 1, because
+the node between the transmission gates shares its charge with OUT. The
+``truth_rcelem`` bench judges this dip with 20 fF on OUT, where it stays
+under 4% of VDD. With the schematic alone, the dip reached 8.3% of VDD
+into 5 fF and 11.7% into 2 fF at tt, for less than 1 ns, in a one-off
+ngspice run that was not repeated on the extracted netlist.
+
 3.3 Timing and power beside the kit
 -----------------------------------
 

@@ -108,7 +108,7 @@ set lane_top [expr {$top_lane + $m1_width / 2}]
 if {$p_cut0 - $m1_end - $lane_top < $m1_space - 1e-6} {
     error "$cell: the pMOS contacts reach the top lane"
 }
-foreach {name row} {c0 p c1 p c3 p c5 p c6 p c8 p} {
+foreach name {c0 c1 c3 c5 c6 c8} {
     if {[col $name p_height] < $p_high - $p_cut0 + $cover - 1e-6} {
         error "$cell: column $name has no room for a pMOS contact, see $sizes_file"
     }
@@ -227,17 +227,15 @@ foreach name {c3 c8} {
 # c8's nMOS drain reaches the lane through Metal2 at the cell's right
 set link_x [track OUT_LINK]
 set link_pad [expr {$pin_pad / 2}]
-foreach name {c8} {
-    set n_y [expr {($n_cut0 + $n_cut1) / 2}]
-    set p_y [expr {($p_cut0 + $p_cut1) / 2}]
-    lassign $n_metal($name) x0 y0 x1 y1
-    draw::rect metal1 $x0 [expr {$n_y - $link_pad}] $link_x [expr {$n_y + $link_pad}]
-    lassign $p_metal($name) x0 y0 x1 y1
-    draw::rect metal1 $x0 [expr {$p_y - $link_pad}] $link_x [expr {$p_y + $link_pad}]
-    draw::via1 $link_x $n_y
-    draw::via1 $link_x $p_y
-    draw::metal2 [dict get $tracks OUT_LINK] [expr {$n_y - $link_pad}] [expr {$p_y + $link_pad}]
-}
+set n_y [expr {($n_cut0 + $n_cut1) / 2}]
+set p_y [expr {($p_cut0 + $p_cut1) / 2}]
+lassign $n_metal(c8) x0 y0 x1 y1
+draw::rect metal1 $x0 [expr {$n_y - $link_pad}] $link_x [expr {$n_y + $link_pad}]
+lassign $p_metal(c8) x0 y0 x1 y1
+draw::rect metal1 $x0 [expr {$p_y - $link_pad}] $link_x [expr {$p_y + $link_pad}]
+draw::via1 $link_x $n_y
+draw::via1 $link_x $p_y
+draw::metal2 [dict get $tracks OUT_LINK] [expr {$n_y - $link_pad}] [expr {$p_y + $link_pad}]
 
 # pin on the free middle of the long gate, joined up to the lane
 set out_x [track OUT]
@@ -267,8 +265,6 @@ set strap_x [track B2_N]
 draw::via2 $strap_x $m3_lane
 draw::metal3 $m3_lane $b2n_x $strap_x
 
-set n_y [expr {($n_cut0 + $n_cut1) / 2}]
-set p_y [expr {($p_cut0 + $p_cut1) / 2}]
 lassign $n_metal(c6) x0 y0 x1 y1
 draw::rect metal1 [expr {$strap_x - $link_pad}] [expr {$n_y - $link_pad}] $x1 [expr {$n_y + $link_pad}]
 draw::via1 $strap_x $n_y

@@ -6,14 +6,18 @@
 // last C-element has both inputs tied and restores the polarity. Two
 // reconfigurable C-elements take done and done_n as both input pairs: as
 // C-elements (mode = 1) they give done_n and done again, as XNOR gates
-// (mode = 0) a constant 1.
+// (mode = 0) a constant 1. Two BISER flip-flops register done and check
+// on the rising edge of clk.
 
 module fabiser_block (
     input  [3:0] req,
     input        mode,
+    input        clk,
     output       done,
     output       check_n,
     output       check,
+    output       done_q,
+    output       check_q,
     inout        VDD,
     inout        VSS
 );
@@ -41,5 +45,9 @@ module fabiser_block (
                               .B2(mode), .OUT(check_n), .VDD(VDD), .VSS(VSS));
     fabiser_rcelem_1 check_b (.IN1(done_n), .IN1_N(done), .IN2(done_n), .IN2_N(done),
                               .B2(mode), .OUT(check), .VDD(VDD), .VSS(VSS));
+
+    // registered outputs
+    fabiser_biser_1 done_reg  (.D(done),  .CLK(clk), .Q(done_q),  .VDD(VDD), .VSS(VSS));
+    fabiser_biser_1 check_reg (.D(check), .CLK(clk), .Q(check_q), .VDD(VDD), .VSS(VSS));
 
 endmodule

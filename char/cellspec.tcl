@@ -20,10 +20,12 @@ proc ::cellspec::load {file {name ""}} {
         set name [lindex [split [file tail $file] .] 0]
     }
     set current [dict create name $name file $file pins {} function {} \
-        statetable {} state_function {} arcs {} legal "" leakage {} options {}]
+        statetable {} state_function {} arcs {} legal "" leakage {} options {} \
+        ff {} edges {} constraints {} pulses {} probes {}]
 
     set child [interp create -safe]
-    foreach command {pin function statetable state_function arc legal leakage option} {
+    foreach command {pin function statetable state_function arc legal leakage option
+                     ff edge constraint pulse probe} {
         interp alias $child $command {} ::cellspec::Declare_$command
     }
     set failed [catch {interp eval $child [files::read_text $file "cellspec: cannot read $file"]} message]
@@ -102,6 +104,52 @@ proc ::cellspec::Declare_arc {related output sense args} {
     dict lappend current arcs [dict create related $related output $output sense $sense when $when]
 }
 
+# A flip-flop: its state node and complement, clock pin and next state.
+proc ::cellspec::Declare_ff {node complement clock next_state} {
+    variable current
+    if {[dict size [dict get $current ff]] > 0} {
+        error "ff is declared twice"
+    }
+    dict set current ff [dict create node $node complement $complement clock $clock next_state $next_state]
+}
+
+# Clock to output arc of a flip-flop.
+proc ::cellspec::Declare_edge {clock output edge} {
+    variable current
+    if {$edge ne "rising"} {
+        error "edge $clock to $output is $edge, only rising edges are characterised"
+    }
+    dict lappend current edges [dict create clock $clock output $output edge $edge]
+}
+
+# Setup and hold of a data pin to a clock edge.
+proc ::cellspec::Declare_constraint {pin clock edge} {
+    variable current
+    if {$edge ne "rising"} {
+        error "constraint $pin to $clock is on the $edge edge, only rising edges are characterised"
+    }
+    dict lappend current constraints [dict create pin $pin clock $clock edge $edge]
+}
+
+# Least high and low pulse of a clock.
+proc ::cellspec::Declare_pulse {clock} {
+    variable current
+    dict lappend current pulses $clock
+}
+
+# An inner net that must hold the next state, or with -inverted its
+# complement, through the high phase.
+proc ::cellspec::Declare_probe {net args} {
+    variable current
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $net]} {
+        error "probe \"$net\" is no net name"
+    }
+    if {$args ni {{} -inverted}} {
+        error "probe $net has unknown option $args"
+    }
+    dict lappend current probes [dict create net $net inverted [expr {$args eq "-inverted"}]]
+}
+
 proc ::cellspec::Declare_legal {expression} {
     variable current
     dict set current legal $expression
@@ -142,6 +190,36 @@ proc ::cellspec::check {spec} {
     if {[dict size [dict get $spec state_function]] > 0 && [dict size [dict get $spec statetable]] == 0} {
         error "cellspec: $file has a state_function and no statetable"
     }
+    if {[dict size [dict get $spec ff]] > 0} {
+        if {[dict size [dict get $spec statetable]] > 0} {
+            error "cellspec: $file has both an ff and a statetable"
+        }
+        if {[dict get $spec ff clock] ni $inputs} {
+            error "cellspec: $file clocks its ff on [dict get $spec ff clock], which is no input"
+        }
+        foreach entry [concat [dict get $spec edges] [dict get $spec constraints]] {
+            if {[dict get $entry clock] ne [dict get $spec ff clock]} {
+                error "cellspec: $file times [dict get $entry clock], which is not the ff's clock"
+            }
+        }
+        foreach entry [dict get $spec edges] {
+            if {[dict get $entry output] ni $outputs} {
+                error "cellspec: $file has an edge to [dict get $entry output], which is no output"
+            }
+        }
+        foreach entry [dict get $spec constraints] {
+            if {[dict get $entry pin] ni $inputs || [dict get $entry pin] eq [dict get $spec ff clock]} {
+                error "cellspec: $file constrains [dict get $entry pin], which is no data input"
+            }
+        }
+        foreach clock [dict get $spec pulses] {
+            if {$clock ne [dict get $spec ff clock]} {
+                error "cellspec: $file has a pulse width of $clock, which is not the ff's clock"
+            }
+        }
+    } elseif {[llength [concat [dict get $spec edges] [dict get $spec constraints] [dict get $spec pulses]]] > 0} {
+        error "cellspec: $file has clocked timing but no ff"
+    }
     if {[dict size [dict get $spec statetable]] > 0} {
         foreach pin [dict get $spec statetable inputs] {
             if {$pin ni $inputs} {
@@ -176,7 +254,11 @@ proc ::cellspec::outputs {spec} {
 }
 
 proc ::cellspec::sequential {spec} {
-    expr {[dict size [dict get $spec statetable]] > 0}
+    expr {[dict size [dict get $spec statetable]] > 0 || [flipflop $spec]}
+}
+
+proc ::cellspec::flipflop {spec} {
+    expr {[dict size [dict get $spec ff]] > 0}
 }
 
 # ----------------------------------------------------------------------
@@ -275,6 +357,9 @@ proc ::cellspec::settle {spec values q} {
     if {![sequential $spec]} {
         return -
     }
+    if {[flipflop $spec]} {
+        return $q
+    }
     for {set step 0} {$step < 4} {incr step} {
         set next [next_state $spec $values $q]
         if {$next eq "-"} {
@@ -289,6 +374,10 @@ proc ::cellspec::settle {spec values q} {
 }
 
 proc ::cellspec::output_value {spec output values q} {
+    if {[flipflop $spec]} {
+        dict set values [dict get $spec ff node] $q
+        dict set values [dict get $spec ff complement] [expr {!$q}]
+    }
     if {[dict exists $spec function $output]} {
         return [evaluate [dict get $spec function $output] $values]
     }
@@ -446,6 +535,9 @@ proc ::cellspec::precondition {spec target q fixed} {
     if {![sequential $spec]} {
         return [list $target]
     }
+    if {[flipflop $spec]} {
+        return [ff_precondition $spec $target $q $fixed]
+    }
     set free [inputs $spec]
     foreach pin $fixed {
         set free [lsearch -all -inline -not -exact $free $pin]
@@ -490,6 +582,35 @@ proc ::cellspec::precondition {spec target q fixed} {
         }
     }
     error "cellspec: no input sequence of [dict get $spec name] reaches [Show $target] with state $q"
+}
+
+# A flip-flop stores q from a clock pulse with every data input at q,
+# then the inputs move one at a time to the target, the clock last
+# where it ends low.
+proc ::cellspec::ff_precondition {spec target q fixed} {
+    set clock [dict get $spec ff clock]
+    if {$clock in $fixed} {
+        error "cellspec: [dict get $spec name] needs its clock to store a state, so it cannot stay fixed"
+    }
+    set start {}
+    foreach pin [inputs $spec] {
+        dict set start $pin [expr {$pin eq $clock ? 0 : $q}]
+        if {$pin in $fixed && $pin ne $clock && [dict get $target $pin] != $q} {
+            error "cellspec: [dict get $spec name] cannot store $q with $pin fixed at [dict get $target $pin]"
+        }
+    }
+    set path [list $start [dict replace $start $clock 1]]
+    set values [lindex $path end]
+    if {![dict get $target $clock]} {
+        set values [dict replace $values $clock 0]
+        lappend path $values
+    }
+    foreach pin [inputs $spec] {
+        if {$pin eq $clock || [dict get $values $pin] == [dict get $target $pin]} { continue }
+        set values [dict replace $values $pin [dict get $target $pin]]
+        lappend path $values
+    }
+    return $path
 }
 
 proc ::cellspec::Key {values} {

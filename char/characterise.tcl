@@ -4,7 +4,7 @@
 # tclsh char/characterise.tcl ?-jobs N? ?-build DIR? ?-corners LIST? CELL ...
 
 set char_dir [file dirname [file normalize [info script]]]
-foreach part {files cellspec spice measure liberty} {
+foreach part {files cellspec spice measure sequential liberty} {
     source [file join $char_dir $part.tcl]
 }
 
@@ -70,6 +70,9 @@ proc ::characterise::jobs {spec corner netlist ports root} {
             }
         }
     }
+    if {[cellspec::flipflop $spec]} {
+        lappend jobs {*}[flipflop_jobs $spec $corner $netlist $ports $dir]
+    }
     foreach pin [cellspec::inputs $spec] {
         foreach edge {rise fall} {
             lappend jobs [measure::pin_job $spec $pin $edge $corner $netlist $ports \
@@ -78,6 +81,52 @@ proc ::characterise::jobs {spec corner netlist ports root} {
     }
     if {[llength [dict get $spec leakage]] > 0} {
         lappend jobs [measure::leakage_job $spec $corner $netlist $ports [file join $dir leakage]]
+    }
+    return $jobs
+}
+
+# Clock to output, setup and hold searches, pulse widths and the power
+# of the inputs' own edges.
+proc ::characterise::flipflop_jobs {spec corner netlist ports dir} {
+    set jobs {}
+    set clock [dict get $spec ff clock]
+    foreach edge [dict get $spec edges] {
+        foreach out {rise fall} {
+            lappend jobs [sequential::clock_arc_job $spec $edge $out $corner $netlist $ports \
+                [file join $dir arc_${clock}_[dict get $edge output]_$out]]
+        }
+    }
+    foreach constraint [dict get $spec constraints] {
+        set pin [dict get $constraint pin]
+        foreach kind {setup hold} {
+            foreach data_edge {rise fall} {
+                set i 0
+                foreach data_slew $sequential::constraint_slews {
+                    set j 0
+                    foreach clock_slew $sequential::constraint_slews {
+                        lappend jobs [sequential::constraint_job $spec $constraint $kind $data_edge \
+                            $data_slew $clock_slew $corner $netlist $ports \
+                            [file join $dir ${kind}_${pin}_${data_edge}_${i}_$j]]
+                        incr j
+                    }
+                    incr i
+                }
+            }
+        }
+    }
+    foreach pin [dict get $spec pulses] {
+        foreach level {high low} {
+            lappend jobs [sequential::pulse_job $spec $pin $level $corner $netlist $ports \
+                [file join $dir pulse_${pin}_$level]]
+        }
+    }
+    foreach {d q} {0 0 1 1 1 0 0 1} {
+        lappend jobs [sequential::clock_power_job $spec $d $q $corner $netlist $ports \
+            [file join $dir power_${clock}_${d}_$q]]
+    }
+    foreach level {0 1} {
+        lappend jobs [sequential::data_power_job $spec $level $corner $netlist $ports \
+            [file join $dir power_[sequential::data_pin $spec]_$level]]
     }
     return $jobs
 }
@@ -109,6 +158,9 @@ proc ::characterise::cell_data {spec area corner jobs results} {
         dict set entry capacitance [expr {([lindex [dict get $entry rise] 0] + [lindex [dict get $entry fall] 0]) / 2.0}]
         dict set data inputs $pin $entry
     }
+    if {[cellspec::flipflop $spec]} {
+        set data [flipflop_data $spec $data $corner $jobs $results]
+    }
 
     # outputs
     foreach output [cellspec::outputs $spec] {
@@ -125,6 +177,16 @@ proc ::characterise::cell_data {spec area corner jobs results} {
         dict set entry max_capacitance $max_load
         dict set entry timing {}
         dict set entry power {}
+        foreach job $jobs {
+            if {[dict get $job kind] ne "clock_arc" || [dict get $job edge output] ne $output} { continue }
+            dict set edges($output) [dict get $job state out] \
+                [measure::arc_tables $job [dict get $results [dict get $job dir]] $corner]
+        }
+        if {[info exists edges($output)]} {
+            lassign [clock_arc_tables $spec $edges($output)] timing power
+            dict lappend entry timing $timing
+            dict lappend entry power $power
+        }
         foreach arc [dict get $spec arcs] {
             if {[dict get $arc output] ne $output} { continue }
             lassign [arc_tables $spec $arc $corner $jobs $results] timing power
@@ -143,6 +205,109 @@ proc ::characterise::cell_data {spec area corner jobs results} {
         }
     }
     return $data
+}
+
+# Timing and power groups of a clock to output arc from its two edges.
+proc ::characterise::clock_arc_tables {spec measured} {
+    set clock [dict get $spec ff clock]
+    set slews $measure::slews
+    set loads [measure::loads $spec]
+    set timing [dict create related $clock sense non_unate when "" type rising_edge tables {}]
+    set power  [dict create related $clock when "" tables {}]
+    foreach out {rise fall} {
+        if {![dict exists $measured $out]} {
+            error "characterise: [dict get $spec file]: no $out of the output on the clock edge"
+        }
+        set tables [dict get $measured $out]
+        foreach {kind name} [list delay cell_$out slew ${out}_transition energy ${out}_power] {
+            set table [dict create index_1 $slews index_2 $loads values [dict get $tables $kind]]
+            if {$kind eq "energy"} {
+                dict set power tables $name $table
+            } else {
+                dict set timing tables $name $table
+            }
+        }
+    }
+    return [list $timing $power]
+}
+
+# Setup, hold, pulse widths and input power of a flip-flop's pins.
+proc ::characterise::flipflop_data {spec data corner jobs results} {
+    set clock [dict get $spec ff clock]
+    set slews $sequential::constraint_slews
+    dict set data ff [dict get $spec ff]
+    dict set data inputs $clock clock 1
+    set constraint {}
+    foreach job $jobs {
+        set values [dict get $results [dict get $job dir]]
+        switch -- [dict get $job kind] {
+            constraint {
+                set pin [dict get $job constraint pin]
+                set i [lsearch -exact -real $slews [dict get $job data_slew]]
+                set j [lsearch -exact -real $slews [dict get $job clock_slew]]
+                dict set constraint $pin [dict get $job type] [dict get $job data_edge] $i $j \
+                    [sequential::search_value $job $values]
+            }
+            pulse {
+                dict set data inputs [dict get $job clock] min_pulse_width_[dict get $job level] \
+                    [sequential::search_value $job $values]
+            }
+            clock_power {
+                set d [dict get $job d]
+                set q [dict get $job q]
+                set node [lindex [lmap edge [dict get $spec edges] {dict get $edge output}] 0]
+                set when [expr {$d ? "" : "!"}][sequential::data_pin $spec]&[expr {$q ? "" : "!"}]$node
+                Append data [list inputs $clock power] [dict create when $when \
+                    tables [Input_tables [sequential::edge_energy $job $values $corner]]]
+            }
+            data_power {
+                set when [expr {[dict get $job level] ? "" : "!"}]$clock
+                Append data [list inputs [sequential::data_pin $spec] power] [dict create when $when \
+                    tables [Input_tables [sequential::edge_energy $job $values $corner]]]
+            }
+        }
+    }
+    dict for {pin kinds} $constraint {
+        dict set data inputs $pin next_state 1
+        foreach kind {setup hold} {
+            set group [dict create related $clock type ${kind}_rising tables {}]
+            foreach data_edge {rise fall} {
+                set rows {}
+                foreach i {0 1} {
+                    set row {}
+                    foreach j {0 1} {
+                        if {![dict exists $kinds $kind $data_edge $i $j]} {
+                            error "characterise: [dict get $spec file]: no $kind search of $pin $data_edge at slews $i $j"
+                        }
+                        lappend row [dict get $kinds $kind $data_edge $i $j]
+                    }
+                    lappend rows $row
+                }
+                dict set group tables ${data_edge}_constraint [dict create index_1 $slews index_2 $slews values $rows]
+            }
+            Append data [list inputs $pin timing] $group
+        }
+    }
+    return $data
+}
+
+# dict lappend under a path of keys
+proc ::characterise::Append {name keys value} {
+    upvar 1 $name data
+    set list {}
+    if {[dict exists $data {*}$keys]} {
+        set list [dict get $data {*}$keys]
+    }
+    lappend list $value
+    dict set data {*}$keys $list
+}
+
+proc ::characterise::Input_tables {energies} {
+    set tables {}
+    dict for {edge values} $energies {
+        dict set tables $edge [dict create index_1 $measure::slews values $values]
+    }
+    return $tables
 }
 
 # Timing and power groups of one arc from the slowest side states.
@@ -269,7 +434,8 @@ proc ::characterise::main {argv} {
             set jobs [dict get $all_jobs $cell $corner]
             lappend data [cell_data $spec $area $corner $jobs $results]
         }
-        set header [liberty::header $library $conditions $generator $measure::slews $measure::loads]
+        set header [liberty::header $library $conditions $generator $measure::slews $measure::loads \
+            $sequential::constraint_slews]
         dict set texts [file join $build lib $library.lib] [liberty::library $header $data]
     }
     file mkdir [file join $build lib]

@@ -3,8 +3,10 @@
 # ----------------------------------------------------------------------
 
 namespace eval ::liberty {
-    variable delay_template  delay_5x5
-    variable energy_template energy_5x5
+    variable delay_template      delay_5x5
+    variable energy_template     energy_5x5
+    variable constraint_template constraint_2x2
+    variable input_template      energy_5
 }
 
 proc ::liberty::Number {value} {
@@ -44,9 +46,31 @@ proc ::liberty::table {indent name template table} {
     return $text
 }
 
-proc ::liberty::header {library corner generator slews loads} {
+# A table over one index, a dict of index_1 and values (one row).
+proc ::liberty::table_1d {indent name template table} {
+    set index_1 [dict get $table index_1]
+    set values  [dict get $table values]
+    if {[llength $values] != [llength $index_1]} {
+        error "liberty: table $name has [llength $values] values for an index of [llength $index_1]"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "liberty: table $name has a value \"$value\""
+        }
+    }
+    set pad [string repeat " " $indent]
+    set text "$pad$name ($template) \{\n"
+    append text "$pad  index_1 (\"[join [lmap v $index_1 {Number $v}] {, }]\");\n"
+    append text "$pad  values (\"[join [lmap v $values {Number $v}] {, }]\");\n"
+    append text "$pad\}\n"
+    return $text
+}
+
+proc ::liberty::header {library corner generator slews loads {constraint_slews {0.02 1.2}}} {
     variable delay_template
     variable energy_template
+    variable constraint_template
+    variable input_template
     set process     1
     set voltage     [dict get $corner vdd]
     set temperature [dict get $corner temp]
@@ -54,7 +78,9 @@ proc ::liberty::header {library corner generator slews loads} {
     set load_list [join [lmap v $loads {Number $v}] {, }]
     return [string map [list @LIB@ $library @GEN@ $generator @V@ $voltage @T@ $temperature \
         @P@ $process @SLEWS@ $slew_list @LOADS@ $load_list @DT@ $delay_template \
-        @ET@ $energy_template @MAXSLEW@ [Number [lindex $slews end]] \
+        @ET@ $energy_template @CT@ $constraint_template @IT@ $input_template \
+        @CSLEWS@ [join [lmap v $constraint_slews {Number $v}] {, }] \
+        @MAXSLEW@ [Number [lindex $slews end]] \
         @MAXLOAD@ [Number [lindex $loads end]]] {/* ----------------------------------------------------------------------
    @LIB@.lib   Liberty of the fabiser cells
    ----------------------------------------------------------------------
@@ -109,6 +135,16 @@ library (@LIB@) {
     index_1 ("@SLEWS@");
     index_2 ("@LOADS@");
   }
+  lu_table_template (@CT@) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("@CSLEWS@");
+    index_2 ("@CSLEWS@");
+  }
+  power_lut_template (@IT@) {
+    variable_1 : input_transition_time;
+    index_1 ("@SLEWS@");
+  }
 }
 }]
 }
@@ -119,6 +155,8 @@ library (@LIB@) {
 proc ::liberty::cell {cell} {
     variable delay_template
     variable energy_template
+    variable constraint_template
+    variable input_template
     set name [dict get $cell name]
     set text "\n  cell ($name) \{\n"
     append text "    area : [Number [dict get $cell area]];\n"
@@ -155,10 +193,24 @@ proc ::liberty::cell {cell} {
         append text "    \}\n"
     }
 
+    if {[dict exists $cell ff]} {
+        set ff [dict get $cell ff]
+        append text "    ff ([dict get $ff node], [dict get $ff complement]) \{\n"
+        append text "      clocked_on : \"[dict get $ff clock]\";\n"
+        append text "      next_state : \"[dict get $ff next_state]\";\n"
+        append text "    \}\n"
+    }
+
     # inputs
     dict for {pin data} [dict get $cell inputs] {
         append text "    pin ($pin) \{\n"
         append text "      direction : input;\n"
+        if {[dict exists $data clock]} {
+            append text "      clock : true;\n"
+        }
+        if {[dict exists $data next_state]} {
+            append text "      nextstate_type : data;\n"
+        }
         append text "      capacitance : [Number [dict get $data capacitance]];\n"
         foreach edge {rise fall} {
             lassign [dict get $data $edge] mean least greatest
@@ -166,6 +218,36 @@ proc ::liberty::cell {cell} {
             append text "      ${edge}_capacitance_range ([Number $least], [Number $greatest]);\n"
         }
         append text "      max_transition : [Number [dict get $data max_transition]];\n"
+        foreach level {high low} {
+            if {[dict exists $data min_pulse_width_$level]} {
+                append text "      min_pulse_width_$level : [Number [dict get $data min_pulse_width_$level]];\n"
+            }
+        }
+        if {[dict exists $data timing]} {
+            foreach timing [dict get $data timing] {
+                append text "      timing () \{\n"
+                append text "        related_pin : \"[dict get $timing related]\";\n"
+                append text "        timing_type : [dict get $timing type];\n"
+                foreach kind {rise_constraint fall_constraint} {
+                    if {[dict exists $timing tables $kind]} {
+                        append text [table 8 $kind $constraint_template [dict get $timing tables $kind]]
+                    }
+                }
+                append text "      \}\n"
+            }
+        }
+        if {[dict exists $data power]} {
+            foreach power [dict get $data power] {
+                append text "      internal_power () \{\n"
+                append text "        when : \"[dict get $power when]\";\n"
+                foreach edge {rise fall} {
+                    if {[dict exists $power tables $edge]} {
+                        append text [table_1d 8 ${edge}_power $input_template [dict get $power tables $edge]]
+                    }
+                }
+                append text "      \}\n"
+            }
+        }
         append text "    \}\n"
     }
 
@@ -183,7 +265,11 @@ proc ::liberty::cell {cell} {
             append text "      timing () \{\n"
             append text "        related_pin : \"[dict get $timing related]\";\n"
             append text "        timing_sense : [dict get $timing sense];\n"
-            append text "        timing_type : combinational;\n"
+            set type combinational
+            if {[dict exists $timing type]} {
+                set type [dict get $timing type]
+            }
+            append text "        timing_type : $type;\n"
             if {[dict get $timing when] ne ""} {
                 append text "        when : \"[dict get $timing when]\";\n"
             }

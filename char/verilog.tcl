@@ -99,6 +99,54 @@ proc ::verilog::delays {statements cell output} {
     return $result
 }
 
+# Setup, hold and pulse widths of a flip-flop, ns: the greater of the
+# rise and fall constraints at the table entry nearest the specify slew.
+proc ::verilog::checks {statements cell spec} {
+    variable slew
+    set library [lindex [liberty::groups $statements library] 0]
+    set group [lindex [liberty::groups [lindex $library 3] cell $cell] 0]
+    set clock [dict get $spec ff clock]
+    set result {}
+    foreach constraint [dict get $spec constraints] {
+        set pin [dict get $constraint pin]
+        set body [lindex [liberty::groups [lindex $group 3] pin $pin] 0 3]
+        foreach timing [liberty::groups $body timing] {
+            set type [liberty::attribute $timing timing_type]
+            if {$type ni {setup_rising hold_rising}} { continue }
+            set values {}
+            foreach kind {rise_constraint fall_constraint} {
+                foreach table [liberty::groups [lindex $timing 3] $kind] {
+                    set table [liberty::table_of $table]
+                    set row    [Nearest [dict get $table index_1] $slew]
+                    set column [Nearest [dict get $table index_2] $slew]
+                    set value  [lindex [dict get $table values] $row $column]
+                    if {![string is double -strict $value]} {
+                        error "verilog: $cell $pin has a garbled $kind table"
+                    }
+                    lappend values $value
+                }
+            }
+            if {[llength $values] != 2} {
+                error "verilog: $cell $pin $type needs a rise and a fall constraint"
+            }
+            dict set result $pin [string map {_rising ""} $type] [tcl::mathfunc::max {*}$values]
+        }
+        foreach kind {setup hold} {
+            if {![dict exists $result $pin $kind]} {
+                error "verilog: $cell $pin has no $kind to $clock in the Liberty"
+            }
+        }
+    }
+    set body [lindex [liberty::groups [lindex $group 3] pin $clock] 0 3]
+    foreach level {high low} {
+        set value [liberty::attribute [list group pin $clock $body] min_pulse_width_$level]
+        if {$value ne ""} {
+            dict set result $clock $level $value
+        }
+    }
+    return $result
+}
+
 # ----------------------------------------------------------------------
 # Model text
 # ----------------------------------------------------------------------
@@ -107,7 +155,7 @@ proc ::verilog::expression {text} {
     string map {! ~ * & + |} $text
 }
 
-proc ::verilog::model {spec delays_by_output} {
+proc ::verilog::model {spec delays_by_output {checks {}}} {
     variable generator
     variable slew
     variable load
@@ -120,7 +168,11 @@ proc ::verilog::model {spec delays_by_output} {
     append text "// $cell.v   Verilog model of $cell\n"
     append text "// ----------------------------------------------------------------------\n"
     append text "// Written by $generator from the typical Liberty, do not edit.\n"
-    append text "// Delays are the table entries at [expr {$slew * 1000}] ps and [expr {$load * 1000}] fF.\n\n"
+    append text "// Delays are the table entries at [expr {$slew * 1000}] ps and [expr {$load * 1000}] fF.\n"
+    if {[cellspec::flipflop $spec]} {
+        append text "// Setup and hold are the table entries nearest [expr {$slew * 1000}] ps of both slews.\n"
+    }
+    append text "\n"
     append text "`timescale 1ns/1ps\n`celldefine\n"
     append text "module $cell ([join $ports {, }]\n"
     append text "`ifdef USE_POWER_PINS\n    , VDD, VSS\n`endif\n);\n"
@@ -133,7 +185,12 @@ proc ::verilog::model {spec delays_by_output} {
     append text "`ifdef USE_POWER_PINS\n    inout  VDD;\n    inout  VSS;\n`endif\n"
 
     # state
-    if {[cellspec::sequential $spec]} {
+    if {[cellspec::flipflop $spec]} {
+        set ff [dict get $spec ff]
+        append text "    reg    [dict get $ff node];\n\n"
+        append text "    always @(posedge [dict get $ff clock])\n"
+        append text "        [dict get $ff node] <= [expression [dict get $ff next_state]];\n\n"
+    } elseif {[cellspec::sequential $spec]} {
         set table [dict get $spec statetable]
         set node  [dict get $table node]
         set table_inputs [dict get $table inputs]
@@ -192,7 +249,25 @@ proc ::verilog::model {spec delays_by_output} {
     foreach output $outputs {
         dict for {related pair} [dict get $delays_by_output $output] {
             lassign $pair rise fall
-            append text "        ($related => $output) = ([format %.4f $rise], [format %.4f $fall]);\n"
+            if {[cellspec::flipflop $spec] && $related eq [dict get $spec ff clock]} {
+                set path "(posedge $related => ($output +: [dict get $spec ff next_state]))"
+            } else {
+                set path "($related => $output)"
+            }
+            append text "        $path = ([format %.4f $rise], [format %.4f $fall]);\n"
+        }
+    }
+    if {[cellspec::flipflop $spec]} {
+        set clock [dict get $spec ff clock]
+        foreach constraint [dict get $spec constraints] {
+            set pin [dict get $constraint pin]
+            append text "        \$setuphold(posedge $clock, $pin, [format %.4f [dict get $checks $pin setup]],\
+                [format %.4f [dict get $checks $pin hold]]);\n"
+        }
+        foreach level {high low} edge {posedge negedge} {
+            if {[dict exists $checks $clock $level]} {
+                append text "        \$width($edge $clock, [format %.4f [dict get $checks $clock $level]]);\n"
+            }
         }
     }
     append text "    endspecify\nendmodule\n`endcelldefine\n"
@@ -210,8 +285,12 @@ proc ::verilog::main {argv} {
     foreach pin [cellspec::outputs $spec] {
         dict set delays $pin [delays $statements $cell $pin]
     }
+    set limits {}
+    if {[cellspec::flipflop $spec]} {
+        set limits [checks $statements $cell $spec]
+    }
     file mkdir [file dirname $output]
-    files::write_text $output [model $spec $delays]
+    files::write_text $output [model $spec $delays $limits]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

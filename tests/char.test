@@ -6,7 +6,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {files cellspec spice measure liberty characterise verilog} {
+foreach part {files cellspec spice measure sequential liberty characterise verilog} {
     source [file join $root char $part.tcl]
 }
 
@@ -17,6 +17,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
 
 set celem_file  [file join $root cells fabiser_celem_1 fabiser_celem_1.cell.tcl]
 set rcelem_file [file join $root cells fabiser_rcelem_1 fabiser_rcelem_1.cell.tcl]
+set biser_file  [file join $root cells fabiser_biser_1 fabiser_biser_1.cell.tcl]
 
 # A 5 x 5 table whose entries are base + row + column / 10.
 proc grid {base} {
@@ -455,5 +456,168 @@ test char-verilog-3.2 {a cell without pairs goes to x on an undefined vector} -b
     set text [verilog::model $spec {OUT {IN1 {1 2} IN2 {1 2}}}]
     list [regexp {default: IQ = 1'bx;} $text] [regexp {assign OUT = IQ;} $text]
 } -result {1 1}
+
+# ----------------------------------------------------------------------
+# Flip-flops
+# ----------------------------------------------------------------------
+
+test char-ff-1.1 {a flip-flop stores q from a clock pulse and then takes its inputs} -body {
+    set spec [cellspec::load $biser_file]
+    list [cellspec::precondition $spec {D 1 CLK 0} 0 {}] [cellspec::precondition $spec {D 0 CLK 1} 1 {}]
+} -result {{{D 0 CLK 0} {D 0 CLK 1} {D 0 CLK 0} {D 1 CLK 0}} {{D 1 CLK 0} {D 1 CLK 1} {D 0 CLK 1}}}
+
+test char-ff-1.2 {a flip-flop cannot be stored with its clock fixed} -body {
+    set spec [cellspec::load $biser_file]
+    cellspec::precondition $spec {D 1 CLK 0} 0 {CLK}
+} -returnCodes error -match glob -result {*cannot stay fixed*}
+
+test char-ff-1.3 {a leakage state names the stored value through Q} -body {
+    set spec [cellspec::load $biser_file]
+    list [cellspec::leakage_state $spec {CLK&D&!Q}] [cellspec::leakage_state $spec {!CLK&!D&Q}]
+} -result {{before {D 1 CLK 1} q 0} {before {D 0 CLK 0} q 1}}
+
+test char-ff-1.4 {clocked timing without an ff fails} -setup {
+    set file [makeFile "pin A input\npin CK input\npin Y output\nfunction Y A\nedge CK Y rising\n" noff.cell.tcl]
+} -body {
+    cellspec::load $file
+} -returnCodes error -match glob -result {*noff.cell.tcl has clocked timing but no ff*}
+
+test char-ff-1.5 {a constraint on the clock itself fails} -setup {
+    set file [makeFile "pin D input\npin CK input\npin Q output\nff IQ IQN CK D\nfunction Q IQ\nconstraint CK CK rising\n" clockcon.cell.tcl]
+} -body {
+    cellspec::load $file
+} -returnCodes error -match glob -result {*constrains CK, which is no data input*}
+
+test char-ff-1.6 {a falling-edge arc is refused} -setup {
+    set file [makeFile "pin D input\npin CK input\npin Q output\nff IQ IQN CK D\nfunction Q IQ\nedge CK Q falling\n" falling.cell.tcl]
+} -body {
+    cellspec::load $file
+} -returnCodes error -match glob -result {*only rising edges*}
+
+# Search job results as the deck echoes them.
+proc search_job {} {
+    dict create dir /x/setup_D_rise_0_0 range {-0.2 0.4}
+}
+
+test char-search-1.1 {the passing end of a search is its value} -body {
+    sequential::search_value [search_job] {clock_to_q 3e-10 bound_passes 1 failures 3 high 0.0875 low 0.0828}
+} -result 0.0875
+
+test char-search-1.2 {a search whose bound fails has no value} -body {
+    sequential::search_value [search_job] {clock_to_q 3e-10 bound_passes 0 failures 7 high 0.4 low 0.39}
+} -returnCodes error -match glob -result {*/x/setup_D_rise_0_0/deck.sp: the trial at 0.4 ns fails*}
+
+test char-search-1.3 {a search that never fails has no value} -body {
+    sequential::search_value [search_job] {clock_to_q 3e-10 bound_passes 1 failures 0 high -0.195 low -0.2}
+} -returnCodes error -match glob -result {*every trial down to -0.2 ns passes*}
+
+# Start of the data pulse in a search deck's first bisection step.
+proc first_step {kind edge} {
+    set spec [cellspec::load $::biser_file]
+    set job [sequential::constraint_job $spec [lindex [dict get $spec constraints] 0] $kind $edge \
+        0.02 0.02 tt [file join $::root cells fabiser_biser_1 fabiser_biser_1.spice] {D CLK Q VDD VSS} /x/$kind]
+    regexp {let start = \(([0-9.e+-]+) \+ (-?1) \* offset\)} [dict get $job deck] -> base sign
+    list $base $sign [regexp -all {alter @vD\[pulse\] = \[ 0 (-?[0-9.]+)} [dict get $job deck]] \
+        [lindex [regexp -inline {alter @vD\[pulse\] = \[ 0 (-?[0-9.]+)} [dict get $job deck]] 1]
+}
+
+test char-search-2.1 {setup moves the data edge earlier as the offset grows} -body {
+    first_step setup rise
+} -result {8.98333 -1 3 1.2}
+
+test char-search-2.2 {hold moves the data edge later as the offset grows, back to the old level} -body {
+    first_step hold rise
+} -result {8.98333 1 3 1.2}
+
+test char-search-2.3 {a falling setup edge steps down} -body {
+    first_step setup fall
+} -result {8.98333 -1 3 -1.2}
+
+test char-search-3.1 {a probe holds the captured value, an inverted one its complement} -body {
+    lmap {value inverted} {1 0 1 1 0 0 0 1} {sequential::Side $value [dict create net m1 inverted $inverted]}
+} -result {gt lt lt gt}
+
+test char-search-3.2 {a probe with an unknown option fails} -setup {
+    set file [makeFile "pin D input\npin CK input\npin Q output\nff IQ IQN CK D\nfunction Q IQ\nprobe m1 -negated\n" probe.cell.tcl]
+} -body {
+    cellspec::load $file
+} -returnCodes error -match glob -result {*probe m1 has unknown option -negated*}
+
+test char-energy-1.1 {edge energy is supply energy less leakage over the window} -body {
+    # 10 fC drawn from 1.2 V over 1.0 ns with 2 uA leaking: 12 fJ less 2.4 fJ
+    set job [dict create edges {rise} settle [expr {1.0 - 0.02 / 0.6}]]
+    set results {}
+    foreach i {0 1 2 3 4} {
+        dict set results charge_rise_$i -1e-14
+        dict set results current_rise_$i -2e-6
+    }
+    format %.4f [lindex [dict get [sequential::edge_energy $job $results tt] rise] 0]
+} -result 0.0096
+
+test char-liberty-2.1 {an ff group, a clock pin and constraint tables are written} -body {
+    set constraint [dict create index_1 {0.02 1.2} index_2 {0.02 1.2} values {{0.1 0.2} {0.3 0.4}}]
+    set energy [dict create index_1 {0.02 0.04 0.12 0.4 1.2} values {1 2 3 4 5}]
+    set cell [dict create name c area 1 leakage {} ff {node IQ complement IQN clock CK next_state D} \
+        inputs [dict create D [dict create capacitance 0.001 rise {0.001 0.001 0.001} fall {0.001 0.001 0.001} \
+            max_transition 1.2 next_state 1 timing [list [dict create related CK type setup_rising \
+            tables [dict create rise_constraint $constraint fall_constraint $constraint]]]] \
+        CK [dict create capacitance 0.002 rise {0.002 0.002 0.002} fall {0.002 0.002 0.002} max_transition 1.2 \
+            clock 1 min_pulse_width_high 0.1 min_pulse_width_low 0.08 \
+            power [list [dict create when "D&Q" tables [dict create rise $energy fall $energy]]]]] \
+        outputs {}]
+    set text [liberty::cell $cell]
+    set parsed [liberty::parse "library (x) \{$text\}"]
+    set group [lindex [liberty::groups [lindex [liberty::groups $parsed library] 0 3] cell c] 0]
+    set ff [lindex [liberty::groups [lindex $group 3] ff] 0]
+    set clock [lindex [liberty::groups [lindex $group 3] pin CK] 0]
+    set data [lindex [liberty::groups [lindex $group 3] pin D] 0]
+    set timing [lindex [liberty::groups [lindex $data 3] timing] 0]
+    list [lindex $ff 2] [liberty::attribute $ff next_state] [liberty::attribute $clock clock] \
+        [liberty::attribute $clock min_pulse_width_low] [liberty::attribute $timing timing_type] \
+        [dict get [liberty::table_of [lindex [liberty::groups [lindex $timing 3] fall_constraint] 0]] values]
+} -result {{IQ IQN} D true 0.08 setup_rising {{0.1 0.2} {0.3 0.4}}}
+
+test char-liberty-2.2 {an input power table of the wrong length fails} -body {
+    liberty::table_1d 8 rise_power energy_5 [dict create index_1 {0.02 0.04 0.12 0.4 1.2} values {1 2 3}]
+} -returnCodes error -match glob -result {*rise_power has 3 values for an index of 5*}
+
+# Liberty of a flip-flop with setup and hold of D and pulse widths of CK.
+proc ff_library {setup hold {skip ""}} {
+    set text "library (x) \{\n cell (fabiser_biser_1) \{\n  pin (D) \{\n"
+    foreach {type values} [list setup_rising $setup hold_rising $hold] {
+        if {$type eq $skip} { continue }
+        append text "   timing () \{\n    related_pin : \"CLK\";\n    timing_type : $type;\n"
+        foreach kind {rise_constraint fall_constraint} row $values {
+            append text [liberty::table 4 $kind constraint_2x2 [dict create index_1 {0.02 1.2} index_2 {0.02 1.2} \
+                values [list $row {9 9}]]]
+        }
+        append text "   \}\n"
+    }
+    append text "  \}\n  pin (CLK) \{\n   min_pulse_width_high : 0.12;\n   min_pulse_width_low : 0.09;\n  \}\n \}\n\}\n"
+    liberty::parse $text
+}
+
+test char-verilog-4.1 {setup and hold are the greater of rise and fall at the smallest slews} -body {
+    set spec [cellspec::load $biser_file]
+    verilog::checks [ff_library {{0.08 1} {0.13 1}} {{-0.01 1} {0.02 1}}] fabiser_biser_1 $spec
+} -result {D {setup 0.13 hold 0.02} CLK {high 0.12 low 0.09}}
+
+test char-verilog-4.2 {the same with the greater value on the other edge} -body {
+    set spec [cellspec::load $biser_file]
+    verilog::checks [ff_library {{0.13 1} {0.08 1}} {{0.02 1} {-0.01 1}}] fabiser_biser_1 $spec
+} -result {D {setup 0.13 hold 0.02} CLK {high 0.12 low 0.09}}
+
+test char-verilog-4.3 {a flip-flop without a hold in its Liberty fails} -body {
+    set spec [cellspec::load $biser_file]
+    verilog::checks [ff_library {{0.08 1} {0.13 1}} {} hold_rising] fabiser_biser_1 $spec
+} -returnCodes error -match glob -result {*D has no hold to CLK*}
+
+test char-verilog-4.4 {a flip-flop model stores D on the rising edge and checks its timing} -body {
+    set spec [cellspec::load $biser_file]
+    set text [verilog::model $spec {Q {CLK {0.3 0.25}}} {D {setup 0.13 hold 0.02} CLK {high 0.12 low 0.09}}]
+    list [regexp {always @\(posedge CLK\)\s+IQ <= D;} $text] [regexp {assign Q = IQ;} $text] \
+        [regexp {\(posedge CLK => \(Q \+: D\)\) = \(0.3000, 0.2500\);} $text] \
+        [regexp {\$setuphold\(posedge CLK, D, 0.1300, 0.0200\);} $text] [regexp {\$width\(negedge CLK, 0.0900\);} $text]
+} -result {1 1 1 1 1}
 
 cleanupTests

@@ -15,10 +15,10 @@ edge       CLK Q rising
 constraint D   CLK rising
 pulse      CLK
 
-# both masters must keep the captured value through the high phase,
-# or a later upset of the other one reaches Q
-probe m1
-probe m2
+# Both masters must keep the captured value (as !D) through the high
+# phase, or a later upset of the other one reaches Q.
+probe m1 -inverted
+probe m2 -inverted
 
 # leakage, every clock level, data level and stored value
 leakage {!CLK&!D&!Q}

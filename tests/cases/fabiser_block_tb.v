@@ -8,15 +8,18 @@ module fabiser_block_tb;
 
     reg  [3:0] req;
     reg        mode;
+    reg        clk = 1'b0;
     wire       done;
     wire       check_n;
     wire       check;
+    wire       done_q;
+    wire       check_q;
     wire       VDD = 1'b1;
     wire       VSS = 1'b0;
     integer    errors = 0;
 
-    fabiser_block dut (.req(req), .mode(mode), .done(done), .check_n(check_n), .check(check),
-                       .VDD(VDD), .VSS(VSS));
+    fabiser_block dut (.req(req), .mode(mode), .clk(clk), .done(done), .check_n(check_n), .check(check),
+                       .done_q(done_q), .check_q(check_q), .VDD(VDD), .VSS(VSS));
 
     task expect_done(input [3:0] value, input expected);
         begin
@@ -36,6 +39,17 @@ module fabiser_block_tb;
                          value, check_n, check);
                 errors = errors + 1;
             end
+
+            // the flip-flops take done and check on the next rising edge
+            clk = 1'b1;
+            #2;
+            if (done_q !== done || check_q !== check) begin
+                $display("req %b: done_q %b and check_q %b, expected %b and %b",
+                         value, done_q, check_q, done, check);
+                errors = errors + 1;
+            end
+            clk = 1'b0;
+            #3;
         end
     endtask
 

@@ -1,0 +1,501 @@
+# ----------------------------------------------------------------------
+# sequential.tcl   Flip-flop decks, searches and tables
+# ----------------------------------------------------------------------
+
+namespace eval ::sequential {
+
+    # constraint table index, ns: data slew, clock slew
+    variable constraint_slews {0.02 1.2}
+
+    # stimulus timing, ns
+    variable store_rise_ns  1.0
+    variable store_fall_ns  3.0
+    variable data_ns        4.0
+    variable edge_ns        6.0
+    variable search_edge_ns 9.0
+    variable high_ns        2.0
+    variable fast_ramp_ns   0.05
+
+    # Bisection steps of every search, after the reference and the
+    # passing bound.
+    variable steps 7
+
+    # CLK-Q may grow by this share at a setup or hold.
+    variable pushout 0.1
+
+    # output load of searches and power decks, pF
+    variable load_pf 0.01
+}
+
+proc ::sequential::Number {value} {
+    format %.6g $value
+}
+
+# ----------------------------------------------------------------------
+# Sources
+# ----------------------------------------------------------------------
+# Each input is a piecewise-linear source, in series with a pulse source
+# that carries the edge a deck alters. The pin is the sum of both, so a
+# deck moves one edge without rewriting the stored history.
+
+# levels: pin -> list of {time level} after a start level at t = 0.
+proc ::sequential::sources {spec ports vdd history pulses} {
+    set cell [dict get $spec name]
+    set text "vVDD VDD 0 $vdd\nvVSS VSS 0 0\n"
+    foreach pin [cellspec::inputs $spec] {
+        set points {}
+        set moves [dict get $history $pin]
+        set level [lindex $moves 0]
+        lappend points 0 [expr {$level * $vdd}]
+        foreach {time next} [lrange $moves 1 end] {
+            if {$next == $level} { continue }
+            lappend points [Number $time]n [expr {$level * $vdd}]
+            lappend points [Number [expr {$time + $::sequential::fast_ramp_ns}]]n [expr {$next * $vdd}]
+            set level $next
+        }
+        set pulse "0"
+        if {[dict exists $pulses $pin]} {
+            set pulse "pulse([dict get $pulses $pin])"
+        }
+        append text "v$pin $pin ${pin}_stored $pulse\n"
+        append text "v${pin}_stored ${pin}_stored 0 pwl($points)\n"
+    }
+    append text "xdut $ports $cell\n"
+    return $text
+}
+
+# Pulse parameters: from 0 by step volts at td, with ramp, held for width.
+proc ::sequential::pulse {step td ramp {width 1000}} {
+    join [list 0 [Number $step] [Number $td]n [Number $ramp]n [Number $ramp]n [Number $width]n 2000n] " "
+}
+
+# Level history of every input: the ff stores q from one clock pulse,
+# then each pin takes the levels in `moves` (pin -> {time level ...}).
+proc ::sequential::history {spec q moves} {
+    variable store_rise_ns
+    variable store_fall_ns
+    set clock [dict get $spec ff clock]
+    set result {}
+    foreach pin [cellspec::inputs $spec] {
+        if {$pin eq $clock} {
+            set levels [list 0 $store_rise_ns 1 $store_fall_ns 0]
+        } else {
+            set levels [list $q]
+        }
+        if {[dict exists $moves $pin]} {
+            lappend levels {*}[dict get $moves $pin]
+        }
+        dict set result $pin $levels
+    }
+    return $result
+}
+
+proc ::sequential::data_pin {spec} {
+    set pins [lmap entry [dict get $spec constraints] {dict get $entry pin}]
+    if {[llength $pins] != 1} {
+        error "sequential: [dict get $spec file] needs exactly one constrained data pin, not [llength $pins]"
+    }
+    return [lindex $pins 0]
+}
+
+proc ::sequential::Deck_end {} {
+    return "quit\n.endc\n.end\n"
+}
+
+# ----------------------------------------------------------------------
+# Clock to output
+# ----------------------------------------------------------------------
+
+# One deck a Q edge, with every clock slew and load in turn. The old
+# value is stored first and D moves before the measured edge.
+proc ::sequential::clock_arc_job {spec edge out corner netlist ports dir} {
+    variable data_ns
+    variable edge_ns
+    set vdd    [dict get [measure::corner $corner] vdd]
+    set clock  [dict get $edge clock]
+    set output [dict get $edge output]
+    set data   [data_pin $spec]
+    set new    [expr {$out eq "rise" ? 1 : 0}]
+    set half   [expr {$vdd / 2.0}]
+    set low    [expr {0.2 * $vdd}]
+    set high   [expr {0.8 * $vdd}]
+    set slews  $measure::slews
+    set loads  [measure::loads $spec]
+    lassign [measure::settle $spec] settle_ns settle_ns_pf
+
+    set history [history $spec [expr {!$new}] [list $data [list $data_ns $new]]]
+    set first [expr {[lindex $slews 0] / 0.6}]
+    set text [measure::header [dict get $spec name] "$clock to $output $out" $corner $netlist]
+    append text [sources $spec $ports $vdd $history [list $clock [pulse $vdd $edge_ns $first]]]
+    append text "cload $output 0 [lindex $loads 0]p\n\n.control\nset num_threads=1\n"
+    set keys {}
+    set i 0
+    foreach slew $slews {
+        set ramp [expr {$slew / 0.6}]
+        set j 0
+        foreach load $loads {
+            set end [expr {$edge_ns + $ramp + $settle_ns + $settle_ns_pf * $load}]
+            append text "\n* slew $slew load $load\n"
+            append text "alter @v$clock\[pulse\] = \[ [pulse $vdd $edge_ns $ramp] \]\n"
+            append text "alter cload = [Number $load]p\n"
+            append text "tran [Number $measure::max_step_ns]n [Number $end]n 0 [Number $measure::max_step_ns]n\n"
+            append text "meas tran delay trig v($clock) val=$half rise=1 td=[Number $edge_ns]n\
+                targ v($output) val=$half $out=1 td=[Number $edge_ns]n\n"
+            if {$out eq "rise"} {
+                append text "meas tran slew trig v($output) val=$low rise=1 td=[Number $edge_ns]n\
+                    targ v($output) val=$high rise=1 td=[Number $edge_ns]n\n"
+            } else {
+                append text "meas tran slew trig v($output) val=$high fall=1 td=[Number $edge_ns]n\
+                    targ v($output) val=$low fall=1 td=[Number $edge_ns]n\n"
+            }
+            append text "meas tran charge integ i(vVDD) from=[Number $edge_ns]n to=[Number $end]n\n"
+            append text "meas tran current avg i(vVDD) from=[Number [expr {$end - 0.2}]]n to=[Number $end]n\n"
+            append text "meas tran final find v($output) at=[Number [expr {$end - 0.01}]]n\n"
+            foreach key {delay slew charge current final} {
+                append text "echo \"@@ ${key}_${i}_$j \$&$key\"\n"
+                lappend keys ${key}_${i}_$j
+            }
+            append text "destroy all\n"
+            incr j
+        }
+        incr i
+    }
+    append text [Deck_end]
+    return [dict create name [file tail $dir] dir $dir deck $text keys $keys kind clock_arc \
+        edge $edge arc [dict create output $output] state [dict create out $out] \
+        slews $slews loads $loads settle [list $settle_ns $settle_ns_pf]]
+}
+
+# ----------------------------------------------------------------------
+# Searches
+# ----------------------------------------------------------------------
+# A search runs inside one ngspice session: a reference trial, a trial at
+# the bound that must pass, then a bisection that moves one edge by
+# alter. A trial passes when Q has crossed half way to the captured value
+# within the reference CLK-Q and its allowed growth, Q still holds it at
+# the end of the high phase, and so does every probed inner net.
+
+proc ::sequential::Search_control {vdd value clock output probes trial reference low high check_ns end_ns edge_ns} {
+    variable steps
+    variable pushout
+    set half [expr {$vdd / 2.0}]
+    set side [expr {$value ? "gt" : "lt"}]
+    set out  [expr {$value ? "rise" : "fall"}]
+    # Vectors made before the first run live in the constant plot, so
+    # they outlast the destroy that clears each run.
+    set text "\n.control\nset num_threads=1\n"
+    append text "let clock_to_q = 0\nlet check = 0\nlet pass = 0\nlet bound_passes = 0\n"
+
+    # reference
+    append text [{*}$trial $reference]
+    append text "tran [Number $measure::max_step_ns]n [Number $end_ns]n 0 [Number $measure::max_step_ns]n\n"
+    append text "meas tran reference trig v($clock) val=$half rise=1 td=[Number $edge_ns]n\
+        targ v($output) val=$half $out=1 td=[Number $edge_ns]n\n"
+    append text "let clock_to_q = reference\n"
+    append text "let check = [Number [expr {$check_ns * 1e-9}]] + [expr {1 + $pushout}] * clock_to_q\n"
+    append text "destroy all\n"
+
+    # one trial: sets pass
+    set judge "tran [Number $measure::max_step_ns]n [Number $end_ns]n 0 [Number $measure::max_step_ns]n\n"
+    append judge "meas tran early find v($output) at=\$&check\n"
+    append judge "meas tran late find v($output) at=[Number $end_ns]n\n"
+    set terms [list "(early $side $half)" "(late $side $half)"]
+    set k 0
+    foreach probe $probes {
+        append judge "meas tran probe_$k find v(xdut.[dict get $probe net]) at=[Number $end_ns]n\n"
+        lappend terms "(probe_$k [Side $value $probe] $half)"
+        incr k
+    }
+    append judge "let pass = [join $terms { and }]\n"
+    append judge "destroy all\n"
+
+    # passing bound
+    append text "let offset = [Number $high]\n"
+    append text [{*}$trial "\$&offset"]
+    append text $judge
+    append text "let bound_passes = pass\n"
+
+    # bisection
+    append text "let low = [Number $low]\nlet high = [Number $high]\nlet failures = 0\nlet step = 0\n"
+    append text "while step < $steps\n"
+    append text "let offset = (low + high) / 2\n"
+    append text [{*}$trial "\$&offset"]
+    append text $judge
+    append text "if pass\nlet high = offset\nelse\nlet low = offset\nlet failures = failures + 1\nend\n"
+    append text "let step = step + 1\nend\n"
+    foreach key {clock_to_q bound_passes failures high low} {
+        append text "echo \"@@ $key \$&$key\"\n"
+    }
+    append text [Deck_end]
+    return $text
+}
+
+# Comparison that a probe passes with, for a captured value.
+proc ::sequential::Side {value probe} {
+    expr {($value != [dict get $probe inverted]) ? "gt" : "lt"}
+}
+
+# Alter line of a trial: the pulse source of pin with its start at
+# (base + sign * offset) ns, offset given in ns as a number or $&vector.
+proc ::sequential::Trial {pin step base sign ramp offset} {
+    if {[string match {$&*} $offset]} {
+        set name [string range $offset 2 end]
+        set text "let start = ([Number $base] + $sign * $name) * 1e-9\n"
+    } else {
+        set text "let start = [Number [expr {($base + $sign * $offset) * 1e-9}]]\n"
+    }
+    append text "alter @v$pin\[pulse\] = \[ 0 [Number $step] \$&start [Number $ramp]n [Number $ramp]n 1000n 2000n \]\n"
+    return $text
+}
+
+# Setup or hold of the data pin for one data edge and pair of slews. The
+# offset is the data pin's 50% point before (setup) or after (hold) the
+# clock's. Returns the job; its value is the passing end of the search.
+proc ::sequential::constraint_job {spec constraint kind data_edge data_slew clock_slew corner netlist ports dir} {
+    variable search_edge_ns
+    variable data_ns
+    variable high_ns
+    variable load_pf
+    set vdd   [dict get [measure::corner $corner] vdd]
+    set pin   [dict get $constraint pin]
+    set clock [dict get $constraint clock]
+    set output [lindex [lmap edge [dict get $spec edges] {dict get $edge output}] 0]
+    set data_ramp  [expr {$data_slew / 0.6}]
+    set clock_ramp [expr {$clock_slew / 0.6}]
+    set clock_50   $search_edge_ns
+    set end_ns     [expr {$clock_50 + $clock_ramp / 2 + $high_ns}]
+
+    # captured value: the level the data pin holds at the edge
+    set value [expr {($kind eq "setup") == ($data_edge eq "rise")}]
+    set step  [expr {($data_edge eq "rise" ? 1 : -1) * $vdd}]
+    if {$kind eq "setup"} {
+        set history [history $spec [expr {!$value}] {}]
+        set base    [expr {$clock_50 - $data_ramp / 2}]
+        set sign    -1
+        set reference [expr {$clock_50 - $data_ramp / 2 - $data_ns}]
+        set low     [expr {-0.2 - $clock_ramp / 2}]
+        set high    [expr {0.4 + ($data_ramp + $clock_ramp) / 2}]
+    } else {
+        set history [history $spec [expr {!$value}] [list $pin [list $data_ns $value]]]
+        set base    [expr {$clock_50 - $data_ramp / 2}]
+        set sign    1
+        set reference [expr {$end_ns + 1.0 - $base}]
+        set low     [expr {-0.4 - ($data_ramp + $clock_ramp) / 2}]
+        set high    [expr {0.2 + $clock_ramp / 2}]
+    }
+    set clock_pulse [pulse $vdd [expr {$clock_50 - $clock_ramp / 2}] $clock_ramp]
+    set data_pulse  [pulse $step [expr {$base + $sign * $reference}] $data_ramp]
+
+    set title "$kind of $pin $data_edge, data slew $data_slew, clock slew $clock_slew"
+    set text [measure::header [dict get $spec name] $title $corner $netlist]
+    append text [sources $spec $ports $vdd $history [list $clock $clock_pulse $pin $data_pulse]]
+    append text "cload $output 0 [Number $load_pf]p\n"
+    set trial [list ::sequential::Trial $pin $step $base $sign $data_ramp]
+    append text [Search_control $vdd $value $clock $output [dict get $spec probes] $trial \
+        $reference $low $high [expr {$clock_50}] $end_ns [expr {$clock_50 - $clock_ramp}]]
+    return [dict create name [file tail $dir] dir $dir deck $text kind constraint \
+        keys {clock_to_q bound_passes failures high low} constraint $constraint type $kind \
+        data_edge $data_edge data_slew $data_slew clock_slew $clock_slew range [list $low $high]]
+}
+
+# Least high or low pulse of the clock that still stores the new value.
+# A high pulse follows a low phase in which D has moved; a low pulse
+# interrupts a high phase in which D has moved.
+proc ::sequential::pulse_job {spec clock level corner netlist ports dir} {
+    variable data_ns
+    variable edge_ns
+    variable high_ns
+    variable load_pf
+    variable store_rise_ns
+    set vdd    [dict get [measure::corner $corner] vdd]
+    set data   [data_pin $spec]
+    set output [lindex [lmap edge [dict get $spec edges] {dict get $edge output}] 0]
+    set slew   [lindex $measure::slews 0]
+    set ramp   [expr {$slew / 0.6}]
+
+    set value 1
+    if {$level eq "high"} {
+        set history [history $spec 0 [list $data [list $data_ns 1]]]
+        set step $vdd
+        set start $edge_ns
+        set end_ns [expr {$edge_ns + 3.0}]
+    } else {
+        set history [history $spec 0 [list $clock [list $data_ns 1] $data [list [expr {$data_ns + 1.0}] 1]]]
+        set step [expr {-$vdd}]
+        set start $edge_ns
+        set end_ns [expr {$edge_ns + 3.0}]
+    }
+    set low  $ramp
+    set high 0.6
+    set title "$level pulse of $clock"
+    set text [measure::header [dict get $spec name] $title $corner $netlist]
+    append text [sources $spec $ports $vdd $history [list $clock [pulse $step $start $ramp [expr {$high - $ramp}]]]]
+    append text "cload $output 0 [Number $load_pf]p\n"
+
+    append text "\n.control\nset num_threads=1\nlet pass = 0\nlet bound_passes = 0\n"
+    set judge "tran [Number $measure::max_step_ns]n [Number $end_ns]n 0 [Number $measure::max_step_ns]n\n"
+    append judge "meas tran late find v($output) at=[Number $end_ns]n\n"
+    set half [expr {$vdd / 2.0}]
+    set terms [list "(late gt $half)"]
+    set k 0
+    foreach probe [dict get $spec probes] {
+        append judge "meas tran probe_$k find v(xdut.[dict get $probe net]) at=[Number $end_ns]n\n"
+        lappend terms "(probe_$k [Side $value $probe] $half)"
+        incr k
+    }
+    append judge "let pass = [join $terms { and }]\ndestroy all\n"
+    # The 50% width of a pulse is its flat top plus one ramp.
+    set alter "let flat = (width - [Number $ramp]) * 1e-9\n"
+    append alter "alter @v$clock\[pulse\] = \[ 0 [Number $step] [Number $start]n [Number $ramp]n [Number $ramp]n \$&flat 2000n \]\n"
+
+    append text "let width = [Number $high]\n$alter$judge"
+    append text "let bound_passes = pass\n"
+    append text "let low = [Number $low]\nlet high = [Number $high]\nlet failures = 0\nlet step = 0\n"
+    append text "while step < $::sequential::steps\n"
+    append text "let width = (low + high) / 2\n$alter$judge"
+    append text "if pass\nlet high = width\nelse\nlet low = width\nlet failures = failures + 1\nend\n"
+    append text "let step = step + 1\nend\n"
+    foreach key {bound_passes failures high low} {
+        append text "echo \"@@ $key \$&$key\"\n"
+    }
+    append text [Deck_end]
+    return [dict create name [file tail $dir] dir $dir deck $text kind pulse \
+        keys {bound_passes failures high low} clock $clock level $level range [list $low $high]]
+}
+
+# The passing end of a search, ns, after the checks that the bound
+# passed and that some trial failed.
+proc ::sequential::search_value {job results} {
+    set deck [file join [dict get $job dir] deck.sp]
+    lassign [dict get $job range] low high
+    if {[dict get $results bound_passes] != 1} {
+        error "sequential: $deck: the trial at [format %.4g $high] ns fails, so the search has no passing end"
+    }
+    if {[dict get $results failures] < 1} {
+        error "sequential: $deck: every trial down to [format %.4g $low] ns passes, so the search has no failing end"
+    }
+    return [dict get $results high]
+}
+
+# ----------------------------------------------------------------------
+# Power of the inputs
+# ----------------------------------------------------------------------
+
+# Energy of the clock's edges that leave Q where it is: with D = Q both
+# edges (when "D&Q" or "!D&!Q"), with D != Q only the falling one, after
+# D moved in the high phase.
+proc ::sequential::clock_power_job {spec d q corner netlist ports dir} {
+    variable data_ns
+    variable edge_ns
+    variable high_ns
+    variable load_pf
+    set vdd    [dict get [measure::corner $corner] vdd]
+    set clock  [dict get $spec ff clock]
+    set data   [data_pin $spec]
+    set output [lindex [lmap edge [dict get $spec edges] {dict get $edge output}] 0]
+    lassign [measure::settle $spec] settle_ns settle_ns_pf
+    set settle [expr {$settle_ns + $settle_ns_pf * $load_pf}]
+
+    # the high phase outlasts the rising edge's window
+    if {$d == $q} {
+        set history [history $spec $q {}]
+        set edges {rise fall}
+        set step $vdd
+        set flat [expr {max($high_ns, $settle + 0.5)}]
+    } else {
+        set history [history $spec $q [list $clock [list $data_ns 1] $data [list [expr {$data_ns + 1.0}] $d]]]
+        set edges {fall}
+        set step [expr {-$vdd}]
+        set flat 1000
+    }
+    set first [expr {[lindex $measure::slews 0] / 0.6}]
+    set text [measure::header [dict get $spec name] "$clock power, D = $d, Q = $q" $corner $netlist]
+    append text [sources $spec $ports $vdd $history [list $clock [pulse $step $edge_ns $first $flat]]]
+    append text "cload $output 0 [Number $load_pf]p\n\n.control\nset num_threads=1\n"
+    lassign [Power_runs $clock $step $edges $settle $flat] body keys
+    append text $body [Deck_end]
+    return [dict create name [file tail $dir] dir $dir deck $text keys $keys kind clock_power \
+        d $d q $q edges $edges settle $settle]
+}
+
+# Energy of the data pin's edges while the clock stays at a level.
+proc ::sequential::data_power_job {spec level corner netlist ports dir} {
+    variable data_ns
+    variable edge_ns
+    variable load_pf
+    set vdd    [dict get [measure::corner $corner] vdd]
+    set clock  [dict get $spec ff clock]
+    set data   [data_pin $spec]
+    set output [lindex [lmap edge [dict get $spec edges] {dict get $edge output}] 0]
+    lassign [measure::settle $spec] settle_ns settle_ns_pf
+    set settle [expr {$settle_ns + $settle_ns_pf * $load_pf}]
+
+    set moves {}
+    if {$level} {
+        set moves [list $clock [list $data_ns 1]]
+    }
+    set history [history $spec 0 $moves]
+    set first [expr {[lindex $measure::slews 0] / 0.6}]
+    set text [measure::header [dict get $spec name] "$data power, $clock = $level" $corner $netlist]
+    set flat [expr {$settle + 0.5}]
+    append text [sources $spec $ports $vdd $history [list $data [pulse $vdd $edge_ns $first $flat]]]
+    append text "cload $output 0 [Number $load_pf]p\n\n.control\nset num_threads=1\n"
+    lassign [Power_runs $data $vdd {rise fall} $settle $flat] body keys
+    append text $body [Deck_end]
+    return [dict create name [file tail $dir] dir $dir deck $text keys $keys kind data_power \
+        level $level edges {rise fall} settle $settle]
+}
+
+# One run a slew: the supply charge of each edge's window, and the
+# current just before it, which stands for leakage.
+proc ::sequential::Power_runs {pin step edges settle flat} {
+    variable edge_ns
+    set text ""
+    set keys {}
+    set i 0
+    foreach slew $measure::slews {
+        set ramp [expr {$slew / 0.6}]
+        set begin(rise) $edge_ns
+        set begin(fall) [expr {$edge_ns + $ramp + $flat}]
+        if {$edges eq "fall"} {
+            set begin(fall) $edge_ns
+        }
+        set end [expr {$begin([lindex $edges end]) + $ramp + $settle}]
+        append text "\n* slew $slew\n"
+        append text "alter @v$pin\[pulse\] = \[ [pulse $step $edge_ns $ramp $flat] \]\n"
+        append text "tran [Number $measure::max_step_ns]n [Number $end]n 0 [Number $measure::max_step_ns]n\n"
+        foreach edge $edges {
+            set from $begin($edge)
+            set to [expr {$from + $ramp + $settle}]
+            append text "meas tran charge_${edge}_$i integ i(vVDD) from=[Number $from]n to=[Number $to]n\n"
+            append text "meas tran current_${edge}_$i avg i(vVDD) from=[Number [expr {$from - 0.3}]]n to=[Number [expr {$from - 0.05}]]n\n"
+            foreach key [list charge_${edge}_$i current_${edge}_$i] {
+                append text "echo \"@@ $key \$&$key\"\n"
+                lappend keys $key
+            }
+        }
+        append text "destroy all\n"
+        incr i
+    }
+    return [list $text $keys]
+}
+
+# Energy (pJ) of each edge of a power job by slew: supply energy less
+# leakage over the window.
+proc ::sequential::edge_energy {job results corner} {
+    set vdd [dict get [measure::corner $corner] vdd]
+    set result {}
+    foreach edge [dict get $job edges] {
+        set row {}
+        set i 0
+        foreach slew $measure::slews {
+            set window [expr {($slew / 0.6 + [dict get $job settle]) * 1e-9}]
+            set charge  [dict get $results charge_${edge}_$i]
+            set current [dict get $results current_${edge}_$i]
+            lappend row [expr {(-$vdd * $charge + $vdd * $current * $window) * 1e12}]
+            incr i
+        }
+        dict set result $edge $row
+    }
+    return $result
+}

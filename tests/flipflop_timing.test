@@ -1,0 +1,284 @@
+# ----------------------------------------------------------------------
+# flipflop_timing.test   Flip-flop constraints against plain runs
+# ----------------------------------------------------------------------
+
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach part {files liberty} {
+    source [file join $root char $part.tcl]
+}
+
+set cell    fabiser_biser_1
+set library [file join $root lib fabiser_tt_1p20V_25C.lib]
+set netlist [file join $root build extracted $cell.spice]
+set folder  [file join [temporaryDirectory] pulse_width]
+file delete -force $folder
+file mkdir $folder
+
+# ----------------------------------------------------------------------
+# Liberty
+# ----------------------------------------------------------------------
+
+proc pulse_widths {file cell clock} {
+    set statements [liberty::read $file]
+    set library [lindex [liberty::groups $statements library] 0]
+    set group [liberty::groups [lindex $library 3] cell $cell]
+    if {[llength $group] != 1} {
+        error "$file has no cell $cell"
+    }
+    set pin [liberty::groups [lindex $group 0 3] pin $clock]
+    set result {}
+    foreach level {high low} {
+        set value [liberty::attribute [lindex $pin 0] min_pulse_width_$level]
+        if {![string is double -strict $value]} {
+            error "$file gives $cell no min_pulse_width_$level on $clock"
+        }
+        dict set result $level $value
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------
+# Plain runs
+# ----------------------------------------------------------------------
+# One instance a width, each with its own clock. Every instance stores 0,
+# D rises, and then a single pulse of the width, 50% to 50% with the
+# 20 ps ramps of the characteriser's pulse searches, must store 1: a high pulse after a low phase, or a low pulse
+# inside a high phase. The last level of Q says whether it did.
+
+proc pulse_deck {netlist cell level widths} {
+    set vdd  1.2
+    set ramp [expr {0.02 / 0.6}]
+    set text "* $cell $level pulses\n.lib cornerMOSlv.lib mos_tt\n.include $netlist\n.temp 25\n"
+    append text "vvdd vdd 0 $vdd\nvd d 0 pwl(0 0 4n 0 4.05n $vdd)\n"
+    set k 0
+    foreach width $widths {
+        set start 6.0
+        set end [expr {$start + $width}]
+        set points [list 0 0 1n 0 1.05n $vdd 3n $vdd 3.05n 0]
+        if {$level eq "high"} {
+            lappend points ${start}n 0 [expr {$start + $ramp}]n $vdd ${end}n $vdd [expr {$end + $ramp}]n 0
+        } else {
+            lappend points 3.5n 0 3.55n $vdd ${start}n $vdd [expr {$start + $ramp}]n 0 ${end}n 0 [expr {$end + $ramp}]n $vdd
+        }
+        append text "vclk$k clk$k 0 pwl($points)\n"
+        append text "x$k d clk$k q$k vdd 0 $cell\ncq$k q$k 0 10f\n"
+        incr k
+    }
+    append text ".control\nset num_threads=1\ntran 5p 10n\n"
+    for {set k 0} {$k < [llength $widths]} {incr k} {
+        append text "meas tran q_$k find v(q$k) at=9.9n\necho \"@@ q_$k \$&q_$k\"\n"
+    }
+    append text "quit\n.endc\n.end\n"
+    return $text
+}
+
+# Runs a deck in its own folder and returns its log.
+proc Run {name text} {
+    global folder
+    set dir [file join $folder $name]
+    file mkdir $dir
+    files::write_text [file join $dir deck.sp] $text
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
+    set here [pwd]
+    cd $dir
+    set ::env(PDK) ihp-sg13g2
+    set ::env(OMP_NUM_THREADS) 1
+    set failed [catch {exec ngspice -b -o run.log deck.sp 2>@1} message]
+    cd $here
+    set log [file join $dir run.log]
+    if {$failed || ![file readable $log]} {
+        error "ngspice failed on [file join $dir deck.sp]: $message"
+    }
+    return $log
+}
+
+# Q after each width, as 1 or 0.
+proc stored {level widths} {
+    global netlist cell folder root
+    if {![file readable $netlist]} {
+        error "no extracted netlist $netlist; build it with make extract"
+    }
+    set log [Run $level [pulse_deck $netlist $cell $level $widths]]
+    set text [files::read_text $log]
+    set result {}
+    for {set k 0} {$k < [llength $widths]} {incr k} {
+        if {![regexp -line "^@@ q_$k (\\S+)\$" $text -> value] || ![string is double -strict $value]} {
+            error "$log has no level of Q for width [lindex $widths $k]"
+        }
+        lappend result [expr {$value > 0.6}]
+    }
+    return $result
+}
+
+# Setup or hold of D at the smallest slews of its tables, ns.
+proc constraint {file cell pin type edge} {
+    set statements [liberty::read $file]
+    set library [lindex [liberty::groups $statements library] 0]
+    set group [liberty::groups [lindex $library 3] cell $cell]
+    set body [lindex [liberty::groups [lindex $group 0 3] pin $pin] 0 3]
+    foreach timing [liberty::groups $body timing] {
+        if {[liberty::attribute $timing timing_type] ne $type} { continue }
+        set table [liberty::groups [lindex $timing 3] ${edge}_constraint]
+        if {[llength $table] == 1} {
+            return [lindex [dict get [liberty::table_of [lindex $table 0]] values] 0 0]
+        }
+    }
+    error "$file gives $cell no $type ${edge}_constraint on $pin"
+}
+
+# One instance an offset of the data edge, each with its own D, and one
+# more with D moved long before the edge for the reference CLK-Q. The
+# clock stores the old value, then rises with its 50% point at 9 ns. For
+# setup, D moves to the new value its offset before that point. For hold,
+# D takes the new value at 4 ns and leaves it again its offset after.
+# Every edge has a 20 ps slew, as at the first point of the tables.
+proc offset_deck {netlist cell type edge offsets} {
+    set vdd   1.2
+    set ramp  [expr {0.02 / 0.6}]
+    set clock 9.0
+    set new   [expr {($type eq "setup_rising") == ($edge eq "rise")}]
+    set old   [expr {!$new}]
+    set text "* $cell $type $edge
+.lib cornerMOSlv.lib mos_tt
+.include $netlist
+.temp 25
+"
+    append text "vvdd vdd 0 $vdd
+"
+    set c0 [expr {$clock - $ramp / 2}]
+    append text "vclk clk 0 pwl(0 0 1n 0 1.05n $vdd 3n $vdd 3.05n 0 ${c0}n 0 [expr {$c0 + $ramp}]n $vdd)
+"
+    set k 0
+    foreach offset [concat reference $offsets] {
+        set points [list 0 [expr {$old * $vdd}] 4n [expr {$old * $vdd}] 4.05n [expr {$new * $vdd}]]
+        if {$offset ne "reference"} {
+            if {$type eq "setup_rising"} {
+                set points [list 0 [expr {$old * $vdd}]]
+                set start [expr {$clock - $offset - $ramp / 2}]
+                lappend points ${start}n [expr {$old * $vdd}] [expr {$start + $ramp}]n [expr {$new * $vdd}]
+            } else {
+                set start [expr {$clock + $offset - $ramp / 2}]
+                lappend points ${start}n [expr {$new * $vdd}] [expr {$start + $ramp}]n [expr {$old * $vdd}]
+            }
+        }
+        append text "vd$k d$k 0 pwl($points)
+"
+        append text "x$k d$k clk q$k vdd 0 $cell
+cq$k q$k 0 10f
+"
+        incr k
+    }
+    set direction [expr {$new ? "rise" : "fall"}]
+    append text ".control
+set num_threads=1
+tran 5p 11n
+"
+    for {set k 0} {$k <= [llength $offsets]} {incr k} {
+        append text "meas tran t_$k when v(q$k)=0.6 $direction=1 td=8.5n
+"
+        foreach net {q m1 m2} {
+            set node [expr {$net eq "q" ? "q$k" : "x$k.$net"}]
+            append text "meas tran ${net}_$k find v($node) at=11n
+"
+        }
+        foreach name [list t_$k q_$k m1_$k m2_$k] {
+            append text "echo \"@@ $name \$&$name\"\n"
+        }
+    }
+    append text "quit\n.endc\n.end\n"
+    return [list $text $new]
+}
+
+# Whether each offset works: Q reaches the new value within 10% more
+# than the reference CLK-Q and keeps it, and both masters hold its
+# complement at the end of the high phase.
+proc works {type edge offsets} {
+    global netlist cell folder
+    if {![file readable $netlist]} {
+        error "no extracted netlist $netlist; build it with make extract"
+    }
+    lassign [offset_deck $netlist $cell $type $edge $offsets] text new
+    set log [Run ${type}_$edge $text]
+    set log_text [files::read_text $log]
+    set values {}
+    foreach line [split $log_text \n] {
+        if {[regexp {^@@ (\S+) (\S*)$} $line -> name value]} {
+            dict set values $name $value
+        }
+    }
+    set reference [dict get $values t_0]
+    if {![string is double -strict $reference]} {
+        error "$log: Q never reaches the new value with D moved long before the edge"
+    }
+    set result {}
+    for {set k 1} {$k <= [llength $offsets]} {incr k} {
+        set time [dict get $values t_$k]
+        set good [expr {[string is double -strict $time] && $time - 9e-9 <= 1.1 * ($reference - 9e-9)}]
+        foreach net {q m1 m2} {
+            set level [dict get $values ${net}_$k]
+            if {![string is double -strict $level]} {
+                error "$log has no level of $net for offset [lindex $offsets [expr {$k - 1}]]"
+            }
+            set want [expr {$net eq "q" ? $new : !$new}]
+            if {($level > 0.6) != $want} {
+                set good 0
+            }
+        }
+        lappend result $good
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------
+# Comparison
+# ----------------------------------------------------------------------
+# The characteriser gives the passing end of a search that resolves a few
+# picoseconds, so the cell must store 1 at the Liberty width and fail at
+# 90% of it. Twice or half the width, or the high and low widths swapped,
+# fail one of the two.
+
+test pulse-width-1.1 {a high pulse of the Liberty width stores D and one of 90% does not} -body {
+    set width [dict get [pulse_widths $library $cell CLK] high]
+    stored high [list [expr {0.9 * $width}] $width [expr {1.5 * $width}]]
+} -result {0 1 1}
+
+test pulse-width-1.2 {a low pulse of the Liberty width stores D and one of 90% does not} -body {
+    set width [dict get [pulse_widths $library $cell CLK] low]
+    stored low [list [expr {0.9 * $width}] $width [expr {1.5 * $width}]]
+} -result {0 1 1}
+
+# The characteriser gives the passing end of a search that resolves 5 ps
+# at these slews, so D must work at the Liberty offset and 10 ps later,
+# and fail 8 ps earlier. A doubled or halved offset, or the rise and fall
+# tables swapped, fail one of the three.
+foreach {type edge} {setup_rising rise setup_rising fall hold_rising rise hold_rising fall} {
+    test constraint-sweep-$type-$edge "D $edge works at the Liberty $type and fails 8 ps short of it" -body {
+        set value [constraint $library $cell D $type $edge]
+        works $type $edge [list [expr {$value + 0.010}] $value [expr {$value - 0.008}]]
+    } -result {1 1 0}
+}
+
+test constraint-sweep-1.1 {a Liberty without the hold of D fails} -setup {
+    set file [makeFile "library (x) \{\n cell ($cell) \{\n  pin (D) \{\n  \}\n \}\n\}\n" nohold.lib]
+} -body {
+    constraint $file $cell D hold_rising rise
+} -returnCodes error -match glob -result {*nohold.lib gives fabiser_biser_1 no hold_rising rise_constraint on D*}
+
+test pulse-width-1.3 {a Liberty without the widths fails} -setup {
+    set file [makeFile "library (x) \{\n cell ($cell) \{\n  pin (CLK) \{\n  \}\n \}\n\}\n" nowidth.lib]
+} -body {
+    pulse_widths $file $cell CLK
+} -returnCodes error -match glob -result {*nowidth.lib gives fabiser_biser_1 no min_pulse_width_high on CLK*}
+
+test pulse-width-1.4 {a missing netlist fails} -body {
+    set netlist [file join $folder none.spice]
+    stored high {0.1}
+} -cleanup {
+    set netlist [file join $root build extracted $cell.spice]
+} -returnCodes error -match glob -result {*no extracted netlist *none.spice*}
+
+file delete -force $folder
+cleanupTests

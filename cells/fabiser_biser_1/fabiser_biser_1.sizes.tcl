@@ -4,22 +4,22 @@
 # Widths and lengths in um, one finger each.
 
 set sizes {
-    clk_p     {w 0.50 l 0.13}
-    clk_n     {w 0.35 l 0.13}
-    in_p      {w 0.50 l 0.13}
-    in_n      {w 0.35 l 0.13}
+    clk_p     {w 0.80 l 0.13}
+    clk_n     {w 0.55 l 0.13}
+    in_p      {w 0.70 l 0.13}
+    in_n      {w 0.50 l 0.13}
     fwd_p     {w 0.30 l 0.13}
     fwd_n     {w 0.20 l 0.13}
     fb_p      {w 0.15 l 0.13}
     fb_n      {w 0.15 l 0.13}
-    c1_p      {w 0.60 l 0.13}
-    c1_n      {w 0.40 l 0.13}
+    c1_p      {w 0.90 l 0.13}
+    c1_n      {w 0.60 l 0.13}
     c2_p      {w 1.00 l 0.13}
     c2_n      {w 0.64 l 0.13}
     kfwd_p    {w 0.30 l 0.13}
     kfwd_n    {w 0.20 l 0.13}
-    keep_p    {w 0.15 l 0.50}
-    keep_n    {w 0.15 l 0.50}
+    keep_p    {w 0.15 l 1.00}
+    keep_n    {w 0.15 l 1.00}
 }
 
 # ----------------------------------------------------------------------

@@ -273,15 +273,15 @@ proc ::sequential::constraint_job {spec constraint kind data_edge data_slew cloc
         set base    [expr {$clock_50 - $data_ramp / 2}]
         set sign    -1
         set reference [expr {$clock_50 - $data_ramp / 2 - $data_ns}]
-        set low     [expr {-0.2 - $clock_ramp / 2}]
-        set high    [expr {0.4 + ($data_ramp + $clock_ramp) / 2}]
+        set low     [expr {-0.1 - $clock_ramp / 2}]
+        set high    [expr {0.9 + ($data_ramp + $clock_ramp) / 2}]
     } else {
         set history [history $spec [expr {!$value}] [list $pin [list $data_ns $value]]]
         set base    [expr {$clock_50 - $data_ramp / 2}]
         set sign    1
         set reference [expr {$end_ns + 1.0 - $base}]
-        set low     [expr {-0.4 - ($data_ramp + $clock_ramp) / 2}]
-        set high    [expr {0.2 + $clock_ramp / 2}]
+        set low     [expr {-0.6 - ($data_ramp + $clock_ramp) / 2}]
+        set high    [expr {0.3 + $clock_ramp / 2}]
     }
     set clock_pulse [pulse $vdd [expr {$clock_50 - $clock_ramp / 2}] $clock_ramp]
     set data_pulse  [pulse $step [expr {$base + $sign * $reference}] $data_ramp]

@@ -250,14 +250,14 @@ test pulse-width-1.2 {a low pulse of the Liberty width stores D and one of 90% d
     stored low [list [expr {0.9 * $width}] $width [expr {1.5 * $width}]]
 } -result {0 1 1}
 
-# The characteriser gives the passing end of a search that resolves 5 ps
+# The characteriser gives the passing end of a search that resolves 8 ps
 # at these slews, so D must work at the Liberty offset and 10 ps later,
-# and fail 8 ps earlier. A doubled or halved offset, or the rise and fall
+# and fail 12 ps earlier. A doubled or halved offset, or the rise and fall
 # tables swapped, fail one of the three.
 foreach {type edge} {setup_rising rise setup_rising fall hold_rising rise hold_rising fall} {
-    test constraint-sweep-$type-$edge "D $edge works at the Liberty $type and fails 8 ps short of it" -body {
+    test constraint-sweep-$type-$edge "D $edge works at the Liberty $type and fails 12 ps short of it" -body {
         set value [constraint $library $cell D $type $edge]
-        works $type $edge [list [expr {$value + 0.010}] $value [expr {$value - 0.008}]]
+        works $type $edge [list [expr {$value + 0.010}] $value [expr {$value - 0.012}]]
     } -result {1 1 0}
 }
 

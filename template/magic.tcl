@@ -12,6 +12,10 @@ namespace eval ::draw {
     variable m2_tracks   {}
     variable ports       {}
     variable labelled    {}
+    variable activ       {}
+    variable gates       {}
+    variable m2_spans    {}
+    variable m3_spans    {}
 }
 
 # Sizes file and build folder of a layout script, the cell's own or those
@@ -60,6 +64,10 @@ proc ::draw::begin {name width port_order} {
     set m2_tracks  {}
     set ports      $port_order
     set labelled   {}
+    set ::draw::activ    {}
+    set ::draw::gates    {}
+    set ::draw::m2_spans {}
+    set ::draw::m3_spans {}
 
     # A fixed seed keeps rebuilt views equal to the committed ones.
     random seed 1
@@ -111,7 +119,9 @@ proc ::draw::frame {} {
 
 proc ::draw::diffusion {kind x0 y0 x1 y1} {
     variable width
+    variable activ
     ::template::check_activ $kind $x0 $y0 $x1 $y1 $width
+    lappend activ [list $x0 $y0 $x1 $y1]
     rect [dict get {nmos ndiff pmos pdiff} $kind] $x0 $y0 $x1 $y1
 }
 
@@ -128,6 +138,8 @@ proc ::draw::gate_column {x0 n_length n_range p_length p_range {n_x ""} {p_x ""}
     set middle [expr {($n1 + $p0) / 2.0}]
     rect poly $n_x [expr {$n0 - $cap}] [expr {$n_x + $n_length}] $middle
     rect poly $p_x $middle [expr {$p_x + $p_length}] [expr {$p1 + $cap}]
+    lappend ::draw::gates [list [expr {min($n_x, $p_x)}] [expr {$n0 - $cap}] \
+        [expr {max($n_x + $n_length, $p_x + $p_length)}] [expr {$p1 + $cap}]]
 }
 
 # Source or drain contacts in one column: as many as fit between y0 and
@@ -163,6 +175,62 @@ proc ::draw::poly_contact {x y {direction horizontal}} {
         default    { error "draw: poly contact direction $direction" }
     }
     return [rect metal1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]]
+}
+
+# Poly of one device of a split or one-row gate column, from its end cap
+# to y, where the device's gate contact sits.
+proc ::draw::half_gate {kind device y sizes_file} {
+    set cap $::template::poly_endcap
+    set x0 [dict get $device x0]
+    set x1 [dict get $device x1]
+    if {$kind eq "nmos"} {
+        set shape [list $x0 [expr {[lindex $::template::nmos_zone 0] - $cap}] $x1 $y]
+    } else {
+        set shape [list $x0 $y $x1 [expr {[lindex $::template::pmos_zone 1] + $cap}]]
+    }
+    Check_poly $shape "the gate at x = [um $x0]" $sizes_file 0
+    lappend ::draw::gates [rect poly {*}$shape]
+    return $shape
+}
+
+# A gate contact at x, y, with poly at its height across to the gate
+# from gate_x0 to gate_x1. A design point whose devices come within
+# Gat.d of that poly, or whose gates come within Gat.b, is refused with
+# its sizes file named. Returns the contact's Metal1.
+proc ::draw::gate_contact {x y gate_x0 gate_x1 sizes_file {direction vertical}} {
+    set pad [expr {$::template::contact / 2.0 + $::template::poly_cover}]
+    set shape [list [expr {min($x - $pad, $gate_x0)}] [expr {$y - $pad}] \
+                    [expr {max($x + $pad, $gate_x1)}] [expr {$y + $pad}]]
+    Check_poly $shape "the gate contact at x = [um $x], y = [um $y]" $sizes_file
+    lappend ::draw::gates [rect poly {*}$shape]
+    return [poly_contact $x $y $direction]
+}
+
+# Poly that touches a gate joins it and is not judged against it. A gate
+# crosses its own Activ, so a gate's poly is judged against gates only.
+proc ::draw::Check_poly {shape what sizes_file {activ_too 1}} {
+    variable cell
+    variable activ
+    variable gates
+    foreach rect [expr {$activ_too ? $activ : {}}] {
+        if {[Separation $shape $rect] < $::template::poly_to_activ - 1e-6} {
+            error "$cell: $what lies nearer than $::template::poly_to_activ um to Activ, see $sizes_file"
+        }
+    }
+    foreach rect $gates {
+        set gap [Separation $shape $rect]
+        if {$gap > 1e-6 && $gap < $::template::poly_space - 1e-6} {
+            error "$cell: $what lies nearer than $::template::poly_space um to another gate, see $sizes_file"
+        }
+    }
+}
+
+proc ::draw::Separation {a b} {
+    lassign $a ax0 ay0 ax1 ay1
+    lassign $b bx0 by0 bx1 by1
+    set dx [expr {max(0.0, $bx0 - $ax1, $ax0 - $bx1)}]
+    set dy [expr {max(0.0, $by0 - $ay1, $ay0 - $by1)}]
+    return [expr {hypot($dx, $dy)}]
 }
 
 # ----------------------------------------------------------------------
@@ -433,6 +501,116 @@ proc ::draw::metal2 {track y0 y1} {
     set line [expr {$::template::m2_width / 2.0}]
     lappend m2_tracks $track
     rect metal2 [expr {$x - $line}] $y0 [expr {$x + $line}] $y1
+}
+
+# ----------------------------------------------------------------------
+# Metal1 runs and Metal3 routes
+# ----------------------------------------------------------------------
+
+# A horizontal Metal1 lane at y and a vertical Metal1 strap at x, both of
+# the least Metal1 width, between two centre points. Their ends reach
+# half a width past those points, so that a lane and a strap that meet
+# there make a square corner.
+proc ::draw::metal1_lane {y x0 x1} {
+    set half [expr {$::template::m1_width / 2.0}]
+    rect metal1 [expr {min($x0, $x1) - $half}] [expr {$y - $half}] [expr {max($x0, $x1) + $half}] [expr {$y + $half}]
+}
+
+proc ::draw::metal1_strap {x y0 y1} {
+    set half [expr {$::template::m1_width / 2.0}]
+    rect metal1 [expr {$x - $half}] [expr {min($y0, $y1) - $half}] [expr {$x + $half}] [expr {max($y0, $y1) + $half}]
+}
+
+# Metal1 of the given height at y, from one contact or track centre to
+# another, reaching a contact's half width past both. It ties a contact
+# to a via pad or jog close beside it, where a narrow lane would leave a
+# notch under M1.b.
+proc ::draw::metal1_join {y x0 x1 height} {
+    set half [expr {$::template::contact / 2.0}]
+    rect metal1 [expr {min($x0, $x1) - $half}] [expr {$y - $height / 2.0}] \
+        [expr {max($x0, $x1) + $half}] [expr {$y + $height / 2.0}]
+}
+
+# Metal1 of a via1 pad that nothing else widens, grown to M1.d
+proc ::draw::via1_pad {x y} {
+    set pad  [expr {$::template::pin_pad / 2.0}]
+    set tall [expr {ceil($::template::m1_area / $::template::pin_pad / 2.0 / 0.005) * 0.005}]
+    rect metal1 [expr {$x - $pad}] [expr {$y - $tall}] [expr {$x + $pad}] [expr {$y + $tall}]
+}
+
+# Metal2 of a net on a track from y0 to y1, grown about its middle to the
+# least area (M2.d). Another net on the same track must keep M2.b away.
+proc ::draw::metal2_run {net track y0 y1} {
+    variable m2_spans
+    set least [expr {$::template::m2_area / $::template::m2_width}]
+    set low  [expr {min($y0, $y1)}]
+    set high [expr {max($y0, $y1)}]
+    if {$high - $low < $least} {
+        set middle [expr {($low + $high) / 2.0}]
+        set low  [expr {$middle - $least / 2.0}]
+        set high [expr {$middle + $least / 2.0}]
+    }
+    foreach span $m2_spans {
+        lassign $span other_track other_net other_low other_high
+        if {$other_track == $track && $other_net ne $net
+                && $low < $other_high + $::template::m2_space - 1e-6
+                && $other_low < $high + $::template::m2_space - 1e-6} {
+            error "draw: $net and $other_net meet on Metal2 track $track"
+        }
+    }
+    lappend m2_spans [list $track $net $low $high]
+    metal2 $track $low $high
+}
+
+# A Metal2 strap joining the contacts of one column at y0 and y1
+proc ::draw::metal2_strap {net track y0 y1} {
+    set x [::template::m2_track_x $track]
+    set pad [expr {$::template::pin_pad / 2.0}]
+    foreach y [list $y0 $y1] {
+        via1 $x $y
+        via1_pad $x $y
+    }
+    metal2_run $net $track [expr {min($y0, $y1) - $pad}] [expr {max($y0, $y1) + $pad}]
+}
+
+# One net on a Metal3 lane at the height of Metal1 track lane. Each drop
+# is a Metal2 track and the height of a via1 there onto Metal1 that the
+# cell draws, or "strap" where the net's Metal2 strap already crosses the
+# lane on that track. Another net on the same lane must keep M3.b away.
+proc ::draw::metal3_route {net lane drops} {
+    variable m3_spans
+    set y    [::template::m1_track_y $lane]
+    set pad  [expr {$::template::pin_pad / 2.0}]
+    set xs   {}
+    foreach drop $drops {
+        lassign $drop track height
+        set x [::template::m2_track_x $track]
+        lappend xs $x
+        if {$height ne "strap"} {
+            via1 $x $height
+            metal2_run $net $track [expr {min($y, $height) - $pad}] [expr {max($y, $height) + $pad}]
+        }
+        via2 $x $y
+    }
+    set x0 [expr {[tcl::mathfunc::min {*}$xs] - $pad}]
+    set x1 [expr {[tcl::mathfunc::max {*}$xs] + $pad}]
+    foreach span $m3_spans {
+        lassign $span other_lane other_net other_x0 other_x1
+        if {$other_lane == $lane && $other_net ne $net
+                && $x0 < $other_x1 + $::template::m3_space - 1e-6
+                && $other_x0 < $x1 + $::template::m3_space - 1e-6} {
+            error "draw: $net and $other_net meet on the Metal3 lane of track $lane"
+        }
+    }
+    lappend m3_spans [list $lane $net $x0 $x1]
+    metal3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+
+# A plain label of an inner net on Metal1, for the steps that read the
+# GDS. It makes no port.
+proc ::draw::node_label {name x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name FreeSans 0.1 0 0 0 c metal1
 }
 
 # ----------------------------------------------------------------------

@@ -41,6 +41,7 @@ namespace eval ::template {
 # ----------------------------------------------------------------------
 
 namespace eval ::template {
+    variable activ_space    0.21    ;# Act.b
     variable contact        0.16    ;# Cnt.a
     variable contact_space  0.18    ;# Cnt.b
     variable activ_cover    0.07    ;# Cnt.c
@@ -52,8 +53,12 @@ namespace eval ::template {
     variable m1_width       0.16    ;# M1.a
     variable m1_space       0.18    ;# M1.b
     variable m1_end         0.05    ;# M1.c1
+    variable m1_area        0.09    ;# M1.d
     variable via1           0.19    ;# V1.a
     variable m2_width       0.20    ;# M2.a
+    variable m2_space       0.21    ;# M2.b
+    variable m2_area        0.144   ;# M2.d
+    variable m3_space       0.21    ;# M3.b
 }
 
 # ----------------------------------------------------------------------
@@ -75,6 +80,14 @@ proc ::template::m2_track_x {k} {
         error "template: Metal2 track $k does not exist"
     }
     return [format %.3f [expr {$m2_offset + $m2_pitch * $k}]]
+}
+
+# The Metal2 track nearest to x
+proc ::template::m2_track_near {x} {
+    variable m2_pitch
+    variable m2_offset
+    set k [expr {int(round(($x - $m2_offset) / $m2_pitch))}]
+    return [expr {max($k, 0)}]
 }
 
 # A pin pad on track 1 or 7 lies 0.125 um from a rail, under M1.b.

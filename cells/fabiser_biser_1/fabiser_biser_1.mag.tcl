@@ -501,9 +501,11 @@ draw::metal3_route D     [dict get $lane D]   $d_drops
 # Storage nodes
 # ----------------------------------------------------------------------
 
+# Each label sits on the Metal1 of an nMOS contact, just below a via1
+# that would otherwise take it to Metal2.
 foreach {net name} {m1 m1 m1_n m1n m2 m2 m2_n m2n s1 s1 s1_n s1n s2 s2 s2_n s2n
                     c1 c1 c1_n c1n c2_n c2n ckn_a ckan ckp_a ckap ckn_b ckbn ckp_b ckbp} {
-    draw::node_label $net [centre $name] $n_y
+    draw::node_label $net [centre $name] [expr {$n_cut0 - $::template::m1_end + 0.02}]
 }
 
 # ----------------------------------------------------------------------

@@ -194,13 +194,14 @@ proc ::draw::half_gate {kind device y sizes_file} {
 }
 
 # A gate contact at x, y, with poly at its height across to the gate
-# from gate_x0 to gate_x1. A design point whose devices come within
-# Gat.d of that poly, or whose gates come within Gat.b, is refused with
-# its sizes file named. Returns the contact's Metal1.
+# from gate_x0 to gate_x1 where the pad does not reach it. A design
+# point whose devices come within Gat.d of that poly, or whose gates
+# come within Gat.b, is refused with its sizes file named. Returns the
+# contact's Metal1.
 proc ::draw::gate_contact {x y gate_x0 gate_x1 sizes_file {direction vertical}} {
     set pad [expr {$::template::contact / 2.0 + $::template::poly_cover}]
-    set shape [list [expr {min($x - $pad, $gate_x0)}] [expr {$y - $pad}] \
-                    [expr {max($x + $pad, $gate_x1)}] [expr {$y + $pad}]]
+    set shape [list [expr {min($x - $pad, $gate_x1)}] [expr {$y - $pad}] \
+                    [expr {max($x + $pad, $gate_x0)}] [expr {$y + $pad}]]
     Check_poly $shape "the gate contact at x = [um $x], y = [um $y]" $sizes_file
     lappend ::draw::gates [rect poly {*}$shape]
     return [poly_contact $x $y $direction]
@@ -214,7 +215,8 @@ proc ::draw::Check_poly {shape what sizes_file {activ_too 1}} {
     variable gates
     foreach rect [expr {$activ_too ? $activ : {}}] {
         if {[Separation $shape $rect] < $::template::poly_to_activ - 1e-6} {
-            error "$cell: $what lies nearer than $::template::poly_to_activ um to Activ, see $sizes_file"
+            lassign $rect x0 y0 x1 y1
+            error "$cell: $what lies nearer than $::template::poly_to_activ um to the Activ at x = [um $x0] to [um $x1], y = [um $y0] to [um $y1], see $sizes_file"
         }
     }
     foreach rect $gates {

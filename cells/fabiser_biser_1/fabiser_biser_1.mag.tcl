@@ -132,8 +132,10 @@ proc col {name {key x0}} {
 proc dev {name row key} {
     dict get $::placed $name $row $key
 }
+# Centres keep to the kit's grid, or Magic drops a contact cut that
+# straddles it.
 proc centre {name} {
-    expr {([col $name x0] + [col $name x1]) / 2.0}
+    expr {round(([col $name x0] + [col $name x1]) / 2.0 / 0.005) * 0.005}
 }
 
 # Slack on column via brings the centre of column name, moved by offset,
@@ -294,9 +296,12 @@ proc split_gate {name p_x p_y n_x n_y} {
 }
 
 # A via1 at a track and y, joined to a contact at x by Metal1 as tall as
-# the via's pad, which leaves no notch between pad and contact
+# the via's pad, which leaves no notch between pad and contact. The pad
+# keeps M1.d where the contact stands on the track.
 proc drop {track y x} {
-    draw::metal1_join $y $x [::template::m2_track_x $track] $::template::pin_pad
+    set t [::template::m2_track_x $track]
+    draw::metal1_join $y $x $t $::template::pin_pad
+    draw::via1_pad $t $y
     return [list $track $y]
 }
 
@@ -458,12 +463,20 @@ proc celement {stack out_n keep forward t y side metal2} {
         draw::via1 $t $::low
     }
     draw::metal1_lane $::low $t $x_forward
+    # The keeper's gates may differ in length. Its pad stays above the
+    # joint of the two, at the far end of the pMOS from the output, so
+    # that the shorter gate leaves no Gat.b notch beside it.
+    set p [dict get $::placed $keep p]
+    set n [dict get $::placed $keep n]
+    set joint [expr {([lindex $::template::nmos_zone 0] + [dict get $n w]
+                      + [lindex $::template::pmos_zone 1] - [dict get $p w]) / 2.0}]
+    set y_keep [expr {max($::high, $joint + $::pad_half)}]
     if {$side < 0} {
-        set x_keep [expr {[col $keep x1] + 0.02}]
+        set x_keep [expr {[dict get $p x1] + 0.02}]
     } else {
-        set x_keep [expr {[col $keep x0] - 0.02}]
+        set x_keep [expr {[dict get $p x0] - 0.02}]
     }
-    gate $keep $::high $x_keep
+    draw::gate_contact $x_keep $y_keep [dict get $p x0] [dict get $p x1] $::sizes_file
     draw::metal1_lane $::high $x_keep [centre $out_n]
     return [list [expr {$k + $side}] [expr {$k + 2 * $side}]]
 }
@@ -480,8 +493,10 @@ lappend s2_drops [list $k_s2 $k2_pad]
 # ----------------------------------------------------------------------
 # Q
 # ----------------------------------------------------------------------
+# The pin stays below the keeper's gate contact, which a short keeper
+# brings within M1.b of track 4.
 
-draw::pin Q [track $t_q] {3 4} output
+draw::pin Q [track $t_q] {2 3} output
 
 # ----------------------------------------------------------------------
 # Metal3

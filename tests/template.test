@@ -35,6 +35,10 @@ test template-track-1.6 {no Metal2 track left of the cell} -body {
     template::m2_track_x -1
 } -returnCodes error -match glob -result {*track -1 does not exist*}
 
+test template-track-1.7 {the nearest Metal2 track of a point} -body {
+    lmap x {0.0 0.24 0.47 0.49 1.0} {template::m2_track_near $x}
+} -result {0 0 0 1 2}
+
 # ----------------------------------------------------------------------
 # Pin tracks
 # ----------------------------------------------------------------------

@@ -26,7 +26,7 @@ set clear [expr {$via_half + $m1_space + $m1_width / 2.0}]
 # ----------------------------------------------------------------------
 # Columns, left to right
 # ----------------------------------------------------------------------
-# M1 CKa S1 K1 S2 CKb M2 K2 and the output inverter. No two components
+# M1 CKa S1 K1 S2 CKb M2 K2, where K2's output is Q. No two components
 # whose upsets add up stand side by side. Each latch turns its clock
 # columns towards its own clock buffer, and the buffers face their
 # latches with the ckn strap.
@@ -126,12 +126,15 @@ proc columns {slack} {
 proc place {} {
     set ::placed [draw::columns [columns $::slack]]
 }
+
 proc col {name {key x0}} {
     dict get $::placed $name $key
 }
+
 proc dev {name row key} {
     dict get $::placed $name $row $key
 }
+
 # Centres keep to the kit's grid, or Magic drops a contact cut that
 # straddles it.
 proc centre {name} {
@@ -290,9 +293,8 @@ proc split_gate {name p_x p_y n_x n_y} {
     set n [dict get $::placed $name n]
     draw::half_gate pmos $p $p_y $::sizes_file
     draw::half_gate nmos $n $n_y $::sizes_file
-    set p_metal [draw::gate_contact $p_x $p_y [dict get $p x0] [dict get $p x1] $::sizes_file]
-    set n_metal [draw::gate_contact $n_x $n_y [dict get $n x0] [dict get $n x1] $::sizes_file]
-    return [list $p_metal $n_metal]
+    draw::gate_contact $p_x $p_y [dict get $p x0] [dict get $p x1] $::sizes_file
+    draw::gate_contact $n_x $n_y [dict get $n x0] [dict get $n x1] $::sizes_file
 }
 
 # A via1 at a track and y, joined to a contact at x by Metal1 as tall as

@@ -159,8 +159,39 @@ contacted or shared without a contact. A gate column names the size group
 of its device in each row, and its two devices share one gate unless the
 column is split. Each gap from a gate to a contact is 0.11, or 0.14 where
 the diffusion widens next to the gate, and ``draw::devices`` keeps the
-device's own width for 0.07 beside the gate there (Gat.d). Routes, pins
-and gate contacts stay in the cell's script.
+device's own width for 0.07 beside the gate there (Gat.d). Pins and the
+choice of each contact's place stay in the cell's script.
+
+3.3 Gate contacts and routes
+----------------------------
+
+The drawing procedures of the following table place gate contacts and
+routes for any cell. Each keeps a record of what it drew, so that a later
+contact or route is judged against it.
+
+==========================  ===========================================================
+Procedure                   Draws
+==========================  ===========================================================
+``draw::gate_contact``      a gate contact with poly across to its gate, refused with
+                            the sizes file named where it comes within Gat.d of any
+                            Activ or within Gat.b of another gate
+``draw::half_gate``         the poly of one device of a split column, up to its contact
+``draw::metal1_lane``       a horizontal Metal1 run between two centres
+``draw::metal1_strap``      a vertical Metal1 run between a contact and a lane
+``draw::metal1_join``       Metal1 as tall as a contact or via pad, where a narrow
+                            run would leave a notch under M1.b
+``draw::via1_pad``          the Metal1 of a via1 pad, grown to M1.d
+``draw::metal2_strap``      a Metal2 strap on a track between the contacts of a column
+``draw::metal2_run``        Metal2 of one net on a track, grown to M2.d
+``draw::metal3_route``      one net on a Metal3 lane, with a via1, Metal2 and via2 at
+                            each drop, or a via2 alone on a Metal2 strap
+``draw::node_label``        a plain Metal1 label of an inner net, no port
+==========================  ===========================================================
+
+Two nets that meet on one Metal2 track or one Metal3 lane stop the script
+with an error. A gate contact must sit on the kit's 0.005 grid. Where a
+gate of odd length puts its centre between grid steps, Magic writes no cut
+for a contact centred there, so a cell rounds such centres to the grid.
 
 3.2 Design points
 -----------------
@@ -263,3 +294,91 @@ The design points of ``tests/cases/fabiser_rcelem_1.points`` are the two
 corners of the knob box, the corners with wide transmission gates beside
 a narrow inverter and stack and the reverse, two points off the 0.01 grid
 and a length between grid steps.
+
+6 fabiser_biser_1
+=================
+
+6.1 Layout
+----------
+
+The BISER flip-flop is 25.44 wide, 53 sites, and 85.5 um2 in area. Its 64
+devices stand in one row of components, from left to right M1, CKa, S1,
+K1, S2, CKb, M2 and K2, as given in the following table. Each latch is a
+clocked inverter with a forward inverter and a clocked feedback, and each
+K holds the C-element's stack with its keeper. The latches of half a take
+their clocks from CKa and those of half b from CKb.
+
+=========  ==========================================================  ==============
+Component  Columns, left to right                                      Storage nets
+=========  ==========================================================  ==============
+M1         m1_n, m1 gate, supply, m1_n gate, feedback clocks, m1,      m1, m1_n
+           input clocks, D gate, supply
+CKa        ckn_a, CLK gate, supply, ckn_a gate, ckp_a                  ckn_a, ckp_a
+S1         supply, c1 gate, input clocks, s1, feedback clocks,         s1, s1_n
+           s1_n gate, supply, s1 gate, s1_n
+K1         supply, m1 gate, m2 gate, c1, keeper gate, supply,          c1, c1_n
+           c1 gate, c1_n
+S2         S1 mirrored                                                 s2, s2_n
+CKb        CKa mirrored                                                ckn_b, ckp_b
+M2         M1 mirrored                                                 m2, m2_n
+K2         c2_n, Q gate, supply, keeper gate, Q, s2 gate, s1 gate,     Q, c2_n
+           supply
+=========  ==========================================================  ==============
+
+No two components whose single upsets add up at Q stand side by side. The
+two masters, the two slaves, each master and K1, each slave and K2, and
+the two clock buffers are at least one component apart. Each clock buffer
+stands between its own two latches, away from the other half's latches and
+from both keepers. At the committed sizes the least edge-to-edge distance between the
+contacted source and drain regions of such a pair is 3.60, between S1 and
+S2 across K1. The storage nets carry plain Metal1 labels over their nMOS
+contacts.
+
+6.2 Routing
+-----------
+
+Each latch turns its two clock columns towards its own clock buffer. The
+ckn net runs on Metal1 from the buffer's ckn strap to both clock columns,
+with a jog over the latch node, which joins the n and p contacts on a
+Metal2 strap. The ckp net, the latch outputs, C1, D and CLK run on Metal3.
+The C-element inputs take their contacts on the two Metal2 tracks beside
+their output and rise to Metal3 through stacked vias. The Metal3 lanes
+are given in the following table.
+
+=========  =====  ==================
+Lane       y      Nets
+=========  =====  ==================
+track 1    0.42   ckp_a, ckp_b
+track 2    0.84   c1
+track 3    1.26   m1, s2
+track 4    1.68   s1
+track 5    2.10   m2
+track 6    2.52   CLK
+track 7    2.94   D
+=========  =====  ==================
+
+The pins are given in the following table, with their Metal2 tracks at the
+committed sizes.
+
+=====  =========  =============  ==============
+Pin    Direction  Metal2 track   Metal1 tracks
+=====  =========  =============  ==============
+D      input      7              4 and 5
+CLK    input      9              3 and 4
+Q      output     49             2 and 3
+VDD    power      rail           rail
+VSS    ground     rail           rail
+=====  =========  =============  ==============
+
+6.3 Design points
+-----------------
+
+Every point of the knob box draws clean, so no knob is narrowed. The
+design points of ``tests/cases/fabiser_biser_1.points`` are the two
+corners of the knob box, the corners with wide latches and clock buffers
+beside narrow C-elements and the reverse, mixed feedback and keeper
+lengths, two points off the 0.01 grid, gate lengths whose centres fall
+between grid steps, keeper gates of unequal lengths, a width between grid
+steps, and the widest feedback nMOS that the gate contacts beside it hold
+together with one grid step past it. The feedback width is no knob, and
+the layout script refuses 0.555 with its sizes file named.

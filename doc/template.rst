@@ -162,6 +162,21 @@ the diffusion widens next to the gate, and ``draw::devices`` keeps the
 device's own width for 0.07 beside the gate there (Gat.d). Pins and the
 choice of each contact's place stay in the cell's script.
 
+3.2 Design points
+-----------------
+
+The sizing loop may ask for any point of a cell's knob box, so each cell
+with knobs has a fixed list of design points in
+``tests/cases/NAME.points``. ``make check`` runs ``tests/points.tcl``,
+which draws each point from its own sizes file with the cell rules above,
+in its own project folder under ``build/points/NAME/``. Each folder gets
+the pSD step, ``signoff extract`` (which proves LVS) and
+``signoff run --only drc,lvs,abutment,lef`` on a configuration written for
+it. A point listed as ``refused`` must stop the netlist or layout script
+with an error that names its sizes file and gives the listed reason.
+``tests/points.test`` judges every outcome against the list, one test a
+point.
+
 3.3 Gate contacts and routes
 ----------------------------
 
@@ -192,21 +207,6 @@ Two nets that meet on one Metal2 track or one Metal3 lane stop the script
 with an error. A gate contact must sit on the kit's 0.005 grid. Where a
 gate of odd length puts its centre between grid steps, Magic writes no cut
 for a contact centred there, so a cell rounds such centres to the grid.
-
-3.2 Design points
------------------
-
-The sizing loop may ask for any point of a cell's knob box, so each cell
-with knobs has a fixed list of design points in
-``tests/cases/NAME.points``. ``make check`` runs ``tests/points.tcl``,
-which draws each point from its own sizes file with the cell rules above,
-in its own project folder under ``build/points/NAME/``. Each folder gets
-the pSD step, ``signoff extract`` (which proves LVS) and
-``signoff run --only drc,lvs,abutment,lef`` on a configuration written for
-it. A point listed as ``refused`` must stop the netlist or layout script
-with an error that names its sizes file and gives the listed reason.
-``tests/points.test`` judges every outcome against the list, one test a
-point.
 
 4 fabiser_celem_1
 =================
@@ -373,8 +373,8 @@ VSS    ground     rail           rail
 6.3 Design points
 -----------------
 
-Every point of the knob box draws clean, so no knob is narrowed. The
-design points of ``tests/cases/fabiser_biser_1.points`` are the two
+Every listed point of the knob box draws clean, so no knob is narrowed.
+The design points of ``tests/cases/fabiser_biser_1.points`` are the two
 corners of the knob box, the corners with wide latches and clock buffers
 beside narrow C-elements and the reverse, mixed feedback and keeper
 lengths, two points off the 0.01 grid, gate lengths whose centres fall

@@ -328,11 +328,12 @@ K2         c2_n, Q gate, supply, keeper gate, Q, s2 gate, s1 gate,     Q, c2_n
 No two components whose single upsets add up at Q stand side by side. The
 two masters, the two slaves, each master and K1, each slave and K2, and
 the two clock buffers are at least one component apart. Each clock buffer
-stands between its own two latches, away from the other half's latches and
-from both keepers. At the committed sizes the least edge-to-edge distance between the
-contacted source and drain regions of such a pair is 3.60, between S1 and
-S2 across K1. The storage nets carry plain Metal1 labels over their nMOS
-contacts.
+stands between its own two latches, away from the other half's latches
+and from both keepers. At the committed sizes the least edge-to-edge
+distance between the contacted source and drain regions of such a pair is
+3.60, between S1 and S2 across K1. The storage nets carry plain labels on
+the Metal1 of their nMOS contacts, beside the cut, where Magic keeps them
+on Metal1 rather than on the Metal2 of a strap's via.
 
 6.2 Routing
 -----------

@@ -134,8 +134,23 @@ global_connect
 set_voltage_domain -name CORE -power VDD -ground VSS
 define_pdn_grid -name core -voltage_domains CORE -pins Metal4
 add_pdn_stripe -grid core -layer Metal1 -width 0.30 -followpins
+# The flip-flops' Metal2 and Metal3 come nearer their rails than a via
+# stack from Metal4 allows, so the straps stand left of the first one.
+set first_flipflop Inf
+foreach inst [$block getInsts] {
+    if {[string match fabiser_biser_* [[$inst getMaster] getName]]} {
+        set first_flipflop [expr {min($first_flipflop, [um [lindex [$inst getLocation] 0]])}]
+    }
+}
+set straps 0
+while {$margin_x + $strap_offset + $straps * $strap_pitch + 2 * $strap_width + $strap_spacing < $first_flipflop} {
+    incr straps
+}
+if {$straps == 0} {
+    fail "no Metal4 strap fits left of the first flip-flop at x = $first_flipflop um"
+}
 add_pdn_stripe -grid core -layer Metal4 -width $strap_width -spacing $strap_spacing \
-    -pitch $strap_pitch -offset $strap_offset -starts_with POWER
+    -pitch $strap_pitch -offset $strap_offset -starts_with POWER -number_of_straps $straps
 add_pdn_connect -grid core -layers {Metal1 Metal4}
 pdngen
 

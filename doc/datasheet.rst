@@ -199,3 +199,110 @@ The ``truth_rcelem`` bench of the ``signoff run`` on commit b162790 gives
 the XNOR mode's lowest high level at ss as 3.9% of VDD below the rail
 (1.038 V), and its fall from IN1 to OUT into 20 fF, with a 50 ps input
 edge, as 3.27 ns at ss and 1.71 ns at tt.
+
+4 fabiser_biser_1
+=================
+
+4.1 Function
+------------
+
+``fabiser_biser_1`` is the BISER flip-flop of Construction of BILBO FF with
+Soft-Error-Tolerant Capability, section 2.1, without the optional delay
+element. It stores D on the rising edge of CLK. Two master latches M1 and M2
+are transparent while CLK is low and hold the complement of D. The
+C-element C1 combines them, two slave latches S1 and S2 take C1's output
+while CLK is high, and the C-element C2 combines the slaves and drives Q.
+Each C-element has its own keeper. Each half has its own clock buffer from
+the CLK pin, so that one upset clock net opens at most one master or one
+slave.
+
+An upset of one latch or one keeper cannot reach Q, because the
+C-element after it holds while its inputs differ. A transient on C1 while
+CLK is high passes through both slaves and returns when C1's inputs pull
+it back, and is captured only if CLK falls during it.
+
+The circuit is given in the following table.
+
+=============  ===================================================  ======================
+Part           Devices                                              Storage nets
+=============  ===================================================  ======================
+CKa, CKb       two inverters from CLK, giving ckn and ckp           ckn_a, ckp_a, ckn_b,
+                                                                    ckp_b
+M1, M2         clocked inverter from D, forward inverter, clocked   m1, m1_n, m2, m2_n
+               feedback inverter
+K1             C-element on m1 and m2 with its keeper               c1, c1_n
+S1, S2         clocked inverter from c1, forward inverter, clocked  s1, s1_n, s2, s2_n
+               feedback inverter
+K2             C-element on s1 and s2, driving Q, with its keeper   Q, c2_n
+=============  ===================================================  ======================
+
+D and c1 reach the latches at gates only, so the load they see does not
+change with the clock.
+
+4.2 Pins and size
+-----------------
+
+The pins are listed in the following table. Capacitances are the mean of
+rise and fall, from the committed Liberty.
+
+=====  =========  ============  ============
+Pin    Direction  C at tt       C at ss
+=====  =========  ============  ============
+D      input      8.03 fF       7.89 fF
+CLK    input      10.39 fF      10.22 fF
+Q      output     up to 150 fF  up to 150 fF
+VDD    power
+VSS    ground
+=====  =========  ============  ============
+
+The cell is 26.40 um wide, fifty-five sites, and has an area of 88.70 um2.
+Its components stand in the order M1, CKa, S1, K1, S2, CKb, M2 and K2
+(``doc/template.rst``, section 6). About half of each input capacitance is
+wiring, because D runs to both masters at the two ends of the cell and CLK
+to both clock buffers.
+
+4.3 Timing
+----------
+
+Setup and hold are the offsets of D from CLK, at 50% of VDD, at which
+CLK-Q grows by 10%. A trial counts as passing only when Q also keeps the
+new value, and both masters keep its complement, to the end of a 2 ns
+high phase. Each value is the passing end of a bisection of seven steps,
+which resolves 8 ps at the smallest slews. The tables are 2 x 2, over data
+and clock slews of 20 ps and 1.2 ns. The least clock pulses are those that
+still store a new D, with 20 ps edges.
+
+4.4 Timing and power beside the kit
+-----------------------------------
+
+The kit's ``sg13g2_dfrbp_1`` is set beside the flip-flop in the following
+table. The kit cell also has a reset and a second output. The fabiser
+figures are taken from the committed Liberty: CLK-Q at an input slew of
+40 ps and a load of 10 fF, constraints and pulse widths at the 20 ps grid
+point. The kit figures are the kit's own Liberty at the same slews and
+load, interpolated linearly between its grid points, and its leakage is
+its mean over states.
+
+=================================  ===========  ===========  ===========  ===========
+Figure                             biser tt     dfrbp_1 tt   biser ss     dfrbp_1 ss
+=================================  ===========  ===========  ===========  ===========
+Area                               88.70 um2    52.62 um2    88.70 um2    52.62 um2
+CLK-Q, Q rising                    329.4 ps     223.9 ps     520.1 ps     342.4 ps
+CLK-Q, Q falling                   264.4 ps     203.3 ps     423.5 ps     315.9 ps
+Setup, D rising                    203.3 ps     112.7 ps     326.3 ps     188.6 ps
+Setup, D falling                   227.9 ps     115.1 ps     367.3 ps     183.5 ps
+Hold, D rising                     -61.8 ps     -56.5 ps     -113.8 ps    -93.2 ps
+Hold, D falling                    -32.2 ps     -31.9 ps     -47.0 ps     -46.6 ps
+Least high pulse of CLK            104.2 ps     113.9 ps     170.6 ps     177.8 ps
+Least low pulse of CLK             121.9 ps     133.1 ps     197.1 ps     216.2 ps
+Capacitance of CLK                 10.39 fF     2.80 fF      10.22 fF     2.61 fF
+Capacitance of D                   8.03 fF      1.55 fF      7.89 fF      1.46 fF
+Leakage, mean over states          714 pW       567 pW       2747 pW      2634 pW
+=================================  ===========  ===========  ===========  ===========
+
+The flip-flop takes about 1.6 times the kit cell's CLK-Q plus setup. Each
+edge passes a C-element, whose series stack of two devices is slower than
+an inverter, and the redundant latches stand far apart, so their nets are
+long. Its area is 1.69 times the kit cell's. Its leakage is close to the
+kit cell's, because its keepers have 1 um channels and every latch path
+is a stack of two devices.

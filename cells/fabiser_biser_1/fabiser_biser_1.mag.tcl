@@ -230,8 +230,10 @@ set k1_pad 1.53
 set k2_pad 1.52
 set clk_pad 1.47
 
-# Metal3 lanes by Metal1 track
-set lane [dict create ckp 1 c1 2 m1 3 s2 3 s1 4 m2 5 CLK 6 D 7]
+# Metal3 lanes by Metal1 track. No storage net runs beside a net that
+# switches while it holds, such as a latch of the other phase, CLK, c1 or
+# D, because only weak feedback holds the node against coupled charge.
+set lane [dict create s1 1 s2 2 m1 3 ckp_b 3 ckp_a 4 m2 4 c1 5 D 6 CLK 7]
 
 # ----------------------------------------------------------------------
 # Frame and devices
@@ -504,8 +506,8 @@ draw::pin Q [track $t_q] {2 3} output
 # Metal3
 # ----------------------------------------------------------------------
 
-draw::metal3_route ckp_a [dict get $lane ckp] $ckp_a_drops
-draw::metal3_route ckp_b [dict get $lane ckp] $ckp_b_drops
+draw::metal3_route ckp_a [dict get $lane ckp_a] $ckp_a_drops
+draw::metal3_route ckp_b [dict get $lane ckp_b] $ckp_b_drops
 draw::metal3_route c1    [dict get $lane c1]  $c1_drops
 draw::metal3_route m1    [dict get $lane m1]  $m1_drops
 draw::metal3_route s2    [dict get $lane s2]  $s2_drops

@@ -55,6 +55,7 @@ namespace eval ::template {
     variable m1_end         0.05    ;# M1.c1
     variable m1_area        0.09    ;# M1.d
     variable via1           0.19    ;# V1.a
+    variable via1_cover     0.01    ;# V1.c
     variable m2_width       0.20    ;# M2.a
     variable m2_space       0.21    ;# M2.b
     variable m2_area        0.144   ;# M2.d

@@ -23,6 +23,10 @@ set via_half [expr {$pin_pad / 2.0}]
 # Via1 pad beside a Metal1 strap or run, centre to centre
 set clear [expr {$via_half + $m1_space + $m1_width / 2.0}]
 
+# and a via1 whose Metal1 has its end caps above and below
+set slim_half  [expr {$::template::via1 / 2.0 + $::template::via1_cover}]
+set slim_clear [expr {$slim_half + $m1_space + $m1_width / 2.0}]
+
 # ----------------------------------------------------------------------
 # Columns, left to right
 # ----------------------------------------------------------------------
@@ -199,10 +203,11 @@ set t_s1 [push s1 ckap [expr {$t_ckap + 4 * $pitch}]]
 set t_c1 [push c1 s1n 0.0]
 set t_s2 [push s2 c1n 0.0]
 
-# CKb: the CLK contact on the track two past ckp, clear of the ckn strap
+# CKb: the CLK contact on the track two past ckp, clear of the ckn strap.
+# Its via takes the slim pad, which brings M2 one track to the left.
 set t_ckbp [push ckbp s2v 0.0]
 set t_clkb [expr {$t_ckbp + 2 * $pitch}]
-push ckbn ckbv [expr {$t_clkb + $clear}] 0
+push ckbn ckbv [expr {$t_clkb + $slim_clear}] 0
 
 # M2, and K2 with the Q pin on its output
 set t_m2 [push m2 ckbn 0.0]
@@ -309,6 +314,23 @@ proc drop {track y x} {
     return [list $track $y]
 }
 
+# A via1 at a track and y with Metal1 only V1.c wider than the cut at its
+# sides, grown to M1.d along the track, and Metal2 up to the net's Metal3
+# lane. A Metal1 strap beside it may stand 0.04 closer than to a square
+# pad.
+proc slim_drop {net track y lane} {
+    set x    [::template::m2_track_x $track]
+    set cut  [expr {$::template::via1 / 2.0 + 0.005}]
+    set side $::slim_half
+    set tall [expr {ceil($::template::m1_area / (2 * $side) / 2.0 / 0.005) * 0.005}]
+    set pad  [expr {$::template::pin_pad / 2.0}]
+    set y_lane [::template::m1_track_y $lane]
+    draw::rect metal1 [expr {$x - $side}] [expr {$y - $tall}] [expr {$x + $side}] [expr {$y + $tall}]
+    draw::rect via1 [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+    draw::metal2_run $net $track [expr {min($y, $y_lane) - $pad}] [expr {max($y, $y_lane) + $pad}]
+    return [list $track strap]
+}
+
 # Metal1 as tall as a gate contact's, from a contact at x0 to a jog or
 # contact at x1, where a lane would leave a notch under M1.b
 proc tie {x0 x1 y} {
@@ -396,8 +418,7 @@ draw::metal1_lane $ck_run [centre ckan] $t_s1
 
 # CKb
 gate ckbi [expr {$low + 0.10}] $t_clkb
-via_pad $t_clkb [expr {$low + 0.10}]
-lappend clk_drops [list [track $t_clkb] [expr {$low + 0.10}]]
+lappend clk_drops [slim_drop CLK [track $t_clkb] [expr {$low + 0.10}] [dict get $lane CLK]]
 gate ckbo $high
 draw::metal1_strap [centre ckbo] $high $ck_run
 draw::metal1_lane $ck_run $t_s2 [centre ckbn]

@@ -301,7 +301,7 @@ and a length between grid steps.
 6.1 Layout
 ----------
 
-The BISER flip-flop is 25.44 wide, 53 sites, and 85.5 um2 in area. Its 64
+The BISER flip-flop is 25.92 wide, 54 sites, and 87.1 um2 in area. Its 64
 devices stand in one row of components, from left to right M1, CKa, S1,
 K1, S2, CKb, M2 and K2, as given in the following table. Each latch is a
 clocked inverter with a forward inverter and a clocked feedback, and each
@@ -331,7 +331,9 @@ the two clock buffers are at least one component apart. Each clock buffer
 stands between its own two latches, away from the other half's latches
 and from both keepers. At the committed sizes the least edge-to-edge
 distance between the contacted source and drain regions of such a pair is
-3.60, between S1 and S2 across K1. The storage nets carry plain labels on
+3.42, between CKb and K2 across M2. Each master stands at least 2.46 from
+each slave, the least being M2 and S2 across CKb. The storage nets carry
+plain labels on
 the Metal1 of their nMOS contacts, beside the cut, where Magic keeps them
 on Metal1 rather than on the Metal2 of a strap's via.
 
@@ -349,14 +351,32 @@ are given in the following table.
 =========  =====  ==================
 Lane       y      Nets
 =========  =====  ==================
-track 1    0.42   ckp_a, ckp_b
-track 2    0.84   c1
-track 3    1.26   m1, s2
-track 4    1.68   s1
-track 5    2.10   m2
-track 6    2.52   CLK
-track 7    2.94   D
+track 1    0.42   s1
+track 2    0.84   s2
+track 3    1.26   m1, ckp_b
+track 4    1.68   ckp_a, m2
+track 5    2.10   c1
+track 6    2.52   D
+track 7    2.94   CLK
 =========  =====  ==================
+
+A storage net held by its weak feedback must not run beside a net that
+switches while it holds. The masters hold while CLK is high and the
+slaves switch, and the slaves hold while CLK is low and D, the masters
+and c1 switch. The slaves therefore take the two lowest lanes, and lane 2
+stays empty over the run of m1. The masters keep off the lanes of CLK, D
+and the slaves, and c1, which switches with them, lies between m2 and D.
+The coupling between nets that switch together, s1 and s2, m2 and c1, or
+D and CLK, does no harm. Within seven lanes no order also keeps both ckp
+nets off the storage nets, so each ckp net runs beside its own half's
+latch nodes, and ckp_b lies between s2 and m2. The contacts of m1 and m2
+on K1 stand on neighbouring Metal2 tracks, where two via2 pads would
+break M3.b, so the two nets cannot share a lane.
+
+The CLK contact of CKb rises through a via1 whose Metal1 has its end caps
+above and below and only V1.c beside the cut. The ckn_b strap then stands
+0.365 from the contact rather than 0.405, which brings M2 and K2 one
+Metal2 track to the left and saves one site.
 
 The pins are given in the following table, with their Metal2 tracks at the
 committed sizes.
@@ -366,7 +386,7 @@ Pin    Direction  Metal2 track   Metal1 tracks
 =====  =========  =============  ==============
 D      input      7              4 and 5
 CLK    input      9              3 and 4
-Q      output     49             2 and 3
+Q      output     50             2 and 3
 VDD    power      rail           rail
 VSS    ground     rail           rail
 =====  =========  =============  ==============

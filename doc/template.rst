@@ -351,27 +351,32 @@ are given in the following table.
 =========  =====  ==================
 Lane       y      Nets
 =========  =====  ==================
-track 1    0.42   s1
-track 2    0.84   s2
-track 3    1.26   m1, ckp_b
-track 4    1.68   ckp_a, m2
-track 5    2.10   c1
-track 6    2.52   D
-track 7    2.94   CLK
+track 1    0.42   ckp_a, m2
+track 2    0.84   c1
+track 3    1.26   CLK
+track 4    1.68   D
+track 5    2.10   m1, ckp_b
+track 6    2.52   s2
+track 7    2.94   s1
 =========  =====  ==================
 
-A storage net held by its weak feedback must not run beside a net that
-switches while it holds. The masters hold while CLK is high and the
-slaves switch, and the slaves hold while CLK is low and D, the masters
-and c1 switch. The slaves therefore take the two lowest lanes, and lane 2
-stays empty over the run of m1. The masters keep off the lanes of CLK, D
-and the slaves, and c1, which switches with them, lies between m2 and D.
-The coupling between nets that switch together, s1 and s2, m2 and c1, or
-D and CLK, does no harm. Within seven lanes no order also keeps both ckp
-nets off the storage nets, so each ckp net runs beside its own half's
-latch nodes, and ckp_b lies between s2 and m2. The contacts of m1 and m2
-on K1 stand on neighbouring Metal2 tracks, where two via2 pads would
-break M3.b, so the two nets cannot share a lane.
+Only weak feedback holds a storage net, so no storage net runs beside a
+net that switches while it holds. The masters hold while CLK is high and
+the slaves switch. The slaves hold while CLK is low and D, the masters
+and c1 switch. The slaves therefore take the two highest lanes, and lane
+6 stays empty over the run of m1. The masters keep two lanes from CLK,
+and m2 runs beside c1, which switches with it. Coupling between s1 and
+s2, or between D and CLK, does no harm.
+
+Seven lanes leave no order that also keeps c1 off both CLK and D and
+every ckp net off the storage nets. The order above puts c1 beside CLK,
+m1 beside D and ckp_b beside s2. C1 drives c1 except while the masters
+disagree, and a change of D while CLK is high disturbs m1 alone, which C1
+masks. The order with the slaves at the bottom and CLK and D at the top
+also keeps the rule, but it puts D beside c1 and each ckp net beside both
+latch nodes of its half. m1 and m2 cannot share a lane, because their
+contacts on K1 stand on neighbouring Metal2 tracks, where two via2 pads
+would break M3.b.
 
 The CLK contact of CKb rises through a via1 whose Metal1 has its end caps
 above and below and only V1.c beside the cut. The ckn_b strap then stands

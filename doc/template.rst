@@ -301,7 +301,7 @@ and a length between grid steps.
 6.1 Layout
 ----------
 
-The BISER flip-flop is 25.44 wide, 53 sites, and 85.5 um2 in area. Its 64
+The BISER flip-flop is 25.92 wide, 54 sites, and 87.1 um2 in area. Its 64
 devices stand in one row of components, from left to right M1, CKa, S1,
 K1, S2, CKb, M2 and K2, as given in the following table. Each latch is a
 clocked inverter with a forward inverter and a clocked feedback, and each
@@ -331,7 +331,9 @@ the two clock buffers are at least one component apart. Each clock buffer
 stands between its own two latches, away from the other half's latches
 and from both keepers. At the committed sizes the least edge-to-edge
 distance between the contacted source and drain regions of such a pair is
-3.60, between S1 and S2 across K1. The storage nets carry plain labels on
+3.42, between CKb and K2 across M2. Each master stands at least 2.46 from
+each slave, the least being M2 and S2 across CKb. The storage nets carry
+plain labels on
 the Metal1 of their nMOS contacts, beside the cut, where Magic keeps them
 on Metal1 rather than on the Metal2 of a strap's via.
 
@@ -349,14 +351,37 @@ are given in the following table.
 =========  =====  ==================
 Lane       y      Nets
 =========  =====  ==================
-track 1    0.42   ckp_a, ckp_b
+track 1    0.42   ckp_a, m2
 track 2    0.84   c1
-track 3    1.26   m1, s2
-track 4    1.68   s1
-track 5    2.10   m2
-track 6    2.52   CLK
-track 7    2.94   D
+track 3    1.26   CLK
+track 4    1.68   D
+track 5    2.10   m1, ckp_b
+track 6    2.52   s2
+track 7    2.94   s1
 =========  =====  ==================
+
+Only weak feedback holds a storage net, so no storage net runs beside a
+net that switches while it holds. The masters hold while CLK is high and
+the slaves switch. The slaves hold while CLK is low and D, the masters
+and c1 switch. The slaves therefore take the two highest lanes, and lane
+6 stays empty over the run of m1. The masters keep two lanes from CLK,
+and m2 runs beside c1, which switches with it. Coupling between s1 and
+s2, or between D and CLK, does no harm.
+
+Seven lanes leave no order that also keeps c1 off both CLK and D and
+every ckp net off the storage nets. The order above puts c1 beside CLK,
+m1 beside D and ckp_b beside s2. C1 drives c1 except while the masters
+disagree, and a change of D while CLK is high disturbs m1 alone, which C1
+masks. The order with the slaves at the bottom and CLK and D at the top
+also keeps the rule, but it puts D beside c1 and each ckp net beside both
+latch nodes of its half. m1 and m2 cannot share a lane, because their
+contacts on K1 stand on neighbouring Metal2 tracks, where two via2 pads
+would break M3.b.
+
+The CLK contact of CKb rises through a via1 whose Metal1 has its end caps
+above and below and only V1.c beside the cut. The ckn_b strap then stands
+0.365 from the contact rather than 0.405, which brings M2 and K2 one
+Metal2 track to the left and saves one site.
 
 The pins are given in the following table, with their Metal2 tracks at the
 committed sizes.
@@ -366,7 +391,7 @@ Pin    Direction  Metal2 track   Metal1 tracks
 =====  =========  =============  ==============
 D      input      7              4 and 5
 CLK    input      9              3 and 4
-Q      output     49             2 and 3
+Q      output     50             2 and 3
 VDD    power      rail           rail
 VSS    ground     rail           rail
 =====  =========  =============  ==============

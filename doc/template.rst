@@ -351,30 +351,32 @@ are given in the following table.
 =========  =====  ==================
 Lane       y      Nets
 =========  =====  ==================
-track 1    0.42   ckp_a, m2
+track 1    0.42   ckp_a, ckp_b
 track 2    0.84   c1
-track 3    1.26   CLK
-track 4    1.68   D
-track 5    2.10   m1, ckp_b
-track 6    2.52   s2
-track 7    2.94   s1
+track 3    1.26   m1, s2
+track 4    1.68   s1
+track 5    2.10   m2
+track 6    2.52   CLK
+track 7    2.94   D
 =========  =====  ==================
 
-Only weak feedback holds a storage net, so no storage net runs beside a
-net that switches while it holds. The masters hold while CLK is high and
-the slaves switch. The slaves hold while CLK is low and D, the masters
-and c1 switch. The slaves therefore take the two highest lanes, and lane
-6 stays empty over the run of m1. The masters keep two lanes from CLK,
-and m2 runs beside c1, which switches with it. Coupling between s1 and
-s2, or between D and CLK, does no harm.
+The order keeps the setup path free of nets that switch the other way at
+the same time. D falls as the masters rise, and the masters rise as c1
+falls, so D runs on the top lane beside CLK alone, and m1 meets c1 only
+over K1. Three orders were extracted and characterised at the committed
+sizes. With CLK-Q and setup at their 40 ps and 20 ps grid points, the
+sum of the slower of each came to 556 ps at tt and 877 ps at ss for this
+order, 568 ps and 898 ps with c1, D, CLK, m1 and the slaves on tracks 2
+to 7, and 609 ps and 964 ps with CLK and D swapped in that order, which
+puts D beside m1.
 
-Seven lanes leave no order that also keeps c1 off both CLK and D and
-every ckp net off the storage nets. The order above puts c1 beside CLK,
-m1 beside D and ckp_b beside s2. C1 drives c1 except while the masters
-disagree, and a change of D while CLK is high disturbs m1 alone, which C1
-masks. The order with the slaves at the bottom and CLK and D at the top
-also keeps the rule, but it puts D beside c1 and each ckp net beside both
-latch nodes of its half. m1 and m2 cannot share a lane, because their
+The price is coupling into held storage nets. m2 runs beside s1, which
+switches while the masters hold, and beside CLK. The extraction gives
+2.3 fF between m2 and s1 and 1.7 fF between CLK and m2, of 6.3 fF of
+wiring capacitance on m2. Every setup and hold trial of the
+characteriser probes m1 and m2 to the end of a 2 ns high phase, so the
+Liberty's setup and hold are offsets at which both masters kept their
+value through the slaves' switching, at tt and ss. m1 and m2 cannot share a lane, because their
 contacts on K1 stand on neighbouring Metal2 tracks, where two via2 pads
 would break M3.b.
 

@@ -17,7 +17,9 @@ committed Liberty files, which ``char/characterise.tcl`` wrote from the
 netlists that ``signoff extract`` made of the drawn layout: those of
 ``fabiser_celem_1`` in the characterisation run committed as 6e41f96,
 those of ``fabiser_rcelem_1`` in the run committed as b162790, which left
-the C-element's figures unchanged. Every CI run compares the files with a
+the C-element's figures unchanged, and those of ``fabiser_biser_1`` in the
+run committed as a05ae8a, which left the figures of both C-elements
+unchanged. Every CI run compares the files with a
 fresh build in signoff's ``rebuilt`` check. The characterisation corners are given in the
 following table.
 
@@ -248,14 +250,14 @@ rise and fall, from the committed Liberty.
 =====  =========  ============  ============
 Pin    Direction  C at tt       C at ss
 =====  =========  ============  ============
-D      input      8.03 fF       7.89 fF
-CLK    input      10.39 fF      10.22 fF
+D      input      8.00 fF       7.86 fF
+CLK    input      10.44 fF      10.27 fF
 Q      output     up to 150 fF  up to 150 fF
 VDD    power
 VSS    ground
 =====  =========  ============  ============
 
-The cell is 26.40 um wide, fifty-five sites, and has an area of 88.70 um2.
+The cell is 25.92 um wide, fifty-four sites, and has an area of 87.09 um2.
 Its components stand in the order M1, CKa, S1, K1, S2, CKb, M2 and K2
 (``doc/template.rst``, section 6). About half of each input capacitance is
 wiring, because D runs to both masters at the two ends of the cell and CLK
@@ -286,23 +288,25 @@ its mean over states.
 =================================  ===========  ===========  ===========  ===========
 Figure                             biser tt     dfrbp_1 tt   biser ss     dfrbp_1 ss
 =================================  ===========  ===========  ===========  ===========
-Area                               88.70 um2    52.62 um2    88.70 um2    52.62 um2
-CLK-Q, Q rising                    329.4 ps     223.9 ps     520.1 ps     342.4 ps
-CLK-Q, Q falling                   264.4 ps     203.3 ps     423.5 ps     315.9 ps
-Setup, D rising                    203.3 ps     112.7 ps     326.3 ps     188.6 ps
-Setup, D falling                   227.9 ps     115.1 ps     367.3 ps     183.5 ps
+Area                               87.09 um2    52.62 um2    87.09 um2    52.62 um2
+CLK-Q, Q rising                    328.4 ps     223.9 ps     518.5 ps     342.4 ps
+CLK-Q, Q falling                   263.7 ps     203.3 ps     422.3 ps     315.9 ps
+Setup, D rising                    203.3 ps     112.7 ps     318.1 ps     188.6 ps
+Setup, D falling                   227.9 ps     115.1 ps     359.1 ps     183.5 ps
 Hold, D rising                     -61.8 ps     -56.5 ps     -113.8 ps    -93.2 ps
-Hold, D falling                    -32.2 ps     -31.9 ps     -47.0 ps     -46.6 ps
+Hold, D falling                    -24.7 ps     -31.9 ps     -47.0 ps     -46.6 ps
 Least high pulse of CLK            104.2 ps     113.9 ps     170.6 ps     177.8 ps
 Least low pulse of CLK             121.9 ps     133.1 ps     197.1 ps     216.2 ps
-Capacitance of CLK                 10.39 fF     2.80 fF      10.22 fF     2.61 fF
-Capacitance of D                   8.03 fF      1.55 fF      7.89 fF      1.46 fF
-Leakage, mean over states          714 pW       567 pW       2747 pW      2634 pW
+Capacitance of CLK                 10.44 fF     2.80 fF      10.27 fF     2.61 fF
+Capacitance of D                   8.00 fF      1.55 fF      7.86 fF      1.46 fF
+Leakage, mean over states          713 pW       567 pW       2747 pW      2634 pW
 =================================  ===========  ===========  ===========  ===========
 
-The flip-flop takes about 1.6 times the kit cell's CLK-Q plus setup. Each
-edge passes a C-element, whose series stack of two devices is slower than
-an inverter, and the redundant latches stand far apart, so their nets are
-long. Its area is 1.69 times the kit cell's. Its leakage is close to the
-kit cell's, because its keepers have 1 um channels and every latch path
-is a stack of two devices.
+The flip-flop takes 1.64 times the kit cell's CLK-Q plus setup at tt and
+1.65 times at ss, taking the slower edge of each. Each edge passes a
+C-element, whose series stack of two devices is slower than an inverter,
+and the redundant latches stand far apart, so their nets are long. Its
+area is 1.66 times the kit cell's. Its leakage is close to the kit
+cell's, because its keepers have 1 um channels and every latch path is a
+stack of two devices. These figures are not yet the ``ffchar_biser``
+bench's, which will simulate both cells side by side.

@@ -329,13 +329,14 @@ No two components whose single upsets add up at Q stand side by side. The
 two masters, the two slaves, each master and K1, each slave and K2, and
 the two clock buffers are at least one component apart. Each clock buffer
 stands between its own two latches, away from the other half's latches
-and from both keepers. At the committed sizes the least edge-to-edge
-distance between the contacted source and drain regions of such a pair is
-3.42, between CKb and K2 across M2. Each master stands at least 2.46 from
-each slave, the least being M2 and S2 across CKb. The storage nets carry
-plain labels on
-the Metal1 of their nMOS contacts, beside the cut, where Magic keeps them
-on Metal1 rather than on the Metal2 of a strap's via.
+and from both keepers. A KLayout script that is not committed measured
+the GDS at the committed sizes once. The least edge-to-edge distance
+between the contacted source and drain regions of such a pair came to
+3.42 um, between CKb and K2 across M2, and each master stood at least
+2.4 um from each slave. The ``distance_biser`` bench, which will measure
+these pairs in every run, is not built yet. The storage nets carry plain
+labels on the Metal1 of their nMOS contacts, beside the cut, where Magic
+keeps them on Metal1 rather than on the Metal2 of a strap's via.
 
 6.2 Routing
 -----------

@@ -160,7 +160,6 @@ proc ::measure::Edges {state related to} {
 proc ::measure::arc_job {spec arc edge state corner netlist ports dir} {
     variable slews
     variable move_ns
-    variable max_step_ns
     set vdd     [dict get [corner $corner] vdd]
     set related [dict get $arc related]
     set output  [dict get $arc output]
@@ -171,9 +170,6 @@ proc ::measure::arc_job {spec arc edge state corner netlist ports dir} {
     set to      [expr {$edge eq "rise" ? 1 : 0}]
     set edges   [Edges $state $related $to]
     set out     [dict get $state out]
-    set half    [expr {$vdd / 2.0}]
-    set low     [expr {0.2 * $vdd}]
-    set high    [expr {0.8 * $vdd}]
     set loads   [loads $spec]
     lassign [settle $spec] settle_ns settle_ns_pf
 
@@ -196,24 +192,9 @@ proc ::measure::arc_job {spec arc edge state corner netlist ports dir} {
                     [Number $edge_ns]n [Number $ramp]n [Number $ramp]n 1 2 \]\n"
             }
             append text "alter cload = [Number $load]p\n"
-            append text "tran [Number $max_step_ns]n [Number $end]n 0 [Number $max_step_ns]n\n"
-            append text "meas tran delay trig v($related) val=$half $edge=1 td=[Number $edge_ns]n\
-                targ v($output) val=$half $out=1 td=[Number $edge_ns]n\n"
-            if {$out eq "rise"} {
-                append text "meas tran slew trig v($output) val=$low rise=1 td=[Number $edge_ns]n\
-                    targ v($output) val=$high rise=1 td=[Number $edge_ns]n\n"
-            } else {
-                append text "meas tran slew trig v($output) val=$high fall=1 td=[Number $edge_ns]n\
-                    targ v($output) val=$low fall=1 td=[Number $edge_ns]n\n"
-            }
-            append text "meas tran charge integ i(vVDD) from=[Number $edge_ns]n to=[Number $end]n\n"
-            append text "meas tran current avg i(vVDD) from=[Number [expr {$end - 0.2}]]n to=[Number $end]n\n"
-            append text "meas tran final find v($output) at=[Number [expr {$end - 0.01}]]n\n"
-            foreach key {delay slew charge current final} {
-                append text "echo \"@@ ${key}_${i}_$j \$&$key\"\n"
-                lappend keys ${key}_${i}_$j
-            }
-            append text "destroy all\n"
+            lassign [edge_run $related $edge $output $out $vdd $edge_ns $end ${i}_$j] run run_keys
+            append text $run
+            lappend keys {*}$run_keys
             incr j
         }
         incr i
@@ -222,6 +203,37 @@ proc ::measure::arc_job {spec arc edge state corner netlist ports dir} {
     return [dict create name [file tail $dir] dir $dir deck $text keys $keys kind arc \
         arc $arc edge $edge state $state edge_ns $edge_ns slews $slews loads $loads \
         settle [list $settle_ns $settle_ns_pf] stimulus [list $corner $output $sources]]
+}
+
+# One run of an edge deck: delay from the related pin's edge to the
+# output's, the output's slew, the supply charge and the current at the
+# end, which stands for leakage, and the output's final level. Returns
+# the text and its keys, each with the suffix.
+proc ::measure::edge_run {related edge output out vdd edge_ns end suffix} {
+    variable max_step_ns
+    set half [expr {$vdd / 2.0}]
+    set low  [expr {0.2 * $vdd}]
+    set high [expr {0.8 * $vdd}]
+    set text "tran [Number $max_step_ns]n [Number $end]n 0 [Number $max_step_ns]n\n"
+    append text "meas tran delay trig v($related) val=$half $edge=1 td=[Number $edge_ns]n\
+        targ v($output) val=$half $out=1 td=[Number $edge_ns]n\n"
+    if {$out eq "rise"} {
+        append text "meas tran slew trig v($output) val=$low rise=1 td=[Number $edge_ns]n\
+            targ v($output) val=$high rise=1 td=[Number $edge_ns]n\n"
+    } else {
+        append text "meas tran slew trig v($output) val=$high fall=1 td=[Number $edge_ns]n\
+            targ v($output) val=$low fall=1 td=[Number $edge_ns]n\n"
+    }
+    append text "meas tran charge integ i(vVDD) from=[Number $edge_ns]n to=[Number $end]n\n"
+    append text "meas tran current avg i(vVDD) from=[Number [expr {$end - 0.2}]]n to=[Number $end]n\n"
+    append text "meas tran final find v($output) at=[Number [expr {$end - 0.01}]]n\n"
+    set keys {}
+    foreach key {delay slew charge current final} {
+        append text "echo \"@@ ${key}_$suffix \$&$key\"\n"
+        lappend keys ${key}_$suffix
+    }
+    append text "destroy all\n"
+    return [list $text $keys]
 }
 
 # Tables of one arc job: delay, slew (ns) and internal energy (pJ).

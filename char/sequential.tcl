@@ -116,9 +116,6 @@ proc ::sequential::clock_arc_job {spec edge out corner netlist ports dir} {
     set output [dict get $edge output]
     set data   [data_pin $spec]
     set new    [expr {$out eq "rise" ? 1 : 0}]
-    set half   [expr {$vdd / 2.0}]
-    set low    [expr {0.2 * $vdd}]
-    set high   [expr {0.8 * $vdd}]
     set slews  $measure::slews
     set loads  [measure::loads $spec]
     lassign [measure::settle $spec] settle_ns settle_ns_pf
@@ -138,24 +135,9 @@ proc ::sequential::clock_arc_job {spec edge out corner netlist ports dir} {
             append text "\n* slew $slew load $load\n"
             append text "alter @v$clock\[pulse\] = \[ [pulse $vdd $edge_ns $ramp] \]\n"
             append text "alter cload = [Number $load]p\n"
-            append text "tran [Number $measure::max_step_ns]n [Number $end]n 0 [Number $measure::max_step_ns]n\n"
-            append text "meas tran delay trig v($clock) val=$half rise=1 td=[Number $edge_ns]n\
-                targ v($output) val=$half $out=1 td=[Number $edge_ns]n\n"
-            if {$out eq "rise"} {
-                append text "meas tran slew trig v($output) val=$low rise=1 td=[Number $edge_ns]n\
-                    targ v($output) val=$high rise=1 td=[Number $edge_ns]n\n"
-            } else {
-                append text "meas tran slew trig v($output) val=$high fall=1 td=[Number $edge_ns]n\
-                    targ v($output) val=$low fall=1 td=[Number $edge_ns]n\n"
-            }
-            append text "meas tran charge integ i(vVDD) from=[Number $edge_ns]n to=[Number $end]n\n"
-            append text "meas tran current avg i(vVDD) from=[Number [expr {$end - 0.2}]]n to=[Number $end]n\n"
-            append text "meas tran final find v($output) at=[Number [expr {$end - 0.01}]]n\n"
-            foreach key {delay slew charge current final} {
-                append text "echo \"@@ ${key}_${i}_$j \$&$key\"\n"
-                lappend keys ${key}_${i}_$j
-            }
-            append text "destroy all\n"
+            lassign [measure::edge_run $clock rise $output $out $vdd $edge_ns $end ${i}_$j] run run_keys
+            append text $run
+            lappend keys {*}$run_keys
             incr j
         }
         incr i
@@ -386,64 +368,66 @@ proc ::sequential::search_value {job results} {
 # D moved in the high phase.
 proc ::sequential::clock_power_job {spec d q corner netlist ports dir} {
     variable data_ns
-    variable edge_ns
     variable high_ns
-    variable load_pf
-    set vdd    [dict get [measure::corner $corner] vdd]
-    set clock  [dict get $spec ff clock]
-    set data   [data_pin $spec]
-    set output [lindex [lmap edge [dict get $spec edges] {dict get $edge output}] 0]
-    lassign [measure::settle $spec] settle_ns settle_ns_pf
-    set settle [expr {$settle_ns + $settle_ns_pf * $load_pf}]
+    set vdd   [dict get [measure::corner $corner] vdd]
+    set clock [dict get $spec ff clock]
+    set data  [data_pin $spec]
 
     # the high phase outlasts the rising edge's window
     if {$d == $q} {
         set history [history $spec $q {}]
         set edges {rise fall}
         set step $vdd
-        set flat [expr {max($high_ns, $settle + 0.5)}]
+        set flat [expr {max($high_ns, [Power_settle $spec] + 0.5)}]
     } else {
         set history [history $spec $q [list $clock [list $data_ns 1] $data [list [expr {$data_ns + 1.0}] $d]]]
         set edges {fall}
         set step [expr {-$vdd}]
         set flat 1000
     }
-    set first [expr {[lindex $measure::slews 0] / 0.6}]
-    set text [measure::header [dict get $spec name] "$clock power, D = $d, Q = $q" $corner $netlist]
-    append text [sources $spec $ports $vdd $history [list $clock [pulse $step $edge_ns $first $flat]]]
-    append text "cload $output 0 [Number $load_pf]p\n\n.control\nset num_threads=1\n"
-    lassign [Power_runs $clock $step $edges $settle $flat] body keys
-    append text $body [Deck_end]
-    return [dict create name [file tail $dir] dir $dir deck $text keys $keys kind clock_power \
-        d $d q $q edges $edges settle $settle]
+    set job [Power_deck $spec "$clock power, D = $d, Q = $q" $corner $netlist $ports $history \
+        $clock $step $flat $edges]
+    return [dict merge $job [dict create name [file tail $dir] dir $dir kind clock_power d $d q $q]]
 }
 
 # Energy of the data pin's edges while the clock stays at a level.
 proc ::sequential::data_power_job {spec level corner netlist ports dir} {
     variable data_ns
-    variable edge_ns
-    variable load_pf
-    set vdd    [dict get [measure::corner $corner] vdd]
-    set clock  [dict get $spec ff clock]
-    set data   [data_pin $spec]
-    set output [lindex [lmap edge [dict get $spec edges] {dict get $edge output}] 0]
-    lassign [measure::settle $spec] settle_ns settle_ns_pf
-    set settle [expr {$settle_ns + $settle_ns_pf * $load_pf}]
+    set vdd   [dict get [measure::corner $corner] vdd]
+    set clock [dict get $spec ff clock]
+    set data  [data_pin $spec]
 
     set moves {}
     if {$level} {
         set moves [list $clock [list $data_ns 1]]
     }
-    set history [history $spec 0 $moves]
-    set first [expr {[lindex $measure::slews 0] / 0.6}]
-    set text [measure::header [dict get $spec name] "$data power, $clock = $level" $corner $netlist]
-    set flat [expr {$settle + 0.5}]
-    append text [sources $spec $ports $vdd $history [list $data [pulse $vdd $edge_ns $first $flat]]]
+    set job [Power_deck $spec "$data power, $clock = $level" $corner $netlist $ports \
+        [history $spec 0 $moves] $data $vdd [expr {[Power_settle $spec] + 0.5}] {rise fall}]
+    return [dict merge $job [dict create name [file tail $dir] dir $dir kind data_power level $level]]
+}
+
+# Settling window of an input's edge, ns, with the load of the searches.
+proc ::sequential::Power_settle {spec} {
+    variable load_pf
+    lassign [measure::settle $spec] settle_ns settle_ns_pf
+    expr {$settle_ns + $settle_ns_pf * $load_pf}
+}
+
+# Deck of an input's own edges: the pin's pulse source carries them, with
+# the flat top between, at every slew of the index.
+proc ::sequential::Power_deck {spec title corner netlist ports history pin step flat edges} {
+    variable edge_ns
+    variable load_pf
+    set vdd    [dict get [measure::corner $corner] vdd]
+    set output [lindex [lmap edge [dict get $spec edges] {dict get $edge output}] 0]
+    set settle [Power_settle $spec]
+    set first  [expr {[lindex $measure::slews 0] / 0.6}]
+    set text [measure::header [dict get $spec name] $title $corner $netlist]
+    append text [sources $spec $ports $vdd $history [list $pin [pulse $step $edge_ns $first $flat]]]
     append text "cload $output 0 [Number $load_pf]p\n\n.control\nset num_threads=1\n"
-    lassign [Power_runs $data $vdd {rise fall} $settle $flat] body keys
+    lassign [Power_runs $pin $step $edges $settle $flat] body keys
     append text $body [Deck_end]
-    return [dict create name [file tail $dir] dir $dir deck $text keys $keys kind data_power \
-        level $level edges {rise fall} settle $settle]
+    return [dict create deck $text keys $keys edges $edges settle $settle]
 }
 
 # One run a slew: the supply charge of each edge's window, and the

@@ -35,6 +35,18 @@ proc ::verilog::Nearest {index value} {
     return $best
 }
 
+# The entry of a table group nearest the two index values.
+proc ::verilog::Entry {group first second what} {
+    set table  [liberty::table_of $group]
+    set row    [Nearest [dict get $table index_1] $first]
+    set column [Nearest [dict get $table index_2] $second]
+    set value  [lindex [dict get $table values] $row $column]
+    if {![string is double -strict $value]} {
+        error "verilog: $what has a garbled [lindex $group 1] table"
+    }
+    return $value
+}
+
 # Dict related -> {rise fall}, in ns, for one output of one cell.
 proc ::verilog::delays {statements cell output} {
     variable slew
@@ -65,14 +77,7 @@ proc ::verilog::delays {statements cell output} {
                 lappend pair ""
                 continue
             }
-            set table [liberty::table_of [lindex $tables 0]]
-            set row    [Nearest [dict get $table index_1] $slew]
-            set column [Nearest [dict get $table index_2] $load]
-            set value  [lindex [dict get $table values] $row $column]
-            if {![string is double -strict $value]} {
-                error "verilog: $cell $related to $output has a garbled $kind table"
-            }
-            lappend pair $value
+            lappend pair [Entry [lindex $tables 0] $slew $load "$cell $related to $output"]
         }
         if {[dict exists $result $related]} {
             set merged {}
@@ -116,14 +121,7 @@ proc ::verilog::checks {statements cell spec} {
             set values {}
             foreach kind {rise_constraint fall_constraint} {
                 foreach table [liberty::groups [lindex $timing 3] $kind] {
-                    set table [liberty::table_of $table]
-                    set row    [Nearest [dict get $table index_1] $slew]
-                    set column [Nearest [dict get $table index_2] $slew]
-                    set value  [lindex [dict get $table values] $row $column]
-                    if {![string is double -strict $value]} {
-                        error "verilog: $cell $pin has a garbled $kind table"
-                    }
-                    lappend values $value
+                    lappend values [Entry $table $slew $slew "$cell $pin"]
                 }
             }
             if {[llength $values] != 2} {

@@ -179,26 +179,13 @@ proc ::measure::arc_job {spec arc edge state corner netlist ports dir} {
     append text $sources
     append text "cload $output 0 [lindex $loads 0]p\n\n"
     append text ".control\nset num_threads=1\n"
-    set keys {}
-    set i 0
-    foreach slew $slews {
-        set ramp [expr {$slew / 0.6}]
-        set j 0
-        foreach load $loads {
-            set end  [expr {$edge_ns + $ramp + $settle_ns + $settle_ns_pf * $load}]
-            append text "\n* slew $slew load $load\n"
-            dict for {pin level} $edges {
-                append text "alter @v$pin\[pulse\] = \[ [expr {$level ? 0 : $vdd}] [expr {$level * $vdd}]\
-                    [Number $edge_ns]n [Number $ramp]n [Number $ramp]n 1 2 \]\n"
-            }
-            append text "alter cload = [Number $load]p\n"
-            lassign [edge_run $related $edge $output $out $vdd $edge_ns $end ${i}_$j] run run_keys
-            append text $run
-            lappend keys {*}$run_keys
-            incr j
-        }
-        incr i
+    set alter {}
+    dict for {pin level} $edges {
+        append alter "alter @v$pin\[pulse\] = \[ [expr {$level ? 0 : $vdd}] [expr {$level * $vdd}]\
+            [Number $edge_ns]n @RAMP@n @RAMP@n 1 2 \]\n"
     }
+    lassign [table_runs $spec $related $edge $output $out $vdd $edge_ns $alter] runs keys
+    append text $runs
     append text "quit\n.endc\n.end\n"
     return [dict create name [file tail $dir] dir $dir deck $text keys $keys kind arc \
         arc $arc edge $edge state $state edge_ns $edge_ns slews $slews loads $loads \
@@ -233,6 +220,32 @@ proc ::measure::edge_run {related edge output out vdd edge_ns end suffix} {
         lappend keys ${key}_$suffix
     }
     append text "destroy all\n"
+    return [list $text $keys]
+}
+
+# One edge run a slew and load of the tables. The alter text moves the
+# edge of the related pin, with @RAMP@ for its ramp in ns.
+proc ::measure::table_runs {spec related edge output out vdd edge_ns alter} {
+    variable slews
+    lassign [settle $spec] settle_ns settle_ns_pf
+    set text ""
+    set keys {}
+    set i 0
+    foreach slew $slews {
+        set ramp [expr {$slew / 0.6}]
+        set j 0
+        foreach load [loads $spec] {
+            set end [expr {$edge_ns + $ramp + $settle_ns + $settle_ns_pf * $load}]
+            append text "\n* slew $slew load $load\n"
+            append text [string map [list @RAMP@ [Number $ramp]] $alter]
+            append text "alter cload = [Number $load]p\n"
+            lassign [edge_run $related $edge $output $out $vdd $edge_ns $end ${i}_$j] run run_keys
+            append text $run
+            lappend keys {*}$run_keys
+            incr j
+        }
+        incr i
+    }
     return [list $text $keys]
 }
 

@@ -125,24 +125,9 @@ proc ::sequential::clock_arc_job {spec edge out corner netlist ports dir} {
     set text [measure::header [dict get $spec name] "$clock to $output $out" $corner $netlist]
     append text [sources $spec $ports $vdd $history [list $clock [pulse $vdd $edge_ns $first]]]
     append text "cload $output 0 [lindex $loads 0]p\n\n.control\nset num_threads=1\n"
-    set keys {}
-    set i 0
-    foreach slew $slews {
-        set ramp [expr {$slew / 0.6}]
-        set j 0
-        foreach load $loads {
-            set end [expr {$edge_ns + $ramp + $settle_ns + $settle_ns_pf * $load}]
-            append text "\n* slew $slew load $load\n"
-            append text "alter @v$clock\[pulse\] = \[ [pulse $vdd $edge_ns $ramp] \]\n"
-            append text "alter cload = [Number $load]p\n"
-            lassign [measure::edge_run $clock rise $output $out $vdd $edge_ns $end ${i}_$j] run run_keys
-            append text $run
-            lappend keys {*}$run_keys
-            incr j
-        }
-        incr i
-    }
-    append text [Deck_end]
+    set alter "alter @v$clock\[pulse\] = \[ 0 [Number $vdd] [Number $edge_ns]n @RAMP@n @RAMP@n 1000n 2000n \]\n"
+    lassign [measure::table_runs $spec $clock rise $output $out $vdd $edge_ns $alter] runs keys
+    append text $runs [Deck_end]
     return [dict create name [file tail $dir] dir $dir deck $text keys $keys kind clock_arc \
         edge $edge arc [dict create output $output] state [dict create out $out] \
         slews $slews loads $loads settle [list $settle_ns $settle_ns_pf]]

@@ -66,7 +66,7 @@ proc ::liberty::table_1d {indent name template table} {
     return $text
 }
 
-proc ::liberty::header {library corner generator slews loads {constraint_slews {0.02 1.2}}} {
+proc ::liberty::header {library corner generator slews loads constraint_slews} {
     variable delay_template
     variable energy_template
     variable constraint_template

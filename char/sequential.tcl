@@ -143,10 +143,8 @@ proc ::sequential::clock_arc_job {spec edge out corner netlist ports dir} {
 # the end of the high phase, and so does every probed inner net.
 
 proc ::sequential::Search_control {vdd value clock output probes trial reference low high check_ns end_ns edge_ns} {
-    variable steps
     variable pushout
     set half [expr {$vdd / 2.0}]
-    set side [expr {$value ? "gt" : "lt"}]
     set out  [expr {$value ? "rise" : "fall"}]
     # Vectors made before the first run live in the constant plot, so
     # they outlast the destroy that clears each run.
@@ -162,27 +160,46 @@ proc ::sequential::Search_control {vdd value clock output probes trial reference
     append text "let check = [Number [expr {$check_ns * 1e-9}]] + [expr {1 + $pushout}] * clock_to_q\n"
     append text "destroy all\n"
 
-    # one trial: sets pass
-    set judge "tran [Number $measure::max_step_ns]n [Number $end_ns]n 0 [Number $measure::max_step_ns]n\n"
-    append judge "meas tran early find v($output) at=\$&check\n"
-    append judge "meas tran late find v($output) at=[Number $end_ns]n\n"
-    set terms [list "(early $side $half)" "(late $side $half)"]
+    append text [Bisection $trial [Judge $vdd $value $output $probes $end_ns check] $low $high]
+    append text "echo \"@@ clock_to_q \$&clock_to_q\"\n"
+    append text [Deck_end]
+    return $text
+}
+
+# Text of one trial's verdict, which sets pass: Q on the captured value's
+# side at the end, and at the vector `early` too where one is named, and
+# every probe on its own side at the end.
+proc ::sequential::Judge {vdd value output probes end_ns {early ""}} {
+    set half [expr {$vdd / 2.0}]
+    set side [expr {$value ? "gt" : "lt"}]
+    set text "tran [Number $measure::max_step_ns]n [Number $end_ns]n 0 [Number $measure::max_step_ns]n\n"
+    set terms {}
+    if {$early ne ""} {
+        append text "meas tran early find v($output) at=\$&$early\n"
+        lappend terms "(early $side $half)"
+    }
+    append text "meas tran late find v($output) at=[Number $end_ns]n\n"
+    lappend terms "(late $side $half)"
     set k 0
     foreach probe $probes {
-        append judge "meas tran probe_$k find v(xdut.[dict get $probe net]) at=[Number $end_ns]n\n"
+        append text "meas tran probe_$k find v(xdut.[dict get $probe net]) at=[Number $end_ns]n\n"
         lappend terms "(probe_$k [Side $value $probe] $half)"
         incr k
     }
-    append judge "let pass = [join $terms { and }]\n"
-    append judge "destroy all\n"
+    append text "let pass = [join $terms { and }]\n"
+    append text "destroy all\n"
+    return $text
+}
 
-    # passing bound
-    append text "let offset = [Number $high]\n"
+# A trial at the passing bound, then the bisection between low and high,
+# each trial set up by `trial` with the vector offset; the results are
+# echoed as bound_passes, failures, high and low.
+proc ::sequential::Bisection {trial judge low high} {
+    variable steps
+    set text "let offset = [Number $high]\n"
     append text [{*}$trial "\$&offset"]
     append text $judge
     append text "let bound_passes = pass\n"
-
-    # bisection
     append text "let low = [Number $low]\nlet high = [Number $high]\nlet failures = 0\nlet step = 0\n"
     append text "while step < $steps\n"
     append text "let offset = (low + high) / 2\n"
@@ -190,10 +207,9 @@ proc ::sequential::Search_control {vdd value clock output probes trial reference
     append text $judge
     append text "if pass\nlet high = offset\nelse\nlet low = offset\nlet failures = failures + 1\nend\n"
     append text "let step = step + 1\nend\n"
-    foreach key {clock_to_q bound_passes failures high low} {
+    foreach key {bound_passes failures high low} {
         append text "echo \"@@ $key \$&$key\"\n"
     }
-    append text [Deck_end]
     return $text
 }
 
@@ -235,16 +251,15 @@ proc ::sequential::constraint_job {spec constraint kind data_edge data_slew cloc
     # captured value: the level the data pin holds at the edge
     set value [expr {($kind eq "setup") == ($data_edge eq "rise")}]
     set step  [expr {($data_edge eq "rise" ? 1 : -1) * $vdd}]
+    set base  [expr {$clock_50 - $data_ramp / 2}]
     if {$kind eq "setup"} {
         set history [history $spec [expr {!$value}] {}]
-        set base    [expr {$clock_50 - $data_ramp / 2}]
         set sign    -1
         set reference [expr {$clock_50 - $data_ramp / 2 - $data_ns}]
         set low     [expr {-0.1 - $clock_ramp / 2}]
         set high    [expr {0.9 + ($data_ramp + $clock_ramp) / 2}]
     } else {
         set history [history $spec [expr {!$value}] [list $pin [list $data_ns $value]]]
-        set base    [expr {$clock_50 - $data_ramp / 2}]
         set sign    1
         set reference [expr {$end_ns + 1.0 - $base}]
         set low     [expr {-0.6 - ($data_ramp + $clock_ramp) / 2}]
@@ -259,7 +274,7 @@ proc ::sequential::constraint_job {spec constraint kind data_edge data_slew cloc
     append text "cload $output 0 [Number $load_pf]p\n"
     set trial [list ::sequential::Trial $pin $step $base $sign $data_ramp]
     append text [Search_control $vdd $value $clock $output [dict get $spec probes] $trial \
-        $reference $low $high [expr {$clock_50}] $end_ns [expr {$clock_50 - $clock_ramp}]]
+        $reference $low $high $clock_50 $end_ns [expr {$clock_50 - $clock_ramp}]]
     return [dict create name [file tail $dir] dir $dir deck $text kind constraint \
         keys {clock_to_q bound_passes failures high low} constraint $constraint type $kind \
         data_edge $data_edge data_slew $data_slew clock_slew $clock_slew range [list $low $high]]
@@ -271,63 +286,40 @@ proc ::sequential::constraint_job {spec constraint kind data_edge data_slew cloc
 proc ::sequential::pulse_job {spec clock level corner netlist ports dir} {
     variable data_ns
     variable edge_ns
-    variable high_ns
     variable load_pf
-    variable store_rise_ns
     set vdd    [dict get [measure::corner $corner] vdd]
     set data   [data_pin $spec]
     set output [lindex [lmap edge [dict get $spec edges] {dict get $edge output}] 0]
-    set slew   [lindex $measure::slews 0]
-    set ramp   [expr {$slew / 0.6}]
+    set ramp   [expr {[lindex $measure::slews 0] / 0.6}]
+    set end_ns [expr {$edge_ns + 3.0}]
 
-    set value 1
     if {$level eq "high"} {
         set history [history $spec 0 [list $data [list $data_ns 1]]]
         set step $vdd
-        set start $edge_ns
-        set end_ns [expr {$edge_ns + 3.0}]
     } else {
         set history [history $spec 0 [list $clock [list $data_ns 1] $data [list [expr {$data_ns + 1.0}] 1]]]
         set step [expr {-$vdd}]
-        set start $edge_ns
-        set end_ns [expr {$edge_ns + 3.0}]
     }
     set low  $ramp
     set high 0.6
-    set title "$level pulse of $clock"
-    set text [measure::header [dict get $spec name] $title $corner $netlist]
-    append text [sources $spec $ports $vdd $history [list $clock [pulse $step $start $ramp [expr {$high - $ramp}]]]]
+    set text [measure::header [dict get $spec name] "$level pulse of $clock" $corner $netlist]
+    append text [sources $spec $ports $vdd $history [list $clock [pulse $step $edge_ns $ramp [expr {$high - $ramp}]]]]
     append text "cload $output 0 [Number $load_pf]p\n"
-
     append text "\n.control\nset num_threads=1\nlet pass = 0\nlet bound_passes = 0\n"
-    set judge "tran [Number $measure::max_step_ns]n [Number $end_ns]n 0 [Number $measure::max_step_ns]n\n"
-    append judge "meas tran late find v($output) at=[Number $end_ns]n\n"
-    set half [expr {$vdd / 2.0}]
-    set terms [list "(late gt $half)"]
-    set k 0
-    foreach probe [dict get $spec probes] {
-        append judge "meas tran probe_$k find v(xdut.[dict get $probe net]) at=[Number $end_ns]n\n"
-        lappend terms "(probe_$k [Side $value $probe] $half)"
-        incr k
-    }
-    append judge "let pass = [join $terms { and }]\ndestroy all\n"
-    # The 50% width of a pulse is its flat top plus one ramp.
-    set alter "let flat = (width - [Number $ramp]) * 1e-9\n"
-    append alter "alter @v$clock\[pulse\] = \[ 0 [Number $step] [Number $start]n [Number $ramp]n [Number $ramp]n \$&flat 2000n \]\n"
-
-    append text "let width = [Number $high]\n$alter$judge"
-    append text "let bound_passes = pass\n"
-    append text "let low = [Number $low]\nlet high = [Number $high]\nlet failures = 0\nlet step = 0\n"
-    append text "while step < $::sequential::steps\n"
-    append text "let width = (low + high) / 2\n$alter$judge"
-    append text "if pass\nlet high = width\nelse\nlet low = width\nlet failures = failures + 1\nend\n"
-    append text "let step = step + 1\nend\n"
-    foreach key {bound_passes failures high low} {
-        append text "echo \"@@ $key \$&$key\"\n"
-    }
+    set trial [list ::sequential::Pulse_trial $clock $step $edge_ns $ramp]
+    append text [Bisection $trial [Judge $vdd 1 $output [dict get $spec probes] $end_ns] $low $high]
     append text [Deck_end]
     return [dict create name [file tail $dir] dir $dir deck $text kind pulse \
         keys {bound_passes failures high low} clock $clock level $level range [list $low $high]]
+}
+
+# Alter lines of a pulse trial of the width given as a vector. The 50%
+# width of a pulse is its flat top plus one ramp.
+proc ::sequential::Pulse_trial {clock step start ramp width} {
+    set name [string range $width 2 end]
+    set text "let flat = ($name - [Number $ramp]) * 1e-9\n"
+    append text "alter @v$clock\[pulse\] = \[ 0 [Number $step] [Number $start]n [Number $ramp]n [Number $ramp]n \$&flat 2000n \]\n"
+    return $text
 }
 
 # The passing end of a search, ns, after the checks that the bound

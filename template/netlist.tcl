@@ -145,3 +145,82 @@ proc ::netlist::write {cell ports file generator} {
     file rename -force $tmp $file
     return $file
 }
+
+# ----------------------------------------------------------------------
+# Flip-flop parts
+# ----------------------------------------------------------------------
+
+# Clock buffer of one half: ckn is high while CLK is low.
+proc ::netlist::clock_buffer {half} {
+    mos PCA$half p ckn_$half CLK       VDD VDD clk_p
+    mos NCA$half n ckn_$half CLK       VSS VSS clk_n
+    mos PCB$half p ckp_$half ckn_$half VDD VDD clk_p
+    mos NCB$half n ckp_$half ckn_$half VSS VSS clk_n
+}
+
+# Latch: a clocked inverter from its input onto the node, transparent
+# while on_p is low and on_n high, a forward inverter to the node's
+# complement, and a clocked feedback inverter enabled in the other phase.
+# The input sees gates only, so its load does not change with the clock.
+#
+# An active-low reset pulls the node high and cuts the input's pull-down.
+# The feedback is left uncut, so the reset pMOS outruns the two feedback
+# nMOS where the reset falls while the latch holds a 0.
+proc ::netlist::latch {node input on_p on_n {forward fwd} {reset ""}} {
+    set foot [expr {$reset eq "" ? "VSS" : "${node}_r"}]
+    mos PA$node p ${node}_ip $input    VDD         VDD in_p
+    mos PB$node p $node      $on_p     ${node}_ip  VDD in_p
+    mos NB$node n $node      $on_n     ${node}_in  VSS in_n
+    mos NA$node n ${node}_in $input    $foot       VSS in_n
+
+    mos PI$node p ${node}_n  $node     VDD         VDD ${forward}_p
+    mos NI$node n ${node}_n  $node     VSS         VSS ${forward}_n
+
+    mos PF$node p $node      $on_n     ${node}_fp  VDD fb_p
+    mos PD$node p ${node}_fp ${node}_n VDD         VDD fb_p
+    mos NF$node n $node      $on_p     ${node}_fn  VSS fb_n
+    mos ND$node n ${node}_fn ${node}_n VSS         VSS fb_n
+
+    if {$reset ne ""} {
+        mos PR$node p $node  $reset    VDD         VDD rst_p
+        mos NR$node n $foot  $reset    VSS         VSS rst_n
+    }
+}
+
+# Inverting C-element with its own keeper; inner nets take the prefix.
+proc ::netlist::celement {name in1 in2 out prefix stack} {
+    mos P1$name p ${prefix}_pn $in1        VDD          VDD ${stack}_p
+    mos P2$name p $out         $in2        ${prefix}_pn VDD ${stack}_p
+    mos N2$name n $out         $in2        ${prefix}_nn VSS ${stack}_n
+    mos N1$name n ${prefix}_nn $in1        VSS          VSS ${stack}_n
+    mos PF$name p ${prefix}_n  $out        VDD          VDD kfwd_p
+    mos NF$name n ${prefix}_n  $out        VSS          VSS kfwd_n
+    mos PK$name p $out         ${prefix}_n VDD          VDD keep_p
+    mos NK$name n $out         ${prefix}_n VSS          VSS keep_n
+}
+
+# Reconfigurable C-element: a C-element while B2 = 1, an XNOR while
+# B2 = 0. The transmission gates' nMOS and pMOS halves meet only at their
+# ends, because the inputs come in complementary pairs and both halves of
+# a gate conduct together. The keeper's pull-up is off while B2 = 0.
+# Inner nets and size groups take the prefix.
+proc ::netlist::rcelement {name in1 in1_n in2 in2_n b2 b2_n out out_n {prefix ""}} {
+    set pn ${prefix}pn
+    set mn ${prefix}mn
+    set mp ${prefix}mp
+    set kp ${prefix}kp
+    mos P1$name  p $pn    $in1   VDD   VDD ${prefix}stack_p
+    mos P2$name  p $out   $in2   $pn   VDD ${prefix}stack_p
+    mos N2$name  n $out   $in2   $mn   VSS ${prefix}tg_n
+    mos N1$name  n $mn    $in1   $b2_n VSS ${prefix}tg_n
+    mos PT2$name p $out   $in2_n $mp   VDD ${prefix}tg_p
+    mos PT1$name p $mp    $in1_n $b2_n VDD ${prefix}tg_p
+    mos PB$name  p $b2_n  $b2    VDD   VDD ${prefix}inv_p
+    mos NB$name  n $b2_n  $b2    VSS   VSS ${prefix}inv_n
+    mos N3$name  n $out   $b2_n  VSS   VSS ${prefix}pull_n
+    mos PF$name  p $out_n $out   VDD   VDD ${prefix}fwd_p
+    mos NF$name  n $out_n $out   VSS   VSS ${prefix}fwd_n
+    mos PK$name  p $kp    $out_n VDD   VDD ${prefix}keep_p
+    mos PG$name  p $out   $b2_n  $kp   VDD ${prefix}gate_p
+    mos NK$name  n $out   $out_n VSS   VSS ${prefix}keep_n
+}

@@ -1,0 +1,38 @@
+# ----------------------------------------------------------------------
+# fabiser_bilbo_1.net.tcl   Netlist of the BILBO flip-flop
+# ----------------------------------------------------------------------
+# tclsh fabiser_bilbo_1.net.tcl ?sizes? ?output?
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. .. template netlist.tcl]
+
+lassign [netlist::open_sizes $argv fabiser_bilbo_1 $here] sizes_file out_file
+
+# halves a (M1, S1) and b (M2, S2), as in the BISER flip-flop
+netlist::clock_buffer a
+netlist::clock_buffer b
+
+# M1 holds !D, or 1 while B1 = 0, so that m1_n gives C1 a 0 in reset
+netlist::latch m1 D ckp_a ckn_a fwd B1
+
+# selector in front of M2: D while B2 = 1, !SCI while B2 = 0, through
+# transmission gates switched by B2 and C1's own b2_n
+netlist::mos PSC  p sci_n SCI   VDD   VDD scan_p
+netlist::mos NSC  n sci_n SCI   VSS   VSS scan_n
+netlist::mos NSD  n sel   B2    D     VSS mux_n
+netlist::mos PSD  p sel   b2_n  D     VDD mux_p
+netlist::mos NSS  n sel   b2_n  sci_n VSS mux_n
+netlist::mos PSS  p sel   B2    sci_n VDD mux_p
+netlist::latch m2 sel ckp_b ckn_b
+
+# C1 on the masters' true and complement outputs
+netlist::rcelement C1 m1_n m1 m2_n m2 B2 b2_n c1 c1_n c1_
+
+# Slaves hold !c1. C2 takes their complements, so that Q = !c1 and the
+# XNOR of two equal masters gives Q = 0 at the reset's third step.
+netlist::latch s1 c1 ckn_a ckp_a sfwd
+netlist::latch s2 c1 ckn_b ckp_b sfwd
+netlist::celement C2 s1_n s2_n Q c2 c2
+
+netlist::write fabiser_bilbo_1 {D SCI B1 B2 CLK Q VDD VSS} $out_file \
+    cells/fabiser_bilbo_1/fabiser_bilbo_1.net.tcl

@@ -28,11 +28,11 @@ netlist::latch m2 sel ckp_b ckn_b
 # C1 on the masters' true and complement outputs
 netlist::rcelement C1 m1_n m1 m2_n m2 B2 b2_n c1 c1_n c1_
 
-# Slaves hold !c1. C2 takes their complements, so that Q = !c1 and the
-# XNOR of two equal masters gives Q = 0 at the reset's third step.
-netlist::latch s1 c1 ckn_a ckp_a sfwd
-netlist::latch s2 c1 ckn_b ckp_b sfwd
-netlist::celement C2 s1_n s2_n Q c2 c2
+# Slaves take c1_n from C1's keeper, so that Q = !c1 and the XNOR of two
+# equal masters gives Q = 0 at the reset's third step.
+netlist::latch s1 c1_n ckn_a ckp_a
+netlist::latch s2 c1_n ckn_b ckp_b
+netlist::celement C2 s1 s2 Q c2 c2
 
 netlist::write fabiser_bilbo_1 {D SCI B1 B2 CLK Q VDD VSS} $out_file \
     cells/fabiser_bilbo_1/fabiser_bilbo_1.net.tcl

@@ -4,7 +4,7 @@
 
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
-TEMPLATE := template/template.tcl template/magic.tcl template/netlist.tcl
+TEMPLATE := template/template.tcl template/magic.tcl template/flipflop.tcl template/netlist.tcl
 
 .PHONY: cells update-lef update-spice
 

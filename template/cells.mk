@@ -8,14 +8,14 @@ TEMPLATE := template/template.tcl template/magic.tcl template/flipflop.tcl templ
 
 .PHONY: cells update-lef update-spice
 
-cells: $(CELLS:%=$(BUILD)/spice/%.spice) $(CELLS:%=$(BUILD)/gds/%.gds) $(CELLS:%=$(BUILD)/lef/%.lef)
+cells: $(SCHEMATICS:%=$(BUILD)/spice/%.spice) $(CELLS:%=$(BUILD)/gds/%.gds) $(CELLS:%=$(BUILD)/lef/%.lef)
 
 update-lef: $(CELLS:%=$(BUILD)/lef/%.lef)
 	@mkdir -p lef
 	cp $^ lef/
 
-update-spice: $(CELLS:%=$(BUILD)/spice/%.spice)
-	$(foreach cell,$(CELLS),cp $(BUILD)/spice/$(cell).spice cells/$(cell)/$(cell).spice;)
+update-spice: $(SCHEMATICS:%=$(BUILD)/spice/%.spice)
+	$(foreach cell,$(SCHEMATICS),cp $(BUILD)/spice/$(cell).spice cells/$(cell)/$(cell).spice;)
 
 # ----------------------------------------------------------------------
 # Rules of one cell
@@ -28,11 +28,13 @@ sizes_file = $(or $(SIZES),cells/$(1)/$(1).sizes.tcl)
 # Magic exits with 0 when a script it was given stops on an error, so the
 # script is sourced under catch and an error becomes exit status 1.
 
-define cell_rules
+define schematic_rule
 $(BUILD)/spice/$(1).spice: cells/$(1)/$(1).net.tcl $(call sizes_file,$(1)) template/netlist.tcl
 	@mkdir -p $(BUILD)/spice
 	tclsh cells/$(1)/$(1).net.tcl $(call sizes_file,$(1)) $$@
+endef
 
+define cell_rules
 $(BUILD)/gds/$(1).magic.gds $(BUILD)/lef/$(1).lef &: cells/$(1)/$(1).mag.tcl $(call sizes_file,$(1)) $(TEMPLATE)
 	@mkdir -p $(BUILD)/magic/$(1)
 	cd $(BUILD)/magic/$(1) && \
@@ -49,4 +51,5 @@ $(BUILD)/extracted/$(1).spice: $(BUILD)/gds/$(1).gds cells/$(1)/$(1).spice
 	signoff extract $(CONFIG) $(1)
 endef
 
+$(foreach cell,$(SCHEMATICS),$(eval $(call schematic_rule,$(cell))))
 $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))

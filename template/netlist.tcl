@@ -202,9 +202,10 @@ proc ::netlist::celement {name in1 in2 out prefix stack} {
 # Reconfigurable C-element: a C-element while B2 = 1, an XNOR while
 # B2 = 0. The transmission gates' nMOS and pMOS halves meet only at their
 # ends, because the inputs come in complementary pairs and both halves of
-# a gate conduct together. The keeper's pull-up is off while B2 = 0.
-# Inner nets and size groups take the prefix.
-proc ::netlist::rcelement {name in1 in1_n in2 in2_n b2 b2_n out out_n {prefix ""}} {
+# a gate conduct together, and the order of either chain is free: a
+# crossed pMOS chain takes IN1_N next to OUT. The keeper's pull-up is off
+# while B2 = 0. Inner nets and size groups take the prefix.
+proc ::netlist::rcelement {name in1 in1_n in2 in2_n b2 b2_n out out_n {prefix ""} {crossed 0}} {
     set pn ${prefix}pn
     set mn ${prefix}mn
     set mp ${prefix}mp
@@ -213,8 +214,13 @@ proc ::netlist::rcelement {name in1 in1_n in2 in2_n b2 b2_n out out_n {prefix ""
     mos P2$name  p $out   $in2   $pn   VDD ${prefix}stack_p
     mos N2$name  n $out   $in2   $mn   VSS ${prefix}tg_n
     mos N1$name  n $mn    $in1   $b2_n VSS ${prefix}tg_n
-    mos PT2$name p $out   $in2_n $mp   VDD ${prefix}tg_p
-    mos PT1$name p $mp    $in1_n $b2_n VDD ${prefix}tg_p
+    if {$crossed} {
+        mos PT1$name p $out   $in1_n $mp   VDD ${prefix}tg_p
+        mos PT2$name p $mp    $in2_n $b2_n VDD ${prefix}tg_p
+    } else {
+        mos PT2$name p $out   $in2_n $mp   VDD ${prefix}tg_p
+        mos PT1$name p $mp    $in1_n $b2_n VDD ${prefix}tg_p
+    }
     mos PB$name  p $b2_n  $b2    VDD   VDD ${prefix}inv_p
     mos NB$name  n $b2_n  $b2    VSS   VSS ${prefix}inv_n
     mos N3$name  n $out   $b2_n  VSS   VSS ${prefix}pull_n

@@ -16,17 +16,20 @@ netlist::clock_buffer b
 netlist::latch m1 D ckp_a ckn_a fwd B1
 
 # selector in front of M2: D while B2 = 1, !SCI while B2 = 0, through
-# transmission gates switched by B2 and C1's own b2_n
+# transmission gates switched by B2 and its own inverter
 netlist::mos PSC  p sci_n SCI   VDD   VDD scan_p
 netlist::mos NSC  n sci_n SCI   VSS   VSS scan_n
+netlist::mos PSB  p sel_b B2    VDD   VDD scan_p
+netlist::mos NSB  n sel_b B2    VSS   VSS scan_n
 netlist::mos NSD  n sel   B2    D     VSS mux_n
-netlist::mos PSD  p sel   b2_n  D     VDD mux_p
-netlist::mos NSS  n sel   b2_n  sci_n VSS mux_n
+netlist::mos PSD  p sel   sel_b D     VDD mux_p
+netlist::mos NSS  n sel   sel_b sci_n VSS mux_n
 netlist::mos PSS  p sel   B2    sci_n VDD mux_p
 netlist::latch m2 sel ckp_b ckn_b
 
-# C1 on the masters' true and complement outputs
-netlist::rcelement C1 m1_n m1 m2_n m2 B2 b2_n c1 c1_n c1_
+# C1 on the masters' true and complement outputs. Its pMOS chain is
+# crossed, so that each master's gates stand on its own side of C1.
+netlist::rcelement C1 m1_n m1 m2_n m2 B2 b2_n c1 c1_n c1_ 1
 
 # Slaves take c1_n from C1's keeper, so that Q = !c1 and the XNOR of two
 # equal masters gives Q = 0 at the reset's third step.

@@ -145,5 +145,40 @@ test netlist-knobs-1.7 {the committed sizes of every cell lie in their knobs} -b
     set outside
 } -result {}
 
+# ----------------------------------------------------------------------
+# Flip-flop parts
+# ----------------------------------------------------------------------
+
+proc part_lines {body} {
+    netlist::begin [sizes_file {
+        set sizes {
+            in_p {w 0.7 l 0.13} in_n {w 0.5 l 0.13} fwd_p {w 0.3 l 0.13} fwd_n {w 0.2 l 0.13}
+            fb_p {w 0.15 l 0.13} fb_n {w 0.15 l 0.13} rst_p {w 0.5 l 0.13} rst_n {w 0.7 l 0.13}
+            stack_p {w 1.0 l 0.13} tg_n {w 0.5 l 0.13} tg_p {w 0.8 l 0.13} inv_p {w 1.0 l 0.13}
+            inv_n {w 0.64 l 0.13} pull_n {w 0.15 l 2.5} gate_p {w 0.3 l 0.13}
+            keep_p {w 0.15 l 0.5} keep_n {w 0.15 l 1.0}
+        }
+    }]
+    uplevel 1 $body
+    lmap line $netlist::devices {lrange [split $line] 0 4}
+}
+
+test netlist-latch-1.1 {a latch without reset has its input's foot on VSS} -body {
+    lsearch -inline -all [part_lines {netlist::latch m1 D ckp ckn}] XNAm1*
+} -result {{XNAm1 m1_in D VSS VSS}}
+
+test netlist-latch-1.2 {a reset pulls the node up and cuts the input's foot} -body {
+    set lines [part_lines {netlist::latch m1 D ckp ckn fwd B1}]
+    list [lsearch -inline -all $lines XNAm1*] [lsearch -inline -all $lines X?Rm1*]
+} -result {{{XNAm1 m1_in D m1_r VSS}} {{XPRm1 m1 B1 VDD VDD} {XNRm1 m1_r B1 VSS VSS}}}
+
+test netlist-rcelement-1.1 {the plain pMOS chain takes IN2_N next to OUT} -body {
+    lsearch -inline -all [part_lines {netlist::rcelement "" A A_N B B_N B2 B2_N OUT OUT_N}] XPT*
+} -result {{XPT2 OUT B_N mp VDD} {XPT1 mp A_N B2_N VDD}}
+
+test netlist-rcelement-1.2 {the crossed pMOS chain takes IN1_N next to OUT} -body {
+    lsearch -inline -all [part_lines {netlist::rcelement "" A A_N B B_N B2 B2_N OUT OUT_N "" 1}] XPT*
+} -result {{XPT1 OUT A_N mp VDD} {XPT2 mp B_N B2_N VDD}}
+
 file delete -force [file join [temporaryDirectory] trial.sizes.tcl] [file join [temporaryDirectory] trial.spice]
 cleanupTests

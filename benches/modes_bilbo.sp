@@ -39,8 +39,6 @@ VSCI   sci  0  pwl(0 {vdd}  21n {vdd}  21.05n 0  41n 0  41.05n {vdd}
 Xdut   d sci b1 b2 clk q vdd 0  fabiser_bilbo_1
 CLOAD  q  0  10f
 
-* A maximum step of 0.02 ns stops ngspice at the edge of 170 ns with a
-* step too small, so the step is left at 0.1 ns.
 .tran 0.1n 190n
 
 * ----------------------------------------------------------------------
@@ -91,15 +89,15 @@ CLOAD  q  0  10f
 * Fall of C1 through N3
 * ----------------------------------------------------------------------
 * From the SCI edge at half VDD to C1 within 10% of VSS, in the three rows
-* where C1 falls in the XNOR modes. The rising edge comes 9 ns after the
-* inputs.
+* where C1 falls in the XNOR modes. A C1 that is not there by the rising
+* edge, 9 ns after the inputs, leaves the figure failed.
 
-.meas tran c4_fall  TRIG v(sci) val='0.5*vdd' fall=1 td=80n
-+                   TARG v(xdut.c1) val='0.1*vdd' fall=1 td=80n
-.meas tran c6_fall  TRIG v(sci) val='0.5*vdd' fall=1 td=120n
-+                   TARG v(xdut.c1) val='0.1*vdd' fall=1 td=120n
-.meas tran c8_fall  TRIG v(sci) val='0.5*vdd' rise=1 td=160n
-+                   TARG v(xdut.c1) val='0.1*vdd' fall=1 td=160n
-.meas tran c1_settle_ns  param='max(c4_fall, max(c6_fall, c8_fall)) * 1e9'
+.meas tran c4_sci   WHEN v(sci)='0.5*vdd'     fall=1  from=80n   to=90n
+.meas tran c4_low   WHEN v(xdut.c1)='0.1*vdd' fall=1  from=80n   to=90n
+.meas tran c6_sci   WHEN v(sci)='0.5*vdd'     fall=1  from=120n  to=130n
+.meas tran c6_low   WHEN v(xdut.c1)='0.1*vdd' fall=1  from=120n  to=130n
+.meas tran c8_sci   WHEN v(sci)='0.5*vdd'     rise=1  from=160n  to=170n
+.meas tran c8_low   WHEN v(xdut.c1)='0.1*vdd' fall=1  from=160n  to=170n
+.meas tran c1_settle_ns  param='max(c4_low - c4_sci, max(c6_low - c6_sci, c8_low - c8_sci)) * 1e9'
 
 .end

@@ -6,25 +6,25 @@ modes_bilbo  BISER, scan and MISR rows of fabiser_bilbo_1
 * ----------------------------------------------------------------------
 * Supply, stimulus and load
 * ----------------------------------------------------------------------
-* Cycles of 20 ns, after Table 4 of the plan and Construction of BILBO FF
-* with Soft-Error-Tolerant Capability, section 3.2. CLK rises at 10 ns
+* Cycles of 20 ns, after the modes of Construction of BILBO FF with
+* Soft-Error-Tolerant Capability, section 3.2. CLK rises at 10 ns
 * into each cycle. B1, B2, D and SCI change 1 ns after the falling edge,
 * so C1 has 9 ns to settle before the rising edge, which covers its slow
 * fall through N3 in the XNOR modes. Each row's Q is the opposite of the
 * row before it, so a stuck Q cannot pass. D and SCI are set, where they
 * do not count, to the value that the wrong mode would pass to Q.
 *
-*   cycle  inputs ns  B1 B2 D SCI  Q    row
-*   C0         0       1  1 1  1   1    preload
-*   C1        21       1  1 0  0   0    biser_d0
-*   C2        41       1  1 1  1   1    biser_d1
-*   C3        61       0  0 1  1   0    scan_sci1
-*   C4        81       0  0 0  0   1    scan_sci0, C1 falls through N3
-*   C5       101       1  0 0  1   0    misr_d0_sci1
-*   C6       121       1  0 0  0   1    misr_d0_sci0, C1 falls through N3
-*   C7       141       1  0 1  0   0    misr_d1_sci0
-*   C8       161       1  0 1  1   1    misr_d1_sci1, C1 falls through N3
-*   C9       181       1  1 0  0   -    moves C1 while Q must hold
+*   cycle  inputs ns  B1  B2  D  SCI  Q  row
+*     0          0     1   1  1    1  1  preload
+*     1         21     1   1  0    0  0  biser_d0
+*     2         41     1   1  1    1  1  biser_d1
+*     3         61     0   0  1    1  0  scan_sci1
+*     4         81     0   0  0    0  1  scan_sci0, C1 falls through N3
+*     5        101     1   0  0    1  0  misr_d0_sci1
+*     6        121     1   0  0    0  1  misr_d0_sci0, C1 falls through N3
+*     7        141     1   0  1    0  0  misr_d1_sci0
+*     8        161     1   0  1    1  1  misr_d1_sci1, C1 falls through N3
+*     9        181     1   1  0    0  -  moves C1 while Q must hold
 
 VDD    vdd  0  {vdd}
 VCLK   clk  0  pulse(0 {vdd} 10n 0.05n 0.05n 9.95n 20n)
@@ -48,27 +48,27 @@ CLOAD  q  0  10f
 * edge, over the high phase and the following low phase, in which the
 * inputs of the next row move C1.
 
-.meas tran c1_max  MAX  v(q)  from=31n   to=50n
-.meas tran c2_min  MIN  v(q)  from=51n   to=70n
-.meas tran c3_max  MAX  v(q)  from=71n   to=90n
-.meas tran c4_min  MIN  v(q)  from=91n   to=110n
-.meas tran c5_max  MAX  v(q)  from=111n  to=130n
-.meas tran c6_min  MIN  v(q)  from=131n  to=150n
-.meas tran c7_max  MAX  v(q)  from=151n  to=170n
-.meas tran c8_min  MIN  v(q)  from=171n  to=190n
+.meas tran cycle1_max  MAX  v(q)  from=31n   to=50n
+.meas tran cycle2_min  MIN  v(q)  from=51n   to=70n
+.meas tran cycle3_max  MAX  v(q)  from=71n   to=90n
+.meas tran cycle4_min  MIN  v(q)  from=91n   to=110n
+.meas tran cycle5_max  MAX  v(q)  from=111n  to=130n
+.meas tran cycle6_min  MIN  v(q)  from=131n  to=150n
+.meas tran cycle7_max  MAX  v(q)  from=151n  to=170n
+.meas tran cycle8_min  MIN  v(q)  from=171n  to=190n
 
 * Distance of the worst level from the right rail, as a share of VDD
-.meas tran biser_d0_frac      param='c1_max / vdd'
-.meas tran biser_d1_frac      param='(vdd - c2_min) / vdd'
-.meas tran scan_sci1_frac     param='c3_max / vdd'
-.meas tran scan_sci0_frac     param='(vdd - c4_min) / vdd'
-.meas tran misr_d0_sci1_frac  param='c5_max / vdd'
-.meas tran misr_d0_sci0_frac  param='(vdd - c6_min) / vdd'
-.meas tran misr_d1_sci0_frac  param='c7_max / vdd'
-.meas tran misr_d1_sci1_frac  param='(vdd - c8_min) / vdd'
+.meas tran biser_d0_frac      param='cycle1_max / vdd'
+.meas tran biser_d1_frac      param='(vdd - cycle2_min) / vdd'
+.meas tran scan_sci1_frac     param='cycle3_max / vdd'
+.meas tran scan_sci0_frac     param='(vdd - cycle4_min) / vdd'
+.meas tran misr_d0_sci1_frac  param='cycle5_max / vdd'
+.meas tran misr_d0_sci0_frac  param='(vdd - cycle6_min) / vdd'
+.meas tran misr_d1_sci0_frac  param='cycle7_max / vdd'
+.meas tran misr_d1_sci1_frac  param='(vdd - cycle8_min) / vdd'
 
 * ----------------------------------------------------------------------
-* Rows of Table 4
+* Rows of the BISER, scan and MISR modes
 * ----------------------------------------------------------------------
 
 .meas tran biser_d0_ok      param='biser_d0_frac     <= 0.1 ? 1 : 0'
@@ -92,12 +92,12 @@ CLOAD  q  0  10f
 * where C1 falls in the XNOR modes. A C1 that is not there by the rising
 * edge, 9 ns after the inputs, leaves the figure failed.
 
-.meas tran c4_sci   WHEN v(sci)='0.5*vdd'     fall=1  from=80n   to=90n
-.meas tran c4_low   WHEN v(xdut.c1)='0.1*vdd' fall=1  from=80n   to=90n
-.meas tran c6_sci   WHEN v(sci)='0.5*vdd'     fall=1  from=120n  to=130n
-.meas tran c6_low   WHEN v(xdut.c1)='0.1*vdd' fall=1  from=120n  to=130n
-.meas tran c8_sci   WHEN v(sci)='0.5*vdd'     rise=1  from=160n  to=170n
-.meas tran c8_low   WHEN v(xdut.c1)='0.1*vdd' fall=1  from=160n  to=170n
-.meas tran c1_settle_ns  param='max(c4_low - c4_sci, max(c6_low - c6_sci, c8_low - c8_sci)) * 1e9'
+.meas tran cycle4_sci   WHEN v(sci)='0.5*vdd'     fall=1  from=80n   to=90n
+.meas tran cycle4_low   WHEN v(xdut.c1)='0.1*vdd' fall=1  from=80n   to=90n
+.meas tran cycle6_sci   WHEN v(sci)='0.5*vdd'     fall=1  from=120n  to=130n
+.meas tran cycle6_low   WHEN v(xdut.c1)='0.1*vdd' fall=1  from=120n  to=130n
+.meas tran cycle8_sci   WHEN v(sci)='0.5*vdd'     rise=1  from=160n  to=170n
+.meas tran cycle8_low   WHEN v(xdut.c1)='0.1*vdd' fall=1  from=160n  to=170n
+.meas tran c1_settle_ns  param='max(cycle4_low - cycle4_sci, max(cycle6_low - cycle6_sci, cycle8_low - cycle8_sci)) * 1e9'
 
 .end

@@ -212,11 +212,11 @@ test modes-settle-1.5 {a C1 low 8.9 ns after SCI gives a figure} -body {
 
 test modes-settle-1.6 {a C1 low only after the rising edge leaves the run without a figure} -body {
     judge $good {} {} {4 2.0 6 9.1 8 2.0}
-} -returnCodes error -match glob -result {*measure*c6_low*out of interval*}
+} -returnCodes error -match glob -result {*measure*cycle6_low*out of interval*}
 
 test modes-settle-1.4 {a C1 that never falls leaves the run without a figure} -body {
     judge $good {} {} {4 2.0 6 2.0}
-} -returnCodes error -match glob -result {*measure*c8_low*out of interval*}
+} -returnCodes error -match glob -result {*measure*cycle8_low*out of interval*}
 
 # ----------------------------------------------------------------------
 # Missing and garbled inputs

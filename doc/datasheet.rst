@@ -310,3 +310,58 @@ area is 1.66 times the kit cell's. Its leakage is close to the kit
 cell's, because its keepers have 1 um channels and every latch path is a
 stack of two devices. These figures are not yet the ``ffchar_biser``
 bench's, which will simulate both cells side by side.
+
+5 fabiser_bilbo_1
+=================
+
+5.1 Function
+------------
+
+``fabiser_bilbo_1`` is the soft-error-tolerant BILBO flip-flop of
+Construction of BILBO FF with Soft-Error-Tolerant Capability, section 3.2.
+It is built from the latches, clock buffers and C2 of ``fabiser_biser_1``
+and the reconfigurable C-element of ``fabiser_rcelem_1`` as C1. M1 has an
+active-low reset driven by B1, which sets its node m1 to 1 at either clock
+level, so that C1 sees a 0 from M1. A selector in front of M2 takes D while
+B2 is 1 and the complement of SCI while B2 is 0, through transmission
+gates switched by B2 and an inverter of its own. C1 takes the true and
+complement outputs of both masters. The slaves take C1's complement from
+its keeper, so that Q is the complement of C1 once the slaves agree.
+
+The modes are given in the following table. Q is the value after the
+rising edge of CLK.
+
+=====  =====  ======================  ==================================
+B1     B2     Mode                    Q
+=====  =====  ======================  ==================================
+1      1      BISER flip-flop         D
+0      0      scan chain or SISR      !SCI
+1      0      MISR                    !(D ^ SCI)
+0      1      no use                  0 if D was 0 at any time of the low
+                                      phase, else Q holds
+=====  =====  ======================  ==================================
+
+B1, B2, D and SCI must change only while CLK is low. While CLK is high the
+slaves are transparent and C1 is not clocked, so Q follows a change of B2,
+and of B1 through the reset of M1, with no clock edge. In MISR and scan
+mode, C1 falls through its weak N3 alone, which takes up to 1.6 ns at ss
+on the schematic (``modes_bilbo``, ``c1_settle_ns``), so the inputs must
+settle that long before the rising edge.
+
+The flip-flop is reset in three steps. B1 and B2 are set to 1 while CLK is
+low, so both masters take D. CLK rises. B2 then falls while CLK is high,
+C1 becomes the XNOR of two equal values and gives 1, and Q falls to 0.
+
+5.2 Status
+----------
+
+The cell has a schematic (``cells/fabiser_bilbo_1/fabiser_bilbo_1.spice``)
+but no layout yet, so it is not part of the library and has no LEF,
+Liberty or Verilog view. Its ``modes_bilbo`` and ``reset_bilbo`` benches
+were run on the schematic with ``signoff sim --schematic`` on commit
+c248b7c. ``modes_bilbo`` reproduced all eight rows of the first three
+modes at tt and ss, and at ``mos_sf`` and ``mos_fs`` at the supply and
+temperature of both corners, every level within 0.7% of its rail.
+``reset_bilbo`` left Q at most 0.6% of VDD above VSS after the reset and
+through the following low phase, from both stored values and both levels
+of D, at the same corners.

@@ -24,7 +24,7 @@ namespace eval ::ff {
 proc ::ff::latch_columns {node {reset 0}} {
     set list {}
     if {$reset} {
-        lappend list [list d ${node}z $node VSS] [list g ${node}r rst_p rst_n] [list d ${node}w VDD ${node}_r]
+        lappend list [list d ${node}z $node VSS] [list g ${node}r rst_p rst_n] [list d ${node}w VDD -]
     } else {
         lappend list [list d ${node}w VDD VSS]
     }
@@ -292,13 +292,13 @@ proc ::ff::buffer_output {half x} {
 # ----------------------------------------------------------------------
 # C-elements
 # ----------------------------------------------------------------------
-# The stack inputs take their contacts on the two tracks beside the
-# output strap and go straight up to Metal3.
+# The stack inputs take their contacts on the track beside the output
+# strap and on the track reach tracks away, and go straight up to Metal3.
 
-proc ::ff::celement {stack out_n keep forward t y side metal2} {
+proc ::ff::celement {stack out_n keep forward t y side metal2 {reach 2}} {
     set k [track $t]
     set inner [::template::m2_track_x [expr {$k + $side}]]
-    set outer [::template::m2_track_x [expr {$k + 2 * $side}]]
+    set outer [::template::m2_track_x [expr {$k + $reach * $side}]]
     lassign $stack first second
     gate $second $y $inner
     gate $first  $y $outer
@@ -328,7 +328,7 @@ proc ::ff::celement {stack out_n keep forward t y side metal2} {
     }
     draw::gate_contact $x_keep $y_keep [dict get $p x0] [dict get $p x1] $::sizes_file
     draw::metal1_lane $::high $x_keep [centre $out_n]
-    return [list [expr {$k + $side}] [expr {$k + 2 * $side}]]
+    return [list [expr {$k + $side}] [expr {$k + $reach * $side}]]
 }
 
 # Storage labels, each on the Metal1 of an nMOS contact just below a

@@ -5,6 +5,9 @@
 namespace eval ::cellspec {
     variable current {}
     variable senses  {positive_unate negative_unate non_unate}
+
+    # setup search extent past the ramps, ns
+    variable reach_ns 0.9
 }
 
 # ----------------------------------------------------------------------
@@ -21,11 +24,11 @@ proc ::cellspec::load {file {name ""}} {
     }
     set current [dict create name $name file $file pins {} function {} \
         statetable {} state_function {} arcs {} legal "" leakage {} options {} \
-        ff {} edges {} constraints {} pulses {} probes {}]
+        ff {} edges {} constraints {} pulses {} probes {} powers {} reachable {}]
 
     set child [interp create -safe]
     foreach command {pin function statetable state_function arc legal leakage option
-                     ff edge constraint pulse probe} {
+                     ff edge constraint pulse probe power} {
         interp alias $child $command {} ::cellspec::Declare_$command
     }
     set failed [catch {interp eval $child [files::read_text $file "cellspec: cannot read $file"]} message]
@@ -36,6 +39,12 @@ proc ::cellspec::load {file {name ""}} {
     set spec $current
     set current {}
     check $spec
+    if {[llength [nodes $spec]] > 1} {
+        if {[catch {Explore $spec} reachable]} {
+            error "cellspec: $file: $reachable"
+        }
+        dict set spec reachable $reachable
+    }
     return $spec
 }
 
@@ -55,8 +64,14 @@ proc ::cellspec::Declare_function {output expression} {
     dict set current function $output $expression
 }
 
-proc ::cellspec::Declare_statetable {inputs node rows} {
+# A statetable over input pins and one or more internal nodes. Each row
+# gives the input levels, the nodes' present states and their next ones.
+proc ::cellspec::Declare_statetable {inputs nodes rows} {
     variable current
+    if {[llength $nodes] == 0} {
+        error "statetable has no internal node"
+    }
+    set count [llength $nodes]
     set parsed {}
     foreach row $rows {
         set fields [split [join $row " "] ":"]
@@ -65,8 +80,8 @@ proc ::cellspec::Declare_statetable {inputs node rows} {
         }
         lassign $fields levels present next
         set levels  [string trim $levels]
-        set present [string trim $present]
-        set next    [string trim $next]
+        set present [join [string trim $present] " "]
+        set next    [join [string trim $next] " "]
         if {[llength $levels] != [llength $inputs]} {
             error "statetable row \"$row\" has [llength $levels] levels for [llength $inputs] inputs"
         }
@@ -75,12 +90,22 @@ proc ::cellspec::Declare_statetable {inputs node rows} {
                 error "statetable row \"$row\" has input level $level"
             }
         }
-        if {$present ni {L H -} || $next ni {L H N}} {
-            error "statetable row \"$row\" has states $present $next"
+        if {[llength $present] != $count || [llength $next] != $count} {
+            error "statetable row \"$row\" does not give $count present and $count next states"
+        }
+        foreach word $present {
+            if {$word ni {L H -}} {
+                error "statetable row \"$row\" has states $present $next"
+            }
+        }
+        foreach word $next {
+            if {$word ni {L H N}} {
+                error "statetable row \"$row\" has states $present $next"
+            }
         }
         lappend parsed [list $levels $present $next]
     }
-    dict set current statetable [dict create inputs $inputs node $node rows $parsed]
+    dict set current statetable [dict create inputs $inputs node $nodes rows $parsed]
 }
 
 proc ::cellspec::Declare_state_function {output expression} {
@@ -88,20 +113,33 @@ proc ::cellspec::Declare_state_function {output expression} {
     dict set current state_function $output $expression
 }
 
+# An arc, split by -when; -settle gives its own settling time (ns after
+# the edge, ns per pF of load) where a weak device drives the edge.
 proc ::cellspec::Declare_arc {related output sense args} {
     variable current
     variable senses
     if {$sense ni $senses} {
         error "arc $related to $output has sense $sense"
     }
-    set when ""
+    set entry [dict create related $related output $output sense $sense when ""]
     foreach {key value} $args {
         switch -- $key {
-            -when   { set when $value }
+            -when   { dict set entry when $value }
+            -settle {
+                Settle_check $value
+                dict set entry settle $value
+            }
             default { error "arc $related to $output has unknown option $key" }
         }
     }
-    dict lappend current arcs [dict create related $related output $output sense $sense when $when]
+    dict lappend current arcs $entry
+}
+
+proc ::cellspec::Settle_check {value} {
+    if {[llength $value] != 2 || ![string is double -strict [lindex $value 0]]
+            || ![string is double -strict [lindex $value 1]]} {
+        error "option settle needs ns and ns per pF, not \"$value\""
+    }
 }
 
 # A flip-flop: its state node and complement, clock pin and next state.
@@ -122,32 +160,88 @@ proc ::cellspec::Declare_edge {clock output edge} {
     dict lappend current edges [dict create clock $clock output $output edge $edge]
 }
 
-# Setup and hold of a data pin to a clock edge.
-proc ::cellspec::Declare_constraint {pin clock edge} {
+# Setup and hold of a data pin to a clock edge: in the states that -when
+# allows, for the data edges in -edges, as 2 x 2 tables or -scalar ones.
+# -reach is how far past the ramps the setup search looks, in ns.
+proc ::cellspec::Declare_constraint {pin clock edge args} {
     variable current
+    variable reach_ns
     if {$edge ne "rising"} {
         error "constraint $pin to $clock is on the $edge edge, only rising edges are characterised"
     }
-    dict lappend current constraints [dict create pin $pin clock $clock edge $edge]
+    set entry [dict create pin $pin clock $clock edge $edge when "" edges {rise fall} scalar 0 reach $reach_ns]
+    while {[llength $args] > 0} {
+        set args [lassign $args key]
+        switch -- $key {
+            -when   { set args [lassign $args value]; dict set entry when $value }
+            -scalar { dict set entry scalar 1 }
+            -edges  {
+                set args [lassign $args value]
+                if {[llength $value] == 0 || [llength [lsort -unique $value]] != [llength $value]
+                        || [llength [lsearch -all -inline -not -regexp $value {^(rise|fall)$}]] > 0} {
+                    error "constraint $pin to $clock has edges \"$value\", not rise and fall"
+                }
+                dict set entry edges $value
+            }
+            -reach  {
+                set args [lassign $args value]
+                if {![string is double -strict $value] || $value <= 0} {
+                    error "constraint $pin to $clock needs a reach in ns, not \"$value\""
+                }
+                dict set entry reach $value
+            }
+            default { error "constraint $pin to $clock has unknown option $key" }
+        }
+    }
+    dict lappend current constraints $entry
 }
 
-# Least high and low pulse of a clock.
-proc ::cellspec::Declare_pulse {clock} {
+# Least high and low pulse of a clock, storing a move of the data pin in
+# the states that -when allows.
+proc ::cellspec::Declare_pulse {clock args} {
     variable current
-    dict lappend current pulses $clock
+    set entry [dict create clock $clock data "" when ""]
+    foreach {key value} $args {
+        switch -- $key {
+            -data   { dict set entry data $value }
+            -when   { dict set entry when $value }
+            default { error "pulse of $clock has unknown option $key" }
+        }
+    }
+    if {[llength $args] % 2} {
+        error "pulse of $clock has an option without a value"
+    }
+    dict lappend current pulses $entry
 }
 
 # An inner net that must hold the next state, or with -inverted its
-# complement, through the high phase.
+# complement, through the high phase. A net that names a statetable node
+# carries that node, or its complement: the decks set it and the
+# searches judge it.
 proc ::cellspec::Declare_probe {net args} {
     variable current
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $net]} {
         error "probe \"$net\" is no net name"
     }
+    set node ""
+    if {[llength $args] > 0 && ![string match -* [lindex $args 0]]} {
+        set args [lassign $args node]
+    }
     if {$args ni {{} -inverted}} {
         error "probe $net has unknown option $args"
     }
-    dict lappend current probes [dict create net $net inverted [expr {$args eq "-inverted"}]]
+    set entry [dict create net $net inverted [expr {$args eq "-inverted"}]]
+    if {$node ne ""} {
+        dict set entry node $node
+    }
+    dict lappend current probes $entry
+}
+
+# Internal power of an input's own rise and fall in the state given by a
+# conjunction over every other input and the nodes or outputs.
+proc ::cellspec::Declare_power {pin when} {
+    variable current
+    dict lappend current powers [dict create pin $pin when $when]
 }
 
 proc ::cellspec::Declare_legal {expression} {
@@ -167,9 +261,8 @@ proc ::cellspec::Declare_option {key value} {
     if {$key ni {loads max_capacitance settle}} {
         error "unknown option $key"
     }
-    if {$key eq "settle" && ([llength $value] != 2
-            || ![string is double -strict [lindex $value 0]] || ![string is double -strict [lindex $value 1]])} {
-        error "option settle needs ns and ns per pF, not \"$value\""
+    if {$key eq "settle"} {
+        Settle_check $value
     }
     dict set current options $key $value
 }
@@ -190,6 +283,7 @@ proc ::cellspec::check {spec} {
     if {[dict size [dict get $spec state_function]] > 0 && [dict size [dict get $spec statetable]] == 0} {
         error "cellspec: $file has a state_function and no statetable"
     }
+    set timed [concat [dict get $spec edges] [dict get $spec constraints] [dict get $spec pulses]]
     if {[dict size [dict get $spec ff]] > 0} {
         if {[dict size [dict get $spec statetable]] > 0} {
             error "cellspec: $file has both an ff and a statetable"
@@ -197,33 +291,57 @@ proc ::cellspec::check {spec} {
         if {[dict get $spec ff clock] ni $inputs} {
             error "cellspec: $file clocks its ff on [dict get $spec ff clock], which is no input"
         }
-        foreach entry [concat [dict get $spec edges] [dict get $spec constraints]] {
+        foreach entry $timed {
             if {[dict get $entry clock] ne [dict get $spec ff clock]} {
                 error "cellspec: $file times [dict get $entry clock], which is not the ff's clock"
             }
         }
-        foreach entry [dict get $spec edges] {
-            if {[dict get $entry output] ni $outputs} {
-                error "cellspec: $file has an edge to [dict get $entry output], which is no output"
-            }
-        }
         foreach entry [dict get $spec constraints] {
-            if {[dict get $entry pin] ni $inputs || [dict get $entry pin] eq [dict get $spec ff clock]} {
-                error "cellspec: $file constrains [dict get $entry pin], which is no data input"
+            if {[dict get $entry when] ne "" || [dict get $entry scalar] || [dict get $entry edges] ne {rise fall}} {
+                error "cellspec: $file splits a constraint of its ff, which takes one 2 x 2 table of each edge"
             }
         }
-        foreach clock [dict get $spec pulses] {
-            if {$clock ne [dict get $spec ff clock]} {
-                error "cellspec: $file has a pulse width of $clock, which is not the ff's clock"
+        if {[llength [dict get $spec powers]] > 0} {
+            error "cellspec: $file names input power states, which an ff derives from its data pin"
+        }
+    } elseif {[llength $timed] > 0 || [llength [dict get $spec powers]] > 0} {
+        if {[dict size [dict get $spec statetable]] == 0} {
+            error "cellspec: $file has clocked timing but no ff or statetable"
+        }
+        set clocks [lsort -unique [lmap entry $timed {dict get $entry clock}]]
+        if {[llength $clocks] != 1 || [lindex $clocks 0] ni $inputs} {
+            error "cellspec: $file times [join $clocks { and }], not one clock input"
+        }
+        foreach entry [dict get $spec pulses] {
+            if {[dict get $entry data] ni $inputs} {
+                error "cellspec: $file has a pulse width of [dict get $entry clock] with no data input"
             }
         }
-    } elseif {[llength [concat [dict get $spec edges] [dict get $spec constraints] [dict get $spec pulses]]] > 0} {
-        error "cellspec: $file has clocked timing but no ff"
+    }
+    foreach entry [dict get $spec edges] {
+        if {[dict get $entry output] ni $outputs} {
+            error "cellspec: $file has an edge to [dict get $entry output], which is no output"
+        }
+    }
+    foreach entry [dict get $spec constraints] {
+        if {[dict get $entry pin] ni $inputs || [dict get $entry pin] eq [dict get $entry clock]} {
+            error "cellspec: $file constrains [dict get $entry pin], which is no data input"
+        }
+    }
+    foreach entry [dict get $spec powers] {
+        if {[dict get $entry pin] ni $inputs} {
+            error "cellspec: $file gives input power of [dict get $entry pin], which is no input"
+        }
     }
     if {[dict size [dict get $spec statetable]] > 0} {
         foreach pin [dict get $spec statetable inputs] {
             if {$pin ni $inputs} {
                 error "cellspec: $file statetable reads $pin, which is no input"
+            }
+        }
+        foreach node [nodes $spec] {
+            if {$node in $inputs || $node in $outputs} {
+                error "cellspec: $file names the node $node like a pin"
             }
         }
     }
@@ -234,7 +352,49 @@ proc ::cellspec::check {spec} {
             }
         }
     }
+
+    # A cell of several nodes is set by the nets that carry them.
+    set carried {}
+    foreach probe [dict get $spec probes] {
+        if {![dict exists $probe node]} { continue }
+        if {[dict get $probe node] ni [nodes $spec]} {
+            error "cellspec: $file probes [dict get $probe net] as [dict get $probe node], which is no node"
+        }
+        lappend carried [dict get $probe node]
+    }
+    if {[llength [nodes $spec]] > 1} {
+        foreach node [nodes $spec] {
+            if {$node ni $carried} {
+                error "cellspec: $file names no net that carries the node $node"
+            }
+        }
+    }
     return $spec
+}
+
+# Internal nodes of the statetable, or none.
+proc ::cellspec::nodes {spec} {
+    if {[dict size [dict get $spec statetable]] == 0} {
+        return {}
+    }
+    dict get $spec statetable node
+}
+
+# The clock of a clocked cell, or "" for one without clocked timing.
+proc ::cellspec::clock {spec} {
+    if {[flipflop $spec]} {
+        return [dict get $spec ff clock]
+    }
+    foreach entry [concat [dict get $spec edges] [dict get $spec constraints] [dict get $spec pulses]] {
+        return [dict get $entry clock]
+    }
+    return ""
+}
+
+# Whether the cell's decks set its state with .ic on the nets of its
+# nodes rather than by a sequence of input vectors.
+proc ::cellspec::by_nets {spec} {
+    expr {[llength [nodes $spec]] > 1}
 }
 
 proc ::cellspec::inputs {spec} {
@@ -324,7 +484,10 @@ proc ::cellspec::literals {expression} {
 # State and outputs
 # ----------------------------------------------------------------------
 
-# Next state of the statetable node for input values and present state q.
+# Next state of the statetable nodes, a list of one level each, for
+# input values and present state q. A node of unknown level (x) fits a
+# row only where the row leaves it open; no fitting row leaves every
+# node unknown, which only an unknown node may cause.
 proc ::cellspec::next_state {spec values q} {
     set table [dict get $spec statetable]
     foreach row [dict get $table rows] {
@@ -338,8 +501,17 @@ proc ::cellspec::next_state {spec values q} {
             }
         }
         if {!$match} { continue }
-        if {($present eq "L" && $q) || ($present eq "H" && !$q)} { continue }
-        return [dict get {L 0 H 1 N -} $next]
+        foreach word $present level $q {
+            if {($word eq "L" && $level ne "0") || ($word eq "H" && $level ne "1")} {
+                set match 0
+                break
+            }
+        }
+        if {!$match} { continue }
+        return [lmap word $next level $q {dict get [list L 0 H 1 N $level] $word}]
+    }
+    if {"x" in $q} {
+        return [lmap level $q {string cat x}]
     }
     error "cellspec: statetable of [dict get $spec name] has no row for [Show $values] with state $q"
 }
@@ -362,15 +534,21 @@ proc ::cellspec::settle {spec values q} {
     }
     for {set step 0} {$step < 4} {incr step} {
         set next [next_state $spec $values $q]
-        if {$next eq "-"} {
-            return $q
-        }
-        if {$next == $q} {
+        if {$next eq $q} {
             return $q
         }
         set q $next
     }
     error "cellspec: [dict get $spec name] does not settle at [Show $values]"
+}
+
+# Node levels of a state as a dict node -> level.
+proc ::cellspec::node_values {spec q} {
+    set result {}
+    foreach node [nodes $spec] level $q {
+        dict set result $node $level
+    }
+    return $result
 }
 
 proc ::cellspec::output_value {spec output values q} {
@@ -381,20 +559,84 @@ proc ::cellspec::output_value {spec output values q} {
     if {[dict exists $spec function $output]} {
         return [evaluate [dict get $spec function $output] $values]
     }
-    set node [dict get $spec statetable node]
-    return [evaluate [dict get $spec state_function $output] [dict merge $values [list $node $q]]]
+    return [evaluate [dict get $spec state_function $output] [dict merge $values [node_values $spec $q]]]
 }
 
-# Stable states for input values: {-} for a combinational cell.
+# Input, node and output levels of a state, for `when` conditions.
+proc ::cellspec::levels {spec values q} {
+    set result [dict merge $values [node_values $spec $q]]
+    if {[sequential $spec] && ![flipflop $spec]} {
+        foreach output [outputs $spec] {
+            dict set result $output [output_value $spec $output $values $q]
+        }
+    }
+    return $result
+}
+
+# Stable states for input values: {-} for a combinational cell. A cell
+# of several nodes has those that some input sequence reaches from
+# power-up, where every node is unknown.
 proc ::cellspec::stable_states {spec values} {
     if {![sequential $spec]} {
         return -
+    }
+    if {[by_nets $spec]} {
+        set key [Vector_key $spec $values]
+        if {![dict exists $spec reachable $key]} {
+            return {}
+        }
+        return [dict get $spec reachable $key]
     }
     set result {}
     foreach q {0 1} {
         if {[settle $spec $values $q] == $q} {
             lappend result $q
         }
+    }
+    return $result
+}
+
+# Every state that one input move at a time reaches from power-up, as a
+# dict from the input vector's key to its sorted states. Tools that read
+# the statetable look each step up once, so every row must give the
+# settled state: a second look-up may change nothing.
+proc ::cellspec::Explore {spec} {
+    set inputs  [inputs $spec]
+    set unknown [lmap node [nodes $spec] {string cat x}]
+    set seen    {}
+    set queue   {}
+    foreach values [assignments $inputs] {
+        if {![legal_values $spec $values]} { continue }
+        set state [list $values [next_state $spec $values $unknown]]
+        if {![dict exists $seen $state]} {
+            dict set seen $state 1
+            lappend queue $state
+        }
+    }
+    while {[llength $queue] > 0} {
+        set queue [lassign $queue state]
+        lassign $state values q
+        foreach pin $inputs {
+            if {[catch {flip $spec $values $pin} after]} { continue }
+            set next [next_state $spec $after $q]
+            if {"x" ni $next && [next_state $spec $after $next] ne $next} {
+                error "statetable needs a second look-up at [Show $after] from state $q"
+            }
+            set reached [list $after $next]
+            if {![dict exists $seen $reached]} {
+                dict set seen $reached 1
+                lappend queue $reached
+            }
+        }
+    }
+    set result {}
+    foreach state [dict keys $seen] {
+        lassign $state values q
+        if {"x" in $q} { continue }
+        dict lappend result [Vector_key $spec $values] $q
+    }
+    dict for {key states} $result {
+        dict set result $key [lsort $states]
     }
     return $result
 }
@@ -458,9 +700,9 @@ proc ::cellspec::side_states {spec arc edge} {
     foreach side [assignments $others] {
         set before [dict merge $side [list $related $from]]
         if {![legal_values $spec $before]} { continue }
-        if {![evaluate $when $before]} { continue }
         set after [flip $spec $before $related]
         foreach q [stable_states $spec $before] {
+            if {![evaluate $when [levels $spec $before $q]]} { continue }
             set old [output_value $spec $output $before $q]
             set q_after [settle $spec $after $q]
             set new [output_value $spec $output $after $q_after]
@@ -488,39 +730,172 @@ proc ::cellspec::pin_states {spec pin edge} {
     return $result
 }
 
-# Leakage state from a `when` conjunction: input values and state.
-proc ::cellspec::leakage_state {spec when} {
+# The states whose input values and levels fit a conjunction that names
+# every input, and nodes or outputs where it needs to.
+proc ::cellspec::fitting_states {spec when {what state}} {
     set given [literals $when]
+    set names [concat [inputs $spec] [outputs $spec] [nodes $spec]]
+    if {[flipflop $spec]} {
+        lappend names [dict get $spec ff node] [dict get $spec ff complement]
+    }
+    dict for {pin value} $given {
+        if {$pin ni $names} {
+            error "cellspec: $what \"$when\" of [dict get $spec name] names unknown pin $pin"
+        }
+    }
     set values {}
     foreach pin [inputs $spec] {
         if {![dict exists $given $pin]} {
-            error "cellspec: leakage state \"$when\" of [dict get $spec name] leaves $pin open"
+            error "cellspec: $what \"$when\" of [dict get $spec name] leaves $pin open"
         }
         dict set values $pin [dict get $given $pin]
     }
-    set states [stable_states $spec $values]
+    if {![legal_values $spec $values]} {
+        error "cellspec: $what \"$when\" of [dict get $spec name] is not legal"
+    }
     set wanted {}
-    foreach q $states {
+    foreach q [stable_states $spec $values] {
+        set levels [levels $spec $values $q]
+        foreach output [outputs $spec] {
+            dict set levels $output [output_value $spec $output $values $q]
+        }
         set match 1
         dict for {pin value} $given {
-            if {$pin in [outputs $spec] && [output_value $spec $pin $values $q] != $value} {
+            if {[dict exists $levels $pin] && [dict get $levels $pin] != $value} {
                 set match 0
             }
         }
         if {$match} { lappend wanted $q }
     }
-    dict for {pin value} $given {
-        if {$pin ni [inputs $spec] && $pin ni [outputs $spec]} {
-            error "cellspec: leakage state \"$when\" of [dict get $spec name] names unknown pin $pin"
-        }
-    }
+    return [list $values $wanted]
+}
+
+# Leakage state from a `when` conjunction: input values and state.
+proc ::cellspec::leakage_state {spec when} {
+    lassign [fitting_states $spec $when "leakage state"] values wanted
     if {[llength $wanted] != 1} {
         error "cellspec: leakage state \"$when\" of [dict get $spec name] fits [llength $wanted] stable states"
     }
-    if {![legal_values $spec $values]} {
-        error "cellspec: leakage state \"$when\" of [dict get $spec name] is not legal"
-    }
     return [dict create before $values q [lindex $wanted 0]]
+}
+
+# ----------------------------------------------------------------------
+# States of a clocked statetable cell
+# ----------------------------------------------------------------------
+
+# The state after the pins move one after the other, each settling.
+proc ::cellspec::after_moves {spec values q pins} {
+    foreach pin $pins {
+        set values [flip $spec $values $pin]
+        set q [settle $spec $values $q]
+    }
+    return [list $values $q]
+}
+
+# States with the clock low from which its rise moves the output to
+# `out`: entries as of side_states.
+proc ::cellspec::clock_states {spec output out} {
+    set clock  [clock $spec]
+    set others [lsearch -all -inline -not -exact [inputs $spec] $clock]
+    set result {}
+    foreach side [assignments $others] {
+        set before [dict merge $side [list $clock 0]]
+        if {![legal_values $spec $before]} { continue }
+        foreach q [stable_states $spec $before] {
+            lassign [after_moves $spec $before $q [list $clock]] after q_after
+            set old [output_value $spec $output $before $q]
+            set new [output_value $spec $output $after $q_after]
+            if {$old == $new || ($new ? "rise" : "fall") ne $out} { continue }
+            lappend result [dict create before $before q $q out $out partners {}]
+        }
+    }
+    return $result
+}
+
+# States from which a setup or hold search of the constraint's pin for
+# one data edge races the clock's rise, in the order of the pins. Each
+# entry: before, q, pass (the final state when the race is won), out
+# (the output's level then). The output must move on the clock edge and
+# end apart from where a lost race leaves it; a setup edge alone leaves
+# it where it is, and a hold edge after the clock moves it no more.
+proc ::cellspec::races {spec constraint kind data_edge} {
+    set clock  [dict get $constraint clock]
+    set pin    [dict get $constraint pin]
+    set output [lindex [outputs $spec] 0]
+    set to     [expr {$data_edge eq "rise" ? 1 : 0}]
+    set result {}
+    foreach side [assignments [Without [inputs $spec] $clock]] {
+        if {[dict get $side $pin] == $to} { continue }
+        set before [dict merge $side [list $clock 0]]
+        if {![legal_values $spec $before]} { continue }
+        foreach q [stable_states $spec $before] {
+            if {![evaluate [dict get $constraint when] [levels $spec $before $q]]} { continue }
+            set order [expr {$kind eq "setup" ? [list $pin $clock] : [list $clock $pin]}]
+            lassign [after_moves $spec $before $q $order] won_values won
+            lassign [after_moves $spec $before $q [lreverse $order]] lost_values lost
+            lassign [after_moves $spec $before $q [lrange $order 0 0]] first_values first
+            set start [output_value $spec $output $before $q]
+            set end   [output_value $spec $output $won_values $won]
+            set loss  [output_value $spec $output $lost_values $lost]
+            set step  [output_value $spec $output $first_values $first]
+            if {$end == $start || $end == $loss} { continue }
+            if {$step != ($kind eq "setup" ? $start : $end)} { continue }
+            lappend result [dict create before $before q $q pass $won out $end]
+        }
+    }
+    return $result
+}
+
+# The state before a pulse of the clock that must store a move of the
+# data pin from 0 to 1: for a high pulse the data moved in the low
+# phase, for a low pulse in the high phase. Returns before, q, pass and
+# out as races does.
+proc ::cellspec::pulse_state {spec pulse level} {
+    set clock [dict get $pulse clock]
+    set data  [dict get $pulse data]
+    set output [lindex [outputs $spec] 0]
+    set moves [expr {$level eq "high" ? [list $data] : [list $clock $data]}]
+    foreach side [assignments [Without [inputs $spec] $clock $data]] {
+        set start [dict merge $side [list $data 0 $clock 0]]
+        if {![legal_values $spec $start]} { continue }
+        foreach q0 [stable_states $spec $start] {
+            if {![evaluate [dict get $pulse when] [levels $spec $start $q0]]} { continue }
+            # a full clock cycle with data 0 first, so the old value is stored
+            lassign [after_moves $spec $start $q0 [list $clock $clock]] values q
+            lassign [after_moves $spec $values $q $moves] before q
+            lassign [after_moves $spec $before $q [list $clock $clock]] after pass
+            set old [output_value $spec $output $before $q]
+            set new [output_value $spec $output $after $pass]
+            if {$old == $new} { continue }
+            return [dict create before $before q $q pass $pass out $new]
+        }
+    }
+    error "cellspec: [dict get $spec name] has no state in which a $level pulse of $clock stores $data"
+}
+
+# The state of an input power entry, with the pin low, and a check that
+# both of its edges leave every output where it is.
+proc ::cellspec::power_state {spec power} {
+    set pin  [dict get $power pin]
+    set when [dict get $power when]
+    if {[dict exists [literals $when] $pin]} {
+        error "cellspec: power state \"$when\" of [dict get $spec name] names its own pin $pin"
+    }
+    lassign [fitting_states $spec "!$pin&$when" "power state"] before wanted
+    if {[llength $wanted] != 1} {
+        error "cellspec: power state \"$when\" of [dict get $spec name] fits [llength $wanted] stable states"
+    }
+    set q [lindex $wanted 0]
+    lassign [after_moves $spec $before $q [list $pin]] high q_high
+    lassign [after_moves $spec $high $q_high [list $pin]] low q_low
+    foreach output [outputs $spec] {
+        set levels [list [output_value $spec $output $before $q] [output_value $spec $output $high $q_high] \
+            [output_value $spec $output $low $q_low]]
+        if {[llength [lsort -unique $levels]] != 1} {
+            error "cellspec: power state \"$when\" of [dict get $spec name] lets $pin move $output"
+        }
+    }
+    return [dict create before $before q $q]
 }
 
 # ----------------------------------------------------------------------
@@ -537,6 +912,12 @@ proc ::cellspec::precondition {spec target q fixed} {
     }
     if {[flipflop $spec]} {
         return [ff_precondition $spec $target $q $fixed]
+    }
+    if {[by_nets $spec]} {
+        if {$q ni [stable_states $spec $target]} {
+            error "cellspec: no input sequence of [dict get $spec name] reaches [Show $target] with state $q"
+        }
+        return [list $target]
     }
     set free [inputs $spec]
     foreach pin $fixed {
@@ -615,4 +996,13 @@ proc ::cellspec::ff_precondition {spec target q fixed} {
 
 proc ::cellspec::Key {values} {
     join [dict values $values] ""
+}
+
+# Key of input values in the order of the pins, whatever the dict's order.
+proc ::cellspec::Vector_key {spec values} {
+    join [lmap pin [inputs $spec] {dict get $values $pin}] ""
+}
+
+proc ::cellspec::Without {list args} {
+    lmap item $list {expr {$item in $args ? [continue] : $item}}
 }

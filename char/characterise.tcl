@@ -114,7 +114,8 @@ proc ::characterise::flipflop_jobs {spec corner netlist ports dir} {
             }
         }
     }
-    foreach pin [dict get $spec pulses] {
+    foreach pulse [dict get $spec pulses] {
+        set pin [dict get $pulse clock]
         foreach level {high low} {
             lappend jobs [sequential::pulse_job $spec $pin $level $corner $netlist $ports \
                 [file join $dir pulse_${pin}_$level]]

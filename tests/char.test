@@ -620,4 +620,255 @@ test char-verilog-4.4 {a flip-flop model stores D on the rising edge and checks 
         [regexp {\$setuphold\(posedge CLK, D, 0.1300, 0.0200\);} $text] [regexp {\$width\(negedge CLK, 0.0900\);} $text]
 } -result {1 1 1 1 1}
 
+
+# ----------------------------------------------------------------------
+# Statetables of several nodes
+# ----------------------------------------------------------------------
+
+set bilbo_file [file join $root cells fabiser_bilbo_1 fabiser_bilbo_1.cell.tcl]
+
+# A master-slave latch pair as a statetable of two nodes, with the rows
+# given; nets m and s carry the nodes.
+proc pair_cell {name rows {probes "probe m M\nprobe s S"}} {
+    set text "pin D input\npin CK input\npin Q output\nstatetable {D CK} {M S} {\n"
+    foreach row $rows {
+        append text "    {$row}\n"
+    }
+    append text "}\nstate_function Q S\n$probes\n"
+    makeFile $text $name
+}
+
+set pair_rows {
+    {L L : - - : L N}
+    {H L : - - : H N}
+    {- H : L - : L L}
+    {- H : H - : H H}
+}
+
+# Q of the model after each move {pin level}, from the first vector
+# with every node unknown.
+proc model_walk {spec start moves} {
+    set values $start
+    set q [cellspec::next_state $spec $values [lmap node [cellspec::nodes $spec] {string cat x}]]
+    set result {}
+    foreach {pin level} $moves {
+        dict set values $pin $level
+        set q [cellspec::settle $spec $values $q]
+        if {[catch {cellspec::output_value $spec Q $values $q} level]} {
+            set level x
+        }
+        lappend result $level
+    }
+    return $result
+}
+
+test char-nodes-1.1 {a statetable of two nodes is read and looked up once} -body {
+    set spec [cellspec::load [pair_cell pair.cell.tcl $pair_rows] pair]
+    list [cellspec::nodes $spec] [cellspec::next_state $spec {D 1 CK 0} {0 0}] \
+        [cellspec::next_state $spec {D 1 CK 1} {1 0}] [model_walk $spec {D 0 CK 0} {CK 1 CK 0 D 1 CK 1}]
+} -result {{M S} {1 0} {1 1} {0 0 0 1}}
+
+test char-nodes-1.2 {a row short of next states fails with the file named} -body {
+    cellspec::load [pair_cell short.cell.tcl {{L L : - - : L} {H L : - - : H N}}] short
+} -returnCodes error -match glob -result {*short.cell.tcl: statetable row "L L : - - : L" does not give 2 present and 2 next states*}
+
+test char-nodes-1.3 {a row with an unknown next state fails with the file named} -body {
+    cellspec::load [pair_cell word.cell.tcl {{L L : - - : L X}}] word
+} -returnCodes error -match glob -result {*word.cell.tcl: statetable row "L L : - - : L X" has states - - L X*}
+
+test char-nodes-1.4 {a node that no net carries fails} -body {
+    cellspec::load [pair_cell bare.cell.tcl $pair_rows "probe m M"] bare
+} -returnCodes error -match glob -result {*bare.cell.tcl names no net that carries the node S*}
+
+test char-nodes-1.5 {a probe of an unknown node fails} -body {
+    cellspec::load [pair_cell stranger.cell.tcl $pair_rows "probe m M\nprobe s T"] stranger
+} -returnCodes error -match glob -result {*stranger.cell.tcl probes s as T, which is no node*}
+
+test char-nodes-1.6 {rows that need a second look-up fail} -body {
+    # S takes M's present level rather than its next one
+    cellspec::load [pair_cell twice.cell.tcl {
+        {L L : - - : L N} {H L : - - : H N} {L H : L - : L L} {L H : H - : L H}
+        {H H : L - : H L} {H H : H - : H H}}] twice
+} -returnCodes error -match glob -result {*twice.cell.tcl: statetable needs a second look-up at D=1 CK=1 from state 0 0*}
+
+test char-nodes-1.7 {a known state that no row covers fails} -body {
+    cellspec::load [pair_cell hole.cell.tcl {{L L : - - : L N} {H L : - - : H N} {- H : L - : L L}}] hole
+} -returnCodes error -match glob -result {*hole.cell.tcl: *has no row for D=1 CK=1 with state 1 0*}
+
+# ----------------------------------------------------------------------
+# BILBO flip-flop model
+# ----------------------------------------------------------------------
+
+# Q after a whole clock cycle with the given inputs, from the state that
+# a cycle with the earlier inputs left.
+proc bilbo_cycles {cycles} {
+    set spec [cellspec::load $::bilbo_file]
+    set moves {}
+    foreach cycle $cycles {
+        foreach {pin level} $cycle {
+            lappend moves $pin $level
+        }
+        lappend moves CLK 1 CLK 0
+    }
+    set walked [model_walk $spec {D 0 SCI 0 B1 1 B2 1 CLK 0} $moves]
+    set result {}
+    set at -1
+    foreach cycle $cycles {
+        incr at [expr {[llength $cycle] / 2 + 2}]
+        lappend result [lindex $walked [expr {$at - 1}]]
+    }
+    return $result
+}
+
+test char-bilbo-1.1 {BISER mode takes D, scan mode !SCI, MISR mode !(D ^ SCI)} -body {
+    set rows {}
+    foreach {b1 b2} {1 1 0 0 1 0} {
+        foreach {d sci} {0 0 0 1 1 0 1 1} {
+            lappend rows [lindex [bilbo_cycles [list [list B1 $b1 B2 $b2 D $d SCI $sci]]] 0]
+        }
+    }
+    set rows
+} -result {0 0 1 1 1 0 1 0 1 0 0 1}
+
+test char-bilbo-1.2 {the unused mode clears Q after a 0 on D in the low phase, else Q holds} -body {
+    list [bilbo_cycles {{D 1} {B1 0 D 0}}] [bilbo_cycles {{D 0} {B1 0 D 1}}] [bilbo_cycles {{D 1} {B1 0 D 1}}] \
+        [bilbo_cycles {{D 1} {B1 0 D 0 D 1}}]
+} -result {{1 0} {0 0} {1 1} {1 0}}
+
+# The reset of the reference paper: masters take D with B1 = B2 = 1,
+# CLK rises, B2 falls with CLK high. Q after each of the last two steps.
+proc bilbo_reset {old d} {
+    set spec [cellspec::load $::bilbo_file]
+    model_walk $spec {D 0 SCI 0 B1 1 B2 1 CLK 0} [list D $old CLK 1 CLK 0 D $d CLK 1 B2 0]
+}
+
+test char-bilbo-1.3 {the reset ends at Q = 0 from either stored value and either D} -body {
+    lmap {old d} {0 0 0 1 1 0 1 1} {lrange [bilbo_reset $old $d] end-1 end}
+} -result {{0 0} {1 0} {0 0} {1 0}}
+
+test char-bilbo-1.4 {with CLK high Q follows B2 and B1 with no clock edge} -body {
+    set spec [cellspec::load $bilbo_file]
+    list [model_walk $spec {D 1 SCI 0 B1 1 B2 1 CLK 0} {CLK 1 B2 0 B2 1}] \
+        [model_walk $spec {D 1 SCI 1 B1 1 B2 0 CLK 0} {CLK 1 B1 0}] \
+        [model_walk $spec {D 1 SCI 0 B1 1 B2 1 CLK 0} {CLK 1 CLK 0 D 0 B1 0 D 1 CLK 1 B2 0}]
+} -result {{1 0 1} {1 0} {1 1 1 1 1 0 1}}
+
+test char-bilbo-1.5 {C1 with unequal masters in C-element mode holds 1 only with M1 = 0} -body {
+    set spec [cellspec::load $bilbo_file]
+    set found {}
+    dict for {key states} [dict get $spec reachable] {
+        if {[string index $key 3] ne "1"} { continue }
+        foreach q $states {
+            if {[lindex $q 0] != [lindex $q 1] && [lindex $q 2]} {
+                dict set found [lrange $q 0 1] 1
+            }
+        }
+    }
+    dict keys $found
+} -result {{0 1}}
+
+test char-bilbo-2.1 {B2 arcs split by the masters move Q one way each as their senses say} -body {
+    set spec [cellspec::load $bilbo_file]
+    lmap arc [lrange [dict get $spec arcs] 0 1] {
+        lmap edge {rise fall} {
+            lsort -unique [lmap state [cellspec::side_states $spec $arc $edge] {dict get $state out}]
+        }
+    }
+} -result {{rise fall} {{} rise}}
+
+test char-bilbo-2.2 {B1 moves Q only as it falls, both ways in XNOR mode} -body {
+    set spec [cellspec::load $bilbo_file]
+    lmap arc [lrange [dict get $spec arcs] 2 4] {
+        list [llength [cellspec::side_states $spec $arc rise]] \
+            [lsort -unique [lmap state [cellspec::side_states $spec $arc fall] {dict get $state out}]]
+    }
+} -result {{0 rise} {0 fall} {0 fall}}
+
+test char-bilbo-2.3 {the clock's rise moves Q from states of every mode} -body {
+    set spec [cellspec::load $bilbo_file]
+    lmap out {rise fall} {
+        lsort -unique [lmap state [cellspec::clock_states $spec Q $out] {
+            list [dict get $state before B1] [dict get $state before B2]
+        }]
+    }
+} -result {{{0 0} {0 1} {1 0} {1 1}} {{0 0} {0 1} {1 0} {1 1}}}
+
+test char-bilbo-2.4 {a leakage state needs the nodes where the clock is high} -body {
+    set spec [cellspec::load $bilbo_file]
+    cellspec::leakage_state $spec {CLK&!D&!SCI&B1&B2}
+} -returnCodes error -match glob -result {*leakage state "CLK&!D&!SCI&B1&B2" of fabiser_bilbo_1 fits 5 stable states*}
+
+test char-bilbo-2.5 {a leakage state that no sequence reaches fits none} -body {
+    set spec [cellspec::load $bilbo_file]
+    cellspec::leakage_state $spec {CLK&D&!SCI&B1&B2&M1&!M2&C1}
+} -returnCodes error -match glob -result {*fits 0 stable states*}
+
+# ----------------------------------------------------------------------
+# Races, pulses and power states of the BILBO flip-flop
+# ----------------------------------------------------------------------
+
+proc bilbo_constraint {pin} {
+    set spec [cellspec::load $::bilbo_file]
+    foreach constraint [dict get $spec constraints] {
+        if {[dict get $constraint pin] eq $pin} {
+            return [list $spec $constraint]
+        }
+    }
+    error "no constraint of $pin"
+}
+
+test char-race-1.1 {D races the clock in BISER mode, the masters taking the new value} -body {
+    lassign [bilbo_constraint D] spec constraint
+    set race [lindex [cellspec::races $spec $constraint setup rise] 0]
+    list [dict get $race before] [dict get $race q] [dict get $race pass] [dict get $race out]
+} -result {{D 0 SCI 0 B1 1 B2 1 CLK 0} {0 0 1 1} {1 1 0 0} 1}
+
+test char-race-1.2 {a hold race keeps the old value, which Q takes at the clock} -body {
+    lassign [bilbo_constraint SCI] spec constraint
+    set race [lindex [cellspec::races $spec $constraint hold fall] 0]
+    list [dict get $race before] [dict get $race q] [dict get $race pass] [dict get $race out]
+} -result {{D 0 SCI 1 B1 0 B2 0 CLK 0} {0 0 1 0} {0 0 1 1} 0}
+
+test char-race-1.3 {B2 races the clock both ways between BISER and MISR modes} -body {
+    lassign [bilbo_constraint B2] spec constraint
+    lmap kind {setup hold} {lmap edge {rise fall} {llength [cellspec::races $spec $constraint $kind $edge]}}
+} -result {{1 1} {1 1}}
+
+test char-race-1.4 {B1 falling does not race the clock, since it clears M1 at either level} -body {
+    lassign [bilbo_constraint B1] spec constraint
+    lmap kind {setup hold} {lmap edge {rise fall} {llength [cellspec::races $spec $constraint $kind $edge]}}
+} -result {{2 0} {2 0}}
+
+test char-race-2.1 {a pulse stores D from a low phase and from a high phase} -body {
+    set spec [cellspec::load $bilbo_file]
+    set pulse [lindex [dict get $spec pulses] 0]
+    lmap level {high low} {
+        set state [cellspec::pulse_state $spec $pulse $level]
+        list [dict get $state before CLK] [dict get $state q] [dict get $state pass] [dict get $state out]
+    }
+} -result {{0 {1 1 0 1} {1 1 0 0} 1} {1 {0 0 1 1} {1 1 0 0} 1}}
+
+test char-race-2.2 {a power state whose edges move Q fails} -body {
+    set spec [cellspec::load $bilbo_file]
+    cellspec::power_state $spec [dict create pin CLK when {B1&B2&D&!SCI&!Q}]
+} -returnCodes error -match glob -result {*power state "B1&B2&D&!SCI&!Q" of fabiser_bilbo_1 lets CLK move Q*}
+
+test char-race-2.3 {a power state may not name its own pin} -body {
+    set spec [cellspec::load $bilbo_file]
+    cellspec::power_state $spec [dict create pin D when {!CLK&D&B1&B2&!SCI&!Q}]
+} -returnCodes error -match glob -result {*names its own pin D*}
+
+test char-race-2.4 {constraint options are read and checked} -setup {
+    set file [makeFile "pin D input\npin CK input\npin Q output\nconstraint D CK rising -edges {rise up}\n" edges.cell.tcl]
+} -body {
+    list [dict get [lindex [bilbo_constraint B1] 1] edges] [dict get [lindex [bilbo_constraint B1] 1] scalar] \
+        [dict get [lindex [bilbo_constraint D] 1] reach] [catch {cellspec::load $file} message] $message
+} -match glob -result {rise 1 0.9 1 {*edges.cell.tcl: constraint D to CK has edges "rise up", not rise and fall*}}
+
+test char-race-2.5 {a flip-flop refuses a split constraint} -setup {
+    set file [makeFile "pin D input\npin CK input\npin Q output\nff IQ IQN CK D\nfunction Q IQ\nconstraint D CK rising -scalar\n" split.cell.tcl]
+} -body {
+    cellspec::load $file
+} -returnCodes error -match glob -result {*split.cell.tcl splits a constraint of its ff*}
+
 cleanupTests

@@ -41,7 +41,7 @@ proc ::characterise::Pattern {pattern cell} {
 # Jobs
 # ----------------------------------------------------------------------
 
-proc ::characterise::jobs {spec corner netlist ports root} {
+proc ::characterise::jobs {spec corner netlist ports root {chosen {}}} {
     set cell [dict get $spec name]
     set dir  [file join $root $corner $cell]
     set jobs {}
@@ -54,9 +54,13 @@ proc ::characterise::jobs {spec corner netlist ports root} {
     foreach arc [dict get $spec arcs] {
         foreach edge {rise fall} {
             set prefix arc_[dict get $arc related]_[dict get $arc output]_$edge
-            foreach state [cellspec::side_states $spec $arc $edge] {
+            set states [cellspec::side_states $spec $arc $edge]
+            if {[cellspec::by_nets $spec] && [llength $states] > 0} {
+                set states [list [Chosen $chosen [file join $dir scan_[Next $count $prefix]] $states]]
+            }
+            foreach state $states {
+                set name [Next $count $prefix]
                 dict incr count $prefix
-                set name ${prefix}_[expr {[dict get $count $prefix] - 1}]
                 set job [measure::arc_job $spec $arc $edge $state $corner $netlist $ports \
                     [file join $dir $name]]
                 set stimulus [dict get $job stimulus]
@@ -72,6 +76,8 @@ proc ::characterise::jobs {spec corner netlist ports root} {
     }
     if {[cellspec::flipflop $spec]} {
         lappend jobs {*}[flipflop_jobs $spec $corner $netlist $ports $dir]
+    } elseif {[cellspec::clock $spec] ne ""} {
+        lappend jobs {*}[clocked_jobs $spec $corner $netlist $ports $dir $chosen]
     }
     foreach pin [cellspec::inputs $spec] {
         foreach edge {rise fall} {
@@ -81,6 +87,118 @@ proc ::characterise::jobs {spec corner netlist ports root} {
     }
     if {[llength [dict get $spec leakage]] > 0} {
         lappend jobs [measure::leakage_job $spec $corner $netlist $ports [file join $dir leakage]]
+    }
+    return $jobs
+}
+
+# Name of the next arc deck of a pin, edge and output.
+proc ::characterise::Next {count prefix} {
+    set used 0
+    if {[dict exists $count $prefix]} {
+        set used [dict get $count $prefix]
+    }
+    return ${prefix}_$used
+}
+
+# The side state of an arc: the only one, or the slowest of a scan.
+proc ::characterise::Chosen {chosen dir states} {
+    if {[llength $states] == 1} {
+        return [lindex $states 0]
+    }
+    if {![dict exists $chosen $dir]} {
+        error "characterise: no scan of the side states in $dir"
+    }
+    return [dict get $chosen $dir]
+}
+
+# Scans of the side states of a cell set by its nets, one for each arc
+# and edge with more than one state, and for each edge of the clock.
+proc ::characterise::scans {spec corner netlist ports root} {
+    set dir [file join $root $corner [dict get $spec name]]
+    set jobs {}
+    if {![cellspec::by_nets $spec]} {
+        return {}
+    }
+    set count {}
+    foreach arc [dict get $spec arcs] {
+        foreach edge {rise fall} {
+            set prefix arc_[dict get $arc related]_[dict get $arc output]_$edge
+            set states [cellspec::side_states $spec $arc $edge]
+            if {[llength $states] > 1} {
+                lappend jobs [measure::scan_job $spec $arc $edge $states $corner $netlist $ports \
+                    [file join $dir scan_[Next $count $prefix]]]
+            }
+            if {[llength $states] > 0} {
+                dict incr count $prefix
+            }
+        }
+    }
+    foreach entry [dict get $spec edges] {
+        set clock [dict get $entry clock]
+        set output [dict get $entry output]
+        set arc [dict create related $clock output $output sense non_unate when ""]
+        foreach out {rise fall} {
+            set states [cellspec::clock_states $spec $output $out]
+            if {[llength $states] > 1} {
+                lappend jobs [measure::scan_job $spec $arc rise $states $corner $netlist $ports \
+                    [file join $dir scan_arc_${clock}_${output}_$out]]
+            }
+        }
+    }
+    return $jobs
+}
+
+# Clock to output, setup and hold searches, pulse widths and input power
+# of a clocked statetable cell.
+proc ::characterise::clocked_jobs {spec corner netlist ports dir chosen} {
+    set jobs {}
+    set clock [cellspec::clock $spec]
+    foreach entry [dict get $spec edges] {
+        set output [dict get $entry output]
+        foreach out {rise fall} {
+            set states [cellspec::clock_states $spec $output $out]
+            if {[llength $states] == 0} {
+                error "characterise: [dict get $spec file]: no state lets $clock move $output to $out"
+            }
+            set name arc_${clock}_${output}_$out
+            set state [Chosen $chosen [file join $dir scan_$name] $states]
+            lappend jobs [sequential::state_clock_arc_job $spec $entry $state $corner $netlist $ports \
+                [file join $dir $name]]
+        }
+    }
+    foreach constraint [dict get $spec constraints] {
+        set pin [dict get $constraint pin]
+        set slews $sequential::constraint_slews
+        if {[dict get $constraint scalar]} {
+            set slews [list $sequential::scalar_slew]
+        }
+        foreach kind {setup hold} {
+            foreach data_edge [dict get $constraint edges] {
+                set i 0
+                foreach data_slew $slews {
+                    set j 0
+                    foreach clock_slew $slews {
+                        lappend jobs [sequential::state_constraint_job $spec $constraint $kind $data_edge \
+                            $data_slew $clock_slew $corner $netlist $ports \
+                            [file join $dir ${kind}_${pin}_${data_edge}_${i}_$j]]
+                        incr j
+                    }
+                    incr i
+                }
+            }
+        }
+    }
+    foreach pulse [dict get $spec pulses] {
+        foreach level {high low} {
+            lappend jobs [sequential::state_pulse_job $spec $pulse $level $corner $netlist $ports \
+                [file join $dir pulse_[dict get $pulse clock]_$level]]
+        }
+    }
+    set k 0
+    foreach power [dict get $spec powers] {
+        lappend jobs [sequential::state_power_job $spec $power $corner $netlist $ports \
+            [file join $dir power_[dict get $power pin]_$k]]
+        incr k
     }
     return $jobs
 }
@@ -161,6 +279,8 @@ proc ::characterise::cell_data {spec area corner jobs results} {
     }
     if {[cellspec::flipflop $spec]} {
         set data [flipflop_data $spec $data $corner $jobs $results]
+    } elseif {[cellspec::clock $spec] ne ""} {
+        set data [clocked_data $spec $data $corner $jobs $results]
     }
 
     # outputs
@@ -210,7 +330,7 @@ proc ::characterise::cell_data {spec area corner jobs results} {
 
 # Timing and power groups of a clock to output arc from its two edges.
 proc ::characterise::clock_arc_tables {spec measured} {
-    set clock [dict get $spec ff clock]
+    set clock [cellspec::clock $spec]
     set slews $measure::slews
     set loads [measure::loads $spec]
     set timing [dict create related $clock sense non_unate when "" type rising_edge tables {}]
@@ -292,6 +412,67 @@ proc ::characterise::flipflop_data {spec data corner jobs results} {
     return $data
 }
 
+# Setup, hold, pulse widths and input power of a clocked statetable
+# cell: a timing group of each kind for every constraint, with its when,
+# and an internal power group for every power entry.
+proc ::characterise::clocked_data {spec data corner jobs results} {
+    set clock [cellspec::clock $spec]
+    dict set data inputs $clock clock 1
+    set found {}
+    foreach job $jobs {
+        set values [dict get $results [dict get $job dir]]
+        switch -- [dict get $job kind] {
+            constraint {
+                set key [list [dict get $job constraint] [dict get $job type] [dict get $job data_edge] \
+                    [dict get $job data_slew] [dict get $job clock_slew]]
+                dict set found $key [sequential::search_value $job $values]
+            }
+            pulse {
+                dict set data inputs [dict get $job clock] min_pulse_width_[dict get $job level] \
+                    [sequential::search_value $job $values]
+            }
+            state_power {
+                set power [dict get $job power]
+                Append data [list inputs [dict get $power pin] power] [dict create when [dict get $power when] \
+                    tables [Input_tables [sequential::edge_energy $job $values $corner]]]
+            }
+        }
+    }
+    foreach constraint [dict get $spec constraints] {
+        set pin [dict get $constraint pin]
+        set slews $sequential::constraint_slews
+        if {[dict get $constraint scalar]} {
+            set slews [list $sequential::scalar_slew]
+        }
+        foreach kind {setup hold} {
+            set group [dict create related $clock type ${kind}_rising when [dict get $constraint when] tables {}]
+            foreach data_edge [dict get $constraint edges] {
+                set rows {}
+                foreach data_slew $slews {
+                    set row {}
+                    foreach clock_slew $slews {
+                        set key [list $constraint $kind $data_edge $data_slew $clock_slew]
+                        if {![dict exists $found $key]} {
+                            error "characterise: [dict get $spec file]: no $kind search of $pin $data_edge\
+                                at slews $data_slew and $clock_slew"
+                        }
+                        lappend row [dict get $found $key]
+                    }
+                    lappend rows $row
+                }
+                if {[dict get $constraint scalar]} {
+                    set table [dict create values $rows]
+                } else {
+                    set table [dict create index_1 $slews index_2 $slews values $rows]
+                }
+                dict set group tables ${data_edge}_constraint $table
+            }
+            Append data [list inputs $pin timing] $group
+        }
+    }
+    return $data
+}
+
 # dict lappend under a path of keys
 proc ::characterise::Append {name keys value} {
     upvar 1 $name data
@@ -358,6 +539,17 @@ proc ::characterise::arc_tables {spec arc corner jobs results} {
 # Main
 # ----------------------------------------------------------------------
 
+# The jobs that run ngspice: those that read another's run do not.
+proc ::characterise::Runs {jobs} {
+    set result {}
+    foreach job $jobs {
+        if {[dict exists $job shared]} { continue }
+        dict set job name [dict get $job dir]
+        lappend result $job
+    }
+    return $result
+}
+
 proc ::characterise::main {argv} {
     variable generator
     set parallel 2
@@ -393,36 +585,54 @@ proc ::characterise::main {argv} {
 
     # cells
     set specs {}
-    set all_jobs {}
+    set found {}
     foreach cell $cells {
         set spec [cellspec::load [file join cells $cell $cell.cell.tcl] $cell]
         set file [Pattern $netlist $cell]
         set ports [spice::subckt_ports $file $cell]
         measure::check_ports $spec $ports $file
+        measure::check_nets $spec [spice::subckt_nets $file $cell] $file
         set area [lef_area [Pattern $lef $cell] $cell]
-        dict set specs $cell [list $spec $area]
+        dict set specs $cell [list $spec $area $file $ports]
         foreach corner $corners {
             measure::corner $corner
-            set jobs [jobs $spec $corner $file $ports $root]
-            dict set all_jobs $cell $corner $jobs
+            lappend found {*}[scans $spec $corner $file $ports $root]
+        }
+    }
+
+    # Scans of side states come first, since they choose the states
+    # whose tables are measured.
+    set start [clock milliseconds]
+    set count 0
+    set chosen {}
+    if {[llength $found] > 0} {
+        set scanned [spice::run [Runs $found] $parallel]
+        incr count [llength $found]
+        foreach job $found {
+            dict set chosen [dict get $job dir] [measure::slowest_state $job [dict get $scanned [dict get $job dir]]]
+        }
+    }
+
+    set all_jobs {}
+    dict for {cell entry} $specs {
+        lassign $entry spec area file ports
+        foreach corner $corners {
+            measure::corner $corner
+            dict set all_jobs $cell $corner [jobs $spec $corner $file $ports $root $chosen]
         }
     }
 
     # runs
-    set start [clock milliseconds]
     set flat {}
     dict for {cell by_corner} $all_jobs {
         dict for {corner jobs} $by_corner {
-            foreach job $jobs {
-                if {[dict exists $job shared]} { continue }
-                dict set job name [dict get $job dir]
-                lappend flat $job
-            }
+            lappend flat {*}[Runs $jobs]
         }
     }
     set results [spice::run $flat $parallel]
+    incr count [llength $flat]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    puts "characterise: [llength $flat] ngspice runs ready in [format %.1f $seconds] s"
+    puts "characterise: $count ngspice runs ready in [format %.1f $seconds] s"
 
     # libraries, written only once every corner is complete
     set texts {}

@@ -27,6 +27,14 @@ namespace eval ::measure {
     # pin capacitance point
     variable pin_slew_ns 0.04
     variable pin_load_pf 0.01
+
+    # Time from the release of the .ic of a cell set by its nets to its
+    # first edge, ns, and the point of the side-state scans (table indices).
+    variable ic_ns    0.5
+    variable scan_at  {2 2}
+
+    # most states in a capacitance deck of a cell set by its nets
+    variable pin_states 8
 }
 
 proc ::measure::corner {name} {
@@ -47,12 +55,15 @@ proc ::measure::loads {spec} {
 
 # Time after an edge until the output has settled, ns and ns per pF: the
 # template's, or the cell's own where a weak device drives an edge.
-proc ::measure::settle {spec} {
+proc ::measure::settle {spec {arc {}}} {
     variable settle_ns
     variable settle_ns_pf
     set result [list $settle_ns $settle_ns_pf]
     if {[dict exists $spec options settle]} {
         set result [dict get $spec options settle]
+    }
+    if {[dict exists $arc settle]} {
+        set result [dict get $arc settle]
     }
     return $result
 }
@@ -128,6 +139,34 @@ proc ::measure::instance {prefix spec ports path vdd edges edge_ns ramp_ns {styl
     return $text
 }
 
+# .ic lines that set the nets of every node and the outputs of an
+# instance to the levels of state q.
+proc ::measure::ic_lines {prefix spec values q vdd} {
+    set nodes [cellspec::node_values $spec $q]
+    set text ""
+    foreach probe [dict get $spec probes] {
+        if {![dict exists $probe node]} { continue }
+        set level [expr {[dict get $nodes [dict get $probe node]] != [dict get $probe inverted]}]
+        append text ".ic v(x${prefix}dut.[dict get $probe net])=[expr {$level * $vdd}]\n"
+    }
+    foreach output [cellspec::outputs $spec] {
+        append text ".ic v(${prefix}$output)=[expr {[cellspec::output_value $spec $output $values $q] * $vdd}]\n"
+    }
+    return $text
+}
+
+# Input vectors that bring an instance to a state, the .ic lines that
+# go with them and the time of the first edge after them.
+proc ::measure::prepare {prefix spec values q fixed vdd} {
+    variable move_ns
+    variable ic_ns
+    set path [cellspec::precondition $spec $values $q $fixed]
+    if {[cellspec::by_nets $spec]} {
+        return [list $path [ic_lines $prefix $spec $values $q $vdd] $ic_ns]
+    }
+    return [list $path "" [expr {[llength $path] * $move_ns}]]
+}
+
 proc ::measure::check_ports {spec ports netlist} {
     set wanted [concat [dict keys [dict get $spec pins]] VDD VSS]
     foreach pin $wanted {
@@ -138,6 +177,16 @@ proc ::measure::check_ports {spec ports netlist} {
     foreach port $ports {
         if {$port ni $wanted} {
             error "measure: netlist $netlist has port $port, which [dict get $spec file] does not describe"
+        }
+    }
+}
+
+# Every probed net must be in the netlist, or ngspice would pass over
+# its .ic and its probe.
+proc ::measure::check_nets {spec nets netlist} {
+    foreach probe [dict get $spec probes] {
+        if {[string tolower [dict get $probe net]] ni $nets} {
+            error "measure: netlist $netlist has no net [dict get $probe net], which [dict get $spec file] probes"
         }
     }
 }
@@ -159,23 +208,22 @@ proc ::measure::Edges {state related to} {
 # One deck a side state and edge, with every slew and load in turn.
 proc ::measure::arc_job {spec arc edge state corner netlist ports dir} {
     variable slews
-    variable move_ns
     set vdd     [dict get [corner $corner] vdd]
     set related [dict get $arc related]
     set output  [dict get $arc output]
     set moved   [dict get $state partners]
-    set path    [cellspec::precondition $spec [dict get $state before] [dict get $state q] \
-        [concat [list $related] $moved]]
-    set edge_ns [expr {[llength $path] * $move_ns}]
+    lassign [prepare "" $spec [dict get $state before] [dict get $state q] [concat [list $related] $moved] $vdd] \
+        path ic edge_ns
     set to      [expr {$edge eq "rise" ? 1 : 0}]
     set edges   [Edges $state $related $to]
     set out     [dict get $state out]
     set loads   [loads $spec]
-    lassign [settle $spec] settle_ns settle_ns_pf
+    lassign [settle $spec $arc] settle_ns settle_ns_pf
 
     set text [header [dict get $spec name] "arc $related $edge to $output $out" $corner $netlist]
     set sources [instance "" $spec $ports $path $vdd $edges $edge_ns \
         [expr {[lindex $slews 0] / 0.6}] pulse]
+    append sources $ic
     append text $sources
     append text "cload $output 0 [lindex $loads 0]p\n\n"
     append text ".control\nset num_threads=1\n"
@@ -184,12 +232,74 @@ proc ::measure::arc_job {spec arc edge state corner netlist ports dir} {
         append alter "alter @v$pin\[pulse\] = \[ [expr {$level ? 0 : $vdd}] [expr {$level * $vdd}]\
             [Number $edge_ns]n @RAMP@n @RAMP@n 1 2 \]\n"
     }
-    lassign [table_runs $spec $related $edge $output $out $vdd $edge_ns $alter] runs keys
+    lassign [table_runs $spec $related $edge $output $out $vdd $edge_ns $alter [list $settle_ns $settle_ns_pf]] runs keys
     append text $runs
     append text "quit\n.endc\n.end\n"
     return [dict create name [file tail $dir] dir $dir deck $text keys $keys kind arc \
         arc $arc edge $edge state $state edge_ns $edge_ns slews $slews loads $loads \
         settle [list $settle_ns $settle_ns_pf] stimulus [list $corner $output $sources]]
+}
+
+# One deck of every side state of an arc, each its own instance, at one
+# point of the tables: the delays tell which state is the slowest.
+proc ::measure::scan_job {spec arc edge states corner netlist ports dir} {
+    variable slews
+    variable scan_at
+    variable ic_ns
+    variable max_step_ns
+    set vdd     [dict get [corner $corner] vdd]
+    set related [dict get $arc related]
+    set output  [dict get $arc output]
+    set to      [expr {$edge eq "rise" ? 1 : 0}]
+    set slew    [lindex $slews [lindex $scan_at 0]]
+    set load    [lindex [loads $spec] [lindex $scan_at 1]]
+    set ramp    [expr {$slew / 0.6}]
+    set half    [expr {$vdd / 2.0}]
+    lassign [settle $spec $arc] settle_ns settle_ns_pf
+    set end [expr {$ic_ns + $ramp + $settle_ns + $settle_ns_pf * $load}]
+
+    set text [header [dict get $spec name] "side states of $related $edge to $output" $corner $netlist]
+    set k 0
+    foreach state $states {
+        lassign [prepare k${k}_ $spec [dict get $state before] [dict get $state q] \
+            [concat [list $related] [dict get $state partners]] $vdd] path ic edge_ns
+        append text [instance k${k}_ $spec $ports $path $vdd [Edges $state $related $to] $edge_ns $ramp] $ic
+        append text "ck${k}_$output k${k}_$output 0 [Number $load]p\n"
+        incr k
+    }
+    append text "\n.control\nset num_threads=1\n"
+    append text "tran [Number $max_step_ns]n [Number $end]n 0 [Number $max_step_ns]n\n"
+    set keys {}
+    set k 0
+    foreach state $states {
+        append text "meas tran delay_$k trig v(k${k}_$related) val=$half $edge=1 td=[Number $ic_ns]n\
+            targ v(k${k}_$output) val=$half [dict get $state out]=1 td=[Number $ic_ns]n\n"
+        append text "echo \"@@ delay_$k \$&delay_$k\"\n"
+        lappend keys delay_$k
+        incr k
+    }
+    append text "quit\n.endc\n.end\n"
+    return [dict create name [file tail $dir] dir $dir deck $text keys $keys kind scan \
+        arc $arc edge $edge states $states]
+}
+
+# The slowest state of a scan.
+proc ::measure::slowest_state {job results} {
+    set best -1
+    set slowest -Inf
+    set k 0
+    foreach state [dict get $job states] {
+        set delay [dict get $results delay_$k]
+        if {$delay > $slowest} {
+            set slowest $delay
+            set best $k
+        }
+        incr k
+    }
+    if {$best < 0} {
+        error "measure: [dict get $job dir]/deck.sp holds no side state"
+    }
+    return [lindex [dict get $job states] $best]
 }
 
 # One run of an edge deck: delay from the related pin's edge to the
@@ -225,9 +335,12 @@ proc ::measure::edge_run {related edge output out vdd edge_ns end suffix} {
 
 # One edge run a slew and load of the tables. The alter text moves the
 # edge of the related pin, with @RAMP@ for its ramp in ns.
-proc ::measure::table_runs {spec related edge output out vdd edge_ns alter} {
+proc ::measure::table_runs {spec related edge output out vdd edge_ns alter {settle {}}} {
     variable slews
-    lassign [settle $spec] settle_ns settle_ns_pf
+    if {$settle eq {}} {
+        set settle [settle $spec]
+    }
+    lassign $settle settle_ns settle_ns_pf
     set text ""
     set keys {}
     set i 0
@@ -327,23 +440,30 @@ proc ::measure::pin_job {spec pin edge corner netlist ports dir} {
     lassign [settle $spec] settle_ns settle_ns_pf
     set vdd    [dict get [corner $corner] vdd]
     set states [cellspec::pin_states $spec $pin $edge]
+    if {[cellspec::by_nets $spec]} {
+        set states [Sample $spec $states]
+    }
     set to     [expr {$edge eq "rise" ? 1 : 0}]
     set ramp   [expr {$pin_slew_ns / 0.6}]
     set paths  {}
-    set longest 1
+    set ics    {}
+    set edge_ns $move_ns
     foreach state $states {
-        set path [cellspec::precondition $spec [dict get $state before] [dict get $state q] {}]
+        lassign [prepare k[llength $paths]_ $spec [dict get $state before] [dict get $state q] {} $vdd] path ic first
         lappend paths $path
-        set longest [expr {max($longest, [llength $path])}]
+        lappend ics $ic
+        set edge_ns [expr {max($edge_ns, $first)}]
     }
-    set edge_ns [expr {$longest * $move_ns}]
+    if {[cellspec::by_nets $spec]} {
+        set edge_ns $first
+    }
     set end [expr {$edge_ns + $ramp + $settle_ns + $settle_ns_pf * $pin_load_pf}]
 
     set text [header [dict get $spec name] "capacitance of $pin, $edge" $corner $netlist]
     set keys {}
     set k 0
-    foreach path $paths state $states {
-        append text [instance k${k}_ $spec $ports $path $vdd [Edges $state $pin $to] $edge_ns $ramp]
+    foreach path $paths ic $ics state $states {
+        append text [instance k${k}_ $spec $ports $path $vdd [Edges $state $pin $to] $edge_ns $ramp] $ic
         foreach output [cellspec::outputs $spec] {
             append text "ck${k}_$output k${k}_$output 0 [Number $pin_load_pf]p\n"
         }
@@ -358,6 +478,29 @@ proc ::measure::pin_job {spec pin edge corner netlist ports dir} {
     }
     append text "quit\n.endc\n.end\n"
     return [dict create name [file tail $dir] dir $dir deck $text keys $keys kind pin pin $pin edge $edge]
+}
+
+# A cell of many states gives its capacitance from a few: the first
+# state of each input vector, then evenly spread over those.
+proc ::measure::Sample {spec states} {
+    variable pin_states
+    set seen {}
+    set first {}
+    foreach state $states {
+        set key [dict get $state before]
+        if {[dict exists $seen $key]} { continue }
+        dict set seen $key 1
+        lappend first $state
+    }
+    set count [llength $first]
+    if {$count <= $pin_states} {
+        return $first
+    }
+    set result {}
+    for {set k 0} {$k < $pin_states} {incr k} {
+        lappend result [lindex $first [expr {($k * ($count - 1)) / ($pin_states - 1)}]]
+    }
+    return $result
 }
 
 # Capacitances (pF) of one pin job: mean, least and greatest.
@@ -377,22 +520,24 @@ proc ::measure::leakage_job {spec corner netlist ports dir} {
     variable average_ns
     set vdd [dict get [corner $corner] vdd]
     set paths {}
+    set ics {}
     set states {}
-    set longest 1
+    set start $move_ns
     foreach when [dict get $spec leakage] {
         set state [cellspec::leakage_state $spec $when]
-        set path [cellspec::precondition $spec [dict get $state before] [dict get $state q] {}]
+        lassign [prepare k[llength $paths]_ $spec [dict get $state before] [dict get $state q] {} $vdd] path ic first
         lappend states $state
         lappend paths $path
-        set longest [expr {max($longest, [llength $path])}]
+        lappend ics $ic
+        set start [expr {max($start, $first)}]
     }
-    set from [expr {$longest * $move_ns + $quiet_ns}]
+    set from [expr {$start + $quiet_ns}]
     set to   [expr {$from + $average_ns}]
 
     set text [header [dict get $spec name] leakage $corner $netlist]
     set k 0
-    foreach path $paths {
-        append text [instance k${k}_ $spec $ports $path $vdd {} 0 0]
+    foreach path $paths ic $ics {
+        append text [instance k${k}_ $spec $ports $path $vdd {} 0 0] $ic
         incr k
     }
     append text "\n.control\nset num_threads=1\n"

@@ -7,6 +7,9 @@ namespace eval ::sequential {
     # constraint table index, ns: data slew, clock slew
     variable constraint_slews {0.02 1.2}
 
+    # both slews of a scalar constraint, ns
+    variable scalar_slew 0.04
+
     # stimulus timing, ns
     variable store_rise_ns  1.0
     variable store_fall_ns  3.0
@@ -168,21 +171,24 @@ proc ::sequential::Search_control {vdd value clock output probes trial reference
 
 # Text of one trial's verdict, which sets pass: Q on the captured value's
 # side at the end, and at the vector `early` too where one is named, and
-# every probe on its own side at the end.
-proc ::sequential::Judge {vdd value output probes end_ns {early ""}} {
+# every probe on its own side at the end, or at `at` where one is given.
+proc ::sequential::Judge {vdd value output probes end_ns {early ""} {at ""}} {
     set half [expr {$vdd / 2.0}]
     set side [expr {$value ? "gt" : "lt"}]
+    if {$at eq ""} {
+        set at $end_ns
+    }
     set text "tran [Number $measure::max_step_ns]n [Number $end_ns]n 0 [Number $measure::max_step_ns]n\n"
     set terms {}
     if {$early ne ""} {
         append text "meas tran early find v($output) at=\$&$early\n"
         lappend terms "(early $side $half)"
     }
-    append text "meas tran late find v($output) at=[Number $end_ns]n\n"
+    append text "meas tran late find v($output) at=[Number $at]n\n"
     lappend terms "(late $side $half)"
     set k 0
     foreach probe $probes {
-        append text "meas tran probe_$k find v(xdut.[dict get $probe net]) at=[Number $end_ns]n\n"
+        append text "meas tran probe_$k find v(xdut.[dict get $probe net]) at=[Number $at]n\n"
         lappend terms "(probe_$k [Side $value $probe] $half)"
         incr k
     }
@@ -392,25 +398,29 @@ proc ::sequential::Power_settle {spec} {
 
 # Deck of an input's own edges: the pin's pulse source carries them, with
 # the flat top between, at every slew of the index.
-proc ::sequential::Power_deck {spec title corner netlist ports history pin step flat edges} {
-    variable edge_ns
+proc ::sequential::Power_deck {spec title corner netlist ports history pin step flat edges {ic ""} {edge_ns ""}} {
     variable load_pf
+    if {$edge_ns eq ""} {
+        set edge_ns $::sequential::edge_ns
+    }
     set vdd    [dict get [measure::corner $corner] vdd]
     set output [lindex [lmap edge [dict get $spec edges] {dict get $edge output}] 0]
     set settle [Power_settle $spec]
     set first  [expr {[lindex $measure::slews 0] / 0.6}]
     set text [measure::header [dict get $spec name] $title $corner $netlist]
-    append text [sources $spec $ports $vdd $history [list $pin [pulse $step $edge_ns $first $flat]]]
+    append text [sources $spec $ports $vdd $history [list $pin [pulse $step $edge_ns $first $flat]]] $ic
     append text "cload $output 0 [Number $load_pf]p\n\n.control\nset num_threads=1\n"
-    lassign [Power_runs $pin $step $edges $settle $flat] body keys
+    lassign [Power_runs $pin $step $edges $settle $flat $edge_ns] body keys
     append text $body [Deck_end]
     return [dict create deck $text keys $keys edges $edges settle $settle]
 }
 
 # One run a slew: the supply charge of each edge's window, and the
 # current just before it, which stands for leakage.
-proc ::sequential::Power_runs {pin step edges settle flat} {
-    variable edge_ns
+proc ::sequential::Power_runs {pin step edges settle flat {edge_ns ""}} {
+    if {$edge_ns eq ""} {
+        set edge_ns $::sequential::edge_ns
+    }
     set text ""
     set keys {}
     set i 0
@@ -459,4 +469,167 @@ proc ::sequential::edge_energy {job results corner} {
         dict set result $edge $row
     }
     return $result
+}
+
+# ----------------------------------------------------------------------
+# Cells set by their nets
+# ----------------------------------------------------------------------
+# A clocked statetable cell starts each deck in the state that its model
+# gives, set by .ic on the nets of its nodes, with every input held at
+# that state's level. The searches judge every such net too.
+
+# Constant levels of every input, as a history.
+proc ::sequential::Held {spec values} {
+    set result {}
+    foreach pin [cellspec::inputs $spec] {
+        dict set result $pin [list [dict get $values $pin]]
+    }
+    return $result
+}
+
+# Probes in the form Judge reads, for a state whose output must end at
+# value: a net's side follows the node it carries.
+proc ::sequential::Node_probes {spec value q} {
+    set nodes [cellspec::node_values $spec $q]
+    set result {}
+    foreach probe [dict get $spec probes] {
+        set level [expr {[dict get $nodes [dict get $probe node]] != [dict get $probe inverted]}]
+        lappend result [dict create net [dict get $probe net] inverted [expr {$value != $level}]]
+    }
+    return $result
+}
+
+# Clock to output from one state: an arc deck with the clock's rise.
+proc ::sequential::state_clock_arc_job {spec edge state corner netlist ports dir} {
+    set arc [dict create related [dict get $edge clock] output [dict get $edge output] sense non_unate when ""]
+    set job [measure::arc_job $spec $arc rise $state $corner $netlist $ports $dir]
+    dict set job kind clock_arc
+    dict set job edge $edge
+    return $job
+}
+
+# Setup or hold of a constrained pin from the first state that races
+# the clock, with the same trials and verdict as a flip-flop's. The
+# reference trial moves the pin 2 ns before the search's passing bound;
+# the other trials move the clock up to 0.2 ns after the earliest edge
+# of the pin, which shortens them. Levels are read 1 ps before a run's
+# end, since ngspice may find no point at the end itself.
+proc ::sequential::state_constraint_job {spec constraint kind data_edge data_slew clock_slew corner netlist ports dir} {
+    variable high_ns
+    variable load_pf
+    set vdd    [dict get [measure::corner $corner] vdd]
+    set pin    [dict get $constraint pin]
+    set clock  [dict get $constraint clock]
+    set output [lindex [cellspec::outputs $spec] 0]
+    set races  [cellspec::races $spec $constraint $kind $data_edge]
+    if {[llength $races] == 0} {
+        error "sequential: [dict get $spec file]: no state lets $pin $data_edge race the rise of $clock\
+            for its $kind when \"[dict get $constraint when]\""
+    }
+    set race [lindex $races 0]
+    set value [dict get $race out]
+    set data_ramp  [expr {$data_slew / 0.6}]
+    set clock_ramp [expr {$clock_slew / 0.6}]
+    set step [expr {($data_edge eq "rise" ? 1 : -1) * $vdd}]
+    set start $measure::ic_ns
+
+    if {$kind eq "setup"} {
+        set sign  -1
+        set low   [expr {-0.1 - $clock_ramp / 2}]
+        set high  [expr {[dict get $constraint reach] + ($data_ramp + $clock_ramp) / 2}]
+        set reference [expr {$high + 2.0}]
+        set clock_first [expr {$start + $data_ramp / 2 + $reference}]
+        set clock_50 [expr {$start + 0.2 + $data_ramp / 2 + $high}]
+    } else {
+        set sign  1
+        set low   [expr {-0.6 - ($data_ramp + $clock_ramp) / 2}]
+        set high  [expr {0.3 + $clock_ramp / 2}]
+        set clock_50 [expr {$start + 0.2 + $data_ramp / 2 - $low}]
+        set clock_first $clock_50
+    }
+    set end_ns    [expr {$clock_50 + $clock_ramp / 2 + $high_ns}]
+    set end_first [expr {$clock_first + $clock_ramp / 2 + $high_ns}]
+    set base [expr {$clock_50 - $data_ramp / 2}]
+    set base_first [expr {$clock_first - $data_ramp / 2}]
+    if {$kind eq "hold"} {
+        set reference [expr {$end_first + 1.0 - $base_first}]
+    }
+    set clock_pulse [pulse $vdd [expr {$clock_first - $clock_ramp / 2}] $clock_ramp]
+    set data_pulse  [pulse $step [expr {$base_first + $sign * $reference}] $data_ramp]
+
+    set before [dict get $race before]
+    set title "$kind of $pin $data_edge, data slew $data_slew, clock slew $clock_slew"
+    set text [measure::header [dict get $spec name] $title $corner $netlist]
+    append text [sources $spec $ports $vdd [Held $spec $before] [list $clock $clock_pulse $pin $data_pulse]]
+    append text [measure::ic_lines "" $spec $before [dict get $race q] $vdd]
+    append text "cload $output 0 [Number $load_pf]p\n"
+    set half  [expr {$vdd / 2.0}]
+    set out   [expr {$value ? "rise" : "fall"}]
+    set probes [Node_probes $spec $value [dict get $race pass]]
+
+    # reference, then the clock of the other trials
+    append text "\n.control\nset num_threads=1\n"
+    append text "let clock_to_q = 0\nlet check = 0\nlet pass = 0\nlet bound_passes = 0\n"
+    append text [Trial $pin $step $base_first $sign $data_ramp $reference]
+    append text "tran [Number $measure::max_step_ns]n [Number $end_first]n 0 [Number $measure::max_step_ns]n\n"
+    append text "meas tran reference trig v($clock) val=$half rise=1 td=[Number [expr {$clock_first - $clock_ramp}]]n\
+        targ v($output) val=$half $out=1 td=[Number [expr {$clock_first - $clock_ramp}]]n\n"
+    append text "let clock_to_q = reference\n"
+    append text "let check = [Number [expr {$clock_50 * 1e-9}]] + [expr {1 + $::sequential::pushout}] * clock_to_q\n"
+    append text "destroy all\n"
+    append text "alter @v$clock\[pulse\] = \[ [pulse $vdd [expr {$clock_50 - $clock_ramp / 2}] $clock_ramp] \]\n"
+
+    set trial [list ::sequential::Trial $pin $step $base $sign $data_ramp]
+    append text [Bisection $trial [Judge $vdd $value $output $probes $end_ns check [expr {$end_ns - 0.001}]] $low $high]
+    append text "echo \"@@ clock_to_q \$&clock_to_q\"\n"
+    append text [Deck_end]
+    return [dict create name [file tail $dir] dir $dir deck $text kind constraint \
+        keys {clock_to_q bound_passes failures high low} constraint $constraint type $kind \
+        data_edge $data_edge data_slew $data_slew clock_slew $clock_slew range [list $low $high]]
+}
+
+# Least high or low pulse of the clock that still stores the data pin's
+# move, from the state that the model gives.
+proc ::sequential::state_pulse_job {spec pulse level corner netlist ports dir} {
+    variable load_pf
+    set vdd    [dict get [measure::corner $corner] vdd]
+    set clock  [dict get $pulse clock]
+    set output [lindex [cellspec::outputs $spec] 0]
+    set state  [cellspec::pulse_state $spec $pulse $level]
+    set value  [dict get $state out]
+    set ramp   [expr {[lindex $measure::slews 0] / 0.6}]
+    set start  $measure::ic_ns
+    set end_ns [expr {$start + 3.0}]
+    set step   [expr {$level eq "high" ? $vdd : -$vdd}]
+    set low  $ramp
+    set high 0.6
+
+    set before [dict get $state before]
+    set text [measure::header [dict get $spec name] "$level pulse of $clock" $corner $netlist]
+    append text [sources $spec $ports $vdd [Held $spec $before] [list $clock [pulse $step $start $ramp [expr {$high - $ramp}]]]]
+    append text [measure::ic_lines "" $spec $before [dict get $state q] $vdd]
+    append text "cload $output 0 [Number $load_pf]p\n"
+    append text "\n.control\nset num_threads=1\nlet pass = 0\nlet bound_passes = 0\n"
+    set trial [list ::sequential::Pulse_trial $clock $step $start $ramp]
+    set probes [Node_probes $spec $value [dict get $state pass]]
+    append text [Bisection $trial [Judge $vdd $value $output $probes $end_ns "" [expr {$end_ns - 0.001}]] $low $high]
+    append text [Deck_end]
+    return [dict create name [file tail $dir] dir $dir deck $text kind pulse \
+        keys {bound_passes failures high low} clock $clock level $level range [list $low $high]]
+}
+
+# Energy of an input's own rise and fall in the state of a power entry.
+proc ::sequential::state_power_job {spec power corner netlist ports dir} {
+    variable high_ns
+    set vdd   [dict get [measure::corner $corner] vdd]
+    set pin   [dict get $power pin]
+    set state [cellspec::power_state $spec $power]
+    set flat  [expr {[Power_settle $spec] + 0.5}]
+    if {$pin eq [cellspec::clock $spec]} {
+        set flat [expr {max($high_ns, $flat)}]
+    }
+    set before [dict get $state before]
+    set job [Power_deck $spec "$pin power, [dict get $power when]" $corner $netlist $ports [Held $spec $before] \
+        $pin $vdd $flat {rise fall} [measure::ic_lines "" $spec $before [dict get $state q] $vdd] $measure::ic_ns]
+    return [dict merge $job [dict create name [file tail $dir] dir $dir kind state_power power $power]]
 }

@@ -33,6 +33,32 @@ proc ::spice::subckt_ports {file cell} {
     error "spice: netlist $file has no subckt $cell"
 }
 
+# Net names of the subckt in a netlist, lower case: every word of its
+# element lines but the element's own name and the parameters.
+proc ::spice::subckt_nets {file cell} {
+    set text [files::read_text $file "spice: cannot read netlist $file"]
+    regsub -all {\n\+} $text " " text
+    set inside 0
+    set nets {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            set inside [string equal -nocase $name $cell]
+            continue
+        }
+        if {!$inside} { continue }
+        if {[regexp -nocase {^\s*\.ends} $line]} {
+            return [lsort -unique $nets]
+        }
+        if {[regexp {^\s*[*.]} $line] || [string trim $line] eq ""} { continue }
+        foreach word [lrange [regexp -all -inline {\S+} $line] 1 end] {
+            if {[string first = $word] < 0} {
+                lappend nets [string tolower $word]
+            }
+        }
+    }
+    error "spice: netlist $file has no subckt $cell"
+}
+
 proc ::spice::file_sha1 {file} {
     if {![file readable $file]} {
         error "spice: cannot read $file"

@@ -871,4 +871,132 @@ test char-race-2.5 {a flip-flop refuses a split constraint} -setup {
     cellspec::load $file
 } -returnCodes error -match glob -result {*split.cell.tcl splits a constraint of its ff*}
 
+# ----------------------------------------------------------------------
+# Decks of a cell set by its nets
+# ----------------------------------------------------------------------
+
+set bilbo_netlist [file join $root cells fabiser_bilbo_1 fabiser_bilbo_1.spice]
+set bilbo_ports   {D SCI B1 B2 CLK Q VDD VSS}
+
+test char-ic-1.1 {every net of a node and the output is set to the state's level} -body {
+    set spec [cellspec::load $bilbo_file]
+    measure::ic_lines k3_ $spec {D 1 SCI 0 B1 0 B2 1 CLK 0} {0 1 1 0} 1.2
+} -result {.ic v(xk3_dut.m1)=1.2
+.ic v(xk3_dut.m2)=0.0
+.ic v(xk3_dut.c1)=1.2
+.ic v(xk3_dut.s1)=1.2
+.ic v(xk3_dut.s2)=1.2
+.ic v(k3_Q)=1.2
+}
+
+test char-ic-1.2 {the nets of the schematic are read} -body {
+    set nets [spice::subckt_nets $bilbo_netlist fabiser_bilbo_1]
+    list [expr {"c1" in $nets}] [expr {"s2_n" in $nets}] [expr {"xpam1" in $nets}] [expr {"w=0.70u" in $nets}]
+} -result {1 1 0 0}
+
+test char-ic-1.3 {a netlist without a probed net fails with its name} -setup {
+    set file [makeFile ".subckt fabiser_bilbo_1 D SCI B1 B2 CLK Q VDD VSS\nXP1 m1 D VDD VDD p w=1u\n.ends\n" nonet.spice]
+} -body {
+    set spec [cellspec::load $bilbo_file]
+    measure::check_nets $spec [spice::subckt_nets $file fabiser_bilbo_1] $file
+} -returnCodes error -match glob -result {*nonet.spice has no net m2, which *fabiser_bilbo_1.cell.tcl probes*}
+
+test char-ic-1.4 {the nets of a missing netlist fail with its name} -body {
+    spice::subckt_nets [file join [temporaryDirectory] gone.spice] fabiser_bilbo_1
+} -returnCodes error -match glob -result {*cannot read netlist *gone.spice*}
+
+test char-ic-1.5 {an arc deck starts from .ic with the related pin's edge soon after} -body {
+    set spec [cellspec::load $bilbo_file]
+    set arc [lindex [dict get $spec arcs] 1]
+    set state [lindex [cellspec::side_states $spec $arc fall] 0]
+    set job [measure::arc_job $spec $arc fall $state tt $bilbo_netlist $bilbo_ports /x/arc]
+    set deck [dict get $job deck]
+    list [dict get $job edge_ns] [dict get $job settle] [regexp -all {\n\.ic v\(xdut\.} $deck] \
+        [regexp {\nvB2 B2 0 pulse\(1.2 0.0 0.5n } $deck] [regexp {\nvD D 0 [0-9.]+\n} $deck]
+} -result {0.5 {3.0 40.0} 5 1 1}
+
+test char-ic-1.6 {an arc's own settling time wins over the cell's} -body {
+    set spec [cellspec::load $bilbo_file]
+    lmap arc [lrange [dict get $spec arcs] 0 1] {measure::settle $spec $arc}
+} -result {{1.5 40.0} {3.0 40.0}}
+
+test char-ic-1.7 {a capacitance deck takes a sample of the states} -body {
+    set spec [cellspec::load $bilbo_file]
+    set job [measure::pin_job $spec D rise tt $bilbo_netlist $bilbo_ports /x/pin]
+    list [llength [dict get $job keys]] [regexp -all {\nxk[0-9]+_dut } [dict get $job deck]]
+} -result {8 8}
+
+test char-ic-1.8 {a sample keeps the first state of each vector, evenly spread} -body {
+    set states {}
+    foreach k {0 0 1 2 3 4 5 6 7 8 9 10 11} {
+        lappend states [dict create before [list A $k] q $k]
+    }
+    set spec [cellspec::load $bilbo_file]
+    lmap state [measure::Sample $spec $states] {dict get $state before A}
+} -result {0 1 3 4 6 7 9 11}
+
+# A scan job's results with the given delays, in state order.
+proc scan_pick {delays} {
+    set states {}
+    set results {}
+    set k 0
+    foreach delay $delays {
+        lappend states [dict create before [list D $k] q $k out rise partners {}]
+        dict set results delay_$k $delay
+        incr k
+    }
+    dict get [measure::slowest_state [dict create dir /x/scan states $states] $results] before D
+}
+
+test char-scan-1.1 {the slowest side state wins, slowest last} -body {
+    scan_pick {4.1e-10 4.3e-10 4.2e-10 4.35e-10}
+} -result 3
+
+test char-scan-1.2 {the slowest side state wins, slowest first} -body {
+    scan_pick {4.35e-10 4.3e-10 4.2e-10 4.1e-10}
+} -result 0
+
+test char-scan-1.3 {a scan holds one instance and one delay of every side state} -body {
+    set spec [cellspec::load $bilbo_file]
+    set arc [lindex [dict get $spec arcs] 1]
+    set states [cellspec::side_states $spec $arc fall]
+    set job [measure::scan_job $spec $arc fall $states tt $bilbo_netlist $bilbo_ports /x/scan]
+    list [llength $states] [regexp -all {\nxk[0-9]+_dut } [dict get $job deck]] [llength [dict get $job keys]] \
+        [regexp {\ntran 0.005n 4.1n } [dict get $job deck]]
+} -result {8 8 8 1}
+
+test char-scan-1.4 {an arc with several side states needs its scan} -body {
+    characterise::Chosen {} /x/scan_arc {{before {D 0}} {before {D 1}}}
+} -returnCodes error -match glob -result {*no scan of the side states in /x/scan_arc*}
+
+test char-search-4.1 {a state search starts from .ic and judges every node's net} -body {
+    lassign [bilbo_constraint D] spec constraint
+    set job [sequential::state_constraint_job $spec $constraint setup rise 0.02 0.02 tt $bilbo_netlist $bilbo_ports /x/setup]
+    set deck [dict get $job deck]
+    regexp {let pass = (\(early[^\n]*)} $deck -> verdict
+    list [lmap end [dict get $job range] {format %.4f $end}] [regexp -all {\n\.ic } $deck] $verdict \
+        [regexp {\nvCLK CLK CLK_stored pulse\(0 1.2 3.43333n } $deck] \
+        [regexp {\nalter @vCLK\[pulse\] = \[ 0 1.2 1.63333n } $deck] [regexp -all {\ntran [^ ]+ 3.66667n } $deck] \
+        [regexp -all {\nmeas tran probe_4 find v\(xdut.s2\) at=3.66567n\n} $deck]
+} -result {{-0.1167 0.9333} 6 {(early gt 0.6) and (late gt 0.6) and (probe_0 lt 0.6) and (probe_1 lt 0.6) and (probe_2 lt 0.6) and (probe_3 gt 0.6) and (probe_4 gt 0.6)} 1 1 2 2}
+
+test char-search-4.2 {a hold search puts the clock after the earliest data edge} -body {
+    lassign [bilbo_constraint SCI] spec constraint
+    set job [sequential::state_constraint_job $spec $constraint hold fall 0.04 0.04 tt $bilbo_netlist $bilbo_ports /x/hold]
+    set deck [dict get $job deck]
+    regexp {let offset = ([-0-9.]+)\nlet start = \(([0-9.]+) \+ 1 \* offset\)} $deck -> offset base
+    list [lmap end [dict get $job range] {format %.4f $end}] $base [expr {$base + [lindex [dict get $job range] 0] >= 0.5}]
+} -result {{-0.6667 0.3333} 1.36667 1}
+
+test char-search-4.3 {a net's side follows its node, whatever the output's} -body {
+    set spec [cellspec::load $bilbo_file]
+    lmap value {0 1} {lmap probe [sequential::Node_probes $spec $value {0 1 1 0}] {sequential::Side $value $probe}}
+} -result {{gt lt gt gt gt} {gt lt gt gt gt}}
+
+test char-search-4.4 {a constraint whose states never race fails in its deck} -body {
+    lassign [bilbo_constraint B1] spec constraint
+    sequential::state_constraint_job $spec $constraint setup fall 0.04 0.04 tt \
+        $bilbo_netlist $bilbo_ports /x/setup
+} -returnCodes error -match glob -result {*no state lets B1 fall race the rise of CLK for its setup when "D&!B2"*}
+
 cleanupTests

@@ -66,6 +66,20 @@ proc ::liberty::table_1d {indent name template table} {
     return $text
 }
 
+# A table of one value, a dict of values (one row of one).
+proc ::liberty::table_scalar {indent name table} {
+    set values [dict get $table values]
+    if {[llength $values] != 1 || [llength [lindex $values 0]] != 1} {
+        error "liberty: table $name has [llength [concat {*}$values]] values for a scalar"
+    }
+    set value [lindex $values 0 0]
+    if {![string is double -strict $value]} {
+        error "liberty: table $name has a value \"$value\""
+    }
+    set pad [string repeat " " $indent]
+    return "$pad$name (scalar) \{\n$pad  values (\"[Number $value]\");\n$pad\}\n"
+}
+
 proc ::liberty::header {library corner generator slews loads constraint_slews} {
     variable delay_template
     variable energy_template
@@ -184,13 +198,15 @@ proc ::liberty::cell {cell} {
             lassign $row levels present next
             lappend rows "[join $levels { }] : $present : $next"
         }
-        append text "    statetable (\"[join [dict get $table inputs] { }]\", \"$node\") \{\n"
+        append text "    statetable (\"[join [dict get $table inputs] { }]\", \"[join $node { }]\") \{\n"
         append text "      table : \"[join $rows " ,\\\n               "]\";\n"
         append text "    \}\n"
-        append text "    pin ($node) \{\n"
-        append text "      direction : internal;\n"
-        append text "      internal_node : \"$node\";\n"
-        append text "    \}\n"
+        foreach name $node {
+            append text "    pin ($name) \{\n"
+            append text "      direction : internal;\n"
+            append text "      internal_node : \"$name\";\n"
+            append text "    \}\n"
+        }
     }
 
     if {[dict exists $cell ff]} {
@@ -228,9 +244,16 @@ proc ::liberty::cell {cell} {
                 append text "      timing () \{\n"
                 append text "        related_pin : \"[dict get $timing related]\";\n"
                 append text "        timing_type : [dict get $timing type];\n"
+                if {[dict exists $timing when] && [dict get $timing when] ne ""} {
+                    append text "        when : \"[dict get $timing when]\";\n"
+                }
                 foreach kind {rise_constraint fall_constraint} {
-                    if {[dict exists $timing tables $kind]} {
-                        append text [table 8 $kind $constraint_template [dict get $timing tables $kind]]
+                    if {![dict exists $timing tables $kind]} { continue }
+                    set found [dict get $timing tables $kind]
+                    if {[dict exists $found index_1]} {
+                        append text [table 8 $kind $constraint_template $found]
+                    } else {
+                        append text [table_scalar 8 $kind $found]
                     }
                 }
                 append text "      \}\n"
@@ -472,7 +495,11 @@ proc ::liberty::table_of {group} {
             values            { dict set result values $rows }
         }
     }
-    foreach key {index_1 index_2 values} {
+    set keys {index_1 index_2 values}
+    if {[lindex $group 2 0] eq "scalar"} {
+        set keys {values}
+    }
+    foreach key $keys {
         if {![dict exists $result $key]} {
             error "liberty: table [lindex $group 1] has no $key"
         }

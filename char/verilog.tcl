@@ -38,6 +38,13 @@ proc ::verilog::Nearest {index value} {
 # The entry of a table group nearest the two index values.
 proc ::verilog::Entry {group first second what} {
     set table  [liberty::table_of $group]
+    if {![dict exists $table index_1]} {
+        set value [lindex [dict get $table values] 0 0]
+        if {![string is double -strict $value] || [llength [concat {*}[dict get $table values]]] != 1} {
+            error "verilog: $what has a garbled [lindex $group 1] table"
+        }
+        return $value
+    }
     set row    [Nearest [dict get $table index_1] $first]
     set column [Nearest [dict get $table index_2] $second]
     set value  [lindex [dict get $table values] $row $column]
@@ -104,28 +111,34 @@ proc ::verilog::delays {statements cell output} {
     return $result
 }
 
-# Setup, hold and pulse widths of a flip-flop, ns: the greater of the
-# rise and fall constraints at the table entry nearest the specify slew.
+# Setup, hold and pulse widths of a clocked cell, ns: the greater of
+# the rise and fall constraints (as many as the constraint has edges)
+# at the table entry nearest the specify slew, or the scalar value.
 proc ::verilog::checks {statements cell spec} {
     variable slew
     set library [lindex [liberty::groups $statements library] 0]
     set group [lindex [liberty::groups [lindex $library 3] cell $cell] 0]
-    set clock [dict get $spec ff clock]
+    set clock [cellspec::clock $spec]
     set result {}
     foreach constraint [dict get $spec constraints] {
         set pin [dict get $constraint pin]
+        set wanted [llength [dict get $constraint edges]]
         set body [lindex [liberty::groups [lindex $group 3] pin $pin] 0 3]
         foreach timing [liberty::groups $body timing] {
             set type [liberty::attribute $timing timing_type]
             if {$type ni {setup_rising hold_rising}} { continue }
+            if {[liberty::attribute $timing when] ne [dict get $constraint when]} { continue }
             set values {}
             foreach kind {rise_constraint fall_constraint} {
                 foreach table [liberty::groups [lindex $timing 3] $kind] {
                     lappend values [Entry $table $slew $slew "$cell $pin"]
                 }
             }
-            if {[llength $values] != 2} {
-                error "verilog: $cell $pin $type needs a rise and a fall constraint"
+            if {[llength $values] != $wanted} {
+                if {$wanted == 2} {
+                    error "verilog: $cell $pin $type needs a rise and a fall constraint"
+                }
+                error "verilog: $cell $pin $type needs [join [dict get $constraint edges] { and }] constraints only"
             }
             dict set result $pin [string map {_rising ""} $type] [tcl::mathfunc::max {*}$values]
         }
@@ -167,7 +180,7 @@ proc ::verilog::model {spec delays_by_output {checks {}}} {
     append text "// ----------------------------------------------------------------------\n"
     append text "// Written by $generator from the typical Liberty, do not edit.\n"
     append text "// Delays are the table entries at [expr {$slew * 1000}] ps and [expr {$load * 1000}] fF.\n"
-    if {[cellspec::flipflop $spec]} {
+    if {[cellspec::clock $spec] ne ""} {
         append text "// Setup and hold are the table entries nearest [expr {$slew * 1000}] ps of both slews.\n"
     }
     append text "\n"
@@ -188,6 +201,8 @@ proc ::verilog::model {spec delays_by_output {checks {}}} {
         append text "    reg    [dict get $ff node];\n\n"
         append text "    always @(posedge [dict get $ff clock])\n"
         append text "        [dict get $ff node] <= [expression [dict get $ff next_state]];\n\n"
+    } elseif {[llength [cellspec::nodes $spec]] > 1} {
+        append text [State_text $spec]
     } elseif {[cellspec::sequential $spec]} {
         set table [dict get $spec statetable]
         set node  [dict get $table node]
@@ -244,22 +259,28 @@ proc ::verilog::model {spec delays_by_output {checks {}}} {
 
     # timing
     append text "\n    specify\n"
+    set clock [cellspec::clock $spec]
     foreach output $outputs {
         dict for {related pair} [dict get $delays_by_output $output] {
             lassign $pair rise fall
-            if {[cellspec::flipflop $spec] && $related eq [dict get $spec ff clock]} {
+            if {[cellspec::flipflop $spec] && $related eq $clock} {
                 set path "(posedge $related => ($output +: [dict get $spec ff next_state]))"
+            } elseif {$related eq $clock} {
+                set path "(posedge $related => ($output : [expression [dict get $spec state_function $output]]))"
             } else {
                 set path "($related => $output)"
             }
             append text "        $path = ([format %.4f $rise], [format %.4f $fall]);\n"
         }
     }
-    if {[cellspec::flipflop $spec]} {
-        set clock [dict get $spec ff clock]
+    if {$clock ne ""} {
         foreach constraint [dict get $spec constraints] {
             set pin [dict get $constraint pin]
-            append text "        \$setuphold(posedge $clock, $pin, [format %.4f [dict get $checks $pin setup]],\
+            set event "posedge $clock"
+            if {[dict get $constraint when] ne ""} {
+                append event " &&& when_$pin"
+            }
+            append text "        \$setuphold($event, $pin, [format %.4f [dict get $checks $pin setup]],\
                 [format %.4f [dict get $checks $pin hold]]);\n"
         }
         foreach level {high low} edge {posedge negedge} {
@@ -269,6 +290,34 @@ proc ::verilog::model {spec delays_by_output {checks {}}} {
         }
     }
     append text "    endspecify\nendmodule\n`endcelldefine\n"
+    return $text
+}
+
+# State of a statetable of several nodes: every input change looks the
+# next state up once, since each row gives the settled one, and a state
+# that no row covers is unknown. Setup and hold checks hold only in the
+# states that their constraint's when allows.
+proc ::verilog::State_text {spec} {
+    set table  [dict get $spec statetable]
+    set nodes  [dict get $table node]
+    set inputs [dict get $table inputs]
+    set width  [expr {[llength $inputs] + [llength $nodes]}]
+    set text "    reg    [join $nodes {, }];\n"
+    foreach constraint [dict get $spec constraints] {
+        if {[dict get $constraint when] ne ""} {
+            append text "    wire   when_[dict get $constraint pin] = [expression [dict get $constraint when]];\n"
+        }
+    }
+    append text "\n    always @([join $inputs { or }])\n"
+    append text "        casez (\{[join [concat $inputs $nodes] {, }]\})\n"
+    foreach row [dict get $table rows] {
+        lassign $row levels present next
+        set bits [string map {L 0 H 1 - ?} [join [concat $levels $present] ""]]
+        set values [lmap word $next node $nodes {dict get [list L 1'b0 H 1'b1 N $node] $word}]
+        append text "            $width'b$bits: \{[join $nodes {, }]\} = \{[join $values {, }]\};\n"
+    }
+    append text "            default: \{[join $nodes {, }]\} = [llength $nodes]'b[string repeat x [llength $nodes]];\n"
+    append text "        endcase\n\n"
     return $text
 }
 
@@ -284,7 +333,7 @@ proc ::verilog::main {argv} {
         dict set delays $pin [delays $statements $cell $pin]
     }
     set limits {}
-    if {[cellspec::flipflop $spec]} {
+    if {[cellspec::clock $spec] ne ""} {
         set limits [checks $statements $cell $spec]
     }
     file mkdir [file dirname $output]

@@ -5,9 +5,9 @@
 SHELL    := /bin/bash
 ROOT     := $(abspath .)
 BUILD    := build
-CELLS    := fabiser_celem_1 fabiser_rcelem_1 fabiser_biser_1
-# cells whose schematic comes ahead of their layout
-SCHEMATICS := $(CELLS) fabiser_bilbo_1
+CELLS    := fabiser_celem_1 fabiser_rcelem_1 fabiser_biser_1 fabiser_bilbo_1
+# cells with a schematic, where a cell may stand ahead of its layout
+SCHEMATICS := $(CELLS)
 CONFIG   := signoff/fabiser.toml
 # nproc reads OMP_NUM_THREADS, which CI sets to 1 for ngspice.
 JOBS     ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)

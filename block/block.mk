@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 
 BLOCK_DIR      := $(BUILD)/block
-BLOCK_CELLS    := fabiser_celem_1 fabiser_rcelem_1 fabiser_biser_1
+BLOCK_CELLS    := fabiser_celem_1 fabiser_rcelem_1 fabiser_biser_1 fabiser_bilbo_1
 BLOCK_LEF      := $(BLOCK_CELLS:%=lef/%.lef)
 BLOCK_GDS      := $(BLOCK_CELLS:%=$(BUILD)/gds/%.gds)
 BLOCK_PLATFORM := $(FLOW_HOME)/platforms/ihp-sg13g2

@@ -8,7 +8,7 @@ set verilog   block/fabiser_block.v
 set out_dir   [expr {[info exists ::env(BLOCK_DIR)] ? $::env(BLOCK_DIR) : "build/block"}]
 set tech_lef  $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 set site_lef  lef/fabiser_site.lef
-set cell_lefs [expr {[info exists ::env(BLOCK_LEF)] ? $::env(BLOCK_LEF) : "lef/fabiser_celem_1.lef lef/fabiser_rcelem_1.lef lef/fabiser_biser_1.lef"}]
+set cell_lefs [expr {[info exists ::env(BLOCK_LEF)] ? $::env(BLOCK_LEF) : "lef/fabiser_celem_1.lef lef/fabiser_rcelem_1.lef lef/fabiser_biser_1.lef lef/fabiser_bilbo_1.lef"}]
 
 # The floorplan snaps the core to whole rows, so the margin below it is one row.
 set site       fabiser_site
@@ -19,8 +19,8 @@ set margin_y   3.36
 # Rows from the bottom up. Each row is filled edge to edge, because a gap of
 # one site leaves NWell spacing under NW.b and no fill cell exists yet.
 set rows {
-    {a_lo a_hi a_top vote check_a done_reg}
-    {b_lo b_hi b_top restore check_b check_reg}
+    {a_lo a_hi a_top vote check_a done_reg sig0}
+    {b_lo b_hi b_top restore check_b check_reg sig1}
 }
 
 # Metal4 straps, centred on Metal4 tracks
@@ -138,7 +138,7 @@ add_pdn_stripe -grid core -layer Metal1 -width 0.30 -followpins
 # stack from Metal4 allows, so the straps stand left of the first one.
 set first_flipflop Inf
 foreach inst [$block getInsts] {
-    if {[string match fabiser_biser_* [[$inst getMaster] getName]]} {
+    if {[regexp {^fabiser_(biser|bilbo)_} [[$inst getMaster] getName]]} {
         set first_flipflop [expr {min($first_flipflop, [um [lindex [$inst getLocation] 0]])}]
     }
 }

@@ -7,17 +7,23 @@
 // reconfigurable C-elements take done and done_n as both input pairs: as
 // C-elements (mode = 1) they give done_n and done again, as XNOR gates
 // (mode = 0) a constant 1. Two BISER flip-flops register done and check
-// on the rising edge of clk.
+// on the rising edge of clk. Two BILBO flip-flops, chained from scan_in,
+// register done and check as well (b1 = b2 = 1), shift (b1 = b2 = 0) or
+// compress them into a signature (b1 = 1, b2 = 0).
 
 module fabiser_block (
     input  [3:0] req,
     input        mode,
     input        clk,
+    input        b1,
+    input        b2,
+    input        scan_in,
     output       done,
     output       check_n,
     output       check,
     output       done_q,
     output       check_q,
+    output [1:0] sig_q,
     inout        VDD,
     inout        VSS
 );
@@ -49,5 +55,11 @@ module fabiser_block (
     // registered outputs
     fabiser_biser_1 done_reg  (.D(done),  .CLK(clk), .Q(done_q),  .VDD(VDD), .VSS(VSS));
     fabiser_biser_1 check_reg (.D(check), .CLK(clk), .Q(check_q), .VDD(VDD), .VSS(VSS));
+
+    // BILBO register
+    fabiser_bilbo_1 sig0 (.D(done),  .SCI(scan_in),  .B1(b1), .B2(b2), .CLK(clk), .Q(sig_q[0]),
+                          .VDD(VDD), .VSS(VSS));
+    fabiser_bilbo_1 sig1 (.D(check), .SCI(sig_q[0]), .B1(b1), .B2(b2), .CLK(clk), .Q(sig_q[1]),
+                          .VDD(VDD), .VSS(VSS));
 
 endmodule

@@ -10,7 +10,7 @@ pin CLK input
 pin Q   output
 
 # Nodes M1 and M2 are the masters' true outputs (m1_n, m2_n), C1 is c1
-# and S the slaves' copy of it (s1_n, s2_n), so Q = !S. Every row gives
+# and S the slaves' copy of it (s1, s2), so Q = !S. Every row gives
 # the settled state, since tools look each step up once.
 statetable {D SCI B1 B2 CLK} {M1 M2 C1 S} {
     {L - H H L : - - - - : L L H N}
@@ -45,8 +45,8 @@ state_function Q !S
 probe m1 M1 -inverted
 probe m2 M2 -inverted
 probe c1 C1
-probe s1 S -inverted
-probe s2 S -inverted
+probe s1 S
+probe s2 S
 
 # CLK to Q, and B2 and B1 to Q through C1 while the slaves are open
 edge CLK Q rising

@@ -338,8 +338,9 @@ gate k1i $b2_y $t_b2
 via_pad $t_b2 $b2_y
 add B2 [list [list [track $t_b2] $b2_y]]
 
-# the stack inputs between the rows, up to the m_n lane
-set stack_y [expr {($n_low + [dev k1a n w] + $p_high - [dev k1a p w]) / 2.0}]
+# the stack inputs between the rows, up to the m_n lane, at the height of
+# the B2 contact's via pad
+set stack_y 1.43
 foreach {name net t} [list k1a m1_n $t_a k1c m2_n $t_c] {
     gate $name $stack_y $t
     via_pad $t $stack_y
@@ -383,7 +384,8 @@ draw::gate_contact [centre sgs] $sel_b_lo [dict get $gs_n x0] [dict get $gs_n x1
 set x_jog [expr {round(([centre sel] + [centre sgs]) / 2.0 / 0.005) * 0.005}]
 draw::metal1_lane $sel_b_hi [centre sgd] $x_jog
 draw::metal1_strap $x_jog $sel_b_lo $sel_b_hi
-draw::metal1_lane $sel_b_lo $x_jog [centre ssz]
+ff::tie $x_jog [centre sgs] $sel_b_lo
+draw::metal1_lane $sel_b_lo [centre sgs] [centre ssz]
 
 # The pins of SCI and B2 hold their inverters' gate contacts, B2's a
 # track before its gate, clear of the sel_b strap. B2 leaves for lane 1

@@ -50,8 +50,8 @@ set knobs {
     {c1_fwd_n    w  0.20  0.55}
     {rst_p       w  0.30  0.70}
     {rst_n       w  0.40  0.78}
-    {mux_p       w  0.30  0.70}
-    {mux_n       w  0.20  0.50}
+    {mux_p       w  0.30  0.60}
+    {mux_n       w  0.20  0.40}
     {c1_stack_p  w  0.70  1.00}
     {c1_tg_n     w  0.30  0.60}
     {c1_tg_p     w  0.50  0.90}

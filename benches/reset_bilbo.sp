@@ -18,10 +18,10 @@ reset_bilbo  three-step reset of fabiser_bilbo_1 from both stored values and bot
 * CLK edge at its characterised setup limit is later work.
 *
 *   case    stored Q  D = SCI  inputs ns  B2 falls ns  judged ns
-*   q0_d0      0         0        1, 21        34         35 to 50
-*   q0_d1      0         1       61, 81        94         95 to 110
-*   q1_d0      1         0      121, 141      154        155 to 170
-*   q1_d1      1         1      181, 201      214        215 to 230
+*   q0_d0      0         0        1, 21        34         37 to 50
+*   q0_d1      0         1       61, 81        94         97 to 110
+*   q1_d0      1         0      121, 141      154        157 to 170
+*   q1_d1      1         1      181, 201      214        217 to 230
 *
 * The rising edge at the end of each third cycle takes Q to 1 in the MISR
 * mode, so a stored 0 is entered from 1.
@@ -67,13 +67,14 @@ CLOAD  q  0  10f
 * ----------------------------------------------------------------------
 * Q after the reset
 * ----------------------------------------------------------------------
-* Highest Q from 1 ns after B2 falls to the next rising edge, as a share
-* of VDD.
+* Highest Q from 3 ns after B2 falls to the next rising edge, as a share
+* of VDD. B2 reaches Q through its inverter, C1's XNOR pull-up, both
+* slaves and C2, which takes 1.15 ns at ss on the extracted netlist.
 
-.meas tran q0_d0_max  MAX v(q) from=35n  to=50n
-.meas tran q0_d1_max  MAX v(q) from=95n  to=110n
-.meas tran q1_d0_max  MAX v(q) from=155n to=170n
-.meas tran q1_d1_max  MAX v(q) from=215n to=230n
+.meas tran q0_d0_max  MAX v(q) from=37n  to=50n
+.meas tran q0_d1_max  MAX v(q) from=97n  to=110n
+.meas tran q1_d0_max  MAX v(q) from=157n to=170n
+.meas tran q1_d1_max  MAX v(q) from=217n to=230n
 
 .meas tran q0_d0_frac  param='q0_d0_max / vdd'
 .meas tran q0_d1_frac  param='q0_d1_max / vdd'

@@ -411,3 +411,89 @@ between grid steps, keeper gates of unequal lengths, a width between grid
 steps, and the widest feedback nMOS that the gate contacts beside it hold
 together with one grid step past it. The feedback width is no knob, and
 the layout script refuses 0.555 with its sizes file named.
+
+7 fabiser_bilbo_1
+=================
+
+7.1 Layout
+----------
+
+The BILBO flip-flop is 39.84 um wide, 83 sites, and 133.9 um2 in area. Its
+80 devices stand in the order S1, CKa, M1, K2, K1, SEL, M2, CKb and S2.
+Both halves are drawn by the procedures of ``template/flipflop.tcl`` that
+draw the BISER flip-flop: S1, CKa and M1 as the BISER flip-flop's S2, CKb
+and M2, and M2, CKb and S2 as its M1, CKa and S1. The parts that are new
+are given in the following table.
+
+=========  ==========================================================  ==============
+Component  Columns, left to right                                      Storage nets
+=========  ==========================================================  ==============
+M1         the reset pMOS's drain m1, B1 gate, supply, then the latch  m1, m1_n
+K2         supply, s1 gate, s2 gate, Q, keeper gate, supply, Q gate,   Q, c2_n
+           c2_n
+K1         c1_n, c1 gate, supply, keeper gate, N3 under the gated      c1, c1_n
+           pull-up, c1, m1 gate, m2 gate, b2_n, B2 gate, supply,
+           m1_n gate, m2_n gate, c1
+SEL        D, B2 and sel_b gates, sel, sel_b and B2 gates, sci_n,
+           SCI gate, supply, B2 gate, sel_b
+=========  ==========================================================  ==============
+
+K2 stands between the masters and away from both slaves, and K1 stands
+between K2 and the selector, away from both masters. The reset's foot
+shares the diffusion of M1's input nMOS, and the reset pMOS stands beyond
+it, at the end facing CKa. C1's pMOS transmission gates stand over a VSS
+strip that gives the B2_N inverter's nMOS its source, as in
+``fabiser_rcelem_1``, and its pMOS chain is crossed, so that both of M1's
+gates stand left of both of M2's. In the selector, B2 crosses from the D
+gate's nMOS to the SCI gate's pMOS in poly under its contact, and sel_b
+comes back from its inverter on Metal1 below it, with a jog over the sel
+strap to the D gate's pMOS. The distance bench of this cell is not built
+yet.
+
+7.2 Routing
+-----------
+
+Nets that share a Metal3 lane end at least two Metal2 tracks apart, which
+the slack inside K2, K1 and the selector sets. The lanes are given in the
+following table.
+
+=========  =====  ==========================
+Lane       y      Nets
+=========  =====  ==========================
+track 1    0.42   ckp_a, B2, ckp_b
+track 2    0.84   c1_n
+track 3    1.26   m1, m2
+track 4    1.68   s1, s2
+track 5    2.10   m1_n, m2_n
+track 6    2.52   CLK
+track 7    2.94   D, sel
+=========  =====  ==========================
+
+Inside K1, c1 runs on a Metal1 lane at 2.25 from the keeper's forward
+gate to its drains, and b2_n on a Metal1 lane at 1.80 from N3's long gate
+over the transmission gates to the B2_N strap. The pins are given in the
+following table, with their Metal2 tracks at the committed sizes.
+
+=====  =========  =============  ==============
+Pin    Direction  Metal2 track   Metal1 tracks
+=====  =========  =============  ==============
+B1     input      13             4 and 5
+Q      output     25             2 and 3
+D      input      53             3 and 4
+SCI    input      58             4 and 5
+B2     input      60             4 and 5
+CLK    input      72             3 and 4
+VDD    power      rail           rail
+VSS    ground     rail           rail
+=====  =========  =============  ==============
+
+7.3 Design points
+-----------------
+
+The design points of ``tests/cases/fabiser_bilbo_1.points`` are the two
+corners of the knob box, the corners with wide latches and selector beside
+narrow C-elements and the reverse, two points off the 0.01 grid, the widest
+selector devices that the crossing between their gates holds together
+with one grid step past each, and a width between grid steps. The crossing
+limits the selector's pMOS to 0.66 um and its nMOS to 0.40 um, and the
+knobs stop at 0.60 and 0.40.

@@ -111,12 +111,12 @@ test reset-after-1.4 {Q at the end of the low phase counts} -body {
     figure [judge $good {{229.7 0.2 0.6}}] q_after_frac
 } -result 0.5000
 
-test reset-after-1.5 {Q low 1 ns after B2 falls passes} -body {
-    figure [judge [moved $good 4 94.95]] q_after_frac
+test reset-after-1.5 {Q low 3 ns after B2 falls passes} -body {
+    figure [judge [moved $good 4 96.95]] q_after_frac
 } -result 0.0000
 
-test reset-after-1.6 {Q still high 1.05 ns after B2 falls fails} -body {
-    figure [judge [moved $good 4 95.05]] q_after_frac
+test reset-after-1.6 {Q still high 3.05 ns after B2 falls fails} -body {
+    figure [judge [moved $good 4 97.05]] q_after_frac
 } -result 1.0000
 
 test reset-after-1.7 {Q that rises as the slaves close fails} -body {

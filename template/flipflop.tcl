@@ -21,7 +21,7 @@ namespace eval ::ff {
 # Columns of a latch from its input end: supply, clocked inverter, node,
 # clocked feedback, supply, forward inverter, complement. A reset adds
 # its foot beside the input's nMOS and its pMOS beyond it.
-proc ::ff::latch_columns {node {reset 0}} {
+proc ::ff::latch_columns {node {reset 0} {forward fwd}} {
     set list {}
     if {$reset} {
         lappend list [list d ${node}z $node VSS] [list g ${node}r rst_p rst_n] [list d ${node}w VDD -]
@@ -37,7 +37,7 @@ proc ::ff::latch_columns {node {reset 0}} {
         [list d ${node}x =     =] \
         [list g ${node}k fb_p  fb_n] \
         [list d ${node}v VDD   VSS] \
-        [list g ${node}f fwd_p fwd_n] \
+        [list g ${node}f ${forward}_p ${forward}_n] \
         [list d ${node}n ${node}_n ${node}_n]
     return $list
 }

@@ -80,11 +80,11 @@ set sel_columns {
 set columns [concat \
     [ff::reversed [ff::latch_columns s1]] [ff::gap gap1] \
     [ff::reversed [ff::buffer_columns a]] [ff::gap gap2] \
-    [ff::latch_columns m1 1] [ff::gap gap3] \
+    [ff::latch_columns m1 1 mfwd] [ff::gap gap3] \
     [ff::celement_columns k2 c2 q Q c2n c2_n] [ff::gap gap4] \
     $c1_columns [ff::gap gap5] \
     $sel_columns [ff::gap gap6] \
-    [ff::reversed [ff::latch_columns m2]] [ff::gap gap7] \
+    [ff::reversed [ff::latch_columns m2 0 mfwd]] [ff::gap gap7] \
     [ff::buffer_columns b] [ff::gap gap8] \
     [ff::latch_columns s2]]
 

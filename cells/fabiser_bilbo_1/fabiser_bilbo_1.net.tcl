@@ -12,8 +12,10 @@ lassign [netlist::open_sizes $argv fabiser_bilbo_1 $here] sizes_file out_file
 netlist::clock_buffer a
 netlist::clock_buffer b
 
-# M1 holds !D, or 1 while B1 = 0, so that m1_n gives C1 a 0 in reset
-netlist::latch m1 D ckp_a ckn_a fwd B1
+# M1 holds !D, or 1 while B1 = 0, so that m1_n gives C1 a 0 in reset.
+# The masters' forward inverters drive C1's stack, so they are wider
+# than the slaves'.
+netlist::latch m1 D ckp_a ckn_a mfwd B1
 
 # selector in front of M2: D while B2 = 1, !SCI while B2 = 0, through
 # transmission gates switched by B2 and its own inverter
@@ -25,7 +27,7 @@ netlist::mos NSD  n sel   B2    D     VSS mux_n
 netlist::mos PSD  p sel   sel_b D     VDD mux_p
 netlist::mos NSS  n sel   sel_b sci_n VSS mux_n
 netlist::mos PSS  p sel   B2    sci_n VDD mux_p
-netlist::latch m2 sel ckp_b ckn_b
+netlist::latch m2 sel ckp_b ckn_b mfwd
 
 # C1 on the masters' true and complement outputs. Its pMOS chain is
 # crossed, so that each master's gates stand on its own side of C1.

@@ -10,6 +10,8 @@ set sizes {
     in_n         {w 0.50 l 0.13}
     fwd_p        {w 0.30 l 0.13}
     fwd_n        {w 0.20 l 0.13}
+    mfwd_p       {w 0.70 l 0.13}
+    mfwd_n       {w 0.50 l 0.13}
     fb_p         {w 0.15 l 0.13}
     fb_n         {w 0.15 l 0.13}
     rst_p        {w 0.50 l 0.13}
@@ -24,8 +26,8 @@ set sizes {
     c1_inv_p     {w 1.00 l 0.13}
     c1_inv_n     {w 0.64 l 0.13}
     c1_pull_n    {w 0.15 l 2.50}
-    c1_fwd_p     {w 0.60 l 0.13}
-    c1_fwd_n     {w 0.40 l 0.13}
+    c1_fwd_p     {w 0.80 l 0.13}
+    c1_fwd_n     {w 0.55 l 0.13}
     c1_gate_p    {w 0.30 l 0.13}
     c1_keep_p    {w 0.15 l 0.50}
     c1_keep_n    {w 0.15 l 1.00}
@@ -46,8 +48,10 @@ set knobs {
     {clk_n       w  0.20  0.60}
     {in_p        w  0.30  0.70}
     {in_n        w  0.20  0.50}
+    {mfwd_p      w  0.30  0.80}
+    {mfwd_n      w  0.20  0.55}
     {c1_fwd_p    w  0.30  0.80}
-    {c1_fwd_n    w  0.20  0.55}
+    {c1_fwd_n    w  0.20  0.70}
     {rst_p       w  0.30  0.70}
     {rst_n       w  0.40  0.78}
     {mux_p       w  0.30  0.60}

@@ -812,17 +812,42 @@ proc ::cellspec::clock_states {spec output out} {
     return $result
 }
 
+# A state whose own clock cycle changes nothing and from which the pins
+# in `moves`, one after the other, lead to the state given. Decks set it
+# with .ic and cycle the clock once, which leaves the inner nodes of the
+# latches as running does, before the moves. Returns {values q}, or {}
+# where no such state is reached.
+proc ::cellspec::warm_start {spec values q moves} {
+    set clock [clock $spec]
+    set start $values
+    foreach pin [lreverse $moves] {
+        dict set start $pin [expr {![dict get $start $pin]}]
+    }
+    foreach candidate [stable_states $spec $start] {
+        lassign [after_moves $spec $start $candidate [list $clock $clock]] cycled_values cycled
+        if {$cycled ne $candidate} { continue }
+        lassign [after_moves $spec $start $candidate $moves] reached_values reached
+        if {$reached eq $q} {
+            return [list $start $candidate]
+        }
+    }
+    return {}
+}
+
 # States from which a setup or hold search of the constraint's pin for
 # one data edge races the clock's rise, in the order of the pins. Each
 # entry: before, q, pass (the final state when the race is won), out
-# (the output's level then). The output must move on the clock edge and
-# end apart from where a lost race leaves it; a setup edge alone leaves
-# it where it is, and a hold edge after the clock moves it no more.
+# (the output's level then), and the warm start and moves that lead to
+# before. The output must move on the clock edge and end apart from
+# where a lost race leaves it; a setup edge alone leaves it where it
+# is, and a hold edge after the clock moves it no more. A hold's pin
+# takes its level after the warm start, as a setup's had it before.
 proc ::cellspec::races {spec constraint kind data_edge} {
     set clock  [dict get $constraint clock]
     set pin    [dict get $constraint pin]
     set output [lindex [outputs $spec] 0]
     set to     [expr {$data_edge eq "rise" ? 1 : 0}]
+    set moves  [expr {$kind eq "setup" ? {} : [list $pin]}]
     set result {}
     foreach side [assignments [Without [inputs $spec] $clock]] {
         if {[dict get $side $pin] == $to} { continue }
@@ -840,7 +865,9 @@ proc ::cellspec::races {spec constraint kind data_edge} {
             set step  [output_value $spec $output $first_values $first]
             if {$end == $start || $end == $loss} { continue }
             if {$step != ($kind eq "setup" ? $start : $end)} { continue }
-            lappend result [dict create before $before q $q pass $won out $end]
+            set warm [warm_start $spec $before $q $moves]
+            if {[llength $warm] == 0} { continue }
+            lappend result [dict create before $before q $q pass $won out $end warm $warm moves $moves]
         }
     }
     return $result
@@ -848,8 +875,8 @@ proc ::cellspec::races {spec constraint kind data_edge} {
 
 # The state before a pulse of the clock that must store a move of the
 # data pin from 0 to 1: for a high pulse the data moved in the low
-# phase, for a low pulse in the high phase. Returns before, q, pass and
-# out as races does.
+# phase, for a low pulse in the high phase. Returns before, q, pass,
+# out, warm and moves as races does.
 proc ::cellspec::pulse_state {spec pulse level} {
     set clock [dict get $pulse clock]
     set data  [dict get $pulse data]
@@ -860,14 +887,14 @@ proc ::cellspec::pulse_state {spec pulse level} {
         if {![legal_values $spec $start]} { continue }
         foreach q0 [stable_states $spec $start] {
             if {![evaluate [dict get $pulse when] [levels $spec $start $q0]]} { continue }
-            # a full clock cycle with data 0 first, so the old value is stored
-            lassign [after_moves $spec $start $q0 [list $clock $clock]] values q
-            lassign [after_moves $spec $values $q $moves] before q
+            lassign [after_moves $spec $start $q0 $moves] before q
+            set warm [warm_start $spec $before $q $moves]
+            if {[llength $warm] == 0} { continue }
             lassign [after_moves $spec $before $q [list $clock $clock]] after pass
             set old [output_value $spec $output $before $q]
             set new [output_value $spec $output $after $pass]
             if {$old == $new} { continue }
-            return [dict create before $before q $q pass $pass out $new]
+            return [dict create before $before q $q pass $pass out $new warm $warm moves $moves]
         }
     }
     error "cellspec: [dict get $spec name] has no state in which a $level pulse of $clock stores $data"

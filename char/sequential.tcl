@@ -487,6 +487,25 @@ proc ::sequential::Held {spec values} {
     return $result
 }
 
+# History of a deck that starts at a warm state, set by .ic: the clock
+# rises and falls 0.5 ns apart, then the pins in `moves` take their other
+# level one after the other, each given `settle` ns. Returns the history
+# and the time after the last move.
+proc ::sequential::Warm_history {spec warm moves settle} {
+    lassign $warm values
+    set start $measure::ic_ns
+    set history [Held $spec $values]
+    dict lappend history [cellspec::clock $spec] $start 1 [expr {$start + 0.5}] 0
+    set time [expr {$start + 0.7}]
+    foreach pin $moves {
+        set level [expr {![dict get $values $pin]}]
+        dict set values $pin $level
+        dict lappend history $pin $time $level
+        set time [expr {$time + $settle}]
+    }
+    return [list $history $time]
+}
+
 # Probes in the form Judge reads, for a state whose output must end at
 # value: a net's side follows the node it carries.
 proc ::sequential::Node_probes {spec value q} {
@@ -509,11 +528,12 @@ proc ::sequential::state_clock_arc_job {spec edge state corner netlist ports dir
 }
 
 # Setup or hold of a constrained pin from the first state that races
-# the clock, with the same trials and verdict as a flip-flop's. The
-# reference trial moves the pin 2 ns before the search's passing bound;
-# the other trials move the clock up to 0.2 ns after the earliest edge
-# of the pin, which shortens them. Levels are read 1 ps before a run's
-# end, since ngspice may find no point at the end itself.
+# the clock, with the same trials and verdict as a flip-flop's. Each run
+# starts from the race's warm state; a hold's pin then moves and settles
+# for the constraint's reach. The reference trial moves the pin 2 ns
+# before the search's passing bound; the other trials move the clock up
+# to the earliest edge of the pin, which shortens them. Levels are read
+# 1 ps before a run's end, since ngspice may find no point at the end.
 proc ::sequential::state_constraint_job {spec constraint kind data_edge data_slew clock_slew corner netlist ports dir} {
     variable high_ns
     variable load_pf
@@ -531,7 +551,8 @@ proc ::sequential::state_constraint_job {spec constraint kind data_edge data_sle
     set data_ramp  [expr {$data_slew / 0.6}]
     set clock_ramp [expr {$clock_slew / 0.6}]
     set step [expr {($data_edge eq "rise" ? 1 : -1) * $vdd}]
-    set start $measure::ic_ns
+    lassign [Warm_history $spec [dict get $race warm] [dict get $race moves] \
+        [expr {[dict get $constraint reach] + 0.1}]] history start
 
     if {$kind eq "setup"} {
         set sign  -1
@@ -539,12 +560,12 @@ proc ::sequential::state_constraint_job {spec constraint kind data_edge data_sle
         set high  [expr {[dict get $constraint reach] + ($data_ramp + $clock_ramp) / 2}]
         set reference [expr {$high + 2.0}]
         set clock_first [expr {$start + $data_ramp / 2 + $reference}]
-        set clock_50 [expr {$start + 0.2 + $data_ramp / 2 + $high}]
+        set clock_50 [expr {$start + $data_ramp / 2 + $high}]
     } else {
         set sign  1
         set low   [expr {-0.6 - ($data_ramp + $clock_ramp) / 2}]
         set high  [expr {0.3 + $clock_ramp / 2}]
-        set clock_50 [expr {$start + 0.2 + $data_ramp / 2 - $low}]
+        set clock_50 [expr {$start + $data_ramp / 2 - $low}]
         set clock_first $clock_50
     }
     set end_ns    [expr {$clock_50 + $clock_ramp / 2 + $high_ns}]
@@ -557,11 +578,11 @@ proc ::sequential::state_constraint_job {spec constraint kind data_edge data_sle
     set clock_pulse [pulse $vdd [expr {$clock_first - $clock_ramp / 2}] $clock_ramp]
     set data_pulse  [pulse $step [expr {$base_first + $sign * $reference}] $data_ramp]
 
-    set before [dict get $race before]
+    lassign [dict get $race warm] warm_values warm_q
     set title "$kind of $pin $data_edge, data slew $data_slew, clock slew $clock_slew"
     set text [measure::header [dict get $spec name] $title $corner $netlist]
-    append text [sources $spec $ports $vdd [Held $spec $before] [list $clock $clock_pulse $pin $data_pulse]]
-    append text [measure::ic_lines "" $spec $before [dict get $race q] $vdd]
+    append text [sources $spec $ports $vdd $history [list $clock $clock_pulse $pin $data_pulse]]
+    append text [measure::ic_lines "" $spec $warm_values $warm_q $vdd]
     append text "cload $output 0 [Number $load_pf]p\n"
     set half  [expr {$vdd / 2.0}]
     set out   [expr {$value ? "rise" : "fall"}]
@@ -589,7 +610,8 @@ proc ::sequential::state_constraint_job {spec constraint kind data_edge data_sle
 }
 
 # Least high or low pulse of the clock that still stores the data pin's
-# move, from the state that the model gives.
+# move, from the warm state that the model gives. Each move settles for
+# 1 ns before the pulse.
 proc ::sequential::state_pulse_job {spec pulse level corner netlist ports dir} {
     variable load_pf
     set vdd    [dict get [measure::corner $corner] vdd]
@@ -598,16 +620,16 @@ proc ::sequential::state_pulse_job {spec pulse level corner netlist ports dir} {
     set state  [cellspec::pulse_state $spec $pulse $level]
     set value  [dict get $state out]
     set ramp   [expr {[lindex $measure::slews 0] / 0.6}]
-    set start  $measure::ic_ns
+    lassign [Warm_history $spec [dict get $state warm] [dict get $state moves] 1.0] history start
     set end_ns [expr {$start + 3.0}]
     set step   [expr {$level eq "high" ? $vdd : -$vdd}]
     set low  $ramp
     set high 0.6
 
-    set before [dict get $state before]
+    lassign [dict get $state warm] warm_values warm_q
     set text [measure::header [dict get $spec name] "$level pulse of $clock" $corner $netlist]
-    append text [sources $spec $ports $vdd [Held $spec $before] [list $clock [pulse $step $start $ramp [expr {$high - $ramp}]]]]
-    append text [measure::ic_lines "" $spec $before [dict get $state q] $vdd]
+    append text [sources $spec $ports $vdd $history [list $clock [pulse $step $start $ramp [expr {$high - $ramp}]]]]
+    append text [measure::ic_lines "" $spec $warm_values $warm_q $vdd]
     append text "cload $output 0 [Number $load_pf]p\n"
     append text "\n.control\nset num_threads=1\nlet pass = 0\nlet bound_passes = 0\n"
     set trial [list ::sequential::Pulse_trial $clock $step $start $ramp]

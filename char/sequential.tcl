@@ -474,9 +474,12 @@ proc ::sequential::edge_energy {job results corner} {
 # ----------------------------------------------------------------------
 # Cells set by their nets
 # ----------------------------------------------------------------------
-# A clocked statetable cell starts each deck in the state that its model
+# A clocked statetable cell starts each deck in a state that its model
 # gives, set by .ic on the nets of its nodes, with every input held at
-# that state's level. The searches judge every such net too.
+# that state's level. Searches start from a state that a clock cycle
+# keeps and cycle the clock first, since the floating nodes inside the
+# latches, which .ic leaves at their DC levels, moved the limits by 5 to
+# 20 ps at tt. They judge every net of a node too.
 
 # Constant levels of every input, as a history.
 proc ::sequential::Held {spec values} {

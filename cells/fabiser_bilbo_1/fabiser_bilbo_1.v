@@ -61,14 +61,14 @@ module fabiser_bilbo_1 (D, SCI, B1, B2, CLK, Q
     assign Q = ~S;
 
     specify
-        (posedge CLK => (Q : ~S)) = (0.3905, 0.3540);
-        (B2 => Q) = (1.5905, 0.7432);
-        (B1 => Q) = (1.3953, 0.9740);
-        $setuphold(posedge CLK &&& when_D, D, 0.5396, -0.1286);
-        $setuphold(posedge CLK &&& when_SCI, SCI, 1.2417, -0.2214);
-        $setuphold(posedge CLK &&& when_B1, B1, 0.5417, -0.1276);
-        $setuphold(posedge CLK &&& when_B2, B2, 1.2167, -0.1589);
-        $width(posedge CLK, 0.1440);
+        (posedge CLK => (Q : ~S)) = (0.3924, 0.3512);
+        (B2 => Q) = (1.5548, 0.7051);
+        (B1 => Q) = (1.3644, 0.8691);
+        $setuphold(posedge CLK &&& when_D, D, 0.4576, -0.1138);
+        $setuphold(posedge CLK &&& when_SCI, SCI, 1.1917, -0.2135);
+        $setuphold(posedge CLK &&& when_B1, B1, 0.5167, -0.1198);
+        $setuphold(posedge CLK &&& when_B2, B2, 1.1417, -0.1432);
+        $width(posedge CLK, 0.1484);
         $width(negedge CLK, 0.1573);
     endspecify
 endmodule

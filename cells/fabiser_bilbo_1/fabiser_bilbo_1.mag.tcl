@@ -127,7 +127,8 @@ set t_q   [push q k2x [expr {$t_k2a + 3 * $pitch}]]
 
 # K1: c1_n's strap on a track, each transmission-gate pMOS on its track
 # two apart, the B2_N strap between the second and the B2 contact, and
-# the stack inputs two tracks apart
+# the stack inputs two tracks apart, the second left of its gate so that
+# c1's strap clears its via
 set t_k1o [push k1o c2n 0.0]
 set t_ta  [push k1ta k1q [expr {[col k1g x1] + $poly_space + $pad_half}]]
 set t_tb  [push k1tb k1m [expr {$t_ta + 2 * $pitch}]]
@@ -136,19 +137,20 @@ set t_b2  [expr {$t_tb + 2 * $pitch}]
 push k1s k1b [expr {$t_b2n + $clear}] 0
 push k1a k1s [expr {$t_b2 + $pad_half + $poly_space + [dev k1a p l] / 2.0}] 0
 set t_a   [push k1a k1s 0.0]
-set t_c   [push k1c k1x [expr {$t_a + 2 * $pitch}]]
+set t_c   [expr {$t_a + 2 * $pitch}]
+push k1c k1x [expr {$t_c + $clear}] 0 [expr {[centre k1z] - [centre k1c]}]
 
-# Selector: c1's link and D's drop on the two tracks before D's pin, sel
-# two tracks after it, and the sel strap wide enough for sel_b's jog
-set t_d   [push sd k1z [expr {[centre k1z] + $clear + 2 * $pitch}]]
-set t_link [expr {$t_d - 2 * $pitch}]
+# Selector: D's drop on the track before D's pin, sel two tracks after
+# it, and the sel strap wide enough for sel_b's jog
+set t_d   [push sd k1z [expr {[centre k1z] + $clear + $pitch}]]
 set t_sel [push sel sd [expr {$t_d + 2 * $pitch}]]
 set t_ssn [push ssn sel [expr {$t_sel + 2 * $pitch}]]
 set t_sci [push ssc ssn [expr {$t_ssn + $pitch}]]
-set t_ssb [push ssb ssv [expr {$t_sci + 3 * $pitch}]]
+set t_ssb [push ssb ssv [expr {$t_sci + 2 * $pitch}]]
 
 # M2, CKb and S2 as the BISER flip-flop's first half
-set t_m2n  [push m2n ssz [expr {[centre ssz] + $clear}]]
+set t_sel_b [expr {$t_ssb + $pitch}]
+set t_m2n  [push m2n ssz [expr {$t_sel_b + $pitch}]]
 set t_m2   [push m2 m2v 0.0]
 set x_ckbn [push ckbn m2w [expr {$t_m2 + 2 * $pitch + $clear}] 0]
 set t_clk [::template::m2_track_x [expr {int(ceil(($x_ckbn + $clear - $::template::m2_offset) / $pitch - 1e-6))}]]
@@ -195,7 +197,7 @@ set strip_h [expr {$contact + 2 * $cover}]
 draw::diffusion nmos [expr {[col k1q x1] + $cover}] $n_low [expr {[col k1b x0] - $cover}] [expr {$n_low + $strip_h}]
 
 # outputs joined on Metal1 where nothing crosses them
-foreach name {s1n ckan m1n c2n q k1o sd ssz m2n ckbn s2n} {
+foreach name {s1n ckan m1n c2n q k1o k1z sd m2n ckbn s2n} {
     draw::metal1_strap [centre $name] [expr {$n_cut0 - $::template::m1_end}] [expr {$p_cut1 + $::template::m1_end}]
 }
 
@@ -294,17 +296,7 @@ draw::gate_contact $forward_x $forward_y [dev k1f p x0] [dev k1f p x1] $sizes_fi
 draw::metal1_strap $forward_x $forward_y $top_lane
 draw::metal1_lane $top_lane $forward_x [centre k1z]
 draw::metal1_strap [centre k1p] [expr {$n_cut0 - $::template::m1_end}] $top_lane
-foreach name {k1q k1z} {
-    draw::metal1_strap [centre $name] $top_lane [expr {$p_cut1 + $::template::m1_end}]
-}
-
-# k1z's nMOS drain reaches it through Metal2 on the link track, clear of
-# the stack input beside it
-foreach y [list $n_y $p_y] {
-    draw::metal1_join $y [centre k1z] $t_link $pin_pad
-    draw::via1 $t_link $y
-}
-draw::metal2_run c1 [track $t_link] [expr {$n_y - $via_half}] [expr {$p_y + $via_half}]
+draw::metal1_strap [centre k1q] $top_lane [expr {$p_cut1 + $::template::m1_end}]
 
 # the transmission-gate pMOS: their poly reaches down to contacts on
 # their tracks, which go up to the m lane
@@ -385,12 +377,21 @@ set x_jog [expr {round(([centre sel] + [centre sgs]) / 2.0 / 0.005) * 0.005}]
 draw::metal1_lane $sel_b_hi [centre sgd] $x_jog
 draw::metal1_strap $x_jog $sel_b_lo $sel_b_hi
 ff::tie $x_jog [centre sgs] $sel_b_lo
-draw::metal1_lane $sel_b_lo [centre sgs] [centre ssz]
+draw::metal1_lane $sel_b_lo [centre sgs] $t_sel_b
+foreach y [list $n_y $sel_b_lo $p_y] {
+    if {$y != $sel_b_lo} {
+        draw::metal1_join $y [centre ssz] $t_sel_b $pin_pad
+    }
+    draw::via1 $t_sel_b $y
+    draw::via1_pad $t_sel_b $y
+}
+draw::rect metal1 [expr {$t_sel_b - $via_half}] $n_y [expr {$t_sel_b + $via_half}] $sel_b_lo
+draw::metal2_run sel_b [track $t_sel_b] [expr {$n_y - $via_half}] [expr {$p_y + $via_half}]
 
-# The pins of SCI and B2 hold their inverters' gate contacts, B2's a
-# track before its gate, clear of the sel_b strap. B2 leaves for lane 1
-# on the track between the pins.
-set t_b2pin [expr {$t_ssb - $pitch}]
+# The pins of SCI and B2 hold their inverters' gate contacts. B2 leaves
+# for lane 1 on the track between the pins. sel_b's drains join on
+# Metal2 on the track after B2's pin, where Metal1 would crowd the pin.
+set t_b2pin $t_ssb
 foreach {name pin t} [list ssc SCI $t_sci ssb B2 $t_b2pin] {
     gate $name [::template::m1_track_y 4] $t
     draw::pin $pin [track $t] {4 5} input

@@ -61,14 +61,14 @@ module fabiser_bilbo_1 (D, SCI, B1, B2, CLK, Q
     assign Q = ~S;
 
     specify
-        (posedge CLK => (Q : ~S)) = (0.3924, 0.3512);
-        (B2 => Q) = (1.5548, 0.7051);
-        (B1 => Q) = (1.3644, 0.8691);
-        $setuphold(posedge CLK &&& when_D, D, 0.4576, -0.1138);
-        $setuphold(posedge CLK &&& when_SCI, SCI, 1.1917, -0.2135);
+        (posedge CLK => (Q : ~S)) = (0.3887, 0.3459);
+        (B2 => Q) = (1.5183, 0.6911);
+        (B1 => Q) = (1.3305, 0.8581);
+        $setuphold(posedge CLK &&& when_D, D, 0.4493, -0.1064);
+        $setuphold(posedge CLK &&& when_SCI, SCI, 1.1417, -0.2057);
         $setuphold(posedge CLK &&& when_B1, B1, 0.5167, -0.1198);
-        $setuphold(posedge CLK &&& when_B2, B2, 1.1417, -0.1432);
-        $width(posedge CLK, 0.1484);
+        $setuphold(posedge CLK &&& when_B2, B2, 1.0917, -0.1354);
+        $width(posedge CLK, 0.1440);
         $width(negedge CLK, 0.1573);
     endspecify
 endmodule

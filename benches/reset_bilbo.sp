@@ -69,7 +69,7 @@ CLOAD  q  0  10f
 * ----------------------------------------------------------------------
 * Highest Q from 3 ns after B2 falls to the next rising edge, as a share
 * of VDD. B2 reaches Q through its inverter, C1's XNOR pull-up, both
-* slaves and C2, which takes 1.15 ns at ss on the extracted netlist.
+* slaves and C2, which takes about 1.1 ns at ss on the extracted netlist.
 
 .meas tran q0_d0_max  MAX v(q) from=37n  to=50n
 .meas tran q0_d1_max  MAX v(q) from=97n  to=110n

@@ -17,9 +17,10 @@ committed Liberty files, which ``char/characterise.tcl`` wrote from the
 netlists that ``signoff extract`` made of the drawn layout: those of
 ``fabiser_celem_1`` in the characterisation run committed as 6e41f96,
 those of ``fabiser_rcelem_1`` in the run committed as b162790, which left
-the C-element's figures unchanged, and those of ``fabiser_biser_1`` in the
+the C-element's figures unchanged, those of ``fabiser_biser_1`` in the
 run committed as a05ae8a, which left the figures of both C-elements
-unchanged. Every CI run compares the files with a
+unchanged, and those of ``fabiser_bilbo_1`` in the run committed as
+fb55eca, which left the figures of the other three cells unchanged. Every CI run compares the files with a
 fresh build in signoff's ``rebuilt`` check. The characterisation corners are given in the
 following table.
 
@@ -344,24 +345,90 @@ B1     B2     Mode                    Q
 B1, B2, D and SCI must change only while CLK is low. While CLK is high the
 slaves are transparent and C1 is not clocked, so Q follows a change of B2,
 and of B1 through the reset of M1, with no clock edge. In MISR and scan
-mode, C1 falls through its weak N3 alone, which takes up to 1.6 ns at ss
-on the schematic (``modes_bilbo``, ``c1_settle_ns``), so the inputs must
-settle that long before the rising edge.
+mode, C1 falls through its weak N3 alone, which takes up to 2.6 ns at ss
+on the extracted netlist (``modes_bilbo``, ``c1_settle_ns``). The setup
+of SCI and B2 in those modes covers that fall.
 
 The flip-flop is reset in three steps. B1 and B2 are set to 1 while CLK is
 low, so both masters take D. CLK rises. B2 then falls while CLK is high,
 C1 becomes the XNOR of two equal values and gives 1, and Q falls to 0.
 
-5.2 Status
+5.2 Pins and size
+-----------------
+
+The pins are listed in the following table. Capacitances are the mean of
+rise and fall, from the committed Liberty.
+
+=====  =========  ============  ============
+Pin    Direction  C at tt       C at ss
+=====  =========  ============  ============
+D      input      11.23 fF      11.25 fF
+SCI    input      1.22 fF       1.18 fF
+B1     input      1.94 fF       1.86 fF
+B2     input      8.40 fF       8.13 fF
+CLK    input      16.53 fF      16.36 fF
+Q      output     up to 150 fF  up to 150 fF
+VDD    power
+VSS    ground
+=====  =========  ============  ============
+
+The cell is 38.88 um wide, 81 sites, and has an area of 130.64 um2, 2.48
+times that of ``sg13g2_dfrbp_1``, inside the goal of 2.5
+(``doc/template.rst``, section 7). B2 drives C1's B2_N inverter, which
+must sink C1's pull-down, and the selector's own inverter.
+
+5.3 Timing
 ----------
 
-The cell has a schematic (``cells/fabiser_bilbo_1/fabiser_bilbo_1.spice``)
-but no layout yet, so it is not part of the library and has no LEF,
-Liberty or Verilog view. Its ``modes_bilbo`` and ``reset_bilbo`` benches
-were run on the schematic with ``signoff sim --schematic`` on commit
-c248b7c. ``modes_bilbo`` reproduced all eight rows of the first three
-modes at tt and ss, and at ``mos_sf`` and ``mos_fs`` at the supply and
-temperature of both corners, every level within 0.7% of its rail.
-``reset_bilbo`` left Q at most 0.6% of VDD above VSS after the reset and
-through the following low phase, from both stored values and both levels
-of D, at the same corners.
+Setup and hold are found as for ``fabiser_biser_1`` (section 4.3), and
+each trial is judged at Q and at both masters, C1 and both slaves. D has
+2 x 2 tables in the BISER mode (``when`` B1 and B2). SCI has a scalar
+setup and hold in the scan mode, B1 in the MISR mode with D at 1, and B2
+between the BISER and MISR modes with D and SCI at 0, each at a 40 ps
+slew. B2 and B1 reach Q while CLK is high through arcs split by the
+masters' states. The tables of D in the other modes and B2's constraint
+to the falling edge of CLK are not characterised.
+
+The figures are given in the following table, from the committed Liberty
+of commit fb55eca: CLK-Q at an input slew of 40 ps and a load of 10 fF,
+constraints of D at the 20 ps grid point, and the kit cell's figures as in
+section 4.4.
+
+=================================  ===========  ===========  ===========  ===========
+Figure                             bilbo tt     dfrbp_1 tt   bilbo ss     dfrbp_1 ss
+=================================  ===========  ===========  ===========  ===========
+Area                               130.64 um2   52.62 um2    130.64 um2   52.62 um2
+CLK-Q, Q rising                    388.7 ps     223.9 ps     619.2 ps     342.4 ps
+CLK-Q, Q falling                   345.9 ps     203.3 ps     547.7 ps     315.9 ps
+Setup of D, rising                 359.1 ps     112.7 ps     588.8 ps     188.6 ps
+Setup of D, falling                449.3 ps     115.1 ps     720.1 ps     183.5 ps
+Hold of D, rising                  -128.6 ps    -56.5 ps     -225.1 ps    -93.2 ps
+Hold of D, falling                 -106.4 ps    -31.9 ps     -180.6 ps    -46.6 ps
+Setup of SCI, rising and falling   541.7 ps,                 866.7 ps,
+                                   1141.7 ps                 2066.7 ps
+Setup of B1, rising                516.7 ps                  791.7 ps
+Setup of B2, rising and falling    466.7 ps,                 741.7 ps,
+                                   1091.7 ps                 1991.7 ps
+Least high pulse of CLK            144.0 ps     113.9 ps     241.4 ps     177.8 ps
+Least low pulse of CLK             157.3 ps     133.1 ps     250.3 ps     216.2 ps
+Leakage, BISER mode, mean          956 pW       567 pW       4313 pW      2634 pW
+=================================  ===========  ===========  ===========  ===========
+
+In the BISER mode the flip-flop takes 2.47 times the kit cell's CLK-Q plus
+setup at tt and 2.52 times at ss, taking the slower edge of each, where
+the ``bilbo_clkq_setup_vs_kit`` row of the specification asks for 1.8
+once the ``ffchar_bilbo`` bench exists. D passes the masters, their
+forward inverters, C1's transmission-gate stack and C1's keeper inverter,
+which drives both slaves over the whole cell, before the slaves can take
+it. The characterisation of the schematic before the layout gave a D
+setup of 212 ps at tt, so most of the difference is the wiring of the
+lanes that cross the cell. The MISR and scan modes draw a static current while C1's inputs are
+equal, 10.6 uW at tt and 4.6 uW at ss, through N3 against the XNOR
+pull-up, as in ``fabiser_rcelem_1``. The slow edges of SCI and B2 are
+C1's fall through N3.
+
+The ``signoff run`` of commit fb55eca gave ``modes_bilbo`` all eight rows
+at tt and ss, every level within 1.4% of its rail, and ``reset_bilbo`` a
+highest Q of 0.33% of VDD after the reset and through the following low
+phase, from both stored values and both levels of D. The same rows held at
+``mos_sf`` and ``mos_fs``. B2 reaches Q in 1.06 ns at ss in the reset.

@@ -418,7 +418,7 @@ the layout script refuses 0.555 with its sizes file named.
 7.1 Layout
 ----------
 
-The BILBO flip-flop is 39.84 um wide, 83 sites, and 133.9 um2 in area. Its
+The BILBO flip-flop is 38.88 um wide, 81 sites, and 130.6 um2 in area. Its
 80 devices stand in the order S1, CKa, M1, K2, K1, SEL, M2, CKb and S2.
 Both halves are drawn by the procedures of ``template/flipflop.tcl`` that
 draw the BISER flip-flop: S1, CKa and M1 as the BISER flip-flop's S2, CKb
@@ -447,8 +447,9 @@ strip that gives the B2_N inverter's nMOS its source, as in
 gates stand left of both of M2's. In the selector, B2 crosses from the D
 gate's nMOS to the SCI gate's pMOS in poly under its contact, and sel_b
 comes back from its inverter on Metal1 below it, with a jog over the sel
-strap to the D gate's pMOS. The distance bench of this cell is not built
-yet.
+strap to the D gate's pMOS. sel_b's drains join on Metal2 on the track
+after B2's pin, where a Metal1 strap would stand too near the pin. The
+distance bench of this cell is not built yet.
 
 7.2 Routing
 -----------
@@ -471,7 +472,8 @@ track 7    2.94   D, sel
 
 Inside K1, c1 runs on a Metal1 lane at 2.25 from the keeper's forward
 gate to its drains, and b2_n on a Metal1 lane at 1.80 from N3's long gate
-over the transmission gates to the B2_N strap. The pins are given in the
+over the transmission gates to the B2_N strap. The contact of m2_n stands
+left of its gate, so that the strap of c1 beside it clears its via. The pins are given in the
 following table, with their Metal2 tracks at the committed sizes.
 
 =====  =========  =============  ==============
@@ -479,10 +481,10 @@ Pin    Direction  Metal2 track   Metal1 tracks
 =====  =========  =============  ==============
 B1     input      13             4 and 5
 Q      output     25             2 and 3
-D      input      53             3 and 4
-SCI    input      58             4 and 5
-B2     input      60             4 and 5
-CLK    input      72             3 and 4
+D      input      52             3 and 4
+SCI    input      57             4 and 5
+B2     input      59             4 and 5
+CLK    input      70             3 and 4
 VDD    power      rail           rail
 VSS    ground     rail           rail
 =====  =========  =============  ==============

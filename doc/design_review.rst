@@ -43,9 +43,15 @@ table says so, and ``signoff/pending`` holds a row for that part.
        points about 455 s, the unit tests about 120 s and ``signoff run``
        about 130 s. The design points and unit tests together exceed the
        3 minutes that the plan gives the unit tests, inside the 60 minutes
-       of the whole run. The strike benches that the finding is also about
-       are not built yet, so the run must be repeated with them and with
-       the BILBO flip-flop.
+       of the whole run. A second such run, on a clean clone of commit
+       10c8941, which adds ``fabiser_bilbo_1``, had finished 153 of the 258
+       characterisation runs 37 minutes after it started, so its
+       characterisation alone takes about an hour on two cores, and the
+       whole run exceeds the 60 minutes of CI. The BILBO flip-flop's 124
+       runs, with their warm starts, state scans and 3.1 ns hold settling,
+       take most of it. ``signoff/pending`` holds the budget until the run
+       is cut. The strike benches that the finding is also about are not
+       built yet.
    * - DR-2
      - In the BILBO flip-flop, Q falls with no clock edge when B2 falls
        while CLK is high, which an ``ff`` group cannot describe.

@@ -47,10 +47,20 @@ pending:
 	@echo "signoff/pending:"
 	@sed 's/^/  /' signoff/pending
 
-check: views
-	$(MAKE) points
-	$(MAKE) tests
-	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+# Each stage of a check appends its start and end, in seconds since the
+# epoch, and its name to $(STAGES), which .ci/run prints.
+STAGES := $(BUILD)/stages.txt
+stage   = echo "---- $(1)"; start=$$(date +%s); $(2); status=$$?; \
+	echo "$$start $$(date +%s) $(1)" >> $(STAGES)
+
+check:
+	@mkdir -p $(BUILD); rm -f $(STAGES)
+	@$(call stage,draw and extract,$(MAKE) cells extract); exit $$status
+	@$(call stage,characterise,$(MAKE) lib); exit $$status
+	@$(call stage,block,$(MAKE) block); exit $$status
+	@$(call stage,design points,$(MAKE) points); exit $$status
+	@$(call stage,unit tests,$(MAKE) tests); exit $$status
+	@$(call stage,signoff run,signoff run $(CONFIG)); $(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf $(BUILD)

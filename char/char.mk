@@ -6,7 +6,7 @@ CHAR_LIBS    := fabiser_tt_1p20V_25C fabiser_ss_1p08V_125C
 CHAR_TYPICAL := $(BUILD)/lib/fabiser_tt_1p20V_25C.lib
 CHAR_SOURCES := $(wildcard char/*.tcl)
 
-.PHONY: update-lib
+.PHONY: update-lib bench-char
 
 lib: $(CHAR_LIBS:%=$(BUILD)/lib/%.lib) $(CELLS:%=$(BUILD)/verilog/%.v)
 
@@ -32,3 +32,17 @@ update-lib: lib
 	mkdir -p lib
 	$(foreach name,$(CHAR_LIBS),cp $(BUILD)/lib/$(name).lib lib/$(name).lib;)
 	$(foreach cell,$(CELLS),cp $(BUILD)/verilog/$(cell).v cells/$(cell)/$(cell).v;)
+
+# ----------------------------------------------------------------------
+# Benchmark
+# ----------------------------------------------------------------------
+# Characterises every cell afresh in its own folder, so that no run is
+# taken from an earlier build, and prints the core-seconds of the runs.
+
+BENCH_CHAR := $(BUILD)/bench-char
+
+bench-char: $(CELLS:%=$(BUILD)/extracted/%.spice)
+	rm -rf $(BENCH_CHAR)
+	OMP_NUM_THREADS=1 tclsh char/characterise.tcl -jobs $(JOBS) -build $(BENCH_CHAR) \
+		-netlist '$(BUILD)/extracted/{cell}.spice' $(CELLS)
+	tclsh char/cost.tcl $(BENCH_CHAR)/char

@@ -633,6 +633,7 @@ proc ::characterise::main {argv} {
     incr count [llength $flat]
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
     puts "characterise: $count ngspice runs ready in [format %.1f $seconds] s"
+    files::write_text [file join $root stage.txt] "jobs $parallel\nruns $count\nwall [format %.1f $seconds]\n"
 
     # libraries, written only once every corner is complete
     set texts {}

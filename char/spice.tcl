@@ -8,6 +8,7 @@ namespace eval ::spice {
     variable running  0
     variable finished {}
     variable kit_init {}
+    variable started
 }
 
 # ----------------------------------------------------------------------
@@ -159,6 +160,7 @@ proc ::spice::run {jobs parallel} {
             cd [dict get $job dir]
             set channel [open "|ngspice -b -o run.log deck.sp 2>@1" r]
             cd $here
+            set ::spice::started($channel) [clock milliseconds]
             fconfigure $channel -blocking 0
             fileevent $channel readable [list ::spice::Drain $channel $job]
             incr running
@@ -180,6 +182,7 @@ proc ::spice::run {jobs parallel} {
                 append text "@@ $key $value\n"
             }
             files::write_text [file join [dict get $job dir] results.txt] $text
+            files::write_text [file join [dict get $job dir] cost.txt] [Cost $log [lindex $entry 2]]
             dict set results [dict get $job name] $values
         }
         set finished {}
@@ -193,15 +196,62 @@ proc ::spice::run {jobs parallel} {
 proc ::spice::Drain {channel job} {
     variable running
     variable finished
+    variable started
     read $channel
     if {![eof $channel]} {
         return
     }
     fconfigure $channel -blocking 1
     set status ""
+    set before [Child_seconds]
     if {[catch {close $channel} message]} {
         set status [string trim $message]
     }
-    lappend finished [list $job $status]
+    set after [Child_seconds]
+    set cost [dict create wall [expr {([clock milliseconds] - $started($channel)) / 1000.0}]]
+    unset started($channel)
+    if {$before ne "" && $after ne ""} {
+        dict set cost cpu [expr {$after - $before}]
+    }
+    lappend finished [list $job $status $cost]
     incr running -1
+}
+
+# ----------------------------------------------------------------------
+# Cost of a run
+# ----------------------------------------------------------------------
+# The close of a pipeline reaps its ngspice, whose processor time then
+# joins the user and system time of this process's reaped children, in
+# ticks of 10 ms. One close at a time gives each run its own share.
+# Where /proc is missing, the record holds the wall time only.
+
+proc ::spice::Child_seconds {} {
+    if {[catch {
+        set channel [open /proc/self/stat r]
+        set text [read $channel]
+        close $channel
+    }]} {
+        return ""
+    }
+    # the command name in parentheses may hold spaces
+    set fields [split [string trim [string range $text [string last ")" $text]+2 end]]]
+    set user   [lindex $fields 13]
+    set system [lindex $fields 14]
+    if {![string is integer -strict $user] || ![string is integer -strict $system]} {
+        return ""
+    }
+    return [expr {($user + $system) / 100.0}]
+}
+
+# Text of cost.txt: processor and wall seconds of the run, and the count
+# of transient analyses that ngspice finished, one data-row count each.
+proc ::spice::Cost {log cost} {
+    set transients [regexp -all -line {^No\. of Data Rows\s*:} [files::read_text $log]]
+    set text ""
+    if {[dict exists $cost cpu]} {
+        append text "cpu [format %.2f [dict get $cost cpu]]\n"
+    }
+    append text "wall [format %.2f [dict get $cost wall]]\n"
+    append text "transients $transients\n"
+    return $text
 }

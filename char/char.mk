@@ -6,7 +6,7 @@ CHAR_LIBS    := fabiser_tt_1p20V_25C fabiser_ss_1p08V_125C
 CHAR_TYPICAL := $(BUILD)/lib/fabiser_tt_1p20V_25C.lib
 CHAR_SOURCES := $(wildcard char/*.tcl)
 
-.PHONY: update-lib bench-char
+.PHONY: update-lib bench-char char-settings
 
 lib: $(CHAR_LIBS:%=$(BUILD)/lib/%.lib) $(CELLS:%=$(BUILD)/verilog/%.v)
 
@@ -46,3 +46,9 @@ bench-char: $(CELLS:%=$(BUILD)/extracted/%.spice)
 	OMP_NUM_THREADS=1 tclsh char/characterise.tcl -jobs $(JOBS) -build $(BENCH_CHAR) \
 		-netlist '$(BUILD)/extracted/{cell}.spice' $(CELLS)
 	tclsh char/cost.tcl $(BENCH_CHAR)/char
+
+# One deck of each kind of fabiser_bilbo_1 and two arcs of
+# fabiser_rcelem_1, at both corners, under the present settings and
+# under the 5 ps reference; the committed report is char/settings.txt.
+char-settings: $(BUILD)/extracted/fabiser_bilbo_1.spice $(BUILD)/extracted/fabiser_rcelem_1.spice
+	OMP_NUM_THREADS=1 tclsh char/settings.tcl -jobs $(JOBS) -build $(BUILD) -out char/settings.txt

@@ -14,15 +14,36 @@ namespace eval ::measure {
     variable slews {0.02 0.04 0.12 0.4 1.2}
     variable loads {0.001 0.004 0.01 0.04 0.15}
 
-    # stimulus timing, ns. A step of 5 ps kept the C-element's delays
-    # within 0.2% of a 0.4 ps step, at an eighth of the run time.
+    # stimulus timing, ns
     variable move_ns      3.0
     variable move_ramp_ns 0.05
     variable settle_ns    1.5
     variable settle_ns_pf 40.0
-    variable max_step_ns  0.005
     variable quiet_ns     18000.0
     variable average_ns   2000.0
+
+    # Time-step ceiling, ns. A run that times an output crossing takes a
+    # share of the fastest output edge that the library can give at its
+    # load. A run that integrates a supply or pin charge takes a share of
+    # its shortest input ramp, because the inner nodes switch as fast as
+    # the input moves. A search or pulse trial reads levels long after its
+    # edges, which are breakpoints, so it takes a few of its own bisection
+    # steps. char/settings.tcl compares the results with the reference, a
+    # fixed 5 ps and the default solver.
+    variable step_floor_ns      0.01
+    variable crossing_share     0.125
+    variable crossing_cap_ns    0.04
+    variable charge_share       0.6
+    variable charge_cap_ns      0.02
+    variable level_share        5.0
+    variable level_cap_ns       0.04
+    variable reference_step_ns  0.005
+    variable reference          0
+
+    # Lower bound of every output's 20-80% edge in the library, ns and ns
+    # per pF, which tests/char.test holds against the committed Liberty.
+    variable output_edge_ns     0.02
+    variable output_edge_ns_pf  6.0
 
     # pin capacitance point
     variable pin_slew_ns 0.04
@@ -73,16 +94,68 @@ proc ::measure::Number {value} {
 }
 
 # ----------------------------------------------------------------------
+# Simulator settings
+# ----------------------------------------------------------------------
+
+proc ::measure::Bounded {step cap} {
+    variable step_floor_ns
+    variable reference
+    variable reference_step_ns
+    if {$reference} {
+        return $reference_step_ns
+    }
+    expr {min(max($step, $step_floor_ns), $cap)}
+}
+
+# Ceiling of a run that times the output's crossings at a load in pF.
+proc ::measure::crossing_step {load} {
+    variable crossing_share
+    variable crossing_cap_ns
+    variable output_edge_ns
+    variable output_edge_ns_pf
+    Bounded [expr {$crossing_share * ($output_edge_ns + $output_edge_ns_pf * $load)}] $crossing_cap_ns
+}
+
+# Ceiling of a run that integrates a charge, from its shortest ramp.
+proc ::measure::charge_step {ramp} {
+    variable charge_share
+    variable charge_cap_ns
+    Bounded [expr {$charge_share * $ramp}] $charge_cap_ns
+}
+
+# Ceiling of a trial judged by levels, from the search's resolution.
+proc ::measure::level_step {resolution} {
+    variable level_share
+    variable level_cap_ns
+    Bounded [expr {$level_share * $resolution}] $level_cap_ns
+}
+
+proc ::measure::tran {step end} {
+    return "tran [Number $step]n [Number $end]n 0 [Number $step]n\n"
+}
+
+# The sparse solver pays in decks of several copies and slows a deck of
+# one, so only the former ask for it.
+proc ::measure::solver {copies} {
+    variable reference
+    if {$copies > 1 && !$reference} {
+        return ".options klu\n"
+    }
+    return ""
+}
+
+# ----------------------------------------------------------------------
 # Deck pieces
 # ----------------------------------------------------------------------
 
-proc ::measure::header {cell title corner netlist} {
+proc ::measure::header {cell title corner netlist {copies 1}} {
     set conditions [corner $corner]
     set text "* $cell $title at $corner\n"
     append text "* netlist sha1 [spice::file_sha1 $netlist]\n"
     append text ".lib cornerMOSlv.lib [dict get $conditions process]\n"
     append text ".include [file normalize $netlist]\n"
     append text ".temp [dict get $conditions temp]\n"
+    append text [solver $copies]
     append text "\n"
     return $text
 }
@@ -246,7 +319,6 @@ proc ::measure::scan_job {spec arc edge states corner netlist ports dir} {
     variable slews
     variable scan_at
     variable ic_ns
-    variable max_step_ns
     set vdd     [dict get [corner $corner] vdd]
     set related [dict get $arc related]
     set output  [dict get $arc output]
@@ -258,7 +330,8 @@ proc ::measure::scan_job {spec arc edge states corner netlist ports dir} {
     lassign [settle $spec $arc] settle_ns settle_ns_pf
     set end [expr {$ic_ns + $ramp + $settle_ns + $settle_ns_pf * $load}]
 
-    set text [header [dict get $spec name] "side states of $related $edge to $output" $corner $netlist]
+    set text [header [dict get $spec name] "side states of $related $edge to $output" $corner $netlist \
+        [llength $states]]
     set k 0
     foreach state $states {
         lassign [prepare k${k}_ $spec [dict get $state before] [dict get $state q] \
@@ -268,7 +341,7 @@ proc ::measure::scan_job {spec arc edge states corner netlist ports dir} {
         incr k
     }
     append text "\n.control\nset num_threads=1\n"
-    append text "tran [Number $max_step_ns]n [Number $end]n 0 [Number $max_step_ns]n\n"
+    append text [tran [crossing_step $load] $end]
     set keys {}
     set k 0
     foreach state $states {
@@ -306,12 +379,11 @@ proc ::measure::slowest_state {job results} {
 # output's, the output's slew, the supply charge and the current at the
 # end, which stands for leakage, and the output's final level. Returns
 # the text and its keys, each with the suffix.
-proc ::measure::edge_run {related edge output out vdd edge_ns end suffix} {
-    variable max_step_ns
+proc ::measure::edge_run {related edge output out vdd edge_ns end suffix ceiling} {
     set half [expr {$vdd / 2.0}]
     set low  [expr {0.2 * $vdd}]
     set high [expr {0.8 * $vdd}]
-    set text "tran [Number $max_step_ns]n [Number $end]n 0 [Number $max_step_ns]n\n"
+    set text [tran $ceiling $end]
     append text "meas tran delay trig v($related) val=$half $edge=1 td=[Number $edge_ns]n\
         targ v($output) val=$half $out=1 td=[Number $edge_ns]n\n"
     if {$out eq "rise"} {
@@ -352,7 +424,7 @@ proc ::measure::table_runs {spec related edge output out vdd edge_ns alter {sett
             append text "\n* slew $slew load $load\n"
             append text [string map [list @RAMP@ [Number $ramp]] $alter]
             append text "alter cload = [Number $load]p\n"
-            lassign [edge_run $related $edge $output $out $vdd $edge_ns $end ${i}_$j] run run_keys
+            lassign [edge_run $related $edge $output $out $vdd $edge_ns $end ${i}_$j [crossing_step $load]] run run_keys
             append text $run
             lappend keys {*}$run_keys
             incr j
@@ -436,7 +508,6 @@ proc ::measure::pin_job {spec pin edge corner netlist ports dir} {
     variable move_ns
     variable pin_slew_ns
     variable pin_load_pf
-    variable max_step_ns
     lassign [settle $spec] settle_ns settle_ns_pf
     set vdd    [dict get [corner $corner] vdd]
     set states [cellspec::pin_states $spec $pin $edge]
@@ -459,7 +530,7 @@ proc ::measure::pin_job {spec pin edge corner netlist ports dir} {
     }
     set end [expr {$edge_ns + $ramp + $settle_ns + $settle_ns_pf * $pin_load_pf}]
 
-    set text [header [dict get $spec name] "capacitance of $pin, $edge" $corner $netlist]
+    set text [header [dict get $spec name] "capacitance of $pin, $edge" $corner $netlist [llength $paths]]
     set keys {}
     set k 0
     foreach path $paths ic $ics state $states {
@@ -470,7 +541,7 @@ proc ::measure::pin_job {spec pin edge corner netlist ports dir} {
         incr k
     }
     append text "\n.control\nset num_threads=1\n"
-    append text "tran [Number $max_step_ns]n [Number $end]n 0 [Number $max_step_ns]n\n"
+    append text [tran [charge_step $ramp] $end]
     for {set k 0} {$k < [llength $paths]} {incr k} {
         append text "meas tran charge_$k integ i(vk${k}_$pin) from=[Number $edge_ns]n to=[Number $end]n\n"
         append text "echo \"@@ charge_$k \$&charge_$k\"\n"
@@ -534,7 +605,7 @@ proc ::measure::leakage_job {spec corner netlist ports dir} {
     set from [expr {$start + $quiet_ns}]
     set to   [expr {$from + $average_ns}]
 
-    set text [header [dict get $spec name] leakage $corner $netlist]
+    set text [header [dict get $spec name] leakage $corner $netlist [llength $paths]]
     set k 0
     foreach path $paths ic $ics {
         append text [instance k${k}_ $spec $ports $path $vdd {} 0 0] $ic

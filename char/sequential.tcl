@@ -145,7 +145,7 @@ proc ::sequential::clock_arc_job {spec edge out corner netlist ports dir} {
 # within the reference CLK-Q and its allowed growth, Q still holds it at
 # the end of the high phase, and so does every probed inner net.
 
-proc ::sequential::Search_control {vdd value clock output probes trial reference low high check_ns end_ns edge_ns} {
+proc ::sequential::Search_control {ceiling vdd value clock output probes trial reference low high check_ns end_ns edge_ns} {
     variable pushout
     set half [expr {$vdd / 2.0}]
     set out  [expr {$value ? "rise" : "fall"}]
@@ -156,14 +156,14 @@ proc ::sequential::Search_control {vdd value clock output probes trial reference
 
     # reference
     append text [{*}$trial $reference]
-    append text "tran [Number $measure::max_step_ns]n [Number $end_ns]n 0 [Number $measure::max_step_ns]n\n"
+    append text [measure::tran $ceiling $end_ns]
     append text "meas tran reference trig v($clock) val=$half rise=1 td=[Number $edge_ns]n\
         targ v($output) val=$half $out=1 td=[Number $edge_ns]n\n"
     append text "let clock_to_q = reference\n"
     append text "let check = [Number [expr {$check_ns * 1e-9}]] + [expr {1 + $pushout}] * clock_to_q\n"
     append text "destroy all\n"
 
-    append text [Bisection $trial [Judge $vdd $value $output $probes $end_ns check] $low $high]
+    append text [Bisection $trial [Judge $ceiling $vdd $value $output $probes $end_ns check] $low $high]
     append text "echo \"@@ clock_to_q \$&clock_to_q\"\n"
     append text [Deck_end]
     return $text
@@ -172,13 +172,13 @@ proc ::sequential::Search_control {vdd value clock output probes trial reference
 # Text of one trial's verdict, which sets pass: Q on the captured value's
 # side at the end, and at the vector `early` too where one is named, and
 # every probe on its own side at the end, or at `at` where one is given.
-proc ::sequential::Judge {vdd value output probes end_ns {early ""} {at ""}} {
+proc ::sequential::Judge {ceiling vdd value output probes end_ns {early ""} {at ""}} {
     set half [expr {$vdd / 2.0}]
     set side [expr {$value ? "gt" : "lt"}]
     if {$at eq ""} {
         set at $end_ns
     }
-    set text "tran [Number $measure::max_step_ns]n [Number $end_ns]n 0 [Number $measure::max_step_ns]n\n"
+    set text [measure::tran $ceiling $end_ns]
     set terms {}
     if {$early ne ""} {
         append text "meas tran early find v($output) at=\$&$early\n"
@@ -217,6 +217,12 @@ proc ::sequential::Bisection {trial judge low high} {
         append text "echo \"@@ $key \$&$key\"\n"
     }
     return $text
+}
+
+# Width of one bisection step between low and high, ns.
+proc ::sequential::Resolution {low high} {
+    variable steps
+    expr {($high - $low) / (2 ** $steps)}
 }
 
 # Comparison that a probe passes with, for a captured value.
@@ -279,7 +285,7 @@ proc ::sequential::constraint_job {spec constraint kind data_edge data_slew cloc
     append text [sources $spec $ports $vdd $history [list $clock $clock_pulse $pin $data_pulse]]
     append text "cload $output 0 [Number $load_pf]p\n"
     set trial [list ::sequential::Trial $pin $step $base $sign $data_ramp]
-    append text [Search_control $vdd $value $clock $output [dict get $spec probes] $trial \
+    append text [Search_control [measure::level_step [Resolution $low $high]] $vdd $value $clock $output [dict get $spec probes] $trial \
         $reference $low $high $clock_50 $end_ns [expr {$clock_50 - $clock_ramp}]]
     return [dict create name [file tail $dir] dir $dir deck $text kind constraint \
         keys {clock_to_q bound_passes failures high low} constraint $constraint type $kind \
@@ -313,7 +319,8 @@ proc ::sequential::pulse_job {spec clock level corner netlist ports dir} {
     append text "cload $output 0 [Number $load_pf]p\n"
     append text "\n.control\nset num_threads=1\nlet pass = 0\nlet bound_passes = 0\n"
     set trial [list ::sequential::Pulse_trial $clock $step $edge_ns $ramp]
-    append text [Bisection $trial [Judge $vdd 1 $output [dict get $spec probes] $end_ns] $low $high]
+    append text [Bisection $trial [Judge [measure::level_step [Resolution $low $high]] $vdd 1 $output [dict get $spec probes] $end_ns] \
+        $low $high]
     append text [Deck_end]
     return [dict create name [file tail $dir] dir $dir deck $text kind pulse \
         keys {bound_passes failures high low} clock $clock level $level range [list $low $high]]
@@ -434,7 +441,7 @@ proc ::sequential::Power_runs {pin step edges settle flat {edge_ns ""}} {
         set end [expr {$begin([lindex $edges end]) + $ramp + $settle}]
         append text "\n* slew $slew\n"
         append text "alter @v$pin\[pulse\] = \[ [pulse $step $edge_ns $ramp $flat] \]\n"
-        append text "tran [Number $measure::max_step_ns]n [Number $end]n 0 [Number $measure::max_step_ns]n\n"
+        append text [measure::tran [measure::charge_step $ramp] $end]
         foreach edge $edges {
             set from $begin($edge)
             set to [expr {$from + $ramp + $settle}]
@@ -595,7 +602,8 @@ proc ::sequential::state_constraint_job {spec constraint kind data_edge data_sle
     append text "\n.control\nset num_threads=1\n"
     append text "let clock_to_q = 0\nlet check = 0\nlet pass = 0\nlet bound_passes = 0\n"
     append text [Trial $pin $step $base_first $sign $data_ramp $reference]
-    append text "tran [Number $measure::max_step_ns]n [Number $end_first]n 0 [Number $measure::max_step_ns]n\n"
+    set ceiling [measure::level_step [Resolution $low $high]]
+    append text [measure::tran $ceiling $end_first]
     append text "meas tran reference trig v($clock) val=$half rise=1 td=[Number [expr {$clock_first - $clock_ramp}]]n\
         targ v($output) val=$half $out=1 td=[Number [expr {$clock_first - $clock_ramp}]]n\n"
     append text "let clock_to_q = reference\n"
@@ -604,7 +612,8 @@ proc ::sequential::state_constraint_job {spec constraint kind data_edge data_sle
     append text "alter @v$clock\[pulse\] = \[ [pulse $vdd [expr {$clock_50 - $clock_ramp / 2}] $clock_ramp] \]\n"
 
     set trial [list ::sequential::Trial $pin $step $base $sign $data_ramp]
-    append text [Bisection $trial [Judge $vdd $value $output $probes $end_ns check [expr {$end_ns - 0.001}]] $low $high]
+    append text [Bisection $trial [Judge $ceiling $vdd $value $output $probes $end_ns check [expr {$end_ns - 0.001}]] \
+        $low $high]
     append text "echo \"@@ clock_to_q \$&clock_to_q\"\n"
     append text [Deck_end]
     return [dict create name [file tail $dir] dir $dir deck $text kind constraint \
@@ -637,7 +646,8 @@ proc ::sequential::state_pulse_job {spec pulse level corner netlist ports dir} {
     append text "\n.control\nset num_threads=1\nlet pass = 0\nlet bound_passes = 0\n"
     set trial [list ::sequential::Pulse_trial $clock $step $start $ramp]
     set probes [Node_probes $spec $value [dict get $state pass]]
-    append text [Bisection $trial [Judge $vdd $value $output $probes $end_ns "" [expr {$end_ns - 0.001}]] $low $high]
+    append text [Bisection $trial [Judge [measure::level_step [Resolution $low $high]] $vdd $value $output $probes $end_ns "" \
+        [expr {$end_ns - 0.001}]] $low $high]
     append text [Deck_end]
     return [dict create name [file tail $dir] dir $dir deck $text kind pulse \
         keys {bound_passes failures high low} clock $clock level $level range [list $low $high]]

@@ -16,6 +16,13 @@ below. Built files go to `build/`, which git ignores.
 | `make` | builds every cell and view: schematics, layout, extracted netlists, LEF, Liberty, Verilog and the routed block. Once the sizing loop exists, it also runs the loop on `fabiser_biser_1` with its default budget. |
 | `make check` | builds what CI builds, draws and checks the design points of `tests/cases/`, runs the unit tests and `signoff run signoff/fabiser.toml`, and prints `signoff/pending`. `.ci/run` calls it. |
 
+Two more targets serve the characteriser. `make bench-char` characterises
+every cell afresh and prints the ngspice runs, transients and core-seconds
+of each cell and corner, and the wall time for the given `JOBS`.
+`make char-settings` runs one deck of each kind under the present simulator
+settings and under a fixed 5 ps time step, and writes the comparison to
+`char/settings.txt`.
+
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed stands in `signoff/pending`, and the
 library is not signed off then. The unit tests close with a line of the

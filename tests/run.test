@@ -21,8 +21,9 @@ set failing_tcl {
 set passing_python "def test_one():\n    assert True\n"
 set failing_python "def test_one():\n    assert True\n\ndef test_two():\n    assert False\n"
 
-# A tree of files {name text ...} under tests/, run with the runner.
-proc run_tree {files} {
+# A tree of files {name text ...} under tests/, run with the runner and
+# its options.
+proc run_tree {files {options {}}} {
     global runner
     set root [file join [temporaryDirectory] tree]
     file delete -force $root
@@ -33,7 +34,7 @@ proc run_tree {files} {
         puts -nonewline $channel $text
         close $channel
     }
-    set status [catch {exec [info nameofexecutable] [file join $root tests run.tcl] 2>@1} output]
+    set status [catch {exec [info nameofexecutable] [file join $root tests run.tcl] {*}$options 2>@1} output]
     file delete -force $root
     regsub {\n?child process exited abnormally$} $output {} output
     set last [lindex [split [string trimright $output \n] \n] end]
@@ -132,5 +133,88 @@ test run-2.10 {a skipped Python test counts as failed} -body {
     lrange [run_tree [list misses "" a.test $passing_tcl test_a.py \
         "import pytest\n\n@pytest.mark.skip(reason='absent')\ndef test_one():\n    pass\n\ndef test_two():\n    pass\n"]] 0 1
 } -result {1 {2 passed, 1 failed}}
+
+# ----------------------------------------------------------------------
+# Parallel runs
+# ----------------------------------------------------------------------
+# Files meet through markers beside them in the tree. A wait gives up
+# after 200 looks, 50 ms apart, and then returns 0.
+
+set marker_tcl {
+    package require tcltest
+    set here [file dirname [file normalize [info script]]]
+    proc mark {name} {
+        close [open [file join $::here $name] w]
+    }
+    proc wait_for {name} {
+        for {set count 0} {$count < 200} {incr count} {
+            if {[file exists [file join $::here $name]]} {
+                return 1
+            }
+            after 50
+        }
+        return 0
+    }
+}
+
+test run-3.1 {a file that crashes while another runs leaves the other's results} -body {
+    lassign [run_tree [list misses "" \
+        a.test "$marker_tcl\ntcltest::test demo-a {crashes} -body {if {\[wait_for b.started\]} {mark a.ended}; exit 1} -result 1\n" \
+        b.test "$marker_tcl\nmark b.started\ntcltest::test demo-b {passes} -body {wait_for a.ended} -result 1\ntcltest::cleanupTests\n" \
+        c.test $passing_tcl test_a.py $passing_python] {-jobs 2}] status last output
+    list $status $last [has $output {^CRASHED: a.test exited with an error$}] \
+        [has $output {^FAILED: demo-a$}] [has $output {^b.test:\s+Total\s+1\s+Passed\s+1\s}]
+} -result {1 {3 passed, 2 failed} 1 1 1}
+
+test run-3.2 {a file that ends first prints after the files ahead of it in name order} -body {
+    lassign [run_tree [list misses "" \
+        a.test "$marker_tcl\ntcltest::test demo-a {waits} -body {wait_for b.ended} -result 1\ntcltest::cleanupTests\n" \
+        b.test "$marker_tcl\ntcltest::test demo-b {passes} -body {} -result {}\ntcltest::cleanupTests\nmark b.ended\n" \
+        test_a.py $passing_python] {-jobs 2}] status last output
+    set lines [split $output \n]
+    list $status $last [expr {[lsearch -regexp $lines {^a\.test:\s+Total}] < [lsearch -regexp $lines {^b\.test:\s+Total}]}]
+} -result {0 {3 passed, 0 failed} 1}
+
+test run-3.3 {files start longest first by the committed order and print in name order} -setup {
+    set log [file join [temporaryDirectory] started.log]
+    file delete $log
+    set logging_tcl [string map [list @LOG@ [list $log]] {
+        package require tcltest
+        set channel [open @LOG@ a]
+        puts $channel [file tail [info script]]
+        close $channel
+        tcltest::test demo-1 {passes} -body {} -result {}
+        tcltest::cleanupTests
+    }]
+} -body {
+    lassign [run_tree [list misses "" a.test $logging_tcl char.test $logging_tcl \
+        truth_celem.test $logging_tcl test_a.py $passing_python] {-jobs 1}] status last output
+    set channel [open $log r]
+    set started [read -nonewline $channel]
+    close $channel
+    set printed {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\S+\.test):\s+Total} $line -> name]} {
+            lappend printed $name
+        }
+    }
+    list $status $last [split $started \n] $printed
+} -cleanup {
+    file delete $log
+} -result {0 {4 passed, 0 failed} {truth_celem.test char.test a.test} {a.test char.test truth_celem.test}}
+
+test run-3.4 {-jobs given a non-count fails before any test runs} -body {
+    set result {}
+    foreach options {{-jobs two} {-jobs 0} {-jobs -1} {-jobs 1.5} {-jobs}} {
+        lassign [run_tree [list misses "" a.test $passing_tcl test_a.py $passing_python] $options] status last output
+        lappend result $status [has $output {^run.tcl: -jobs needs a count}] [has $output {passed, }]
+    }
+    set result
+} -result {1 1 0 1 1 0 1 1 0 1 1 0 1 1 0}
+
+test run-3.5 {an unknown option fails} -body {
+    lassign [run_tree [list misses "" a.test $passing_tcl test_a.py $passing_python] {-job 2}] status last output
+    list $status [has $output {^run.tcl: unknown option '-job'$}]
+} -result {1 1}
 
 cleanupTests

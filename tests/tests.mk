@@ -10,4 +10,4 @@ points:
 	tclsh tests/points.tcl -jobs $(JOBS) -build $(BUILD) $(POINT_CELLS)
 
 tests:
-	PYTHON_EXE=$(PYTHON) tclsh tests/run.tcl
+	PYTHON_EXE=$(PYTHON) tclsh tests/run.tcl -jobs $(JOBS)

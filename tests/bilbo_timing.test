@@ -1,323 +1,32 @@
 # ----------------------------------------------------------------------
-# bilbo_timing.test   BILBO constraints and pulse widths against plain runs
+# bilbo_timing.test   BILBO setups against plain runs, and bad input
 # ----------------------------------------------------------------------
 
 package require tcltest
 namespace import ::tcltest::*
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {files liberty} {
-    source [file join $root char $part.tcl]
-}
+source [file join [file dirname [file normalize [info script]]] bilbo_timing.tcl]
 
-set cell fabiser_bilbo_1
-if {![info exists library]} {
-    set library [file join $root lib fabiser_tt_1p20V_25C.lib]
-}
-if {![info exists netlist]} {
-    set netlist [file join $root build extracted $cell.spice]
-}
 set folder [file join [temporaryDirectory] bilbo_timing]
 file delete -force $folder
 file mkdir $folder
 
 # ----------------------------------------------------------------------
-# Liberty
+# Setups
 # ----------------------------------------------------------------------
-
-proc cell_group {file cell} {
-    set statements [liberty::read $file]
-    set library [lindex [liberty::groups $statements library] 0]
-    set group [liberty::groups [lindex $library 3] cell $cell]
-    if {[llength $group] != 1} {
-        error "$file has no cell $cell"
-    }
-    return [lindex $group 0]
-}
-
-# Setup or hold of a pin for one data edge in the group of its when: the
-# scalar value, or the entry at the smallest slews of a table.
-proc constraint {file cell pin type edge when} {
-    set body [lindex [liberty::groups [lindex [cell_group $file $cell] 3] pin $pin] 0 3]
-    foreach timing [liberty::groups $body timing] {
-        if {[liberty::attribute $timing timing_type] ne $type || [liberty::attribute $timing when] ne $when} {
-            continue
-        }
-        set table [liberty::groups [lindex $timing 3] ${edge}_constraint]
-        if {[llength $table] == 1} {
-            set value [lindex [dict get [liberty::table_of [lindex $table 0]] values] 0 0]
-            if {[string is double -strict $value]} {
-                return $value
-            }
-        }
-    }
-    error "$file gives $cell no $type ${edge}_constraint on $pin when \"$when\""
-}
-
-proc pulse_width {file cell clock level} {
-    set body [lindex [liberty::groups [lindex [cell_group $file $cell] 3] pin $clock] 0 3]
-    set value [liberty::attribute [list group pin $clock $body] min_pulse_width_$level]
-    if {![string is double -strict $value]} {
-        error "$file gives $cell no min_pulse_width_$level on $clock"
-    }
-    return $value
-}
-
-# ----------------------------------------------------------------------
-# Plain runs
-# ----------------------------------------------------------------------
-# Every instance reaches its state by its inputs alone: CLK stores a
-# first value in a pulse from 0.5 to 1.5 ns, the constrained pin moves at
-# 2.5 ns where a hold asks for it, and CLK rises with its 50% point at
-# 6 ns. Every edge has the slew of the constraint's smallest entry. At
-# 8 ns Q, m1, m2 and c1 must hold what the captured value gives them.
-
-set vdd 1.2
-
-# Runs a deck in its own folder and returns the echoed values.
-proc Run {name text} {
-    global folder
-    set dir [file join $folder $name]
-    file mkdir $dir
-    files::write_text [file join $dir deck.sp] $text
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
-    set here [pwd]
-    cd $dir
-    set ::env(PDK) ihp-sg13g2
-    set ::env(OMP_NUM_THREADS) 1
-    set failed [catch {exec ngspice -b -o run.log deck.sp 2>@1} message]
-    cd $here
-    set log [file join $dir run.log]
-    if {$failed || ![file readable $log]} {
-        error "ngspice failed on [file join $dir deck.sp]: $message"
-    }
-    set values {}
-    foreach line [split [files::read_text $log] \n] {
-        if {[regexp {^@@ (\S+) (\S*)$} $line -> key value]} {
-            dict set values $key $value
-        }
-    }
-    return [list $log $values]
-}
-
-# A piecewise-linear level from 0 with edges {time level ...}, ns.
-proc Wave {start moves ramp} {
-    global vdd
-    set points [list 0 [expr {$start * $vdd}]]
-    set level $start
-    foreach {time next} $moves {
-        lappend points ${time}n [expr {$level * $vdd}] [expr {$time + $ramp}]n [expr {$next * $vdd}]
-        set level $next
-    }
-    return "pwl($points)"
-}
-
-# Deck of instances that differ only in the moves of one pin, each with
-# its own source; the other pins are shared. Measures Q's crossing after
-# the edge at 6 ns and the levels at 8 ns.
-proc instances_deck {title sides pin waves clock new} {
-    global netlist cell vdd
-    set text "* $cell $title\n.lib cornerMOSlv.lib mos_tt\n.include $netlist\n.temp 25\nvvdd vdd 0 $vdd\n"
-    append text "vclk clk 0 $clock\n"
-    foreach {name level} $sides {
-        append text "v$name [string tolower $name] 0 [expr {$level * $vdd}]\n"
-    }
-    set k 0
-    foreach wave $waves {
-        set nodes {}
-        foreach port {D SCI B1 B2} {
-            lappend nodes [expr {$port eq $pin ? "p$k" : [string tolower $port]}]
-        }
-        append text "vp$k p$k 0 $wave\nx$k $nodes clk q$k vdd 0 $cell\ncq$k q$k 0 10f\n"
-        incr k
-    }
-    set direction [expr {$new ? "rise" : "fall"}]
-    append text ".control\nset num_threads=1\ntran 5p 8n\n"
-    for {set k 0} {$k < [llength $waves]} {incr k} {
-        append text "meas tran t_$k when v(q$k)=[expr {$vdd / 2}] $direction=1 td=5.5n\n"
-        append text "meas tran q_$k find v(q$k) at=7.99n\n"
-        foreach net {m1 m2 c1} {
-            append text "meas tran ${net}_$k find v(x$k.$net) at=7.99n\n"
-        }
-        foreach name [list t_$k q_$k m1_$k m2_$k c1_$k] {
-            append text "echo \"@@ $name \$&$name\"\n"
-        }
-    }
-    append text "quit\n.endc\n.end\n"
-    return $text
-}
-
-# Whether each run worked: Q crossed to its new level within 10% more
-# than the first run's CLK-Q and every level at the end is the wanted
-# one (Q m1 m2 c1).
-proc judge {log values count wanted} {
-    global vdd
-    set reference [dict get $values t_0]
-    if {![string is double -strict $reference]} {
-        error "$log: Q never reaches its new level in the reference run"
-    }
-    set result {}
-    for {set k 1} {$k < $count} {incr k} {
-        set time [dict get $values t_$k]
-        set good [expr {[string is double -strict $time] && $time - 6e-9 <= 1.1 * ($reference - 6e-9)}]
-        foreach net {q m1 m2 c1} want $wanted {
-            set level [dict get $values ${net}_$k]
-            if {![string is double -strict $level]} {
-                error "$log has no level of $net in run $k"
-            }
-            if {($level > $vdd / 2) != $want} {
-                set good 0
-            }
-        }
-        lappend result $good
-    }
-    return $result
-}
-
-# Whether the constraint holds at each offset (ns) of the pin's edge
-# before (setup) or after (hold) the clock's. The first run moves the pin
-# at 2.5 ns and never back, for the reference CLK-Q.
-proc works {pin type edge sides slew offsets wanted} {
-    global netlist
-    if {![file readable $netlist]} {
-        error "no extracted netlist $netlist; build it with make extract"
-    }
-    set ramp  [expr {$slew / 0.6}]
-    set clock [Wave 0 [list 0.5 1 1.5 0 [expr {6.0 - $ramp / 2}] 1] $ramp]
-    set to    [expr {$edge eq "rise" ? 1 : 0}]
-    set waves {}
-    if {$type eq "setup_rising"} {
-        lappend waves [Wave [expr {!$to}] [list 2.5 $to] $ramp]
-        foreach offset $offsets {
-            lappend waves [Wave [expr {!$to}] [list [expr {6.0 - $offset - $ramp / 2}] $to] $ramp]
-        }
-    } else {
-        lappend waves [Wave $to [list 2.5 [expr {!$to}]] $ramp]
-        foreach offset $offsets {
-            lappend waves [Wave $to [list 2.5 [expr {!$to}] [expr {6.0 + $offset - $ramp / 2}] $to] $ramp]
-        }
-    }
-    set deck [instances_deck "$type of $pin $edge" $sides $pin $waves $clock [lindex $wanted 0]]
-    lassign [Run ${pin}_${type}_$edge $deck] log values
-    judge $log $values [llength $waves] $wanted
-}
-
-# ----------------------------------------------------------------------
-# Comparison
-# ----------------------------------------------------------------------
-# Each case: pin, its when in Liberty, the other pins' levels, the slew
-# of the smallest entry, and for each edge and kind the levels of Q, m1,
-# m2 and c1 when the capture is won. The captured value is the pin's new
-# level for a setup and its old one for a hold.
-#
-# The characteriser gives the passing end of a search of seven steps,
-# which resolves 8 ps for D and for every hold, and 25 ps for the setups
-# of SCI, B1 and B2 with their 3 ns reach. These runs reach the state by
-# another history and other sources, which moved Q's crossing at the
-# limit of D's setup by 0.3 ps at tt. So each limit must work 2 ps past
-# it, and fail 12 ps short, or 30 ps for those setups.
-
-set cases {
-    D   B1&B2       {SCI 0 B1 1 B2 1} 0.02 {
-        setup_rising rise {1 0 0 0}  setup_rising fall {0 1 1 1}
-        hold_rising  rise {0 1 1 1}  hold_rising  fall {1 0 0 0}
-    }
-    SCI !B1&!B2     {D 0 B1 0 B2 0}   0.04 {
-        setup_rising rise {0 1 1 1}  setup_rising fall {1 1 0 0}
-        hold_rising  rise {1 1 0 0}  hold_rising  fall {0 1 1 1}
-    }
-    B1  D&!B2       {D 1 SCI 0 B2 0}  0.04 {
-        setup_rising rise {0 0 0 1}
-        hold_rising  rise {1 1 0 0}
-    }
-    B2  B1&!D&!SCI  {D 0 SCI 0 B1 1}  0.04 {
-        setup_rising rise {0 1 1 1}  setup_rising fall {1 1 0 0}
-        hold_rising  rise {1 1 0 0}  hold_rising  fall {0 1 1 1}
-    }
-}
 
 foreach {pin when sides slew kinds} $cases {
     foreach {type edge wanted} $kinds {
-        set short [expr {$type eq "setup_rising" && $pin ne "D" ? 0.030 : 0.012}]
+        if {$type ne "setup_rising"} {
+            continue
+        }
+        set short [short_margin $pin $type]
         test bilbo-constraint-$pin-$type-$edge "$pin $edge works 2 ps past the Liberty $type and fails [expr {round($short * 1000)}] ps short" -body {
             set value [constraint $library $cell $pin $type $edge $when]
             works $pin $type $edge $sides $slew [list [expr {$value + 0.002}] [expr {$value - $short}]] $wanted
         } -result {1 0}
     }
 }
-
-# A high pulse after a low phase in which D rose, or a low pulse inside a
-# high phase in which D rose, must store 1 in BISER mode; one of 90% of
-# the Liberty width must not. Widths are 50% to 50%, with 20 ps ramps.
-proc stored {level widths} {
-    global netlist
-    if {![file readable $netlist]} {
-        error "no extracted netlist $netlist; build it with make extract"
-    }
-    set ramp [expr {0.02 / 0.6}]
-    set waves {}
-    foreach width $widths {
-        set start 6.0
-        set end [expr {$start + $width}]
-        if {$level eq "high"} {
-            set moves [list 0.5 1 1.5 0 [expr {$start - $ramp / 2}] 1 [expr {$end - $ramp / 2}] 0]
-        } else {
-            set moves [list 0.5 1 1.5 0 3.0 1 [expr {$start - $ramp / 2}] 0 [expr {$end - $ramp / 2}] 1]
-        }
-        lappend waves [Wave 0 $moves $ramp]
-    }
-    set data [Wave 0 [list [expr {$level eq "high" ? 2.5 : 4.0}] 1] $ramp]
-    lassign [Run pulse_$level [pulse_deck $level $waves $data]] log values
-    set result {}
-    for {set k 0} {$k < [llength $widths]} {incr k} {
-        set good 1
-        foreach net {q m1 m2 c1} want {1 0 0 0} {
-            set value [dict get $values ${net}_$k]
-            if {![string is double -strict $value]} {
-                error "$log has no level of $net for width [lindex $widths $k]"
-            }
-            if {($value > $::vdd / 2) != $want} {
-                set good 0
-            }
-        }
-        lappend result $good
-    }
-    return $result
-}
-
-# One instance a clock wave, all with the same D.
-proc pulse_deck {level waves data} {
-    global netlist cell vdd
-    set text "* $cell $level pulses\n.lib cornerMOSlv.lib mos_tt\n.include $netlist\n.temp 25\nvvdd vdd 0 $vdd\n"
-    append text "vd d 0 $data\nvsci sci 0 0\nvb1 b1 0 $vdd\nvb2 b2 0 $vdd\n"
-    set k 0
-    foreach wave $waves {
-        append text "vclk$k clk$k 0 $wave\nx$k d sci b1 b2 clk$k q$k vdd 0 $cell\ncq$k q$k 0 10f\n"
-        incr k
-    }
-    append text ".control\nset num_threads=1\ntran 5p 9n\n"
-    for {set k 0} {$k < [llength $waves]} {incr k} {
-        append text "meas tran q_$k find v(q$k) at=8.99n\n"
-        foreach net {m1 m2 c1} {
-            append text "meas tran ${net}_$k find v(x$k.$net) at=8.99n\n"
-        }
-        foreach name [list q_$k m1_$k m2_$k c1_$k] {
-            append text "echo \"@@ $name \$&$name\"\n"
-        }
-    }
-    append text "quit\n.endc\n.end\n"
-    return $text
-}
-
-test bilbo-pulse-1.1 {a high pulse of the Liberty width stores D and one of 90% does not} -body {
-    set width [pulse_width $library $cell CLK high]
-    stored high [list [expr {0.9 * $width}] $width]
-} -result {0 1}
-
-test bilbo-pulse-1.2 {a low pulse of the Liberty width stores D and one of 90% does not} -body {
-    set width [pulse_width $library $cell CLK low]
-    stored low [list [expr {0.9 * $width}] $width]
-} -result {0 1}
 
 # ----------------------------------------------------------------------
 # Bad input

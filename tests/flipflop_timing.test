@@ -14,6 +14,7 @@ set cell    fabiser_biser_1
 set library [file join $root lib fabiser_tt_1p20V_25C.lib]
 set netlist [file join $root build extracted $cell.spice]
 set folder  [file join [temporaryDirectory] pulse_width]
+set ceiling 9p
 file delete -force $folder
 file mkdir $folder
 
@@ -47,8 +48,14 @@ proc pulse_widths {file cell clock} {
 # D rises, and then a single pulse of the width, 50% to 50% with the
 # 20 ps ramps of the characteriser's pulse searches, must store 1: a high pulse after a low phase, or a low pulse
 # inside a high phase. The last level of Q says whether it did.
+#
+# The decks print every 5 ps but let the step grow to 9 ps, which takes
+# 43% fewer steps. Against a 5 ps ceiling, no crossing of Q in these
+# decks moved by more than 0.5 ps and no verdict changed; a 10 ps ceiling
+# moved one by 0.51 ps.
 
 proc pulse_deck {netlist cell level widths} {
+    global ceiling
     set vdd  1.2
     set ramp [expr {0.02 / 0.6}]
     set text "* $cell $level pulses\n.lib cornerMOSlv.lib mos_tt\n.include $netlist\n.temp 25\n"
@@ -67,7 +74,7 @@ proc pulse_deck {netlist cell level widths} {
         append text "x$k d clk$k q$k vdd 0 $cell\ncq$k q$k 0 10f\n"
         incr k
     }
-    append text ".control\nset num_threads=1\ntran 5p 10n\n"
+    append text ".control\nset num_threads=1\ntran 5p 10n 0 $ceiling\n"
     for {set k 0} {$k < [llength $widths]} {incr k} {
         append text "meas tran q_$k find v(q$k) at=9.9n\necho \"@@ q_$k \$&q_$k\"\n"
     }
@@ -136,6 +143,7 @@ proc constraint {file cell pin type edge} {
 # D takes the new value at 4 ns and leaves it again its offset after.
 # Every edge has a 20 ps slew, as at the first point of the tables.
 proc offset_deck {netlist cell type edge offsets} {
+    global ceiling
     set vdd   1.2
     set ramp  [expr {0.02 / 0.6}]
     set clock 9.0
@@ -174,7 +182,7 @@ cq$k q$k 0 10f
     set direction [expr {$new ? "rise" : "fall"}]
     append text ".control
 set num_threads=1
-tran 5p 11n
+tran 5p 11n 0 $ceiling
 "
     for {set k 0} {$k <= [llength $offsets]} {incr k} {
         append text "meas tran t_$k when v(q$k)=0.6 $direction=1 td=8.5n

@@ -144,41 +144,327 @@ test points-outcome-3.3 {an unknown outcome fails} -body {
 } -returnCodes error -match glob -result {points: *result.txt has outcome passed}
 
 # ----------------------------------------------------------------------
-# signoff's report
+# Renamed views
 # ----------------------------------------------------------------------
 
-test points-report-1.1 {every check passing gives no failure} -body {
-    points::report_failures [write_file report.json {
-        {"checks": {"drc": {"status": "pass", "items": []}, "lvs": {"status": "pass", "items": []}}}
-    }] {drc lvs}
+set schematic {* ------------------------------------------------------------------
+* c.spice   Schematic of c
+* ------------------------------------------------------------------
+
+.subckt c IN OUT VDD VSS
+XP1 OUT IN VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
+XN1 OUT IN VSS VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+.ends c
+}
+
+set abstract {# c.lef   Abstract of c
+VERSION 5.7 ;
+MACRO c
+  CLASS CORE ;
+  FOREIGN c ;
+  SIZE 0.960 BY 3.360 ;
+  SITE fabiser_site ;
+  PIN c
+    DIRECTION INPUT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.1 0.1 0.2 0.2 ;
+    END
+  END c
+END c
+END LIBRARY
+}
+
+# Lines of two texts that differ, as pairs.
+proc changed_lines {before after} {
+    set changed {}
+    foreach old [split $before \n] new [split $after \n] {
+        if {$old ne $new} {
+            lappend changed [list $old $new]
+        }
+    }
+    return $changed
+}
+
+test points-rename-1.1 {the schematic's subcircuit is renamed and nothing else} -body {
+    changed_lines $schematic [points::rename_schematic $schematic c c__low c.spice]
+} -result {{{.subckt c IN OUT VDD VSS} {.subckt c__low IN OUT VDD VSS}} {{.ends c} {.ends c__low}}}
+
+test points-rename-1.2 {an .ends without a name is kept} -body {
+    set text [string map {".ends c" ".ends"} $schematic]
+    changed_lines $text [points::rename_schematic $text c c__low c.spice]
+} -result {{{.subckt c IN OUT VDD VSS} {.subckt c__low IN OUT VDD VSS}}}
+
+test points-rename-1.3 {a schematic with a second subcircuit is refused with its name} -body {
+    points::rename_schematic "$schematic.subckt d A\n.ends d\n" c c__low build/p/c.spice
+} -returnCodes error -result {points: build/p/c.spice: .subckt names d, not c}
+
+test points-rename-1.4 {a schematic of another cell is refused} -body {
+    points::rename_schematic [string map {".subckt c" ".subckt d"} $schematic] c c__low c.spice
+} -returnCodes error -result {points: c.spice: .subckt names d, not c}
+
+test points-rename-1.5 {a schematic without a subcircuit is refused} -body {
+    points::rename_schematic "* nothing\n" c c__low c.spice
+} -returnCodes error -result {points: c.spice holds 0 subcircuits, not c alone}
+
+test points-rename-2.1 {the LEF's MACRO, FOREIGN and END are renamed and nothing else} -body {
+    changed_lines $abstract [points::rename_lef $abstract c c__low c.lef]
+} -result {{{MACRO c} {MACRO c__low}} {{  FOREIGN c ;} {  FOREIGN c__low ;}} {{END c} {END c__low}}}
+
+test points-rename-2.2 {a LEF with a second macro is refused with its name} -body {
+    points::rename_lef "$abstract\nMACRO d\nEND d\n" c c__low build/p/c.lef
+} -returnCodes error -result {points: build/p/c.lef: MACRO names d, not c}
+
+test points-rename-2.3 {a LEF cut off before the macro's END is refused} -body {
+    points::rename_lef [string map {"END c\nEND LIBRARY" ""} $abstract] c c__low c.lef
+} -returnCodes error -result {points: c.lef ends macro c 0 times}
+
+test points-rename-2.4 {a LEF whose FOREIGN names another layout is refused} -body {
+    points::rename_lef [string map {"FOREIGN c" "FOREIGN d"} $abstract] c c__low c.lef
+} -returnCodes error -result {points: c.lef: FOREIGN names d, not c}
+
+test points-rename-2.5 {a LEF without a macro is refused} -body {
+    points::rename_lef "VERSION 5.7 ;\nEND LIBRARY\n" c c__low c.lef
+} -returnCodes error -result {points: c.lef holds 0 macros, not c alone}
+
+test points-rename-2.6 {a LEF whose macro ends under another name is refused} -body {
+    points::rename_lef [string map {"END c\nEND LIBRARY" "END d\nEND LIBRARY"} $abstract] c c__low c.lef
+} -returnCodes error -result {points: c.lef: END names d, not c}
+
+# ----------------------------------------------------------------------
+# Batches
+# ----------------------------------------------------------------------
+
+test points-batch-1.1 {every pair of cell edges is a junction} -body {
+    lmap count {1 2 15 16} {points::junctions_needed $count}
+} -result {3 10 465 528}
+
+test points-batch-1.2 {signoff's 500 junctions hold 15 cells} -body {
+    points::batch_limit 500
+} -result 15
+
+test points-batch-1.3 {one junction short of 15 cells holds 14} -body {
+    list [points::batch_limit 465] [points::batch_limit 464]
+} -result {15 14}
+
+test points-batch-1.4 {a limit that holds no cell is refused} -body {
+    points::batch_limit 2
+} -returnCodes error -result {points: a limit of 2 junctions holds no cell}
+
+test points-batch-2.1 {points up to the limit stay in one batch} -body {
+    llength [points::split_batches [lrepeat 15 p] 15]
+} -result 1
+
+test points-batch-2.2 {one point past the limit splits the batch in two even halves} -body {
+    lmap batch [points::split_batches [lrepeat 16 p] 15] {llength $batch}
+} -result {8 8}
+
+test points-batch-2.3 {uneven batches differ by one at most} -body {
+    points::split_batches {a b c d e f g} 3
+} -result {{a b c} {d e} {f g}}
+
+test points-batch-2.4 {no drawn point gives no batch} -body {
+    points::split_batches {} 15
 } -result {}
 
-test points-report-1.2 {a failing check names its first failing item} -body {
-    points::report_failures [write_file report.json {
-        {"checks": {"drc": {"status": "fail", "items": [
-            {"name": "c", "status": "pass", "text": "no violation"},
-            {"name": "c/M1.b", "status": "fail", "text": "2 errors"}]},
-         "lvs": {"status": "pass", "items": []}}}
-    }] {drc lvs}
-} -result {{drc fail: c/M1.b 2 errors}}
+# ----------------------------------------------------------------------
+# signoff's report of a batch
+# ----------------------------------------------------------------------
 
-test points-report-1.3 {a check that did not run is a failure} -body {
-    points::report_failures [write_file report.json {
-        {"checks": {"drc": {"status": "pass", "items": []}}}
-    }] {drc lvs}
-} -result {{lvs did not run}}
+proc json_item {name status text} {
+    return "\{\"name\": \"$name\", \"status\": \"$status\", \"text\": \"$text\"\}"
+}
 
-test points-report-1.4 {a report without checks fails} -body {
-    points::report_failures [write_file report.json {{"verdict": "ERROR"}}] {drc}
-} -returnCodes error -match glob -result {points: *report.json has no checks}
+proc json_check {status items {notes {}}} {
+    set notes [join [lmap note $notes {string cat \" $note \"}] ", "]
+    return "\{\"status\": \"$status\", \"items\": \[[join $items {, }]\], \"notes\": \[$notes\]\}"
+}
 
-test points-report-1.5 {a garbled report fails} -body {
-    points::report_failures [write_file report.json "\{\"checks\": \{"] {drc}
+# A report of the four checks, each passing on every cell, with any check
+# given in changes written over it.
+proc batch_report {names changes} {
+    set count [llength $names]
+    set junctions [points::junctions_needed $count]
+    set checks [dict create]
+    dict set checks drc [json_check pass [lmap name $names {json_item $name pass "no violation"}]]
+    dict set checks lvs [json_check pass [concat {*}[lmap name $names {
+        list [json_item $name pass "8 devices and 4 ports match"] [json_item $name/port_order pass "as the LEF's pins"]
+    }]]]
+    dict set checks abutment [json_check pass [list [json_item rows_3.36um pass \
+        "no violation on $junctions side-by-side junctions in [expr {$count + 3}] rows"]]]
+    dict set checks lef [json_check pass [lmap name $names {json_item $name/size pass "0.96 by 3.36 um"}]]
+    dict for {check text} $changes {
+        if {$text eq ""} {
+            dict unset checks $check
+        } else {
+            dict set checks $check $text
+        }
+    }
+    set body [join [lmap {check text} $checks {string cat \" $check "\": " $text}] ",\n"]
+    return "\{\"verdict\": \"PARTIAL\", \"checks\": \{\n$body\n\}\}"
+}
+
+# Each point's outcome and message, from the report alone.
+proc outcomes {names changes} {
+    set checks {drc lvs abutment lef}
+    set found [points::batch_outcomes [write_file report.json [batch_report $names $changes]] $names $checks]
+    lmap name $names {
+        set outcome [points::merge_parts [list [dict get $found $name]] $checks]
+        list $name [dict get $outcome outcome] [dict get $outcome message]
+    }
+}
+
+test points-report-1.1 {every check passing on every point draws them all} -body {
+    outcomes {c__low c__high} {}
+} -result {{c__low drawn {}} {c__high drawn {}}}
+
+test points-report-1.2 {a failing item fails the point it belongs to and no other} -body {
+    outcomes {c__low c__high} [list drc [json_check fail [list \
+        [json_item c__high pass "no violation"] \
+        [json_item c__low/M1.b fail "KLayout: 2 of 'M1.b' at (0.4, 1.2)"]]]]
+} -result {{c__low failed {drc fail: c__low/M1.b KLayout: 2 of 'M1.b' at (0.4, 1.2)}} {c__high drawn {}}}
+
+test points-report-1.3 {failures of two checks on two points stay with each} -body {
+    outcomes {c__low c__high} [list \
+        lvs [json_check fail [list [json_item c__low pass "match"] [json_item c__high fail "net OUT differs"]]] \
+        lef [json_check fail [list [json_item c__low/pins fail "OUT is on VDD"] [json_item c__high/size pass "ok"]]]]
+} -result {{c__low failed {lef fail: c__low/pins OUT is on VDD}} {c__high failed {lvs fail: c__high net OUT differs}}}
+
+test points-report-1.4 {only the first failing item of a check is given} -body {
+    outcomes {c__low} [list drc [json_check fail [list \
+        [json_item c__low/M1.b fail "first"] [json_item c__low/M2.a fail "second"]]]]
+} -result {{c__low failed {drc fail: c__low/M1.b first}}}
+
+test points-report-1.5 {a check that did not run fails every point} -body {
+    outcomes {c__low c__high} {lef ""}
+} -result {{c__low failed {lef did not run}} {c__high failed {lef did not run}}}
+
+test points-report-1.6 {a check with no item of a point fails that point} -body {
+    outcomes {c__low c__high} [list drc [json_check pass [list [json_item c__low pass "no violation"]]]]
+} -result {{c__low drawn {}} {c__high failed {drc has no item of c__high}}}
+
+test points-report-1.7 {a check that could not run fails every point} -body {
+    outcomes {c__low c__high} [list lvs [json_check error [list [json_item run error "Magic extracted nothing"]]]]
+} -result {{c__low failed {lvs error: run Magic extracted nothing}} {c__high failed {lvs error: run Magic extracted nothing}}}
+
+test points-report-1.8 {a failing check with no failing item fails every point} -body {
+    outcomes {c__low} [list drc [json_check fail [list [json_item c__low pass "no violation"]]]]
+} -result {{c__low failed {drc fail with no failing item}}}
+
+test points-report-1.9 {a point of another batch is not taken for this one's} -body {
+    outcomes {c__low} [list drc [json_check pass [list [json_item c__low_x pass "no violation"]]]]
+} -result {{c__low failed {drc has no item of c__low}}}
+
+test points-report-1.10 {each wanted check gets its failure, empty for a pass} -body {
+    set found [points::batch_outcomes [write_file report.json [batch_report {c__low} [list lef \
+        [json_check fail [list [json_item c__low/size fail "1.44 by 3.36 um"]]]]]] {c__low} {drc lef}]
+    dict get $found c__low
+} -result {drc {} lef {lef fail: c__low/size 1.44 by 3.36 um}}
+
+test points-report-2.1 {a missing report fails} -body {
+    points::batch_outcomes [file join $trial absent.json] {c__low} {drc}
+} -returnCodes error -match glob -result {points: signoff wrote no report *absent.json}
+
+test points-report-2.2 {a garbled report fails} -body {
+    points::batch_outcomes [write_file report.json "\{\"checks\": \{"] {c__low} {drc}
 } -returnCodes error -match glob -result {points: *report.json is no JSON: *}
 
-test points-report-1.6 {a missing report fails} -body {
-    points::report_failures [file join $trial absent.json] {drc}
-} -returnCodes error -match glob -result {points: signoff wrote no report *absent.json}
+test points-report-2.3 {a report without checks fails} -body {
+    points::batch_outcomes [write_file report.json {{"verdict": "ERROR"}}] {c__low} {drc}
+} -returnCodes error -match glob -result {points: *report.json has no checks}
+
+test points-report-2.4 {an item without a status fails} -body {
+    points::batch_outcomes [write_file report.json {{"checks": {"drc": {"status": "pass", "items": [{"name": "c__low"}]}}}}] {c__low} {drc}
+} -returnCodes error -match glob -result {points: *report.json has an item of drc without a name or status}
+
+# ----------------------------------------------------------------------
+# Parts of a point's outcome
+# ----------------------------------------------------------------------
+
+test points-parts-1.1 {passing parts of every check draw the point} -body {
+    points::merge_parts {{drc {} lvs {} lef {}} {abutment {}}} {drc lvs abutment lef}
+} -result {outcome drawn step {} message {}}
+
+test points-parts-1.2 {failures of both parts are given in the order of the checks} -body {
+    points::merge_parts {{drc {} lvs {lvs fail: c__low net OUT differs} lef {}} {abutment {abutment fail: rows_3.36um/M1.b 1 of 'M1.b'}}} \
+        {drc lvs abutment lef}
+} -result {outcome failed step signoff message {lvs fail: c__low net OUT differs; abutment fail: rows_3.36um/M1.b 1 of 'M1.b'}}
+
+test points-parts-1.3 {a check that no part judged fails} -body {
+    points::merge_parts {{drc {} lvs {} lef {}}} {drc lvs abutment lef}
+} -result {outcome failed step signoff message {abutment has no outcome}}
+
+test points-parts-1.4 {a failure of a whole run is given once} -body {
+    points::merge_parts {{drc {signoff wrote no report: crash} lvs {signoff wrote no report: crash} lef {signoff wrote no report: crash}} {abutment {}}} \
+        {drc lvs abutment lef}
+} -result {outcome failed step signoff message {signoff wrote no report: crash}}
+
+test points-parts-2.1 {a missing part fails} -body {
+    points::read_part [file join $trial absent shared.txt]
+} -returnCodes error -match glob -result {points: no outcome *absent*shared.txt}
+
+test points-parts-2.2 {a garbled part fails} -body {
+    points::read_part [write_file shared.txt "drc \{"]
+} -returnCodes error -match glob -result {points: *shared.txt is garbled}
+
+test points-parts-2.3 {views that cannot be gathered fail every check of every point} -body {
+    set found [points::run_signoff [file join $trial run] {c low c high} [file join $trial absent] {drc lef}]
+    list [dict keys $found] [dict get $found c__high lef]
+} -match glob -result {{c__low c__high} {points: cannot gather the views: *}}
+
+# ----------------------------------------------------------------------
+# Abutment of a batch
+# ----------------------------------------------------------------------
+
+test points-abutment-1.1 {a failing row item fails the point it names, and the rest are not cleared} -body {
+    outcomes {c__low c__high c__odd} [list abutment [json_check fail [list [json_item rows_3.36um/M1.b fail \
+        "KLayout: 1 of 'M1.b', first in c__high (0.1, 1.6) with c__high (0.9, 1.6)"]]]]
+} -result {{c__low failed {abutment fails in its batch on c__high, so this point is not cleared}} {c__high failed {abutment fail: rows_3.36um/M1.b KLayout: 1 of 'M1.b', first in c__high (0.1, 1.6) with c__high (0.9, 1.6)}} {c__odd failed {abutment fails in its batch on c__high, so this point is not cleared}}}
+
+test points-abutment-1.2 {a failing row item that names no point fails every point} -body {
+    outcomes {c__low c__high} [list abutment [json_check fail [list [json_item rows_3.36um/M1.b fail \
+        "KLayout: 1 of 'M1.b', first in the array's edge (0, 0)"]]]]
+} -result {{c__low failed {abutment fail: rows_3.36um/M1.b KLayout: 1 of 'M1.b', first in the array's edge (0, 0)}} {c__high failed {abutment fail: rows_3.36um/M1.b KLayout: 1 of 'M1.b', first in the array's edge (0, 0)}}}
+
+test points-abutment-1.3 {a name inside a longer name is not taken as named} -body {
+    points::named_points "first in c__low_x (0.1, 1.6) with c__high (0.9, 1.6)" {c__low c__high c__low_x}
+} -result {c__high c__low_x}
+
+test points-abutment-1.4 {a point that could not be placed fails, and the array then lacks its junctions} -body {
+    outcomes {c__low c__high} [list abutment [json_check fail [list \
+        [json_item c__high error "there is no MACRO c__high"] \
+        [json_item rows_3.36um pass "no violation on 3 side-by-side junctions in 4 rows"]]]]
+} -result {{c__low failed {abutment laid 3 side-by-side junctions, fewer than the 10 that 2 cells need}} {c__high failed {abutment error: c__high there is no MACRO c__high}}}
+
+test points-abutment-2.1 {every junction laid clears the batch} -body {
+    points::junction_failure {{no violation on 10 side-by-side junctions in 5 rows}} {} 2
+} -result {}
+
+test points-abutment-2.2 {one junction short fails the batch} -body {
+    points::junction_failure {{no violation on 9 side-by-side junctions in 5 rows}} {} 2
+} -result {abutment laid 9 side-by-side junctions, fewer than the 10 that 2 cells need}
+
+test points-abutment-2.3 {one junction short fails every point of a report} -body {
+    outcomes {c__low c__high} [list abutment [json_check pass [list \
+        [json_item rows_3.36um pass "no violation on 9 side-by-side junctions in 5 rows"]]]]
+} -result {{c__low failed {abutment laid 9 side-by-side junctions, fewer than the 10 that 2 cells need}} {c__high failed {abutment laid 9 side-by-side junctions, fewer than the 10 that 2 cells need}}}
+
+test points-abutment-2.4 {a sampled array fails whatever its count} -body {
+    points::junction_failure {{no violation on 500 side-by-side junctions in 40 rows}} \
+        {{rows_3.36um: 500 of 528 side-by-side junctions were laid; a release lays up to 5000}} 2
+} -result {abutment laid a sample of the junctions: rows_3.36um: 500 of 528 side-by-side junctions were laid; a release lays up to 5000}
+
+test points-abutment-2.5 {no row item fails} -body {
+    points::junction_failure {} {} 1
+} -result {abutment laid 0 groups of rows, not one}
+
+test points-abutment-2.6 {two groups of rows fail} -body {
+    points::junction_failure {{no violation on 3 side-by-side junctions in 4 rows} {no violation on 3 side-by-side junctions in 4 rows}} {} 2
+} -result {abutment laid 2 groups of rows, not one}
+
+test points-abutment-2.7 {a row item without a count fails} -body {
+    points::junction_failure {{no violation}} {} 1
+} -result {abutment gives no count of junctions in "no violation"}
 
 file delete -force $trial
 cleanupTests

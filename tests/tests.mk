@@ -4,10 +4,12 @@
 
 POINT_CELLS := $(patsubst tests/cases/%.points,%,$(wildcard tests/cases/*.points))
 
-# Each design point is drawn and checked in its own folder under
-# $(BUILD)/points; tests/points.test judges the outcomes.
+# Each design point is drawn in its own folder under $(BUILD)/points. One
+# signoff run checks drc, lvs and lef on every drawn point, and one run for
+# each batch of a cell's points checks abutment. tests/points.test judges
+# the outcomes.
 points:
-	tclsh tests/points.tcl -jobs $(JOBS) -build $(BUILD) $(POINT_CELLS)
+	PYTHON_EXE=$(PYTHON) tclsh tests/points.tcl -jobs $(JOBS) -build $(BUILD) $(POINT_CELLS)
 
 tests:
 	PYTHON_EXE=$(PYTHON) tclsh tests/run.tcl

@@ -248,7 +248,8 @@ proc ::points::rename_lef {text old new file} {
     foreach line $lines {
         if {[regexp {^\s*MACRO\s} $line]} {
             set inside 1
-        } elseif {$inside && $pin eq "" && [regexp {^\s*PIN\s+(\S+)} $line -> pin]} {
+        } elseif {$inside && $pin eq "" && [regexp {^\s*PIN\s+(\S+)} $line -> word]} {
+            set pin $word
         } elseif {$inside && [regexp -indices {^\s*END\s+(\S+)\s*$} $line -> span]} {
             lassign $span first last
             set word [string range $line $first $last]
@@ -282,7 +283,7 @@ proc ::points::rename_lef {text old new file} {
 
 # Side-by-side junctions that signoff must lay so that every ordered pair
 # of count cells meets in every flip: each pair of cell edges, a cell's
-# own two edges included.
+# own two edges included. A row and its mirror image hold one junction.
 proc ::points::junctions_needed {count} {
     expr {$count * (2 * $count + 1)}
 }
@@ -368,7 +369,7 @@ proc ::points::run_signoff {folder points build wanted} {
         set report [file join $folder build signoff points report.json]
         if {![file exists $report]} {
             set failure "signoff wrote no report: [last_lines $output]"
-        } elseif {![catch {batch_outcomes $report $names $wanted} found]} {
+        } elseif {![catch {run_outcomes $report $names $wanted} found]} {
             return $found
         } else {
             set failure $found
@@ -458,10 +459,9 @@ proc ::points::read_report {file} {
 }
 
 # A dict of every cell of the run to a dict of each wanted check to its
-# first failure, empty for a pass. A point fails
-# on the first failing item of each check that is its own or that belongs
-# to no point.
-proc ::points::batch_outcomes {file names wanted} {
+# first failure, empty for a pass. A point fails on the first failing item
+# of each check that is its own or that belongs to no point.
+proc ::points::run_outcomes {file names wanted} {
     set report [read_report $file]
     set outcomes [dict create]
     foreach check $wanted {
@@ -479,8 +479,8 @@ proc ::points::batch_outcomes {file names wanted} {
 
 # The first failure of one check for each point that it does not clear.
 # An item belongs to the point whose cell name comes before its first
-# slash. A failing item of no point fails the whole batch, because its
-# text names only the first few places.
+# slash. A failing item of no point fails every point of the run, because
+# its text names only the first few places.
 proc ::points::check_failures {report check names file} {
     set found [dict create]
     if {![dict exists $report checks $check status]} {
@@ -496,9 +496,9 @@ proc ::points::check_failures {report check names file} {
     }
 
     # items of each point, and those of none
-    set judged {}
-    set shared {}
-    set rows   {}
+    set judged  {}
+    set unowned {}
+    set rows    {}
     foreach item $items {
         if {[catch {dict get $item name} item_name] || [catch {dict get $item status} item_status]} {
             error "points: $file has an item of $check without a name or status"
@@ -514,32 +514,32 @@ proc ::points::check_failures {report check names file} {
                 dict set found $owner "$check $item_status: $item_name $text"
             }
         } elseif {$item_status ne "pass"} {
-            lappend shared [list $item_name $item_status $text]
+            lappend unowned [list $item_name $item_status $text]
         } elseif {[string match rows_* $item_name]} {
             lappend rows $text
         }
     }
 
-    # failures of the batch as a whole
-    set batch_failures {}
-    foreach entry $shared {
+    # failures of the run as a whole
+    set run_failures {}
+    foreach entry $unowned {
         lassign $entry item_name item_status text
-        lappend batch_failures [list "$check $item_status: $item_name $text" [named_points $text $names]]
+        lappend run_failures [list "$check $item_status: $item_name $text" [named_points $text $names]]
     }
-    if {$status ne "pass" && [llength $shared] == 0 && [dict size $found] == 0} {
-        lappend batch_failures [list "$check $status with no failing item" {}]
+    if {$status ne "pass" && [llength $unowned] == 0 && [dict size $found] == 0} {
+        lappend run_failures [list "$check $status with no failing item" {}]
     }
-    if {$check eq "abutment" && [llength $shared] == 0} {
+    if {$check eq "abutment" && [llength $unowned] == 0} {
         set notes {}
         if {[dict exists $report checks $check notes]} {
             set notes [dict get $report checks $check notes]
         }
         set guard [junction_failure $rows $notes [llength $names]]
         if {$guard ne ""} {
-            lappend batch_failures [list $guard {}]
+            lappend run_failures [list $guard {}]
         }
     }
-    foreach entry $batch_failures {
+    foreach entry $run_failures {
         lassign $entry message named
         foreach name $names {
             if {[dict exists $found $name]} {
@@ -548,7 +548,7 @@ proc ::points::check_failures {report check names file} {
             if {[llength $named] == 0 || $name in $named} {
                 dict set found $name $message
             } else {
-                dict set found $name "$check fails in its batch on [join $named {, }], so this point is not cleared"
+                dict set found $name "$check fails in its run on [join $named {, }], so this point is not cleared"
             }
         }
     }
@@ -564,7 +564,7 @@ proc ::points::check_failures {report check names file} {
     return $found
 }
 
-# The names of the batch that a text names as whole words.
+# The names that a text holds as whole words.
 proc ::points::named_points {text names} {
     set named {}
     foreach name $names {

@@ -268,7 +268,7 @@ test points-batch-2.4 {no drawn point gives no batch} -body {
 } -result {}
 
 # ----------------------------------------------------------------------
-# signoff's report of a batch
+# signoff's report of a run
 # ----------------------------------------------------------------------
 
 proc json_item {name status text} {
@@ -307,7 +307,7 @@ proc batch_report {names changes} {
 # Each point's outcome and message, from the report alone.
 proc outcomes {names changes} {
     set checks {drc lvs abutment lef}
-    set found [points::batch_outcomes [write_file report.json [batch_report $names $changes]] $names $checks]
+    set found [points::run_outcomes [write_file report.json [batch_report $names $changes]] $names $checks]
     lmap name $names {
         set outcome [points::merge_parts [list [dict get $found $name]] $checks]
         list $name [dict get $outcome outcome] [dict get $outcome message]
@@ -335,6 +335,11 @@ test points-report-1.4 {only the first failing item of a check is given} -body {
         [json_item c__low/M1.b fail "first"] [json_item c__low/M2.a fail "second"]]]]
 } -result {{c__low failed {drc fail: c__low/M1.b first}}}
 
+test points-report-1.4b {the first failing item is given in either order} -body {
+    outcomes {c__low} [list drc [json_check fail [list \
+        [json_item c__low/M2.a fail "second"] [json_item c__low/M1.b fail "first"]]]]
+} -result {{c__low failed {drc fail: c__low/M2.a second}}}
+
 test points-report-1.5 {a check that did not run fails every point} -body {
     outcomes {c__low c__high} {lef ""}
 } -result {{c__low failed {lef did not run}} {c__high failed {lef did not run}}}
@@ -356,25 +361,25 @@ test points-report-1.9 {a point of another batch is not taken for this one's} -b
 } -result {{c__low failed {drc has no item of c__low}}}
 
 test points-report-1.10 {each wanted check gets its failure, empty for a pass} -body {
-    set found [points::batch_outcomes [write_file report.json [batch_report {c__low} [list lef \
+    set found [points::run_outcomes [write_file report.json [batch_report {c__low} [list lef \
         [json_check fail [list [json_item c__low/size fail "1.44 by 3.36 um"]]]]]] {c__low} {drc lef}]
     dict get $found c__low
 } -result {drc {} lef {lef fail: c__low/size 1.44 by 3.36 um}}
 
 test points-report-2.1 {a missing report fails} -body {
-    points::batch_outcomes [file join $trial absent.json] {c__low} {drc}
+    points::run_outcomes [file join $trial absent.json] {c__low} {drc}
 } -returnCodes error -match glob -result {points: signoff wrote no report *absent.json}
 
 test points-report-2.2 {a garbled report fails} -body {
-    points::batch_outcomes [write_file report.json "\{\"checks\": \{"] {c__low} {drc}
+    points::run_outcomes [write_file report.json "\{\"checks\": \{"] {c__low} {drc}
 } -returnCodes error -match glob -result {points: *report.json is no JSON: *}
 
 test points-report-2.3 {a report without checks fails} -body {
-    points::batch_outcomes [write_file report.json {{"verdict": "ERROR"}}] {c__low} {drc}
+    points::run_outcomes [write_file report.json {{"verdict": "ERROR"}}] {c__low} {drc}
 } -returnCodes error -match glob -result {points: *report.json has no checks}
 
 test points-report-2.4 {an item without a status fails} -body {
-    points::batch_outcomes [write_file report.json {{"checks": {"drc": {"status": "pass", "items": [{"name": "c__low"}]}}}}] {c__low} {drc}
+    points::run_outcomes [write_file report.json {{"checks": {"drc": {"status": "pass", "items": [{"name": "c__low"}]}}}}] {c__low} {drc}
 } -returnCodes error -match glob -result {points: *report.json has an item of drc without a name or status}
 
 # ----------------------------------------------------------------------
@@ -419,7 +424,7 @@ test points-parts-2.3 {views that cannot be gathered fail every check of every p
 test points-abutment-1.1 {a failing row item fails the point it names, and the rest are not cleared} -body {
     outcomes {c__low c__high c__odd} [list abutment [json_check fail [list [json_item rows_3.36um/M1.b fail \
         "KLayout: 1 of 'M1.b', first in c__high (0.1, 1.6) with c__high (0.9, 1.6)"]]]]
-} -result {{c__low failed {abutment fails in its batch on c__high, so this point is not cleared}} {c__high failed {abutment fail: rows_3.36um/M1.b KLayout: 1 of 'M1.b', first in c__high (0.1, 1.6) with c__high (0.9, 1.6)}} {c__odd failed {abutment fails in its batch on c__high, so this point is not cleared}}}
+} -result {{c__low failed {abutment fails in its run on c__high, so this point is not cleared}} {c__high failed {abutment fail: rows_3.36um/M1.b KLayout: 1 of 'M1.b', first in c__high (0.1, 1.6) with c__high (0.9, 1.6)}} {c__odd failed {abutment fails in its run on c__high, so this point is not cleared}}}
 
 test points-abutment-1.2 {a failing row item that names no point fails every point} -body {
     outcomes {c__low c__high} [list abutment [json_check fail [list [json_item rows_3.36um/M1.b fail \

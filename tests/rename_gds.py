@@ -31,7 +31,7 @@ def rename(source, target, old, new):
         raise RenameError(f"rename_gds: GDS file {source} has the top cells {' '.join(tops) or 'none'}, "
                           f"not {old} alone")
 
-    # names are all taken first, since a subcell may already bear a new name
+    # every cell under the new name
     names = {cell.cell_index(): new if cell.name == old else f"{new}__{cell.name}" for cell in layout.each_cell()}
     for index, name in names.items():
         layout.cell(index).name = name

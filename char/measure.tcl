@@ -22,6 +22,13 @@ namespace eval ::measure {
     variable quiet_ns     18000.0
     variable average_ns   2000.0
 
+    # A cell set by its nets starts each leakage state from its operating
+    # point, where the supply current of every state of fabiser_bilbo_1
+    # lay within 0.001% of its value after 18 us from 300 ns on, at tt
+    # and ss. A cell reached through its inputs keeps nodes that drift for
+    # microseconds, and its quiet time stays.
+    variable ic_quiet_ns  1000.0
+
     # Time-step ceiling, ns. A run that times an output crossing takes a
     # share of the fastest output edge that the library can give at its
     # load. A run that integrates a supply or pin charge takes a share of
@@ -30,7 +37,7 @@ namespace eval ::measure {
     # edges, which are breakpoints, so it takes a few of its own bisection
     # steps. char/settings.tcl compares the results with the reference, a
     # fixed 5 ps and the default solver.
-    variable step_floor_ns      0.01
+    variable step_floor_ns      0.0125
     variable crossing_share     0.125
     variable crossing_cap_ns    0.04
     variable charge_share       0.6
@@ -233,9 +240,16 @@ proc ::measure::ic_lines {prefix spec values q vdd} {
 proc ::measure::prepare {prefix spec values q fixed vdd} {
     variable move_ns
     variable ic_ns
+    variable reference
     set path [cellspec::precondition $spec $values $q $fixed]
     if {[cellspec::by_nets $spec]} {
         return [list $path [ic_lines $prefix $spec $values $q $vdd] $ic_ns]
+    }
+
+    # A path of one vector starts at its operating point, which holds
+    # still, so its first edge need not wait for a move to settle.
+    if {[llength $path] == 1 && !$reference} {
+        return [list $path "" $ic_ns]
     }
     return [list $path "" [expr {[llength $path] * $move_ns}]]
 }
@@ -588,7 +602,9 @@ proc ::measure::pin_capacitance {job results corner} {
 proc ::measure::leakage_job {spec corner netlist ports dir} {
     variable move_ns
     variable quiet_ns
+    variable ic_quiet_ns
     variable average_ns
+    variable reference
     set vdd [dict get [corner $corner] vdd]
     set paths {}
     set ics {}
@@ -602,7 +618,11 @@ proc ::measure::leakage_job {spec corner netlist ports dir} {
         lappend ics $ic
         set start [expr {max($start, $first)}]
     }
-    set from [expr {$start + $quiet_ns}]
+    set quiet $quiet_ns
+    if {[cellspec::by_nets $spec] && !$reference} {
+        set quiet $ic_quiet_ns
+    }
+    set from [expr {$start + $quiet}]
     set to   [expr {$from + $average_ns}]
 
     set text [header [dict get $spec name] leakage $corner $netlist [llength $paths]]

@@ -76,9 +76,10 @@ proc ::settings::search_step {job} {
     sequential::Resolution {*}[dict get $job range]
 }
 
-# Worst difference of a figure against its reference, and whether every
-# entry lies within its limit. Returns {difference share passes}, the
-# difference in the figure's unit and the share of the reference entry.
+# Worst entry of a figure against its reference: the one that uses the
+# most of its limit, where an entry passes by either its absolute or its
+# relative limit. Returns {difference share passes}, the difference in
+# the figure's unit and the share of the reference entry.
 proc ::settings::compare {kind reference values {step 0}} {
     variable limits
     if {[llength $reference] != [llength $values] || [llength $values] == 0} {
@@ -91,21 +92,25 @@ proc ::settings::compare {kind reference values {step 0}} {
         set absolute [dict get $limits $kind absolute]
         set relative [dict get $limits $kind relative]
     }
-    set worst 0.0
-    set worst_share 0.0
-    set passes 1
+    set worst {0.0 0.0}
+    set most -1.0
     foreach a $reference b $values {
         set difference [expr {abs($b - $a)}]
         set share [expr {$a == 0 ? ($difference == 0 ? 0.0 : Inf) : $difference / abs($a)}]
-        if {$difference > $absolute * (1 + 1e-9) && $share > $relative * (1 + 1e-9)} {
-            set passes 0
+        set uses {}
+        if {$absolute > 0} {
+            lappend uses [expr {$difference / $absolute}]
         }
-        if {$difference > $worst} {
-            set worst $difference
-            set worst_share $share
+        if {$relative > 0} {
+            lappend uses [expr {$share / $relative}]
+        }
+        set use [tcl::mathfunc::min {*}$uses]
+        if {$use > $most} {
+            set most $use
+            set worst [list $difference $share]
         }
     }
-    return [list $worst $worst_share $passes]
+    return [list {*}$worst [expr {$most <= 1 + 1e-9}]]
 }
 
 # ----------------------------------------------------------------------

@@ -44,6 +44,10 @@ test settings-compare-1.5 {the worst entry is reported whichever comes first} -b
     }
 } -result {{0.0100 0.0050} {0.0100 0.0050}}
 
+test settings-compare-1.5b {the worst entry is the one nearest its limit, not the largest difference} -body {
+    lmap value [lrange [settings::compare time {1.0 0.1} {1.004 0.1009}] 0 1] {format %.4f $value}
+} -result {0.0009 0.0090}
+
 test settings-compare-1.6 {one failing entry fails the figure in either place} -body {
     list [lindex [settings::compare energy {1.0 2.0} {1.02 2.0}] 2] \
         [lindex [settings::compare energy {2.0 1.0} {2.0 1.02}] 2]

@@ -41,7 +41,7 @@ namespace eval ::measure {
     variable crossing_share     0.125
     variable crossing_cap_ns    0.04
     variable charge_share       0.6
-    variable charge_cap_ns      0.02
+    variable charge_cap_ns      0.03
     variable level_share        5.0
     variable level_cap_ns       0.04
     variable reference_step_ns  0.005
@@ -56,8 +56,9 @@ namespace eval ::measure {
     variable pin_slew_ns 0.04
     variable pin_load_pf 0.01
 
-    # Time from the release of the .ic of a cell set by its nets to its
-    # first edge, ns, and the point of the side-state scans (table indices).
+    # Time from the release of the .ic of a cell set by its nets, or the
+    # start of a one-vector path, to its first edge, ns, and the point of
+    # the side-state scans (table indices).
     variable ic_ns    0.5
     variable scan_at  {2 2}
 

@@ -187,17 +187,19 @@ holds the case.
      - A setup or hold trial of ``fabiser_biser_1`` counts as a pass only
        when m1 and m2, probed by net name in the extracted netlist, hold
        the complement of the captured value at the end of a 2 ns high
-       phase, besides Q. The BILBO flip-flop is not built yet.
+       phase, besides Q. A trial of ``fabiser_bilbo_1`` judges m1, m2,
+       c1, s1 and s2 the same way.
      - The sequential characterisation of ``fabiser_biser_1`` in every
        build, with its ``probe`` lines, ``tests/char.test``
        (``char-search-3.1``) for the sense of a probe, and
        ``tests/flipflop_timing.test``, whose plain runs judge Q and both
        masters around each Liberty setup and hold. The searches of
        ``fabiser_bilbo_1`` probe m1, m2, c1, s1 and s2 for D, SCI, B1 and
-       B2, and ``tests/bilbo_timing.test`` reaches each state by its inputs
-       in plain runs, where each limit must work 2 ps past the Liberty
-       value and fail 12 ps short, or 30 ps short for the setups that wait
-       for C1's fall through N3.
+       B2, and ``tests/bilbo_timing.test`` (setups) and
+       ``tests/bilbo_timing_hold.test`` (holds and pulse widths) reach each
+       state by its inputs in plain runs, where each limit must work 2 ps
+       past the Liberty value and fail 12 ps short, or 30 ps short for the
+       setups that wait for C1's fall through N3.
    * - 3
      - The reset's third step is timed to no clock edge. B2 falling late
        before the falling CLK edge leaves the slaves on the old value, and

@@ -169,13 +169,18 @@ The sizing loop may ask for any point of a cell's knob box, so each cell
 with knobs has a fixed list of design points in
 ``tests/cases/NAME.points``. ``make check`` runs ``tests/points.tcl``,
 which draws each point from its own sizes file with the cell rules above,
-in its own project folder under ``build/points/NAME/``. Each folder gets
-the pSD step, ``signoff extract`` (which proves LVS) and
-``signoff run --only drc,lvs,abutment,lef`` on a configuration written for
-it. A point listed as ``refused`` must stop the netlist or layout script
-with an error that names its sizes file and gives the listed reason.
-``tests/points.test`` judges every outcome against the list, one test a
-point.
+in its own project folder under ``build/points/NAME/``, with the pSD step.
+Each drawn point's schematic, LEF and GDS are then renamed to a cell of
+its own, ``NAME__POINT``, with nothing else changed. One
+``signoff run --only drc,lvs,lef`` checks every drawn point, and one
+``signoff run --only abutment`` for each cell checks its points side by
+side in every flip, so that each point meets itself and the other points
+of its cell. A batch fails unless signoff reports a junction for every
+ordered pair of its cells, and a cell's batch is split before it passes
+signoff's limit of 500 junctions. A point listed as ``refused`` must stop
+the netlist or layout script with an error that names its sizes file and
+gives the listed reason. ``tests/points.test`` judges every outcome
+against the list, one test a point.
 
 3.3 Gate contacts and routes
 ----------------------------

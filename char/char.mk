@@ -47,8 +47,8 @@ bench-char: $(CELLS:%=$(BUILD)/extracted/%.spice)
 		-netlist '$(BUILD)/extracted/{cell}.spice' $(CELLS)
 	tclsh char/cost.tcl $(BENCH_CHAR)/char
 
-# One deck of each kind of fabiser_bilbo_1 and two arcs of
-# fabiser_rcelem_1, at both corners, under the present settings and
+# One deck of each kind of fabiser_bilbo_1 and the most sensitive decks
+# of the other cells, at both corners, under the present settings and
 # under the 5 ps reference; the committed report is char/settings.txt.
-char-settings: $(BUILD)/extracted/fabiser_bilbo_1.spice $(BUILD)/extracted/fabiser_rcelem_1.spice
+char-settings: $(CELLS:%=$(BUILD)/extracted/%.spice)
 	OMP_NUM_THREADS=1 tclsh char/settings.tcl -jobs $(JOBS) -build $(BUILD) -out char/settings.txt

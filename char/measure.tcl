@@ -31,21 +31,27 @@ namespace eval ::measure {
 
     # Time-step ceiling, ns. A run that times an output crossing takes a
     # share of the fastest output edge that the library can give at its
-    # load. A run that integrates a supply or pin charge takes a share of
-    # its shortest input ramp, because the inner nodes switch as fast as
-    # the input moves. A search or pulse trial reads levels long after its
-    # edges, which are breakpoints, so it takes a few of its own bisection
-    # steps. char/settings.tcl compares the results with the reference, a
-    # fixed 5 ps and the default solver.
-    variable step_floor_ns      0.0125
+    # load, and a run that integrates a pin's charge a share of its input
+    # ramp. A run that integrates the supply's charge across the cell's
+    # inner edges takes the floor, and so does a search or pulse trial,
+    # whose verdict a few ps from its boundary moved one bisection step to
+    # the optimistic side of the reference at a 20 ps ceiling.
+    # char/settings.tcl compares the results with the reference, a fixed
+    # 5 ps and the default solver.
+    variable step_floor_ns      0.01
     variable crossing_share     0.125
     variable crossing_cap_ns    0.04
     variable charge_share       0.6
-    variable charge_cap_ns      0.03
-    variable level_share        5.0
-    variable level_cap_ns       0.04
+    variable charge_cap_ns      0.04
     variable reference_step_ns  0.005
     variable reference          0
+
+    # Charge tolerance of the step control, C. The default of 10 fC is more
+    # than a 1 fF node holds at VDD, so ngspice never shortens a step for
+    # the cell's own nodes, and a charge integrated across a fast inner edge
+    # misses up to 2% at these ceilings. Decks that time a crossing or
+    # integrate a charge set it to 0.01 fC.
+    variable charge_tolerance   1e-17
 
     # Lower bound of every output's 20-80% edge in the library, ns and ns
     # per pF, which tests/char.test holds against the committed Liberty.
@@ -56,9 +62,8 @@ namespace eval ::measure {
     variable pin_slew_ns 0.04
     variable pin_load_pf 0.01
 
-    # Time from the release of the .ic of a cell set by its nets, or the
-    # start of a one-vector path, to its first edge, ns, and the point of
-    # the side-state scans (table indices).
+    # Time from the release of the .ic of a cell set by its nets to its
+    # first edge, ns, and the point of the side-state scans (table indices).
     variable ic_ns    0.5
     variable scan_at  {2 2}
 
@@ -124,46 +129,55 @@ proc ::measure::crossing_step {load} {
     Bounded [expr {$crossing_share * ($output_edge_ns + $output_edge_ns_pf * $load)}] $crossing_cap_ns
 }
 
-# Ceiling of a run that integrates a charge, from its shortest ramp.
+# Ceiling of a run that integrates the supply's charge or judges a
+# search's trial.
+proc ::measure::fine_step {} {
+    variable step_floor_ns
+    Bounded $step_floor_ns $step_floor_ns
+}
+
+# Ceiling of a run that integrates a pin's charge, from its ramp.
 proc ::measure::charge_step {ramp} {
     variable charge_share
     variable charge_cap_ns
     Bounded [expr {$charge_share * $ramp}] $charge_cap_ns
 }
 
-# Ceiling of a trial judged by levels, from the search's resolution.
-proc ::measure::level_step {resolution} {
-    variable level_share
-    variable level_cap_ns
-    Bounded [expr {$level_share * $resolution}] $level_cap_ns
-}
-
 proc ::measure::tran {step end} {
     return "tran [Number $step]n [Number $end]n 0 [Number $step]n\n"
 }
 
-# The sparse solver pays in decks of several copies and slows a deck of
-# one, so only the former ask for it.
-proc ::measure::solver {copies} {
+# Options of a deck: the sparse solver, which pays in decks of several
+# copies and slows a deck of one, and the charge tolerance where the deck
+# times crossings or integrates charges.
+proc ::measure::options {copies charges} {
     variable reference
-    if {$copies > 1 && !$reference} {
-        return ".options klu\n"
+    variable charge_tolerance
+    if {$reference} {
+        return ""
     }
-    return ""
+    set text ""
+    if {$copies > 1} {
+        append text ".options klu\n"
+    }
+    if {$charges} {
+        append text ".options chgtol=$charge_tolerance\n"
+    }
+    return $text
 }
 
 # ----------------------------------------------------------------------
 # Deck pieces
 # ----------------------------------------------------------------------
 
-proc ::measure::header {cell title corner netlist {copies 1}} {
+proc ::measure::header {cell title corner netlist {copies 1} {charges 1}} {
     set conditions [corner $corner]
     set text "* $cell $title at $corner\n"
     append text "* netlist sha1 [spice::file_sha1 $netlist]\n"
     append text ".lib cornerMOSlv.lib [dict get $conditions process]\n"
     append text ".include [file normalize $netlist]\n"
     append text ".temp [dict get $conditions temp]\n"
-    append text [solver $copies]
+    append text [options $copies $charges]
     append text "\n"
     return $text
 }
@@ -241,16 +255,9 @@ proc ::measure::ic_lines {prefix spec values q vdd} {
 proc ::measure::prepare {prefix spec values q fixed vdd} {
     variable move_ns
     variable ic_ns
-    variable reference
     set path [cellspec::precondition $spec $values $q $fixed]
     if {[cellspec::by_nets $spec]} {
         return [list $path [ic_lines $prefix $spec $values $q $vdd] $ic_ns]
-    }
-
-    # A path of one vector starts at its operating point, which holds
-    # still, so its first edge need not wait for a move to settle.
-    if {[llength $path] == 1 && !$reference} {
-        return [list $path "" $ic_ns]
     }
     return [list $path "" [expr {[llength $path] * $move_ns}]]
 }
@@ -626,7 +633,7 @@ proc ::measure::leakage_job {spec corner netlist ports dir} {
     set from [expr {$start + $quiet}]
     set to   [expr {$from + $average_ns}]
 
-    set text [header [dict get $spec name] leakage $corner $netlist [llength $paths]]
+    set text [header [dict get $spec name] leakage $corner $netlist [llength $paths] 0]
     set k 0
     foreach path $paths ic $ics {
         append text [instance k${k}_ $spec $ports $path $vdd {} 0 0] $ic

@@ -163,7 +163,8 @@ proc ::sequential::Search_control {ceiling vdd value clock output probes trial r
     append text "let check = [Number [expr {$check_ns * 1e-9}]] + [expr {1 + $pushout}] * clock_to_q\n"
     append text "destroy all\n"
 
-    append text [Bisection $trial [Judge $ceiling $vdd $value $output $probes $end_ns check] $low $high]
+    append text [Bisection $trial [Judge $ceiling $vdd $value $output $probes $end_ns check [expr {$end_ns - 0.001}]] \
+        $low $high]
     append text "echo \"@@ clock_to_q \$&clock_to_q\"\n"
     append text [Deck_end]
     return $text
@@ -281,11 +282,11 @@ proc ::sequential::constraint_job {spec constraint kind data_edge data_slew cloc
     set data_pulse  [pulse $step [expr {$base + $sign * $reference}] $data_ramp]
 
     set title "$kind of $pin $data_edge, data slew $data_slew, clock slew $clock_slew"
-    set text [measure::header [dict get $spec name] $title $corner $netlist]
+    set text [measure::header [dict get $spec name] $title $corner $netlist 1 0]
     append text [sources $spec $ports $vdd $history [list $clock $clock_pulse $pin $data_pulse]]
     append text "cload $output 0 [Number $load_pf]p\n"
     set trial [list ::sequential::Trial $pin $step $base $sign $data_ramp]
-    append text [Search_control [measure::level_step [Resolution $low $high]] $vdd $value $clock $output [dict get $spec probes] $trial \
+    append text [Search_control [measure::fine_step] $vdd $value $clock $output [dict get $spec probes] $trial \
         $reference $low $high $clock_50 $end_ns [expr {$clock_50 - $clock_ramp}]]
     return [dict create name [file tail $dir] dir $dir deck $text kind constraint \
         keys {clock_to_q bound_passes failures high low} constraint $constraint type $kind \
@@ -314,13 +315,13 @@ proc ::sequential::pulse_job {spec clock level corner netlist ports dir} {
     }
     set low  $ramp
     set high 0.6
-    set text [measure::header [dict get $spec name] "$level pulse of $clock" $corner $netlist]
+    set text [measure::header [dict get $spec name] "$level pulse of $clock" $corner $netlist 1 0]
     append text [sources $spec $ports $vdd $history [list $clock [pulse $step $edge_ns $ramp [expr {$high - $ramp}]]]]
     append text "cload $output 0 [Number $load_pf]p\n"
     append text "\n.control\nset num_threads=1\nlet pass = 0\nlet bound_passes = 0\n"
     set trial [list ::sequential::Pulse_trial $clock $step $edge_ns $ramp]
-    append text [Bisection $trial [Judge [measure::level_step [Resolution $low $high]] $vdd 1 $output [dict get $spec probes] $end_ns] \
-        $low $high]
+    append text [Bisection $trial [Judge [measure::fine_step] $vdd 1 $output [dict get $spec probes] \
+        $end_ns "" [expr {$end_ns - 0.001}]] $low $high]
     append text [Deck_end]
     return [dict create name [file tail $dir] dir $dir deck $text kind pulse \
         keys {bound_passes failures high low} clock $clock level $level range [list $low $high]]
@@ -441,7 +442,7 @@ proc ::sequential::Power_runs {pin step edges settle flat {edge_ns ""}} {
         set end [expr {$begin([lindex $edges end]) + $ramp + $settle}]
         append text "\n* slew $slew\n"
         append text "alter @v$pin\[pulse\] = \[ [pulse $step $edge_ns $ramp $flat] \]\n"
-        append text [measure::tran [measure::charge_step $ramp] $end]
+        append text [measure::tran [measure::fine_step] $end]
         foreach edge $edges {
             set from $begin($edge)
             set to [expr {$from + $ramp + $settle}]
@@ -590,7 +591,7 @@ proc ::sequential::state_constraint_job {spec constraint kind data_edge data_sle
 
     lassign [dict get $race warm] warm_values warm_q
     set title "$kind of $pin $data_edge, data slew $data_slew, clock slew $clock_slew"
-    set text [measure::header [dict get $spec name] $title $corner $netlist]
+    set text [measure::header [dict get $spec name] $title $corner $netlist 1 0]
     append text [sources $spec $ports $vdd $history [list $clock $clock_pulse $pin $data_pulse]]
     append text [measure::ic_lines "" $spec $warm_values $warm_q $vdd]
     append text "cload $output 0 [Number $load_pf]p\n"
@@ -602,7 +603,7 @@ proc ::sequential::state_constraint_job {spec constraint kind data_edge data_sle
     append text "\n.control\nset num_threads=1\n"
     append text "let clock_to_q = 0\nlet check = 0\nlet pass = 0\nlet bound_passes = 0\n"
     append text [Trial $pin $step $base_first $sign $data_ramp $reference]
-    set ceiling [measure::level_step [Resolution $low $high]]
+    set ceiling [measure::fine_step]
     append text [measure::tran $ceiling $end_first]
     append text "meas tran reference trig v($clock) val=$half rise=1 td=[Number [expr {$clock_first - $clock_ramp}]]n\
         targ v($output) val=$half $out=1 td=[Number [expr {$clock_first - $clock_ramp}]]n\n"
@@ -639,14 +640,14 @@ proc ::sequential::state_pulse_job {spec pulse level corner netlist ports dir} {
     set high 0.6
 
     lassign [dict get $state warm] warm_values warm_q
-    set text [measure::header [dict get $spec name] "$level pulse of $clock" $corner $netlist]
+    set text [measure::header [dict get $spec name] "$level pulse of $clock" $corner $netlist 1 0]
     append text [sources $spec $ports $vdd $history [list $clock [pulse $step $start $ramp [expr {$high - $ramp}]]]]
     append text [measure::ic_lines "" $spec $warm_values $warm_q $vdd]
     append text "cload $output 0 [Number $load_pf]p\n"
     append text "\n.control\nset num_threads=1\nlet pass = 0\nlet bound_passes = 0\n"
     set trial [list ::sequential::Pulse_trial $clock $step $start $ramp]
     set probes [Node_probes $spec $value [dict get $state pass]]
-    append text [Bisection $trial [Judge [measure::level_step [Resolution $low $high]] $vdd $value $output $probes $end_ns "" \
+    append text [Bisection $trial [Judge [measure::fine_step] $vdd $value $output $probes $end_ns "" \
         [expr {$end_ns - 0.001}]] $low $high]
     append text [Deck_end]
     return [dict create name [file tail $dir] dir $dir deck $text kind pulse \

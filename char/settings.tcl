@@ -11,18 +11,26 @@ foreach part {files cellspec spice measure sequential liberty characterise cost}
 namespace eval ::settings {
     variable generator char/settings.tcl
 
-    # one deck of each kind of the BILBO flip-flop, and two arcs of the
-    # reconfigurable C-element, whose output edges are faster
+    # One deck of each kind of the BILBO flip-flop, and the decks of the
+    # other cells whose charges and edges proved the most sensitive to the
+    # ceilings.
     variable decks {
         fabiser_bilbo_1  arc     arc_CLK_Q_rise
+        fabiser_bilbo_1  arc     arc_CLK_Q_fall
         fabiser_bilbo_1  scan    scan_arc_CLK_Q_rise
         fabiser_bilbo_1  setup   setup_D_rise_0_0
         fabiser_bilbo_1  hold    hold_D_fall_0_0
         fabiser_bilbo_1  pulse   pulse_CLK_high
         fabiser_bilbo_1  power   power_D_2
+        fabiser_bilbo_1  power   power_CLK_0
         fabiser_bilbo_1  pin     pin_D_rise
         fabiser_bilbo_1  leakage leakage
+        fabiser_biser_1  arc     arc_CLK_Q_fall
+        fabiser_biser_1  power   power_CLK_0_0
+        fabiser_biser_1  pin     pin_D_rise
+        fabiser_celem_1  arc     arc_IN2_OUT_fall_0
         fabiser_rcelem_1 arc     arc_B2_OUT_fall_0
+        fabiser_rcelem_1 arc     arc_B2_OUT_fall_1
         fabiser_rcelem_1 arc     arc_IN1_OUT_rise_0
     }
 
@@ -57,7 +65,7 @@ proc ::settings::figures {spec job results corner} {
         constraint - pulse {
             return [list [list search search [list [sequential::search_value $job $results]]]]
         }
-        state_power {
+        state_power - clock_power - data_power {
             set energies [sequential::edge_energy $job $results $corner]
             return [list [list energy energy [concat {*}[dict values $energies]]]]
         }
@@ -229,7 +237,11 @@ proc ::settings::Step_of {job} {
 }
 
 proc ::settings::Solver_of {job} {
-    expr {[regexp -line {^\.options klu$} [dict get $job deck]] ? "klu" : "default"}
+    set options {}
+    foreach {- option} [regexp -all -inline -line {^\.options (klu|chgtol)\S*$} [dict get $job deck]] {
+        lappend options $option
+    }
+    expr {[llength $options] > 0 ? [join $options +] : "default"}
 }
 
 # ----------------------------------------------------------------------
@@ -272,8 +284,8 @@ proc ::settings::report {sums rows} {
         append text "#   [format %-18s $cell] sha1 $sha1\n"
     }
     append text "\n"
-    set format "%-16s %-6s %-20s %-11s %3s  %-13s %-15s %-9s %-9s %-22s %-17s %s\n"
-    append text [format $format cell corner deck figure n steps solver core-s core-s "worst difference" limit verdict]
+    set format "%-16s %-6s %-20s %-11s %3s  %-13s %-22s %-9s %-9s %-22s %-17s %s\n"
+    append text [format $format cell corner deck figure n steps options core-s core-s "worst difference" limit verdict]
     append text [format $format "" "" "" "" "" "ref/new" "ref/new" reference setting "" "" ""]
     set failed 0
     foreach row $rows {

@@ -150,6 +150,10 @@ proc ::spice::run {jobs parallel} {
         lappend pending $job
     }
 
+    # longest first, so that no long run is left alone at the end
+    set pending [lsort -real -decreasing -index 0 [lmap job $pending {list [Weight [dict get $job deck]] $job}]]
+    set pending [lmap entry $pending {lindex $entry 1}]
+
     set failures {}
     set finished {}
     set running 0
@@ -215,6 +219,29 @@ proc ::spice::Drain {channel job} {
     }
     lappend finished [list $job $status $cost]
     incr running -1
+}
+
+# Rough cost of a deck: the steps its transients take at their ceilings,
+# a loop's body counted as often as the loop runs, times the copies of
+# the cell. It only orders the runs.
+proc ::spice::Weight {deck} {
+    set copies [llength [regexp -all -inline -line {^x\S*dut } $deck]]
+    set blocks {}
+    set steps 0.0
+    foreach line [split $deck \n] {
+        if {[regexp {^while \S+ < (\d+)$} $line -> count]} {
+            lappend blocks $count
+        } elseif {[regexp {^(if|while) } $line]} {
+            lappend blocks 1
+        } elseif {$line eq "end"} {
+            set blocks [lrange $blocks 0 end-1]
+        } elseif {[regexp {^tran \S+ ([0-9.e+-]+)([pn]) 0 ([0-9.e+-]+)([pn])$} $line -> end unit ceiling ceiling_unit]} {
+            set end [expr {$unit eq "p" ? $end / 1000.0 : double($end)}]
+            set ceiling [expr {$ceiling_unit eq "p" ? $ceiling / 1000.0 : double($ceiling)}]
+            set steps [expr {$steps + [tcl::mathop::* 1 {*}$blocks] * $end / $ceiling}]
+        }
+    }
+    expr {$steps * max($copies, 1)}
 }
 
 # ----------------------------------------------------------------------

@@ -248,3 +248,74 @@ holds the case.
        command benches ``modes_bilbo_mixed`` and ``reset_bilbo_mixed``
        (rows ``bilbo_mode_rows_mixed``, ``bilbo_reset_q_mixed`` and
        ``bilbo_reset_entered_mixed``) in every ``signoff run``.
+
+3 Later findings
+================
+
+Probes of the built cells gave three more findings, each handled as the
+plan review's were. The following table gives each with the test or run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - DR-8
+     - A strike that followed the stored value pulled C2's pMOS stack node
+       of the BISER flip-flop, which joins p+ diffusion only, to -42 V and
+       reported a false upset at 898 fC.
+     - high
+     - Each net is struck through the diffusion kinds it has, toward VSS
+       through n+ and toward VDD through p+, and both ways where it has
+       both.
+     - The strike benches ``seu_biser`` and ``seu_bilbo`` are not built
+       yet; ``signoff/pending`` holds ``brief:bench:seu_biser`` and
+       ``brief:bench:seu_bilbo``.
+   * - DR-9
+     - Metal4 straps across the whole core put PDN via stacks onto the
+       rails over the flip-flops and both C-elements, which shorted cell
+       nets to the rails (LVS) and met cell Metal2 (M2.b).
+     - high
+     - The band of each rail, widened by the Metal2 and Metal3 spacing,
+       holds no cell Metal2, Metal3 or via pad, and the block's straps
+       cross every kind of cell at a fixed pitch.
+     - Not built yet; ``signoff/pending`` holds
+       ``brief:block:straps_over_flipflops``, and the block's straps stand
+       left of the flip-flops.
+   * - DR-10
+     - A fixed 5 ps ceiling on the time step made characterisation of four
+       cells at two corners take about 44 minutes of two cores.
+     - high
+     - Each run's ceiling follows what it measures (``char/measure.tcl``).
+       A run that times an output crossing takes an eighth of the
+       library's fastest output edge at its load, from 10 ps to 40 ps. A
+       run that integrates a pin's charge takes 0.6 of its input ramp, up
+       to 40 ps. A run that integrates the supply's charge, and every
+       search and pulse trial, takes 10 ps. Decks that time a crossing or
+       integrate a charge set ngspice's charge tolerance to 0.01 fC,
+       because the default of 10 fC leaves the step control idle on the
+       cell's own nodes. Decks of several copies use the sparse solver. A
+       cell set by its nets reads its leakage 1 us after its operating
+       point instead of 18 us. Runs start longest first.
+     - ``make char-settings`` writes ``char/settings.txt``, which compares
+       one deck of each kind of ``fabiser_bilbo_1`` at tt and ss, and the
+       most sensitive arc, power and pin decks of the other three cells,
+       with the 5 ps reference of the same decks. Every figure lies
+       within its limit (delays and slews within 1 ps or 0.5%, searches
+       within one bisection step, energies and capacitances within 1%,
+       leakage within 2%). ``tests/settings.test`` and the
+       ``char-step`` cases of ``tests/char.test`` test the comparison and
+       the ceilings. Every entry of the Liberty files that the settings
+       made was also compared, by a script that is not committed, with the
+       committed Liberty of commit c95cea4, which the 5 ps reference made
+       from the same decks. All lie within these limits but one: the
+       internal energy of the B1 to Q fall of ``fabiser_bilbo_1`` in the
+       XNOR mode (``CLK&!B2&!M2``) at ss, 38.0 fJ against 39.0 fJ, because
+       the static current through N3 has not settled at the end of its
+       window. ``signoff/pending`` holds it as
+       ``brief:char:bilbo_xnor_arc_energy``.

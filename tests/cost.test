@@ -137,5 +137,15 @@ test cost-child-3.2 {the record counts the transients of the log} -setup {
     spice::Cost [file join $folder run.log] {wall 1.234 cpu 1.0}
 } -result "cpu 1.00\nwall 1.23\ntransients 2\n"
 
+test cost-weight-3.3 {a deck's weight counts each loop's transients as often as it runs} -body {
+    set deck "xk0_dut a b c\nxk1_dut a b c\n.control\ntran 0.01n 2n 0 0.01n\n"
+    append deck "while step < 7\ntran 0.04n 4n 0 0.04n\nif pass\nlet a = 1\nend\nend\ntran 10p 20n 0 100n\n"
+    spice::Weight $deck
+} -result 1800.4
+
+test cost-weight-3.4 {a deck of one copy weighs its steps alone, and no transient weighs nothing} -body {
+    list [spice::Weight "xdut a b c\ntran 0.0125n 2.5n 0 0.0125n\n"] [spice::Weight "* none\n"]
+} -result {200.0 0.0}
+
 file delete -force $folder
 cleanupTests

@@ -61,9 +61,9 @@ module fabiser_bilbo_1 (D, SCI, B1, B2, CLK, Q
     assign Q = ~S;
 
     specify
-        (posedge CLK => (Q : ~S)) = (0.3887, 0.3459);
-        (B2 => Q) = (1.5183, 0.6911);
-        (B1 => Q) = (1.3305, 0.8581);
+        (posedge CLK => (Q : ~S)) = (0.3886, 0.3458);
+        (B2 => Q) = (1.5180, 0.6909);
+        (B1 => Q) = (1.3304, 0.8580);
         $setuphold(posedge CLK &&& when_D, D, 0.4493, -0.1064);
         $setuphold(posedge CLK &&& when_SCI, SCI, 1.1417, -0.2057);
         $setuphold(posedge CLK &&& when_B1, B1, 0.5167, -0.1198);

@@ -27,8 +27,8 @@ module fabiser_biser_1 (D, CLK, Q
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.3284, 0.2637);
-        $setuphold(posedge CLK, D, 0.2279, -0.0247);
+        (posedge CLK => (Q +: D)) = (0.3284, 0.2636);
+        $setuphold(posedge CLK, D, 0.2279, -0.0322);
         $width(posedge CLK, 0.1042);
         $width(negedge CLK, 0.1219);
     endspecify

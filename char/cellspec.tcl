@@ -162,19 +162,29 @@ proc ::cellspec::Declare_edge {clock output edge} {
 
 # Setup and hold of a data pin to a clock edge: in the states that -when
 # allows, for the data edges in -edges, as 2 x 2 tables or -scalar ones.
-# -reach is how far past the ramps the setup search looks, in ns.
+# -reach is how far past the ramps the setup search looks, in ns. -over
+# names inputs that the when leaves open: the searches run at each of
+# their levels and the table takes the greater value.
 proc ::cellspec::Declare_constraint {pin clock edge args} {
     variable current
     variable reach_ns
-    if {$edge ne "rising"} {
-        error "constraint $pin to $clock is on the $edge edge, only rising edges are characterised"
+    if {$edge ni {rising falling}} {
+        error "constraint $pin to $clock is on the $edge edge, not the rising or falling one"
     }
-    set entry [dict create pin $pin clock $clock edge $edge when "" edges {rise fall} scalar 0 reach $reach_ns]
+    set entry [dict create pin $pin clock $clock edge $edge when "" edges {rise fall} scalar 0 reach $reach_ns \
+        over {}]
     while {[llength $args] > 0} {
         set args [lassign $args key]
         switch -- $key {
             -when   { set args [lassign $args value]; dict set entry when $value }
             -scalar { dict set entry scalar 1 }
+            -over   {
+                set args [lassign $args value]
+                if {[llength $value] == 0 || [llength [lsort -unique $value]] != [llength $value]} {
+                    error "constraint $pin to $clock needs distinct pins to run over, not \"$value\""
+                }
+                dict set entry over $value
+            }
             -edges  {
                 set args [lassign $args value]
                 if {[llength $value] == 0 || [llength [lsort -unique $value]] != [llength $value]
@@ -297,8 +307,13 @@ proc ::cellspec::check {spec} {
             }
         }
         foreach entry [dict get $spec constraints] {
-            if {[dict get $entry when] ne "" || [dict get $entry scalar] || [dict get $entry edges] ne {rise fall}} {
+            if {[dict get $entry when] ne "" || [dict get $entry scalar] || [dict get $entry edges] ne {rise fall}
+                    || [llength [dict get $entry over]] > 0} {
                 error "cellspec: $file splits a constraint of its ff, which takes one 2 x 2 table of each edge"
+            }
+            if {[dict get $entry edge] ne "rising"} {
+                error "cellspec: $file constrains [dict get $entry pin] to the [dict get $entry edge] edge of an ff,\
+                    which stores on the rising one"
             }
         }
         if {[llength [dict get $spec powers]] > 0} {
@@ -326,6 +341,13 @@ proc ::cellspec::check {spec} {
     foreach entry [dict get $spec constraints] {
         if {[dict get $entry pin] ni $inputs || [dict get $entry pin] eq [dict get $entry clock]} {
             error "cellspec: $file constrains [dict get $entry pin], which is no data input"
+        }
+        foreach pin [dict get $entry over] {
+            if {$pin ni $inputs || $pin in [list [dict get $entry pin] [dict get $entry clock]]
+                    || $pin in [Names [dict get $entry when]]} {
+                error "cellspec: $file runs the constraint of [dict get $entry pin] over $pin,\
+                    which is no other input that its when leaves open"
+            }
         }
     }
     foreach entry [dict get $spec powers] {
@@ -462,6 +484,11 @@ proc ::cellspec::evaluate {expression values} {
         error "cellspec: expression \"$expression\" cannot be evaluated"
     }
     return [expr {$result ? 1 : 0}]
+}
+
+# Names in an expression, in their order.
+proc ::cellspec::Names {expression} {
+    regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $expression
 }
 
 # Literals of a plain conjunction such as "!A&B&OUT", as a dict pin -> 0/1.
@@ -835,23 +862,27 @@ proc ::cellspec::warm_start {spec values q moves} {
 }
 
 # States from which a setup or hold search of the constraint's pin for
-# one data edge races the clock's rise, in the order of the pins. Each
+# one data edge races the clock's edge, in the order of the pins. Each
 # entry: before, q, pass (the final state when the race is won), out
 # (the output's level then), and the warm start and moves that lead to
-# before. The output must move on the clock edge and end apart from
-# where a lost race leaves it; a setup edge alone leaves it where it
-# is, and a hold edge after the clock moves it no more. A hold's pin
-# takes its level after the warm start, as a setup's had it before.
+# before. The output must end apart from where a lost race leaves it.
+# On the rising edge it must also move on the clock edge; a setup edge
+# alone leaves it where it is, and a hold edge after the clock moves it
+# no more. A hold's pin then takes its level after the warm start, as a
+# setup's had it before. The falling edge closes latches that are open
+# while the clock is high, so the pin alone moves the output there and
+# the clock's fall alone does not.
 proc ::cellspec::races {spec constraint kind data_edge} {
-    set clock  [dict get $constraint clock]
-    set pin    [dict get $constraint pin]
-    set output [lindex [outputs $spec] 0]
-    set to     [expr {$data_edge eq "rise" ? 1 : 0}]
-    set moves  [expr {$kind eq "setup" ? {} : [list $pin]}]
+    set clock   [dict get $constraint clock]
+    set pin     [dict get $constraint pin]
+    set rising  [expr {[dict get $constraint edge] eq "rising"}]
+    set output  [lindex [outputs $spec] 0]
+    set to      [expr {$data_edge eq "rise" ? 1 : 0}]
+    set moves   [expr {$kind eq "setup" || !$rising ? {} : [list $pin]}]
     set result {}
     foreach side [assignments [Without [inputs $spec] $clock]] {
         if {[dict get $side $pin] == $to} { continue }
-        set before [dict merge $side [list $clock 0]]
+        set before [dict merge $side [list $clock [expr {!$rising}]]]
         if {![legal_values $spec $before]} { continue }
         foreach q [stable_states $spec $before] {
             if {![evaluate [dict get $constraint when] [levels $spec $before $q]]} { continue }
@@ -859,18 +890,67 @@ proc ::cellspec::races {spec constraint kind data_edge} {
             lassign [after_moves $spec $before $q $order] won_values won
             lassign [after_moves $spec $before $q [lreverse $order]] lost_values lost
             lassign [after_moves $spec $before $q [lrange $order 0 0]] first_values first
+            lassign [after_moves $spec $before $q [list $clock]] clocked_values clocked
             set start [output_value $spec $output $before $q]
             set end   [output_value $spec $output $won_values $won]
             set loss  [output_value $spec $output $lost_values $lost]
             set step  [output_value $spec $output $first_values $first]
-            if {$end == $start || $end == $loss} { continue }
-            if {$step != ($kind eq "setup" ? $start : $end)} { continue }
+            if {$end == $loss} { continue }
+            if {$rising} {
+                if {$end == $start} { continue }
+                if {$step != ($kind eq "setup" ? $start : $end)} { continue }
+            } elseif {[output_value $spec $output $clocked_values $clocked] != $start} {
+                continue
+            }
             set warm [warm_start $spec $before $q $moves]
             if {[llength $warm] == 0} { continue }
             lappend result [dict create before $before q $q pass $won out $end warm $warm moves $moves]
         }
     }
     return $result
+}
+
+# The levels of the pins that a constraint runs over, one dict each, or
+# one empty dict where it runs over none.
+proc ::cellspec::over_levels {constraint} {
+    set over [dict get $constraint over]
+    if {[llength $over] == 0} {
+        return [list {}]
+    }
+    assignments $over
+}
+
+# The constraint that one search of it runs: its when narrowed to the
+# levels of the pins it runs over.
+proc ::cellspec::narrowed {constraint levels} {
+    set terms {}
+    if {[dict get $constraint when] ne ""} {
+        lappend terms [dict get $constraint when]
+    }
+    dict for {pin level} $levels {
+        lappend terms [expr {$level ? "" : "!"}]$pin
+    }
+    dict set constraint when [join $terms &]
+    dict set constraint over {}
+    return $constraint
+}
+
+# A name that tells a constraint from the others of its pin: empty for
+# the first one on the rising edge, else the edge and its count there.
+proc ::cellspec::constraint_tag {spec constraint} {
+    set count 0
+    foreach entry [dict get $spec constraints] {
+        if {$entry eq $constraint} { break }
+        if {[dict get $entry pin] eq [dict get $constraint pin]
+                && [dict get $entry edge] eq [dict get $constraint edge]} {
+            incr count
+        }
+    }
+    set tag [expr {[dict get $constraint edge] eq "falling" ? "_falling" : ""}]
+    if {$count > 0} {
+        append tag _$count
+    }
+    return $tag
 }
 
 # The state before a pulse of the clock that must store a move of the

@@ -168,22 +168,33 @@ proc ::characterise::clocked_jobs {spec corner netlist ports dir chosen} {
     }
     foreach constraint [dict get $spec constraints] {
         set pin [dict get $constraint pin]
+        set name $pin[cellspec::constraint_tag $spec $constraint]
+        set search sequential::state_constraint_job
+        if {[dict get $constraint edge] eq "falling"} {
+            set search sequential::state_closing_job
+        }
         set slews $sequential::constraint_slews
         if {[dict get $constraint scalar]} {
             set slews [list $sequential::scalar_slew]
         }
-        foreach kind {setup hold} {
-            foreach data_edge [dict get $constraint edges] {
-                set i 0
-                foreach data_slew $slews {
-                    set j 0
-                    foreach clock_slew $slews {
-                        lappend jobs [sequential::state_constraint_job $spec $constraint $kind $data_edge \
-                            $data_slew $clock_slew $corner $netlist $ports \
-                            [file join $dir ${kind}_${pin}_${data_edge}_${i}_$j]]
-                        incr j
+        foreach levels [cellspec::over_levels $constraint] {
+            set narrowed [cellspec::narrowed $constraint $levels]
+            set suffix [join [lmap {over level} $levels {string cat _ $over $level}] ""]
+            foreach kind {setup hold} {
+                foreach data_edge [dict get $constraint edges] {
+                    set i 0
+                    foreach data_slew $slews {
+                        set j 0
+                        foreach clock_slew $slews {
+                            set job [$search $spec $narrowed $kind $data_edge $data_slew $clock_slew \
+                                $corner $netlist $ports [file join $dir ${kind}_${name}_${data_edge}_${i}_$j$suffix]]
+                            dict set job constraint $constraint
+                            dict set job levels $levels
+                            lappend jobs $job
+                            incr j
+                        }
+                        incr i
                     }
-                    incr i
                 }
             }
         }
@@ -425,7 +436,11 @@ proc ::characterise::clocked_data {spec data corner jobs results} {
             constraint {
                 set key [list [dict get $job constraint] [dict get $job type] [dict get $job data_edge] \
                     [dict get $job data_slew] [dict get $job clock_slew]]
-                dict set found $key [sequential::search_value $job $values]
+                set value [sequential::search_value $job $values]
+                if {[dict exists $found $key]} {
+                    set value [expr {max($value, [dict get $found $key])}]
+                }
+                dict set found $key $value
             }
             pulse {
                 dict set data inputs [dict get $job clock] min_pulse_width_[dict get $job level] \
@@ -444,8 +459,9 @@ proc ::characterise::clocked_data {spec data corner jobs results} {
         if {[dict get $constraint scalar]} {
             set slews [list $sequential::scalar_slew]
         }
+        set edge [dict get $constraint edge]
         foreach kind {setup hold} {
-            set group [dict create related $clock type ${kind}_rising when [dict get $constraint when] tables {}]
+            set group [dict create related $clock type ${kind}_$edge when [dict get $constraint when] tables {}]
             foreach data_edge [dict get $constraint edges] {
                 set rows {}
                 foreach data_slew $slews {
@@ -454,7 +470,12 @@ proc ::characterise::clocked_data {spec data corner jobs results} {
                         set key [list $constraint $kind $data_edge $data_slew $clock_slew]
                         if {![dict exists $found $key]} {
                             error "characterise: [dict get $spec file]: no $kind search of $pin $data_edge\
-                                at slews $data_slew and $clock_slew"
+                                at slews $data_slew and $clock_slew to the $edge edge when \"[dict get $constraint when]\""
+                        }
+                        set wanted [llength [cellspec::over_levels $constraint]]
+                        if {[Searched $jobs $key] != $wanted} {
+                            error "characterise: [dict get $spec file]: [Searched $jobs $key] of $wanted $kind searches\
+                                of $pin $data_edge at slews $data_slew and $clock_slew over [dict get $constraint over]"
                         }
                         lappend row [dict get $found $key]
                     }
@@ -471,6 +492,19 @@ proc ::characterise::clocked_data {spec data corner jobs results} {
         }
     }
     return $data
+}
+
+# Count of the searches of a constraint, kind, data edge and slews.
+proc ::characterise::Searched {jobs key} {
+    set count 0
+    foreach job $jobs {
+        if {[dict get $job kind] ne "constraint"} { continue }
+        if {[list [dict get $job constraint] [dict get $job type] [dict get $job data_edge] \
+                [dict get $job data_slew] [dict get $job clock_slew]] eq $key} {
+            incr count
+        }
+    }
+    return $count
 }
 
 # dict lappend under a path of keys

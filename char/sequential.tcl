@@ -170,9 +170,10 @@ proc ::sequential::Search_control {ceiling vdd value clock output probes trial r
 }
 
 # Text of one trial's verdict, which sets pass: Q on the captured value's
-# side at the end, and at the vector `early` too where one is named, and
-# every probe on its own side at the end, or at `at` where one is given.
-proc ::sequential::Judge {ceiling vdd value output probes end_ns {early ""} {at ""}} {
+# side at the end, at the vector `early` too where one is named, and all
+# the while from `steady` where that is given, and every probe on its
+# own side at the end, or at `at` where one is given.
+proc ::sequential::Judge {ceiling vdd value output probes end_ns {early ""} {at ""} {steady ""}} {
     set half [expr {$vdd / 2.0}]
     set side [expr {$value ? "gt" : "lt"}]
     if {$at eq ""} {
@@ -183,6 +184,11 @@ proc ::sequential::Judge {ceiling vdd value output probes end_ns {early ""} {at 
     if {$early ne ""} {
         append text "meas tran early find v($output) at=\$&$early\n"
         lappend terms "(early $side $half)"
+    }
+    if {$steady ne ""} {
+        append text "meas tran steady [expr {$value ? "min" : "max"}] v($output)\
+            from=[Number $steady]n to=[Number $at]n\n"
+        lappend terms "(steady $side $half)"
     }
     append text "meas tran late find v($output) at=[Number $at]n\n"
     lappend terms "(late $side $half)"
@@ -498,14 +504,16 @@ proc ::sequential::Held {spec values} {
 }
 
 # History of a deck that starts at a warm state, set by .ic: the clock
-# rises and falls 0.5 ns apart, then the pins in `moves` take their other
-# level one after the other, each given `settle` ns. Returns the history
-# and the time after the last move.
+# leaves its level and returns 0.5 ns later, then the pins in `moves`
+# take their other level one after the other, each given `settle` ns.
+# Returns the history and the time after the last move.
 proc ::sequential::Warm_history {spec warm moves settle} {
     lassign $warm values
     set start $measure::ic_ns
     set history [Held $spec $values]
-    dict lappend history [cellspec::clock $spec] $start 1 [expr {$start + 0.5}] 0
+    set clock [cellspec::clock $spec]
+    set level [dict get $values $clock]
+    dict lappend history $clock $start [expr {!$level}] [expr {$start + 0.5}] $level
     set time [expr {$start + 0.7}]
     foreach pin $moves {
         set level [expr {![dict get $values $pin]}]
@@ -619,6 +627,107 @@ proc ::sequential::state_constraint_job {spec constraint kind data_edge data_sle
     return [dict create name [file tail $dir] dir $dir deck $text kind constraint \
         keys {clock_to_q bound_passes failures high low} constraint $constraint type $kind \
         data_edge $data_edge data_slew $data_slew clock_slew $clock_slew range [list $low $high]]
+}
+
+# Setup or hold of a constrained pin to the clock's fall, which closes
+# the latches that are open while it is high. The search starts warm as
+# a rising one does. A setup's reference trial moves the pin 2 ns
+# before the passing bound and times the pin to the output; a trial then
+# passes when the output has crossed half way within that time and its
+# allowed growth after the pin, and holds the new value with every
+# probed net at the end of the low phase. A hold passes when the output
+# stays on the old value's side from the clock's fall to the end, and
+# the nets hold too. The hold's search reaches as far before the clock
+# as the setup's, since the pin alone moves the output while the clock
+# is high.
+proc ::sequential::state_closing_job {spec constraint kind data_edge data_slew clock_slew corner netlist ports dir} {
+    variable high_ns
+    variable load_pf
+    variable pushout
+    set vdd    [dict get [measure::corner $corner] vdd]
+    set pin    [dict get $constraint pin]
+    set clock  [dict get $constraint clock]
+    set reach  [dict get $constraint reach]
+    set output [lindex [cellspec::outputs $spec] 0]
+    set races  [cellspec::races $spec $constraint $kind $data_edge]
+    if {[llength $races] == 0} {
+        error "sequential: [dict get $spec file]: no state lets $pin $data_edge race the fall of $clock\
+            for its $kind when \"[dict get $constraint when]\""
+    }
+    set race [lindex $races 0]
+    set value [dict get $race out]
+    set data_ramp  [expr {$data_slew / 0.6}]
+    set clock_ramp [expr {$clock_slew / 0.6}]
+    set step [expr {($data_edge eq "rise" ? 1 : -1) * $vdd}]
+    set half [expr {$vdd / 2.0}]
+    lassign [Warm_history $spec [dict get $race warm] {} 0] history start
+
+    if {$kind eq "setup"} {
+        set sign  -1
+        set low   [expr {-0.1 - $clock_ramp / 2}]
+        set high  [expr {$reach + ($data_ramp + $clock_ramp) / 2}]
+        set reference [expr {$high + 2.0}]
+        set clock_first [expr {$start + $data_ramp / 2 + $reference}]
+        set clock_50 [expr {$start + $data_ramp / 2 + $high}]
+    } else {
+        set sign  1
+        set low   [expr {-$reach - ($data_ramp + $clock_ramp) / 2}]
+        set high  [expr {0.3 + $clock_ramp / 2}]
+        set clock_50 [expr {$start + $data_ramp / 2 - $low}]
+        set clock_first $clock_50
+    }
+    set end_ns    [expr {$clock_50 + $clock_ramp / 2 + $high_ns}]
+    set end_first [expr {$clock_first + $clock_ramp / 2 + $high_ns}]
+    set base       [expr {$clock_50 - $data_ramp / 2}]
+    set base_first [expr {$clock_first - $data_ramp / 2}]
+    if {$kind eq "hold"} {
+        set reference [expr {$end_first + 1.0 - $base_first}]
+    }
+    set clock_pulse [pulse [expr {-$vdd}] [expr {$clock_first - $clock_ramp / 2}] $clock_ramp]
+    set data_pulse  [pulse $step [expr {$base_first + $sign * $reference}] $data_ramp]
+
+    lassign [dict get $race warm] warm_values warm_q
+    set title "$kind of $pin $data_edge to the fall of $clock, data slew $data_slew, clock slew $clock_slew"
+    set text [measure::header [dict get $spec name] $title $corner $netlist]
+    append text [sources $spec $ports $vdd $history [list $clock $clock_pulse $pin $data_pulse]]
+    append text [measure::ic_lines "" $spec $warm_values $warm_q $vdd]
+    append text "cload $output 0 [Number $load_pf]p\n"
+    set probes [Node_probes $spec $value [dict get $race pass]]
+    set ceiling [measure::level_step [Resolution $low $high]]
+    set at [expr {$end_ns - 0.001}]
+
+    append text "\n.control\nset num_threads=1\n"
+    append text "let pin_to_q = 0\nlet check = 0\nlet pass = 0\nlet bound_passes = 0\n"
+    if {$kind eq "setup"} {
+        set out [expr {$value ? "rise" : "fall"}]
+        append text [Trial $pin $step $base_first $sign $data_ramp $reference]
+        append text [measure::tran $ceiling $end_first]
+        append text "meas tran reference trig v($pin) val=$half $data_edge=1 td=[Number $start]n\
+            targ v($output) val=$half $out=1 td=[Number $start]n\n"
+        append text "let pin_to_q = reference\n"
+        append text "destroy all\n"
+        append text "alter @v$clock\[pulse\] = \[ [pulse [expr {-$vdd}] [expr {$clock_50 - $clock_ramp / 2}] $clock_ramp] \]\n"
+        set trial [list ::sequential::Closing_trial $pin $step $base $sign $data_ramp [expr {1 + $pushout}]]
+        set judge [Judge $ceiling $vdd $value $output $probes $end_ns check $at]
+    } else {
+        set trial [list ::sequential::Trial $pin $step $base $sign $data_ramp]
+        set judge [Judge $ceiling $vdd $value $output $probes $end_ns "" $at [expr {$clock_50 - $clock_ramp / 2}]]
+    }
+    append text [Bisection $trial $judge $low $high]
+    append text "echo \"@@ pin_to_q \$&pin_to_q\"\n"
+    append text [Deck_end]
+    return [dict create name [file tail $dir] dir $dir deck $text kind constraint \
+        keys {pin_to_q bound_passes failures high low} constraint $constraint type $kind \
+        data_edge $data_edge data_slew $data_slew clock_slew $clock_slew range [list $low $high]]
+}
+
+# Alter lines of a setup trial to a closing edge, and the time by which
+# the output must have crossed: the pin's 50% point and the reference
+# time from the pin to the output, grown by the given factor.
+proc ::sequential::Closing_trial {pin step base sign ramp growth offset} {
+    set text [Trial $pin $step $base $sign $ramp $offset]
+    append text "let check = start + [Number [expr {$ramp / 2 * 1e-9}]] + [Number $growth] * pin_to_q\n"
+    return $text
 }
 
 # Least high or low pulse of the clock that still stores the data pin's

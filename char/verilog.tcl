@@ -111,22 +111,26 @@ proc ::verilog::delays {statements cell output} {
     return $result
 }
 
-# Setup, hold and pulse widths of a clocked cell, ns: the greater of
-# the rise and fall constraints (as many as the constraint has edges)
-# at the table entry nearest the specify slew, or the scalar value.
+# Setup, hold and pulse widths of a clocked cell, ns: for each
+# constraint, by its place in the description, the greater of the rise
+# and fall constraints (as many as it has edges) at the table entry
+# nearest the specify slew, or the scalar value, from the group of its
+# edge and when; for the clock, its pulse widths.
 proc ::verilog::checks {statements cell spec} {
     variable slew
     set library [lindex [liberty::groups $statements library] 0]
     set group [lindex [liberty::groups [lindex $library 3] cell $cell] 0]
     set clock [cellspec::clock $spec]
     set result {}
+    set k 0
     foreach constraint [dict get $spec constraints] {
         set pin [dict get $constraint pin]
+        set edge [dict get $constraint edge]
         set wanted [llength [dict get $constraint edges]]
         set body [lindex [liberty::groups [lindex $group 3] pin $pin] 0 3]
         foreach timing [liberty::groups $body timing] {
             set type [liberty::attribute $timing timing_type]
-            if {$type ni {setup_rising hold_rising}} { continue }
+            if {$type ni [list setup_$edge hold_$edge]} { continue }
             if {[liberty::attribute $timing when] ne [dict get $constraint when]} { continue }
             set values {}
             foreach kind {rise_constraint fall_constraint} {
@@ -140,13 +144,15 @@ proc ::verilog::checks {statements cell spec} {
                 }
                 error "verilog: $cell $pin $type needs [join [dict get $constraint edges] { and }] constraints only"
             }
-            dict set result $pin [string map {_rising ""} $type] [tcl::mathfunc::max {*}$values]
+            dict set result $k [string map [list _$edge ""] $type] [tcl::mathfunc::max {*}$values]
         }
         foreach kind {setup hold} {
-            if {![dict exists $result $pin $kind]} {
-                error "verilog: $cell $pin has no $kind to $clock in the Liberty"
+            if {![dict exists $result $k $kind]} {
+                error "verilog: $cell $pin has no $kind to the $edge edge of $clock\
+                    when \"[dict get $constraint when]\" in the Liberty"
             }
         }
+        incr k
     }
     set body [lindex [liberty::groups [lindex $group 3] pin $clock] 0 3]
     foreach level {high low} {
@@ -274,14 +280,16 @@ proc ::verilog::model {spec delays_by_output {checks {}}} {
         }
     }
     if {$clock ne ""} {
+        set k 0
         foreach constraint [dict get $spec constraints] {
             set pin [dict get $constraint pin]
-            set event "posedge $clock"
+            set event "[expr {[dict get $constraint edge] eq "falling" ? "negedge" : "posedge"}] $clock"
             if {[dict get $constraint when] ne ""} {
-                append event " &&& when_$pin"
+                append event " &&& when_$pin[cellspec::constraint_tag $spec $constraint]"
             }
-            append text "        \$setuphold($event, $pin, [format %.4f [dict get $checks $pin setup]],\
-                [format %.4f [dict get $checks $pin hold]]);\n"
+            append text "        \$setuphold($event, $pin, [format %.4f [dict get $checks $k setup]],\
+                [format %.4f [dict get $checks $k hold]]);\n"
+            incr k
         }
         foreach level {high low} edge {posedge negedge} {
             if {[dict exists $checks $clock $level]} {
@@ -305,7 +313,8 @@ proc ::verilog::State_text {spec} {
     set text "    reg    [join $nodes {, }];\n"
     foreach constraint [dict get $spec constraints] {
         if {[dict get $constraint when] ne ""} {
-            append text "    wire   when_[dict get $constraint pin] = [expression [dict get $constraint when]];\n"
+            set name when_[dict get $constraint pin][cellspec::constraint_tag $spec $constraint]
+            append text "    wire   $name = [expression [dict get $constraint when]];\n"
         }
     }
     append text "\n    always @([join $inputs { or }])\n"

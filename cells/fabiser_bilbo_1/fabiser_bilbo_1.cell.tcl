@@ -56,14 +56,20 @@ arc  B1  Q negative_unate -when "CLK&!B2&M2"  -settle {3.0 40.0}
 arc  B1  Q positive_unate -when "CLK&!B2&!M2"
 arc  B1  Q positive_unate -when "CLK&B2&!M2"
 
-# Setup and hold of D in the BISER mode; SCI in the scan mode; B1's
+# Setup and hold of D in the BISER mode, and in the MISR mode over both
+# levels of SCI; SCI in the scan mode, where D moves nothing; B1's
 # release in the MISR mode with D = 1; B2 between the BISER and MISR
 # modes with D = SCI = 0. A capture through N3 in the XNOR mode takes
 # up to some 2 ns, hence the longer reach.
-constraint D   CLK rising -when "B1&B2"
-constraint SCI CLK rising -when "!B1&!B2"     -scalar -reach 3.0
-constraint B1  CLK rising -when "D&!B2"       -scalar -reach 3.0 -edges rise
-constraint B2  CLK rising -when "B1&!D&!SCI"  -scalar -reach 3.0
+constraint D   CLK rising  -when "B1&B2"
+constraint D   CLK rising  -when "B1&!B2"      -over SCI -reach 3.0
+constraint SCI CLK rising  -when "!B1&!B2"     -scalar -reach 3.0
+constraint B1  CLK rising  -when "D&!B2"       -scalar -reach 3.0 -edges rise
+constraint B2  CLK rising  -when "B1&!D&!SCI"  -scalar -reach 3.0
+
+# The reset's third step: B2 falls while CLK is high and both masters
+# hold 1, so the slaves must take C1's XNOR before CLK falls.
+constraint B2  CLK falling -when "B1&D&!SCI"   -scalar -reach 1.5 -edges fall
 pulse      CLK -data D -when "B1&B2"
 
 # input power, edges that leave Q where it is

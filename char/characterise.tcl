@@ -177,6 +177,7 @@ proc ::characterise::clocked_jobs {spec corner netlist ports dir chosen} {
         if {[dict get $constraint scalar]} {
             set slews [list $sequential::scalar_slew]
         }
+        # searches at each level run over
         foreach levels [cellspec::over_levels $constraint] {
             set narrowed [cellspec::narrowed $constraint $levels]
             set suffix [join [lmap {over level} $levels {string cat _ $over $level}] ""]
@@ -424,8 +425,9 @@ proc ::characterise::flipflop_data {spec data corner jobs results} {
 }
 
 # Setup, hold, pulse widths and input power of a clocked statetable
-# cell: a timing group of each kind for every constraint, with its when,
-# and an internal power group for every power entry.
+# cell: a timing group of each kind for every constraint, with its clock
+# edge and when, and an internal power group for every power entry. A
+# constraint run over other pins takes the greater of its searches.
 proc ::characterise::clocked_data {spec data corner jobs results} {
     set clock [cellspec::clock $spec]
     dict set data inputs $clock clock 1
@@ -473,8 +475,9 @@ proc ::characterise::clocked_data {spec data corner jobs results} {
                                 at slews $data_slew and $clock_slew to the $edge edge when \"[dict get $constraint when]\""
                         }
                         set wanted [llength [cellspec::over_levels $constraint]]
-                        if {[Searched $jobs $key] != $wanted} {
-                            error "characterise: [dict get $spec file]: [Searched $jobs $key] of $wanted $kind searches\
+                        set searched [Searched $jobs $key]
+                        if {$searched != $wanted} {
+                            error "characterise: [dict get $spec file]: $searched of $wanted $kind searches\
                                 of $pin $data_edge at slews $data_slew and $clock_slew over [dict get $constraint over]"
                         }
                         lappend row [dict get $found $key]

@@ -10,29 +10,44 @@ reset_bilbo  three-step reset of fabiser_bilbo_1 from both stored values and bot
 * The first cycle stores Q in the BISER mode. The second is the reset of
 * Construction of BILBO FF with Soft-Error-Tolerant Capability, section
 * 3.2: B1 = B2 = 1 and D set while CLK is low, CLK rises, and B2 falls
-* 4 ns into the high phase. The third cycle is the low phase after it,
-* with B1 = 1 and B2 = 0. There SCI equals D, so C1 falls towards Q = 1
-* and a slave that is still open shows.
+* at its setup limit before CLK falls. The third cycle is the low phase
+* after it, with B1 = 1 and B2 = 0. There SCI equals D, so C1 falls
+* towards Q = 1 and a slave that closed on the old value shows.
 *
-* B2 falls at a fixed time in the high phase. Timing it to the falling
-* CLK edge at its characterised setup limit is later work.
+* The limit is the Liberty's setup_falling of B2 at 40 ps slews, those of
+* the edges of B2 and CLK here. The deck picks the typical limit at 1.2 V
+* and the slow one at 1.08 V, the supplies of the corners, and so the
+* mixed corners at each supply take that supply's limit. The judged
+* window starts 3 ns after B2 falls and ends at the next rising edge.
 *
-*   case    stored Q  D = SCI  inputs ns  B2 falls ns  judged ns
-*   q0_d0      0         0        1, 21        34         37 to 50
-*   q0_d1      0         1       61, 81        94         97 to 110
-*   q1_d0      1         0      121, 141      154        157 to 170
-*   q1_d1      1         1      181, 201      214        217 to 230
+*   case    stored Q  D = SCI  inputs ns  CLK falls ns  judged to ns
+*   q0_d0      0         0        1, 21        40            50
+*   q0_d1      0         1       61, 81       100           110
+*   q1_d0      1         0      121, 141      160           170
+*   q1_d1      1         1      181, 201      220           230
 *
 * The rising edge at the end of each third cycle takes Q to 1 in the MISR
 * mode, so a stored 0 is entered from 1.
 
+.param b2_setup_tt = 0.583856
+.param b2_setup_ss = 0.902606
+.param b2_setup    = {vdd > 1.14 ? b2_setup_tt : b2_setup_ss}
+
+* B2 and CLK fall with the same ramp, so their 50% points lie as far
+* apart as the starts of their ramps.
+.param ramp        = 0.0666667e-9
+.param b2_fall_0   = {40e-9  - b2_setup * 1e-9}
+.param b2_fall_1   = {100e-9 - b2_setup * 1e-9}
+.param b2_fall_2   = {160e-9 - b2_setup * 1e-9}
+.param b2_fall_3   = {220e-9 - b2_setup * 1e-9}
+
 VDD    vdd  0  {vdd}
-VCLK   clk  0  pulse(0 {vdd} 10n 0.05n 0.05n 9.95n 20n)
+VCLK   clk  0  pulse(0 {vdd} 10n {ramp} {ramp} {10e-9 - ramp} 20n)
 VB1    b1   0  {vdd}
-VB2    b2   0  pwl(0 {vdd}  34n {vdd}  34.05n 0  61n 0  61.05n {vdd}
-+                94n {vdd}  94.05n 0  121n 0  121.05n {vdd}
-+                154n {vdd}  154.05n 0  181n 0  181.05n {vdd}
-+                214n {vdd}  214.05n 0)
+VB2    b2   0  pwl(0 {vdd}  {b2_fall_0} {vdd}  {b2_fall_0 + ramp} 0  61n 0  61.05n {vdd}
++                {b2_fall_1} {vdd}  {b2_fall_1 + ramp} 0  121n 0  121.05n {vdd}
++                {b2_fall_2} {vdd}  {b2_fall_2 + ramp} 0  181n 0  181.05n {vdd}
++                {b2_fall_3} {vdd}  {b2_fall_3 + ramp} 0)
 VD     d    0  pwl(0 0  81n 0  81.05n {vdd}  141n {vdd}  141.05n 0
 +                181n 0  181.05n {vdd})
 VSCI   sci  0  pwl(0 0  81n 0  81.05n {vdd}  141n {vdd}  141.05n 0
@@ -43,11 +58,13 @@ CLOAD  q  0  10f
 
 .tran 0.1n 230n
 
+.meas tran b2_setup_ns  param='b2_setup'
+
 * ----------------------------------------------------------------------
 * Cases entered
 * ----------------------------------------------------------------------
 * Q must hold the stored value just before the reset's rising edge and D
-* just before B2 falls, each within 10% of its rail.
+* 3.9 ns after it, before B2 falls, each within 10% of its rail.
 
 .meas tran q0_d0_stored  FIND v(q) at=29.9n
 .meas tran q0_d0_set     FIND v(q) at=33.9n
@@ -68,13 +85,14 @@ CLOAD  q  0  10f
 * Q after the reset
 * ----------------------------------------------------------------------
 * Highest Q from 3 ns after B2 falls to the next rising edge, as a share
-* of VDD. B2 reaches Q through its inverter, C1's XNOR pull-up, both
-* slaves and C2, which takes about 1.1 ns at ss on the extracted netlist.
+* of VDD, which holds Q after CLK falls. B2 reaches Q through its
+* inverter, C1's XNOR pull-up, both slaves and C2, which takes about
+* 1.1 ns at ss on the extracted netlist, and up to 10% more at the limit.
 
-.meas tran q0_d0_max  MAX v(q) from=37n  to=50n
-.meas tran q0_d1_max  MAX v(q) from=97n  to=110n
-.meas tran q1_d0_max  MAX v(q) from=157n to=170n
-.meas tran q1_d1_max  MAX v(q) from=217n to=230n
+.meas tran q0_d0_max  MAX v(q) from={b2_fall_0 + 3e-9} to=50n
+.meas tran q0_d1_max  MAX v(q) from={b2_fall_1 + 3e-9} to=110n
+.meas tran q1_d0_max  MAX v(q) from={b2_fall_2 + 3e-9} to=170n
+.meas tran q1_d1_max  MAX v(q) from={b2_fall_3 + 3e-9} to=230n
 
 .meas tran q0_d0_frac  param='q0_d0_max / vdd'
 .meas tran q0_d1_frac  param='q0_d1_max / vdd'

@@ -24,9 +24,11 @@ module fabiser_bilbo_1 (D, SCI, B1, B2, CLK, Q
 `endif
     reg    M1, M2, C1, S;
     wire   when_D = B1&B2;
+    wire   when_D_1 = B1&~B2;
     wire   when_SCI = ~B1&~B2;
     wire   when_B1 = D&~B2;
     wire   when_B2 = B1&~D&~SCI;
+    wire   when_B2_falling = B1&M1&M2;
 
     always @(D or SCI or B1 or B2 or CLK)
         casez ({D, SCI, B1, B2, CLK, M1, M2, C1, S})
@@ -61,13 +63,15 @@ module fabiser_bilbo_1 (D, SCI, B1, B2, CLK, Q
     assign Q = ~S;
 
     specify
-        (posedge CLK => (Q : ~S)) = (0.3887, 0.3459);
-        (B2 => Q) = (1.5183, 0.6911);
-        (B1 => Q) = (1.3305, 0.8581);
+        (posedge CLK => (Q : ~S)) = (0.3887, 0.3458);
+        (B2 => Q) = (1.5179, 0.6906);
+        (B1 => Q) = (1.3303, 0.8579);
         $setuphold(posedge CLK &&& when_D, D, 0.4493, -0.1064);
-        $setuphold(posedge CLK &&& when_SCI, SCI, 1.1417, -0.2057);
+        $setuphold(posedge CLK &&& when_D_1, D, 1.2122, -0.0915);
+        $setuphold(posedge CLK &&& when_SCI, SCI, 1.1417, -0.1979);
         $setuphold(posedge CLK &&& when_B1, B1, 0.5167, -0.1198);
         $setuphold(posedge CLK &&& when_B2, B2, 1.0917, -0.1354);
+        $setuphold(negedge CLK &&& when_B2_falling, B2, 0.5839, -0.4534);
         $width(posedge CLK, 0.1440);
         $width(negedge CLK, 0.1573);
     endspecify

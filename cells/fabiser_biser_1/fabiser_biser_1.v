@@ -27,7 +27,7 @@ module fabiser_biser_1 (D, CLK, Q
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.3284, 0.2637);
+        (posedge CLK => (Q +: D)) = (0.3285, 0.2636);
         $setuphold(posedge CLK, D, 0.2279, -0.0247);
         $width(posedge CLK, 0.1042);
         $width(negedge CLK, 0.1219);

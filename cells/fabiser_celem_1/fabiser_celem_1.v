@@ -32,8 +32,8 @@ module fabiser_celem_1 (IN1, IN2, OUT
     assign OUT = IQ;
 
     specify
-        (IN1 => OUT) = (0.1345, 0.0875);
-        (IN2 => OUT) = (0.1394, 0.0924);
+        (IN1 => OUT) = (0.1345, 0.0874);
+        (IN2 => OUT) = (0.1392, 0.0922);
     endspecify
 endmodule
 `endcelldefine

@@ -38,11 +38,11 @@ module fabiser_rcelem_1 (IN1, IN1_N, IN2, IN2_N, B2, OUT
     assign OUT = ((IN1 ^ IN1_N) & (IN2 ^ IN2_N)) ? IQ : 1'bx;
 
     specify
-        (IN1 => OUT) = (0.2208, 1.1369);
-        (IN1_N => OUT) = (0.2208, 1.1369);
-        (IN2 => OUT) = (0.2071, 1.0847);
-        (IN2_N => OUT) = (0.2071, 1.0847);
-        (B2 => OUT) = (0.2352, 1.4227);
+        (IN1 => OUT) = (0.2205, 1.1370);
+        (IN1_N => OUT) = (0.2205, 1.1370);
+        (IN2 => OUT) = (0.2069, 1.0851);
+        (IN2_N => OUT) = (0.2069, 1.0851);
+        (B2 => OUT) = (0.2347, 1.4225);
     endspecify
 endmodule
 `endcelldefine

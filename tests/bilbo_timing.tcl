@@ -266,6 +266,139 @@ proc pulse_deck {level waves data} {
 }
 
 # ----------------------------------------------------------------------
+# Sweeps
+# ----------------------------------------------------------------------
+# A sweep moves the pin's edge toward the clock: 2 ps past the Liberty
+# value, then in `count` even steps to `short` ns short of it.
+
+proc sweep_offsets {value short count} {
+    set offsets [list [expr {$value + 0.002}]]
+    for {set k 1} {$k <= $count} {incr k} {
+        lappend offsets [expr {$value - $short * $k / $count}]
+    }
+    return $offsets
+}
+
+# The first offset of a sweep at which a run goes wrong in any of the
+# lists of verdicts given, or "none".
+proc first_wrong {offsets args} {
+    foreach offset $offsets index [lsearch -all $offsets *] {
+        foreach verdicts $args {
+            if {![lindex $verdicts $index]} {
+                return $offset
+            }
+        }
+    }
+    return none
+}
+
+# Whether the first wrong offset of a sweep lies between `short` ns
+# short of the value and 2 ps past it, as a word for the test's result.
+proc placed {wrong value short} {
+    if {$wrong eq "none"} {
+        return "no run goes wrong"
+    }
+    if {$wrong >= $value + 0.002 - 1e-9} {
+        return "wrong [format %.1f [expr {($wrong - $value) * 1000}]] ps past the value"
+    }
+    if {$wrong < $value - $short - 1e-9} {
+        return "first wrong [format %.1f [expr {($value - $wrong) * 1000}]] ps short"
+    }
+    return placed
+}
+
+# ----------------------------------------------------------------------
+# Runs to the falling edge
+# ----------------------------------------------------------------------
+# The reset's third step: with D = 1, SCI = 0 and B1 = 1, CLK stores 1 in
+# a pulse from 0.5 to 1.5 ns and rises again at 3 ns, so both masters
+# hold 1, and falls with its 50% point at 6 ns. For a setup B2 falls
+# before that, and the first run moves it at 3.5 ns for the reference
+# time from B2 to Q; Q must then cross within 10% more than that time
+# after B2, and at 8 ns Q, m1 and m2 must be low and c1, s1 and s2 high.
+# For a hold B2 falls after it, and the first run keeps B2 high; Q must
+# stay high from CLK's fall to 8 ns, and m1, m2, s1 and s2 end low and
+# c1 high. The slaves are judged too because CLK's fall closes them: a
+# B2 some 10 ps short of the Liberty hold at tt sets s1 alone, and C2
+# then keeps Q high.
+
+proc closing_works {type offsets} {
+    global netlist cell vdd ceiling
+    if {![file readable $netlist]} {
+        error "no extracted netlist $netlist; build it with make extract"
+    }
+    set ramp  [expr {0.04 / 0.6}]
+    set clock [Wave 0 [list 0.5 1 1.5 0 3.0 1 [expr {6.0 - $ramp / 2}] 0] $ramp]
+    set waves {}
+    set centres {}
+    if {$type eq "setup_falling"} {
+        lappend waves [Wave 1 [list 3.5 0] $ramp]
+        lappend centres [expr {3.5 + $ramp / 2}]
+        set sign -1
+    } else {
+        lappend waves [Wave 1 {} $ramp]
+        lappend centres 0
+        set sign 1
+    }
+    foreach offset $offsets {
+        set centre [expr {6.0 + $sign * $offset}]
+        lappend waves [Wave 1 [list [expr {$centre - $ramp / 2}] 0] $ramp]
+        lappend centres $centre
+    }
+
+    set half [expr {$vdd / 2}]
+    set text "* $cell $type of B2 fall\n.lib cornerMOSlv.lib mos_tt\n.include $netlist\n.temp 25\nvvdd vdd 0 $vdd\n"
+    append text "vclk clk 0 $clock\nvd d 0 $vdd\nvsci sci 0 0\nvb1 b1 0 $vdd\n"
+    set k 0
+    foreach wave $waves {
+        append text "vp$k p$k 0 $wave\nx$k d sci b1 p$k clk q$k vdd 0 $cell\ncq$k q$k 0 10f\n"
+        incr k
+    }
+    append text ".control\nset num_threads=1\ntran 5p 8n 0 $ceiling\n"
+    for {set k 0} {$k < [llength $waves]} {incr k} {
+        append text "meas tran t_$k when v(q$k)=$half fall=1 td=3.2n\n"
+        append text "meas tran low_$k min v(q$k) from=[expr {6.0 - $ramp / 2}]n to=7.99n\n"
+        append text "meas tran q_$k find v(q$k) at=7.99n\n"
+        foreach net {m1 m2 c1 s1 s2} {
+            append text "meas tran ${net}_$k find v(x$k.$net) at=7.99n\n"
+        }
+        foreach name [list t_$k low_$k q_$k m1_$k m2_$k c1_$k s1_$k s2_$k] {
+            append text "echo \"@@ $name \$&$name\"\n"
+        }
+    }
+    append text "quit\n.endc\n.end\n"
+    lassign [Run B2_$type $text] log values
+
+    set reference [dict get $values t_0]
+    if {$type eq "setup_falling" && ![string is double -strict $reference]} {
+        error "$log: Q never falls after B2 in the reference run"
+    }
+    set result {}
+    for {set k 1} {$k < [llength $waves]} {incr k} {
+        if {$type eq "setup_falling"} {
+            set time [dict get $values t_$k]
+            set good [expr {[string is double -strict $time]
+                && $time - [lindex $centres $k] * 1e-9 <= 1.1 * ($reference - [lindex $centres 0] * 1e-9)}]
+            set wanted {0 0 0 1 1 1}
+        } else {
+            set good [expr {[dict get $values low_$k] > $half}]
+            set wanted {1 0 0 1 0 0}
+        }
+        foreach net {q m1 m2 c1 s1 s2} want $wanted {
+            set level [dict get $values ${net}_$k]
+            if {![string is double -strict $level]} {
+                error "$log has no level of $net in run $k"
+            }
+            if {($level > $half) != $want} {
+                set good 0
+            }
+        }
+        lappend result $good
+    }
+    return $result
+}
+
+# ----------------------------------------------------------------------
 # Cases
 # ----------------------------------------------------------------------
 # Each case: pin, its when in Liberty, the other pins' levels, the slew
@@ -303,3 +436,18 @@ set cases {
 proc short_margin {pin type} {
     expr {$type eq "setup_rising" && $pin ne "D" ? 0.030 : 0.012}
 }
+
+# D in the MISR mode, swept at each level of SCI against the one table
+# that covers both. The setups wait for C1's fall through N3 and reach
+# 3 ns, so they resolve 25 ps like those of SCI, B1 and B2.
+set misr_cases {
+    setup_rising rise {SCI 0 B1 1 B2 0} {0 0 0 1}  {SCI 1 B1 1 B2 0} {1 0 1 0}
+    setup_rising fall {SCI 0 B1 1 B2 0} {1 1 0 0}  {SCI 1 B1 1 B2 0} {0 1 1 1}
+    hold_rising  rise {SCI 0 B1 1 B2 0} {1 1 0 0}  {SCI 1 B1 1 B2 0} {0 1 1 1}
+    hold_rising  fall {SCI 0 B1 1 B2 0} {0 0 0 1}  {SCI 1 B1 1 B2 0} {1 0 1 0}
+}
+set misr_short {setup_rising 0.030 hold_rising 0.012}
+
+# B2 to the fall of CLK: its searches reach 1.5 ns each way and resolve
+# 14 ps.
+set closing_short 0.020

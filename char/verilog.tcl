@@ -146,10 +146,13 @@ proc ::verilog::checks {statements cell spec} {
             }
             dict set result $k [string map [list _$edge ""] $type] [tcl::mathfunc::max {*}$values]
         }
+        set condition ""
+        if {[dict get $constraint when] ne ""} {
+            set condition " when \"[dict get $constraint when]\""
+        }
         foreach kind {setup hold} {
             if {![dict exists $result $k $kind]} {
-                error "verilog: $cell $pin has no $kind to the $edge edge of $clock\
-                    when \"[dict get $constraint when]\" in the Liberty"
+                error "verilog: $cell $pin has no $kind to the $edge edge of $clock$condition in the Liberty"
             }
         }
         incr k

@@ -66,13 +66,13 @@ constraint D   CLK rising  -when "B1&!B2"      -over SCI -reach 3.0
 constraint SCI CLK rising  -when "!B1&!B2"     -scalar -reach 3.0
 constraint B1  CLK rising  -when "D&!B2"       -scalar -reach 3.0 -edges rise
 constraint B2  CLK rising  -when "B1&!D&!SCI"  -scalar -reach 3.0
+pulse      CLK -data D -when "B1&B2"
 
 # The reset's third step: B2 falls while CLK is high and both masters
 # hold 1, so the slaves must take C1's XNOR before CLK falls. Unequal
 # masters would move C1 through N3 alone, but B2 changes while CLK is
 # high only in this step, so the when names both masters.
 constraint B2  CLK falling -when "B1&M1&M2"    -scalar -reach 1.5 -edges fall
-pulse      CLK -data D -when "B1&B2"
 
 # input power, edges that leave Q where it is
 power CLK {B1&B2&D&!SCI&Q}

@@ -33,9 +33,10 @@ namespace eval ::measure {
     # share of the fastest output edge that the library can give at its
     # load, and a run that integrates a pin's charge a share of its input
     # ramp. A run that integrates the supply's charge across the cell's
-    # inner edges takes the floor, and so does a search or pulse trial,
-    # whose verdict a few ps from its boundary moved one bisection step to
-    # the optimistic side of the reference at a 20 ps ceiling.
+    # inner edges takes the floor. A search or pulse trial takes 20 ps: at
+    # 40 ps, and at 20 ps without the charge tolerance below, some
+    # searches ended one bisection step on the optimistic side of the
+    # reference, past what the plain runs of tests/ allow.
     # char/settings.tcl compares the results with the reference, a fixed
     # 5 ps and the default solver.
     variable step_floor_ns      0.01
@@ -43,14 +44,15 @@ namespace eval ::measure {
     variable crossing_cap_ns    0.04
     variable charge_share       0.6
     variable charge_cap_ns      0.04
+    variable search_step_ns     0.02
     variable reference_step_ns  0.005
     variable reference          0
 
     # Charge tolerance of the step control, C. The default of 10 fC is more
     # than a 1 fF node holds at VDD, so ngspice never shortens a step for
     # the cell's own nodes, and a charge integrated across a fast inner edge
-    # misses up to 2% at these ceilings. Decks that time a crossing or
-    # integrate a charge set it to 0.01 fC.
+    # misses up to 2% at these ceilings. Every deck but the leakage deck
+    # sets it to 0.01 fC.
     variable charge_tolerance   1e-17
 
     # Lower bound of every output's 20-80% edge in the library, ns and ns
@@ -129,11 +131,16 @@ proc ::measure::crossing_step {load} {
     Bounded [expr {$crossing_share * ($output_edge_ns + $output_edge_ns_pf * $load)}] $crossing_cap_ns
 }
 
-# Ceiling of a run that integrates the supply's charge or judges a
-# search's trial.
+# Ceiling of a run that integrates the supply's charge.
 proc ::measure::fine_step {} {
     variable step_floor_ns
     Bounded $step_floor_ns $step_floor_ns
+}
+
+# Ceiling of a search's or a pulse width's trial.
+proc ::measure::search_step {} {
+    variable search_step_ns
+    Bounded $search_step_ns $search_step_ns
 }
 
 # Ceiling of a run that integrates a pin's charge, from its ramp.

@@ -207,24 +207,36 @@ holds the case.
      - ``reset_bilbo`` runs the reset from both stored values and both
        levels of D and goes on through the low phase after it, with B1 = 1,
        B2 = 0 and SCI equal to D, so that C1 pulls towards Q = 1 there. Q
-       in that phase counts in ``q_after_frac``. B2 falls at a fixed 4 ns
-       into the high phase. Its setup and hold to the falling CLK edge, and
-       a reset run at that limit, are not built yet.
+       from 3 ns after B2 falls through that low phase counts in
+       ``q_after_frac``. The Liberty gives B2 a setup and hold to the
+       falling CLK edge ``when`` B1&M1&M2, the reset step's state, and B2
+       falls at that setup limit before CLK falls, the limit of the
+       corner's Liberty, picked by the supply.
      - ``reset_bilbo`` (rows ``bilbo_reset_q`` and ``bilbo_reset_entered``)
        in every ``signoff run``, at tt and ss on the extracted netlist, and
        ``tests/reset_bilbo.test``, which puts Q just past 0.1 of VDD in the
-       low phase after the reset. B2's constraint to the falling edge is
-       pending.
+       low phase after the reset and holds the deck's B2 limits equal to
+       the committed Liberty. The ``arcs`` check of ``signoff`` works the
+       cell at the falling-edge setup and hold and disturbs it 30% short,
+       and ``tests/bilbo_timing.test`` sweeps B2's edge in plain runs,
+       where the first offset at which Q, a master, C1 or a slave goes
+       wrong must lie within the search's resolution short of the Liberty
+       value.
    * - 4
      - One setup table of D cannot serve both the BISER mode and the MISR
        mode, where C1 falls through the weak N3 alone.
-     - D's tables are split by ``when`` on B1 and B2, and the BISER mode's
-       (``B1&B2``) is built. SCI, B1 and B2 have scalar constraints in the
-       modes where they move Q. The MISR table over both SCI values and
-       both D edges, including the fall of C1 through N3, is not built.
-     - The characterisation of ``fabiser_bilbo_1`` in every build, and the
+     - D's tables are split by ``when`` on B1 and B2: the BISER mode's
+       (``B1&B2``) and the MISR mode's (``B1&!B2``), whose searches run at
+       both levels of SCI, the table taking the greater value, so that it
+       covers the fall of C1 through N3 alone. SCI, B1 and B2 have scalar
+       constraints in the modes where they move Q. In the scan mode D
+       moves nothing, and its table is SCI's. The fourth mode, which the
+       reference paper does not use, has no D table.
+     - The characterisation of ``fabiser_bilbo_1`` in every build, the
        ``arcs`` check of ``signoff``, which works the cell at each setup
-       and hold and disturbs it 30% short. The MISR table is pending.
+       and hold and disturbs it 30% short, and ``tests/bilbo_timing.test``
+       and ``tests/bilbo_timing_hold.test``, which sweep D's edge in the
+       MISR mode in plain runs against the Liberty value.
    * - 5
      - Ratioed nMOS-pMOS fights are checked only where both device types
        shift together, because the locked corners are tt and ss.

@@ -16,9 +16,9 @@ set crashed  {}
 # than read from an earlier run, so every run of CI starts its files
 # alike. Files not named start after them in name order, and pytest last.
 set long_files {
+    bilbo_timing.test
     truth_mixed.test
     bilbo_timing_hold.test
-    bilbo_timing.test
     flipflop_timing.test
     truth_rcelem.test
     magic_pin.test

@@ -307,13 +307,18 @@ that covers it.
        A run that times an output crossing takes an eighth of the
        library's fastest output edge at its load, from 10 ps to 40 ps. A
        run that integrates a pin's charge takes 0.6 of its input ramp, up
-       to 40 ps. A run that integrates the supply's charge, and every
-       search and pulse trial, takes 10 ps. Decks that time a crossing or
-       integrate a charge set ngspice's charge tolerance to 0.01 fC,
-       because the default of 10 fC leaves the step control idle on the
-       cell's own nodes. Decks of several copies use the sparse solver. A
-       cell set by its nets reads its leakage 1 us after its operating
-       point instead of 18 us. Runs start longest first.
+       to 40 ps, and one that integrates the supply's charge takes 10 ps.
+       A search or pulse trial takes 20 ps. Every deck but the leakage
+       deck sets ngspice's charge tolerance to 0.01 fC, because the
+       default of 10 fC leaves the step control idle on the cell's own
+       nodes. Decks of several copies use the sparse solver. A cell set by
+       its nets reads its leakage 1 us after its operating point instead
+       of 18 us. Runs start longest first. Coarser settings were tried and
+       dropped: a 12.5 ps floor moved the C-element's OUT slew by 1.6 ps,
+       40 ps search trials without the charge tolerance ended some
+       searches one step on the optimistic side, and a shorter window for
+       the reconfigurable C-element's fast arcs moved their energies by up
+       to 4.5%.
      - ``make char-settings`` writes ``char/settings.txt``, which compares
        one deck of each kind of ``fabiser_bilbo_1`` at tt and ss, and the
        most sensitive arc, power and pin decks of the other three cells,

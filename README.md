@@ -19,7 +19,8 @@ below. Built files go to `build/`, which git ignores.
 Two more targets serve the characteriser. `make bench-char` characterises
 every cell afresh and prints the ngspice runs, transients and core-seconds
 of each cell and corner, and the wall time for the given `JOBS`.
-`make char-settings` runs one deck of each kind under the present simulator
+`make char-settings` runs one deck of each kind of `fabiser_bilbo_1`, and
+the most sensitive decks of the other cells, under the present simulator
 settings and under a fixed 5 ps time step, and writes the comparison to
 `char/settings.txt`.
 

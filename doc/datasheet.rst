@@ -11,18 +11,14 @@ fabiser datasheet
 =========
 
 fabiser cells are drawn for IHP SG13G2 on a 3.36 um template with
-``sg13_lv_nmos`` and ``sg13_lv_pmos`` devices only (``doc/template.rst``).
-Every timing, capacitance and leakage figure below is taken from the
-committed Liberty files, which ``char/characterise.tcl`` wrote from the
-netlists that ``signoff extract`` made of the drawn layout: those of
-``fabiser_celem_1`` in the characterisation run committed as 6e41f96,
-those of ``fabiser_rcelem_1`` in the run committed as b162790, which left
-the C-element's figures unchanged, those of ``fabiser_biser_1`` in the
-run committed as a05ae8a, which left the figures of both C-elements
-unchanged, and those of ``fabiser_bilbo_1`` in the run committed as
-fb55eca, which left the figures of the other three cells unchanged. Every CI run compares the files with a
-fresh build in signoff's ``rebuilt`` check. The characterisation corners are given in the
-following table.
+``sg13_lv_nmos`` and ``sg13_lv_pmos`` devices only (fabiser template,
+section 1). Every timing, capacitance and leakage figure below is taken
+from the committed Liberty files, which ``char/characterise.tcl`` wrote
+from the netlists that ``signoff extract`` made of the drawn layout. The
+figures of all four cells come from the characterisation at commit
+650a043. Every CI run repeats that characterisation and compares the
+committed files with its output in signoff's ``rebuilt`` check. The
+characterisation corners are given in the following table.
 
 ======  ===========  ======  ============  ================================
 Corner  MOS models   VDD     Temperature   Liberty
@@ -64,13 +60,13 @@ the mixed corners ``mos_sf`` and ``mos_fs``.
 -----------------
 
 The pins are listed in the following table. Capacitances are the mean of
-rise and fall.
+rise and fall, from the committed Liberty.
 
 =====  =========  ============  ============
 Pin    Direction  C at tt       C at ss
 =====  =========  ============  ============
-IN1    input      2.20 fF       2.11 fF
-IN2    input      2.29 fF       2.22 fF
+IN1    input      2.20 fF       2.10 fF
+IN2    input      2.29 fF       2.21 fF
 OUT    output     up to 150 fF  up to 150 fF
 VDD    power
 VSS    ground
@@ -84,17 +80,18 @@ The cell is 3.36 um wide, seven sites, and has an area of 11.29 um2.
 The kit has no C-element. Its ``sg13g2_nor2_1`` is the nearest kit cell,
 because it also pulls up through two series pMOS, and it is set beside the
 C-element in the following table for scale. The fabiser figures are grid
-points of the committed Liberty at an input slew of 40 ps and a load of
-10 fF, from IN1. The kit figures are the kit's own Liberty files at the same
-slew and load, from pin A, interpolated linearly between its grid points.
+points of the committed Liberty of commit 650a043 at an input slew of
+40 ps and a load of 10 fF, from IN1. The kit figures are the kit's own
+Liberty files at the same slew and load, from pin A, interpolated
+linearly between its grid points.
 
 =================================  ===========  ===========  ===========  ===========
 Figure                             celem tt     nor2_1 tt    celem ss     nor2_1 ss
 =================================  ===========  ===========  ===========  ===========
 Area                               11.29 um2    7.26 um2     11.29 um2    7.26 um2
-Delay, OUT rising                  134.5 ps     101.9 ps     196.9 ps     152.8 ps
-Delay, OUT falling                 87.5 ps      55.3 ps      136.0 ps     80.4 ps
-Input capacitance                  2.20 fF      3.04 fF      2.11 fF      2.84 fF
+Delay, OUT rising                  134.6 ps     101.9 ps     196.8 ps     152.8 ps
+Delay, OUT falling                 87.5 ps      55.3 ps      135.9 ps     80.4 ps
+Input capacitance                  2.20 fF      3.04 fF      2.10 fF      2.84 fF
 Leakage, mean over states          123 pW       83 pW        468 pW       409 pW
 =================================  ===========  ===========  ===========  ===========
 
@@ -144,11 +141,11 @@ rise and fall, from the committed Liberty.
 =====  =========  ============  ============
 Pin    Direction  C at tt       C at ss
 =====  =========  ============  ============
-IN1    input      2.16 fF       2.09 fF
-IN1_N  input      1.06 fF       1.04 fF
-IN2    input      1.94 fF       1.89 fF
-IN2_N  input      1.03 fF       1.02 fF
-B2     input      2.97 fF       2.86 fF
+IN1    input      2.16 fF       2.07 fF
+IN1_N  input      1.05 fF       1.03 fF
+IN2    input      1.95 fF       1.88 fF
+IN2_N  input      1.04 fF       1.02 fF
+B2     input      2.98 fF       2.87 fF
 OUT    output     up to 20 fF   up to 20 fF
 VDD    power
 VSS    ground
@@ -172,7 +169,7 @@ ngspice run that was not repeated on the extracted netlist.
 The kit has no reconfigurable C-element. Its ``sg13g2_xnor2_1`` is set
 beside the XNOR mode, and ``fabiser_celem_1`` beside the C-element mode,
 in the following table. The fabiser figures are grid points of the
-committed Liberty of commit b162790 at an input slew of 40 ps and a load
+committed Liberty of commit 650a043 at an input slew of 40 ps and a load
 of 10 fF, from IN1. The kit figures are the kit's own Liberty at the same
 slew and load, from pin A, interpolated linearly between its grid points,
 and its leakage is its mean over states.
@@ -181,11 +178,11 @@ and its leakage is its mean over states.
 Figure                                  rcelem tt    other tt     rcelem ss    other ss
 ======================================  ===========  ===========  ===========  ===========
 Area (beside xnor2_1)                   29.03 um2    14.52 um2    29.03 um2    14.52 um2
-XNOR mode, OUT rising (xnor2_1)         220.8 ps     108.8 ps     326.7 ps     165.4 ps
+XNOR mode, OUT rising (xnor2_1)         220.6 ps     108.8 ps     326.5 ps     165.4 ps
 XNOR mode, OUT falling (xnor2_1)        1083 ps      119.8 ps     2075 ps      181.7 ps
-C-element mode, OUT rising (celem)      135.0 ps     134.5 ps     201.4 ps     196.9 ps
-C-element mode, OUT falling (celem)     133.2 ps     87.5 ps      214.9 ps     136.0 ps
-Input capacitance of IN1 (xnor2_1)      2.16 fF      5.62 fF      2.09 fF      5.08 fF
+C-element mode, OUT rising (celem)      135.0 ps     134.6 ps     201.2 ps     196.8 ps
+C-element mode, OUT falling (celem)     133.1 ps     87.5 ps      214.7 ps     135.9 ps
+Input capacitance of IN1 (xnor2_1)      2.16 fF      5.62 fF      2.07 fF      5.08 fF
 Leakage, C-element mode, worst state    0.32 nW      0.19 nW      1.70 nW      0.86 nW
 Leakage, XNOR mode, equal inputs        10.6 uW      0.19 nW      4.59 uW      0.86 nW
 ======================================  ===========  ===========  ===========  ===========
@@ -251,8 +248,8 @@ rise and fall, from the committed Liberty.
 =====  =========  ============  ============
 Pin    Direction  C at tt       C at ss
 =====  =========  ============  ============
-D      input      8.00 fF       7.86 fF
-CLK    input      10.44 fF      10.27 fF
+D      input      8.02 fF       7.88 fF
+CLK    input      10.44 fF      10.25 fF
 Q      output     up to 150 fF  up to 150 fF
 VDD    power
 VSS    ground
@@ -260,7 +257,7 @@ VSS    ground
 
 The cell is 25.92 um wide, fifty-four sites, and has an area of 87.09 um2.
 Its components stand in the order M1, CKa, S1, K1, S2, CKb, M2 and K2
-(``doc/template.rst``, section 6). About half of each input capacitance is
+(fabiser template, section 6). About half of each input capacitance is
 wiring, because D runs to both masters at the two ends of the cell and CLK
 to both clock buffers.
 
@@ -280,26 +277,26 @@ still store a new D, with 20 ps edges.
 
 The kit's ``sg13g2_dfrbp_1`` is set beside the flip-flop in the following
 table. The kit cell also has a reset and a second output. The fabiser
-figures are taken from the committed Liberty: CLK-Q at an input slew of
-40 ps and a load of 10 fF, constraints and pulse widths at the 20 ps grid
-point. The kit figures are the kit's own Liberty at the same slews and
-load, interpolated linearly between its grid points, and its leakage is
-its mean over states.
+figures are taken from the committed Liberty of commit 650a043: CLK-Q at
+an input slew of 40 ps and a load of 10 fF, constraints and pulse widths
+at the 20 ps grid point. The kit figures are the kit's own Liberty at the
+same slews and load, interpolated linearly between its grid points, and
+its leakage is its mean over states.
 
 =================================  ===========  ===========  ===========  ===========
 Figure                             biser tt     dfrbp_1 tt   biser ss     dfrbp_1 ss
 =================================  ===========  ===========  ===========  ===========
 Area                               87.09 um2    52.62 um2    87.09 um2    52.62 um2
-CLK-Q, Q rising                    328.4 ps     223.9 ps     518.5 ps     342.4 ps
-CLK-Q, Q falling                   263.7 ps     203.3 ps     422.3 ps     315.9 ps
+CLK-Q, Q rising                    328.4 ps     223.9 ps     518.3 ps     342.4 ps
+CLK-Q, Q falling                   263.6 ps     203.3 ps     422.1 ps     315.9 ps
 Setup, D rising                    203.3 ps     112.7 ps     318.1 ps     188.6 ps
 Setup, D falling                   227.9 ps     115.1 ps     359.1 ps     183.5 ps
 Hold, D rising                     -61.8 ps     -56.5 ps     -113.8 ps    -93.2 ps
 Hold, D falling                    -24.7 ps     -31.9 ps     -47.0 ps     -46.6 ps
 Least high pulse of CLK            104.2 ps     113.9 ps     170.6 ps     177.8 ps
 Least low pulse of CLK             121.9 ps     133.1 ps     197.1 ps     216.2 ps
-Capacitance of CLK                 10.44 fF     2.80 fF      10.27 fF     2.61 fF
-Capacitance of D                   8.00 fF      1.55 fF      7.86 fF      1.46 fF
+Capacitance of CLK                 10.44 fF     2.80 fF      10.25 fF     2.61 fF
+Capacitance of D                   8.02 fF      1.55 fF      7.88 fF      1.46 fF
 Leakage, mean over states          713 pW       567 pW       2747 pW      2634 pW
 =================================  ===========  ===========  ===========  ===========
 
@@ -342,16 +339,19 @@ B1     B2     Mode                    Q
                                       phase, else Q holds
 =====  =====  ======================  ==================================
 
-B1, B2, D and SCI must change only while CLK is low. While CLK is high the
-slaves are transparent and C1 is not clocked, so Q follows a change of B2,
-and of B1 through the reset of M1, with no clock edge. In MISR and scan
-mode, C1 falls through its weak N3 alone, which takes up to 2.6 ns at ss
-on the extracted netlist (``modes_bilbo``, ``c1_settle_ns``). The setup
-of SCI and B2 in those modes covers that fall.
+B1, B2, D and SCI must change only while CLK is low, apart from the fall
+of B2 in the reset's third step. While CLK is high the slaves are
+transparent and C1 is not clocked, so Q follows a change of B2, and of B1
+through the reset of M1, with no clock edge. In MISR and scan mode, C1
+falls through its weak N3 alone, which takes up to 2.6 ns at ss on the
+extracted netlist (``modes_bilbo``, ``c1_settle_ns``). The setups of D,
+SCI and B2 in those modes cover that fall.
 
 The flip-flop is reset in three steps. B1 and B2 are set to 1 while CLK is
 low, so both masters take D. CLK rises. B2 then falls while CLK is high,
-C1 becomes the XNOR of two equal values and gives 1, and Q falls to 0.
+at least its setup to the falling CLK edge (section 5.3) before CLK
+falls. C1 becomes the XNOR of two equal values and gives 1, and Q falls
+to 0.
 
 5.2 Pins and size
 -----------------
@@ -362,11 +362,11 @@ rise and fall, from the committed Liberty.
 =====  =========  ============  ============
 Pin    Direction  C at tt       C at ss
 =====  =========  ============  ============
-D      input      11.23 fF      11.25 fF
-SCI    input      1.22 fF       1.18 fF
-B1     input      1.94 fF       1.86 fF
-B2     input      8.40 fF       8.13 fF
-CLK    input      16.53 fF      16.36 fF
+D      input      11.21 fF      11.26 fF
+SCI    input      1.21 fF       1.18 fF
+B1     input      1.94 fF       1.87 fF
+B2     input      8.38 fF       8.14 fF
+CLK    input      16.51 fF      16.37 fF
 Q      output     up to 150 fF  up to 150 fF
 VDD    power
 VSS    ground
@@ -374,7 +374,7 @@ VSS    ground
 
 The cell is 38.88 um wide, 81 sites, and has an area of 130.64 um2, 2.48
 times that of ``sg13g2_dfrbp_1``, inside the goal of 2.5
-(``doc/template.rst``, section 7). B2 drives C1's B2_N inverter, which
+(fabiser template, section 7). B2 drives C1's B2_N inverter, which
 must sink C1's pull-down, and the selector's own inverter.
 
 5.3 Timing
@@ -382,24 +382,25 @@ must sink C1's pull-down, and the selector's own inverter.
 
 Setup and hold are found as for ``fabiser_biser_1`` (section 4.3), and
 each trial is judged at Q and at both masters, C1 and both slaves. D has
-2 x 2 tables in the BISER mode (``when`` B1 and B2). SCI has a scalar
-setup and hold in the scan mode, B1 in the MISR mode with D at 1, and B2
+2 x 2 tables in the BISER mode (``when`` B1&B2) and in the MISR mode
+(``when`` B1&!B2). D has no setup or hold in the fourth mode (B1 = 0,
+B2 = 1), which the reference paper does not use. SCI has a scalar setup
+and hold in the scan mode, B1 in the MISR mode with D at 1, and B2
 between the BISER and MISR modes with D and SCI at 0, each at a 40 ps
 slew. B2 and B1 reach Q while CLK is high through arcs split by the
-masters' states. The tables of D in the other modes and B2's constraint
-to the falling edge of CLK are not characterised.
+masters' states.
 
-The figures are given in the following table, from the committed Liberty
-of commit fb55eca: CLK-Q at an input slew of 40 ps and a load of 10 fF,
-constraints of D at the 20 ps grid point, and the kit cell's figures as in
-section 4.4.
+The figures of the BISER mode are given in the following table, from the
+committed Liberty of commit 650a043: CLK-Q at an input slew of 40 ps and
+a load of 10 fF, constraints of D at the 20 ps grid point, and the kit
+cell's figures as in section 4.4.
 
 =================================  ===========  ===========  ===========  ===========
 Figure                             bilbo tt     dfrbp_1 tt   bilbo ss     dfrbp_1 ss
 =================================  ===========  ===========  ===========  ===========
 Area                               130.64 um2   52.62 um2    130.64 um2   52.62 um2
-CLK-Q, Q rising                    388.7 ps     223.9 ps     619.2 ps     342.4 ps
-CLK-Q, Q falling                   345.9 ps     203.3 ps     547.7 ps     315.9 ps
+CLK-Q, Q rising                    388.6 ps     223.9 ps     619.1 ps     342.4 ps
+CLK-Q, Q falling                   345.8 ps     203.3 ps     547.5 ps     315.9 ps
 Setup of D, rising                 359.1 ps     112.7 ps     588.8 ps     188.6 ps
 Setup of D, falling                449.3 ps     115.1 ps     720.1 ps     183.5 ps
 Hold of D, rising                  -128.6 ps    -56.5 ps     -225.1 ps    -93.2 ps
@@ -422,13 +423,45 @@ forward inverters, C1's transmission-gate stack and C1's keeper inverter,
 which drives both slaves over the whole cell, before the slaves can take
 it. The characterisation of the schematic before the layout gave a D
 setup of 212 ps at tt, so most of the difference is the wiring of the
-lanes that cross the cell. The MISR and scan modes draw a static current while C1's inputs are
-equal, 10.6 uW at tt and 4.6 uW at ss, through N3 against the XNOR
-pull-up, as in ``fabiser_rcelem_1``. The slow edges of SCI and B2 are
-C1's fall through N3.
+lanes that cross the cell. The MISR and scan modes draw a static current
+while C1's inputs are equal, 10.6 uW at tt and 4.6 uW at ss, through N3
+against the XNOR pull-up, as in ``fabiser_rcelem_1``. The slow edges of
+SCI and B2 are C1's fall through N3.
+
+In the MISR mode each table of D is searched at both levels of SCI and
+takes the greater value. At every grid point and at both corners the
+greater setup is the one at the level of SCI where C1 falls through N3
+alone.
+
+B2 has a scalar setup and hold to the falling edge of CLK for the reset's
+third step (``when`` B1&M1&M2), at a 40 ps slew. Both masters then hold 1,
+the only state in which the fall of B2 moves Q. With unequal masters the
+fall of B2 would move C1 through N3 alone, but B2 falls while CLK is high
+only in the reset, where the masters are equal. B2 must fall at least its
+setup before CLK falls, so that the slaves take C1's XNOR before they
+close. The ``reset_bilbo`` bench drops B2 at that setup of each corner's
+Liberty.
+
+The constraints of the MISR mode and of the reset step are given in the
+following table, from the committed Liberty of commit 650a043, with those
+of D at the 20 ps grid point.
+
+=================================  ===========  ===========
+Figure                             bilbo tt     bilbo ss
+=================================  ===========  ===========
+Setup of D in MISR mode, rising    1212.2 ps    2245.8 ps
+Setup of D in MISR mode, falling   892.3 ps     1679.8 ps
+Hold of D in MISR mode, rising     -121.2 ps    -195.4 ps
+Hold of D in MISR mode, falling    -99.0 ps     -150.9 ps
+Setup of B2 to CLK falling         583.9 ps     902.6 ps
+Hold of B2 to CLK falling          -453.4 ps    -705.7 ps
+=================================  ===========  ===========
 
 The ``signoff run`` of commit fb55eca gave ``modes_bilbo`` all eight rows
 at tt and ss, every level within 1.4% of its rail, and ``reset_bilbo`` a
 highest Q of 0.33% of VDD after the reset and through the following low
 phase, from both stored values and both levels of D. The same rows held at
 ``mos_sf`` and ``mos_fs``. B2 reaches Q in 1.06 ns at ss in the reset.
+These figures are of the earlier ``reset_bilbo`` deck. The present deck
+drops B2 at the setup in the table above, and no run of it is quoted
+here.

@@ -182,7 +182,7 @@ XNOR mode, OUT rising (xnor2_1)         220.6 ps     108.8 ps     326.5 ps     1
 XNOR mode, OUT falling (xnor2_1)        1083 ps      119.8 ps     2075 ps      181.7 ps
 C-element mode, OUT rising (celem)      135.0 ps     134.6 ps     201.2 ps     196.8 ps
 C-element mode, OUT falling (celem)     133.1 ps     87.5 ps      214.7 ps     135.9 ps
-Input capacitance of IN1 (xnor2_1)      2.16 fF      5.62 fF      2.07 fF      5.08 fF
+Input capacitance of IN1 (xnor2_1)      2.16 fF      5.62 fF      2.07 fF      5.20 fF
 Leakage, C-element mode, worst state    0.32 nW      0.19 nW      1.70 nW      0.86 nW
 Leakage, XNOR mode, equal inputs        10.6 uW      0.19 nW      4.59 uW      0.86 nW
 ======================================  ===========  ===========  ===========  ===========

@@ -232,6 +232,16 @@ proc ::sequential::Resolution {low high} {
     expr {($high - $low) / (2 ** $steps)}
 }
 
+# The first state from which a constrained pin races its clock's edge.
+proc ::sequential::First_race {spec constraint kind data_edge clock_edge} {
+    set races [cellspec::races $spec $constraint $kind $data_edge]
+    if {[llength $races] == 0} {
+        error "sequential: [dict get $spec file]: no state lets [dict get $constraint pin] $data_edge race\
+            the $clock_edge of [dict get $constraint clock] for its $kind when \"[dict get $constraint when]\""
+    }
+    return [lindex $races 0]
+}
+
 # Comparison that a probe passes with, for a captured value.
 proc ::sequential::Side {value probe} {
     expr {($value != [dict get $probe inverted]) ? "gt" : "lt"}
@@ -560,13 +570,8 @@ proc ::sequential::state_constraint_job {spec constraint kind data_edge data_sle
     set pin    [dict get $constraint pin]
     set clock  [dict get $constraint clock]
     set output [lindex [cellspec::outputs $spec] 0]
-    set races  [cellspec::races $spec $constraint $kind $data_edge]
-    if {[llength $races] == 0} {
-        error "sequential: [dict get $spec file]: no state lets $pin $data_edge race the rise of $clock\
-            for its $kind when \"[dict get $constraint when]\""
-    }
-    set race [lindex $races 0]
-    set value [dict get $race out]
+    set race   [First_race $spec $constraint $kind $data_edge rise]
+    set value  [dict get $race out]
     set data_ramp  [expr {$data_slew / 0.6}]
     set clock_ramp [expr {$clock_slew / 0.6}]
     set step [expr {($data_edge eq "rise" ? 1 : -1) * $vdd}]
@@ -650,13 +655,8 @@ proc ::sequential::state_closing_job {spec constraint kind data_edge data_slew c
     set clock  [dict get $constraint clock]
     set reach  [dict get $constraint reach]
     set output [lindex [cellspec::outputs $spec] 0]
-    set races  [cellspec::races $spec $constraint $kind $data_edge]
-    if {[llength $races] == 0} {
-        error "sequential: [dict get $spec file]: no state lets $pin $data_edge race the fall of $clock\
-            for its $kind when \"[dict get $constraint when]\""
-    }
-    set race [lindex $races 0]
-    set value [dict get $race out]
+    set race   [First_race $spec $constraint $kind $data_edge fall]
+    set value  [dict get $race out]
     set data_ramp  [expr {$data_slew / 0.6}]
     set clock_ramp [expr {$clock_slew / 0.6}]
     set step [expr {($data_edge eq "rise" ? 1 : -1) * $vdd}]

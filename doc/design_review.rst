@@ -32,26 +32,36 @@ table says so, and ``signoff/pending`` holds a row for that part.
        bisection in one ngspice session with ``alter``. Strikes at 1000 fC
        first, bisection only where a net upsets, states set with ``.ic``.
      - A whole ``.ci/run`` held to two cores with ``taskset -c 0,1``, on a
-       clean clone of commit 5bc2c8f with an empty HOME, on 2026-12-20:
-       1341 s in all, exit status 0, SIGNOFF OPEN, with the three planted
-       faults of the C-elements. The library holds ``fabiser_celem_1``,
-       ``fabiser_rcelem_1`` and ``fabiser_biser_1``, whose D constraint
-       tables are 2 x 2 searches of seven bisection steps each in one
-       ngspice session. By the times of the files each stage wrote,
-       drawing and extraction took under 10 s, characterisation 613 s (134
-       ngspice runs), the block 18 s, ``make points`` for the 32 design
-       points about 455 s, the unit tests about 120 s and ``signoff run``
-       about 130 s. The design points and unit tests together exceed the
-       3 minutes that the plan gives the unit tests, inside the 60 minutes
-       of the whole run. A second such run, on a clean clone of commit
-       10c8941, which adds ``fabiser_bilbo_1``, had finished 153 of the 258
-       characterisation runs 37 minutes after it started, so its
-       characterisation alone takes about an hour on two cores, and the
-       whole run exceeds the 60 minutes of CI. The BILBO flip-flop's 124
-       runs, with their warm starts, state scans and 3.1 ns hold settling,
-       take most of it. ``signoff/pending`` holds the budget until the run
-       is cut. The strike benches that the finding is also about are not
-       built yet.
+       clean clone of commit 650a043 with an empty HOME, on 2026-12-20:
+       2730 s in all, exit status 0, SIGNOFF OPEN, 578 unit tests passed.
+       The library holds ``fabiser_celem_1``, ``fabiser_rcelem_1``,
+       ``fabiser_biser_1`` and ``fabiser_bilbo_1``, with the BILBO
+       flip-flop's D tables in the BISER and MISR modes. Its stage times,
+       which ``.ci/run`` prints from the stamps of ``make check``, are given
+       in the following table, beside the plan's budget.
+
+       ==================  ========  ==========
+       Stage               Run       Budget
+       ==================  ========  ==========
+       install             1 s       2 min
+       draw and extract    11 s      3 min
+       characterise        1360 s    15 min
+       block               154 s     5 min
+       design points       230 s     none
+       unit tests          214 s     3 min
+       ``signoff run``     760 s     30 min
+       ==================  ========  ==========
+
+       The design points and unit tests together take 444 s, past the
+       plan's 3 minutes for the unit tests and inside the whole run's 60
+       minutes. Characterisation takes 22.7 minutes against 15, so
+       ``signoff/pending`` keeps the budget open. ``make bench-char`` with
+       two jobs on two otherwise idle cores counted 6033 core-seconds for
+       the 258 runs of commit 7684de5, under the former fixed 5 ps step,
+       and 3347 s of wall time. The same 258 runs took 1910 core-seconds in
+       the run above, and the 68 searches that the MISR tables and B2's
+       falling edge added took 628 more. The strike benches that the
+       finding is also about are not built yet.
    * - DR-2
      - In the BILBO flip-flop, Q falls with no clock edge when B2 falls
        while CLK is high, which an ``ff`` group cannot describe.

@@ -36,15 +36,19 @@ namespace eval ::measure {
     # inner edges takes the floor. A search or pulse trial takes 20 ps: at
     # 40 ps, and at 20 ps without the charge tolerance below, some
     # searches ended one bisection step on the optimistic side of the
-    # reference, past what the plain runs of tests/ allow.
-    # char/settings.tcl compares the results with the reference, a fixed
-    # 5 ps and the default solver.
+    # reference, past what the plain runs of tests/ allow. The bisection
+    # itself runs under the coarse ceiling, where ngspice's own step
+    # control sets the step, and its two ends are then judged again at
+    # 20 ps (sequential::Bisection), so that a search ends where one at
+    # 20 ps throughout would end. char/settings.tcl compares the results
+    # with the reference, a fixed 5 ps and the default solver.
     variable step_floor_ns      0.01
     variable crossing_share     0.125
     variable crossing_cap_ns    0.04
     variable charge_share       0.6
     variable charge_cap_ns      0.04
     variable search_step_ns     0.02
+    variable coarse_step_ns     1.0
     variable reference_step_ns  0.005
     variable reference          0
 
@@ -54,6 +58,17 @@ namespace eval ::measure {
     # misses up to 2% at these ceilings. Every deck but the leakage deck
     # sets it to 0.01 fC.
     variable charge_tolerance   1e-17
+
+    # An arc deck of a cell without a clock (the C-elements) waits after
+    # its one edge mostly for slow nodes to settle, so it runs with
+    # ngspice's truncation-error factor (trtol) at 1 instead of 7 and a
+    # fixed 20 ps ceiling: the step shortens on the edge and grows where
+    # the cell is quiet. A flip-flop's decks are dense with inner edges,
+    # where trtol at 1 took more steps than it saved and moved the B1 to
+    # Q energies of fabiser_bilbo_1 at ss by up to 4%, so they keep the
+    # ceilings above.
+    variable settle_trtol   1
+    variable settle_step_ns 0.02
 
     # Lower bound of every output's 20-80% edge in the library, ns and ns
     # per pF, which tests/char.test holds against the committed Liberty.
@@ -131,6 +146,13 @@ proc ::measure::crossing_step {load} {
     Bounded [expr {$crossing_share * ($output_edge_ns + $output_edge_ns_pf * $load)}] $crossing_cap_ns
 }
 
+# Ceiling of an arc run of a cell without a clock, which runs under
+# settle_trtol.
+proc ::measure::settle_step {} {
+    variable settle_step_ns
+    Bounded $settle_step_ns $settle_step_ns
+}
+
 # Ceiling of a run that integrates the supply's charge.
 proc ::measure::fine_step {} {
     variable step_floor_ns
@@ -141,6 +163,13 @@ proc ::measure::fine_step {} {
 proc ::measure::search_step {} {
     variable search_step_ns
     Bounded $search_step_ns $search_step_ns
+}
+
+# Ceiling of the coarse trials of a search, whose ends are judged again
+# under search_step.
+proc ::measure::coarse_step {} {
+    variable coarse_step_ns
+    Bounded $coarse_step_ns $coarse_step_ns
 }
 
 # Ceiling of a run that integrates a pin's charge, from its ramp.
@@ -155,11 +184,13 @@ proc ::measure::tran {step end} {
 }
 
 # Options of a deck: the sparse solver, which pays in decks of several
-# copies and slows a deck of one, and the charge tolerance where the deck
-# times crossings or integrates charges.
-proc ::measure::options {copies charges} {
+# copies and slows a deck of one, the charge tolerance where the deck
+# times crossings or integrates charges, and settle_trtol for the arc
+# decks of a cell without a clock.
+proc ::measure::options {copies charges {settling 0}} {
     variable reference
     variable charge_tolerance
+    variable settle_trtol
     if {$reference} {
         return ""
     }
@@ -170,6 +201,9 @@ proc ::measure::options {copies charges} {
     if {$charges} {
         append text ".options chgtol=$charge_tolerance\n"
     }
+    if {$settling} {
+        append text ".options trtol=$settle_trtol\n"
+    }
     return $text
 }
 
@@ -177,14 +211,14 @@ proc ::measure::options {copies charges} {
 # Deck pieces
 # ----------------------------------------------------------------------
 
-proc ::measure::header {cell title corner netlist {copies 1} {charges 1}} {
+proc ::measure::header {cell title corner netlist {copies 1} {charges 1} {settling 0}} {
     set conditions [corner $corner]
     set text "* $cell $title at $corner\n"
     append text "* netlist sha1 [spice::file_sha1 $netlist]\n"
     append text ".lib cornerMOSlv.lib [dict get $conditions process]\n"
     append text ".include [file normalize $netlist]\n"
     append text ".temp [dict get $conditions temp]\n"
-    append text [options $copies $charges]
+    append text [options $copies $charges $settling]
     append text "\n"
     return $text
 }
@@ -321,8 +355,9 @@ proc ::measure::arc_job {spec arc edge state corner netlist ports dir} {
     set out     [dict get $state out]
     set loads   [loads $spec]
     lassign [settle $spec $arc] settle_ns settle_ns_pf
+    set settling [expr {[cellspec::clock $spec] eq ""}]
 
-    set text [header [dict get $spec name] "arc $related $edge to $output $out" $corner $netlist]
+    set text [header [dict get $spec name] "arc $related $edge to $output $out" $corner $netlist 1 1 $settling]
     set sources [instance "" $spec $ports $path $vdd $edges $edge_ns \
         [expr {[lindex $slews 0] / 0.6}] pulse]
     append sources $ic
@@ -334,7 +369,9 @@ proc ::measure::arc_job {spec arc edge state corner netlist ports dir} {
         append alter "alter @v$pin\[pulse\] = \[ [expr {$level ? 0 : $vdd}] [expr {$level * $vdd}]\
             [Number $edge_ns]n @RAMP@n @RAMP@n 1 2 \]\n"
     }
-    lassign [table_runs $spec $related $edge $output $out $vdd $edge_ns $alter [list $settle_ns $settle_ns_pf]] runs keys
+    set ceiling [expr {$settling ? [settle_step] : ""}]
+    lassign [table_runs $spec $related $edge $output $out $vdd $edge_ns $alter [list $settle_ns $settle_ns_pf] \
+        $ceiling] runs keys
     append text $runs
     append text "quit\n.endc\n.end\n"
     return [dict create name [file tail $dir] dir $dir deck $text keys $keys kind arc \
@@ -436,7 +473,7 @@ proc ::measure::edge_run {related edge output out vdd edge_ns end suffix ceiling
 
 # One edge run a slew and load of the tables. The alter text moves the
 # edge of the related pin, with @RAMP@ for its ramp in ns.
-proc ::measure::table_runs {spec related edge output out vdd edge_ns alter {settle {}}} {
+proc ::measure::table_runs {spec related edge output out vdd edge_ns alter {settle {}} {ceiling {}}} {
     variable slews
     if {$settle eq {}} {
         set settle [settle $spec]
@@ -453,7 +490,8 @@ proc ::measure::table_runs {spec related edge output out vdd edge_ns alter {sett
             append text "\n* slew $slew load $load\n"
             append text [string map [list @RAMP@ [Number $ramp]] $alter]
             append text "alter cload = [Number $load]p\n"
-            lassign [edge_run $related $edge $output $out $vdd $edge_ns $end ${i}_$j [crossing_step $load]] run run_keys
+            set step [expr {$ceiling eq "" ? [crossing_step $load] : $ceiling}]
+            lassign [edge_run $related $edge $output $out $vdd $edge_ns $end ${i}_$j $step] run run_keys
             append text $run
             lappend keys {*}$run_keys
             incr j

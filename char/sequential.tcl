@@ -23,6 +23,10 @@ namespace eval ::sequential {
     # passing bound.
     variable steps 7
 
+    # Steps that the ends of a coarse bisection may walk under the
+    # search's own ceiling before the search counts as unverified.
+    variable walk_limit 4
+
     # CLK-Q may grow by this share at a setup or hold.
     variable pushout 0.1
 
@@ -141,7 +145,8 @@ proc ::sequential::clock_arc_job {spec edge out corner netlist ports dir} {
 # ----------------------------------------------------------------------
 # A search runs inside one ngspice session: a reference trial, a trial at
 # the bound that must pass, then a bisection that moves one edge by
-# alter. A trial passes when Q has crossed half way to the captured value
+# alter, and the judging of its two ends again under the search's own
+# ceiling (Bisection). A trial passes when Q has crossed half way to the captured value
 # within the reference CLK-Q and its allowed growth, Q still holds it at
 # the end of the high phase, and so does every probed inner net.
 
@@ -163,7 +168,7 @@ proc ::sequential::Search_control {ceiling vdd value clock output probes trial r
     append text "let check = [Number [expr {$check_ns * 1e-9}]] + [expr {1 + $pushout}] * clock_to_q\n"
     append text "destroy all\n"
 
-    append text [Bisection $trial [Judge $ceiling $vdd $value $output $probes $end_ns check [expr {$end_ns - 0.001}]] \
+    append text [Bisection $trial [Judges $vdd $value $output $probes $end_ns check [expr {$end_ns - 0.001}]] \
         $low $high]
     append text "echo \"@@ clock_to_q \$&clock_to_q\"\n"
     append text [Deck_end]
@@ -205,25 +210,64 @@ proc ::sequential::Judge {ceiling vdd value output probes end_ns {early ""} {at 
 }
 
 # A trial at the passing bound, then the bisection between low and high,
-# each trial set up by `trial` with the vector offset; the results are
-# echoed as bound_passes, failures, high and low.
-proc ::sequential::Bisection {trial judge low high} {
+# each trial set up by `trial` with the vector offset. `judges` holds the
+# verdict of a trial under the coarse ceiling and under the search's
+# own. The bound and the bisection take the coarse one; the two ends of
+# the last step are then judged again under the search's own ceiling,
+# and where one of them turns, the step walks one width at a time until
+# a failing end lies next to a passing one, as a bisection under the
+# search's own ceiling would have ended. A walk of more than
+# `walk_limit` steps leaves the search unverified. The results are
+# echoed as bound_passes, failures, high, low, verified and walks.
+proc ::sequential::Bisection {trial judges low high} {
     variable steps
+    variable walk_limit
+    lassign $judges coarse fine
     set text "let offset = [Number $high]\n"
     append text [{*}$trial "\$&offset"]
-    append text $judge
+    append text $coarse
     append text "let bound_passes = pass\n"
     append text "let low = [Number $low]\nlet high = [Number $high]\nlet failures = 0\nlet step = 0\n"
     append text "while step < $steps\n"
     append text "let offset = (low + high) / 2\n"
     append text [{*}$trial "\$&offset"]
-    append text $judge
+    append text $coarse
     append text "if pass\nlet high = offset\nelse\nlet low = offset\nlet failures = failures + 1\nend\n"
     append text "let step = step + 1\nend\n"
-    foreach key {bound_passes failures high low} {
+
+    # the passing end, then the failing end, under the search's ceiling
+    append text "let width = high - low\nlet walks = 0\nlet verified = 0\n"
+    append text "let offset = high\n"
+    append text [{*}$trial "\$&offset"]
+    append text $fine
+    append text "let moved = 0\n"
+    append text "while (pass eq 0) and (walks lt $walk_limit)\n"
+    append text "let failures = failures + 1\nlet low = high\nlet high = high + width\nlet offset = high\n"
+    append text [{*}$trial "\$&offset"]
+    append text $fine
+    append text "let walks = walks + 1\nlet moved = 1\nend\n"
+    append text "if pass\n"
+    append text "if moved\nlet verified = 1\nelse\n"
+    append text "let offset = low\n"
+    append text [{*}$trial "\$&offset"]
+    append text $fine
+    append text "while (pass eq 1) and (walks lt $walk_limit)\n"
+    append text "let high = low\nlet low = low - width\nlet offset = low\n"
+    append text [{*}$trial "\$&offset"]
+    append text $fine
+    append text "let walks = walks + 1\nend\n"
+    append text "if pass eq 0\nlet failures = failures + 1\nlet verified = 1\nend\n"
+    append text "end\nend\n"
+    foreach key {bound_passes failures high low verified walks} {
         append text "echo \"@@ $key \$&$key\"\n"
     }
     return $text
+}
+
+# Verdicts of one trial under the coarse ceiling and under the search's
+# own, for Bisection: Judge's arguments after the ceiling.
+proc ::sequential::Judges {args} {
+    list [Judge [measure::coarse_step] {*}$args] [Judge [measure::search_step] {*}$args]
 }
 
 # Width of one bisection step between low and high, ns.
@@ -305,7 +349,7 @@ proc ::sequential::constraint_job {spec constraint kind data_edge data_slew cloc
     append text [Search_control [measure::search_step] $vdd $value $clock $output [dict get $spec probes] $trial \
         $reference $low $high $clock_50 $end_ns [expr {$clock_50 - $clock_ramp}]]
     return [dict create name [file tail $dir] dir $dir deck $text kind constraint \
-        keys {clock_to_q bound_passes failures high low} constraint $constraint type $kind \
+        keys {clock_to_q bound_passes failures high low verified walks} constraint $constraint type $kind \
         data_edge $data_edge data_slew $data_slew clock_slew $clock_slew range [list $low $high]]
 }
 
@@ -336,11 +380,11 @@ proc ::sequential::pulse_job {spec clock level corner netlist ports dir} {
     append text "cload $output 0 [Number $load_pf]p\n"
     append text "\n.control\nset num_threads=1\nlet pass = 0\nlet bound_passes = 0\n"
     set trial [list ::sequential::Pulse_trial $clock $step $edge_ns $ramp]
-    append text [Bisection $trial [Judge [measure::search_step] $vdd 1 $output [dict get $spec probes] \
+    append text [Bisection $trial [Judges $vdd 1 $output [dict get $spec probes] \
         $end_ns "" [expr {$end_ns - 0.001}]] $low $high]
     append text [Deck_end]
     return [dict create name [file tail $dir] dir $dir deck $text kind pulse \
-        keys {bound_passes failures high low} clock $clock level $level range [list $low $high]]
+        keys {bound_passes failures high low verified walks} clock $clock level $level range [list $low $high]]
 }
 
 # Alter lines of a pulse trial of the width given as a vector. The 50%
@@ -362,6 +406,19 @@ proc ::sequential::search_value {job results} {
     }
     if {[dict get $results failures] < 1} {
         error "sequential: $deck: every trial down to [format %.4g $low] ns passes, so the search has no failing end"
+    }
+    if {[dict get $results verified] != 1} {
+        error "sequential: $deck: the ends of the coarse bisection walked [format %g [dict get $results walks]]\
+            steps under the search's own ceiling and still did not meet"
+    }
+    set tolerance [expr {[Resolution $low $high] / 1000.0}]
+    if {[dict get $results high] > $high + $tolerance} {
+        error "sequential: $deck: the passing end walked past the bound at [format %.4g $high] ns,\
+            so the search has no passing end"
+    }
+    if {[dict get $results low] < $low - $tolerance} {
+        error "sequential: $deck: the failing end walked below [format %.4g $low] ns,\
+            so the search has no failing end"
     }
     return [dict get $results high]
 }
@@ -626,12 +683,12 @@ proc ::sequential::state_constraint_job {spec constraint kind data_edge data_sle
     append text "alter @v$clock\[pulse\] = \[ [pulse $vdd [expr {$clock_50 - $clock_ramp / 2}] $clock_ramp] \]\n"
 
     set trial [list ::sequential::Trial $pin $step $base $sign $data_ramp]
-    append text [Bisection $trial [Judge $ceiling $vdd $value $output $probes $end_ns check [expr {$end_ns - 0.001}]] \
+    append text [Bisection $trial [Judges $vdd $value $output $probes $end_ns check [expr {$end_ns - 0.001}]] \
         $low $high]
     append text "echo \"@@ clock_to_q \$&clock_to_q\"\n"
     append text [Deck_end]
     return [dict create name [file tail $dir] dir $dir deck $text kind constraint \
-        keys {clock_to_q bound_passes failures high low} constraint $constraint type $kind \
+        keys {clock_to_q bound_passes failures high low verified walks} constraint $constraint type $kind \
         data_edge $data_edge data_slew $data_slew clock_slew $clock_slew range [list $low $high]]
 }
 
@@ -709,16 +766,16 @@ proc ::sequential::state_closing_job {spec constraint kind data_edge data_slew c
         append text "destroy all\n"
         append text "alter @v$clock\[pulse\] = \[ [pulse [expr {-$vdd}] [expr {$clock_50 - $clock_ramp / 2}] $clock_ramp] \]\n"
         set trial [list ::sequential::Closing_trial $pin $step $base $sign $data_ramp [expr {1 + $pushout}]]
-        set judge [Judge $ceiling $vdd $value $output $probes $end_ns check $at]
+        set judges [Judges $vdd $value $output $probes $end_ns check $at]
     } else {
         set trial [list ::sequential::Trial $pin $step $base $sign $data_ramp]
-        set judge [Judge $ceiling $vdd $value $output $probes $end_ns "" $at [expr {$clock_50 - $clock_ramp / 2}]]
+        set judges [Judges $vdd $value $output $probes $end_ns "" $at [expr {$clock_50 - $clock_ramp / 2}]]
     }
-    append text [Bisection $trial $judge $low $high]
+    append text [Bisection $trial $judges $low $high]
     append text "echo \"@@ pin_to_q \$&pin_to_q\"\n"
     append text [Deck_end]
     return [dict create name [file tail $dir] dir $dir deck $text kind constraint \
-        keys {pin_to_q bound_passes failures high low} constraint $constraint type $kind \
+        keys {pin_to_q bound_passes failures high low verified walks} constraint $constraint type $kind \
         data_edge $data_edge data_slew $data_slew clock_slew $clock_slew range [list $low $high]]
 }
 
@@ -756,11 +813,11 @@ proc ::sequential::state_pulse_job {spec pulse level corner netlist ports dir} {
     append text "\n.control\nset num_threads=1\nlet pass = 0\nlet bound_passes = 0\n"
     set trial [list ::sequential::Pulse_trial $clock $step $start $ramp]
     set probes [Node_probes $spec $value [dict get $state pass]]
-    append text [Bisection $trial [Judge [measure::search_step] $vdd $value $output $probes $end_ns "" \
+    append text [Bisection $trial [Judges $vdd $value $output $probes $end_ns "" \
         [expr {$end_ns - 0.001}]] $low $high]
     append text [Deck_end]
     return [dict create name [file tail $dir] dir $dir deck $text kind pulse \
-        keys {bound_passes failures high low} clock $clock level $level range [list $low $high]]
+        keys {bound_passes failures high low verified walks} clock $clock level $level range [list $low $high]]
 }
 
 # Energy of an input's own rise and fall in the state of a power entry.

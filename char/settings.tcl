@@ -238,7 +238,7 @@ proc ::settings::Step_of {job} {
 
 proc ::settings::Solver_of {job} {
     set options {}
-    foreach {- option} [regexp -all -inline -line {^\.options (klu|chgtol)\S*$} [dict get $job deck]] {
+    foreach {- option} [regexp -all -inline -line {^\.options (klu|chgtol|trtol)\S*$} [dict get $job deck]] {
         lappend options $option
     }
     expr {[llength $options] > 0 ? [join $options +] : "default"}

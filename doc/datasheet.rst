@@ -15,8 +15,10 @@ fabiser cells are drawn for IHP SG13G2 on a 3.36 um template with
 section 1). Every timing, capacitance and leakage figure below is taken
 from the committed Liberty files, which ``char/characterise.tcl`` wrote
 from the netlists that ``signoff extract`` made of the drawn layout. The
-figures of all four cells come from the characterisation at commit
-650a043. Every CI run repeats that characterisation and compares the
+figures of the two flip-flops come from the characterisation at commit
+650a043, which the present Liberty files repeat, and those of the two
+C-elements from the characterisation after their arc decks took the
+settings of DR-10 in the design review. Every CI run repeats that characterisation and compares the
 committed files with its output in signoff's ``rebuilt`` check. The
 characterisation corners are given in the following table.
 
@@ -80,7 +82,7 @@ The cell is 3.36 um wide, seven sites, and has an area of 11.29 um2.
 The kit has no C-element. Its ``sg13g2_nor2_1`` is the nearest kit cell,
 because it also pulls up through two series pMOS, and it is set beside the
 C-element in the following table for scale. The fabiser figures are grid
-points of the committed Liberty of commit 650a043 at an input slew of
+points of the committed Liberty at an input slew of
 40 ps and a load of 10 fF, from IN1. The kit figures are the kit's own
 Liberty files at the same slew and load, from pin A, interpolated
 linearly between its grid points.
@@ -89,8 +91,8 @@ linearly between its grid points.
 Figure                             celem tt     nor2_1 tt    celem ss     nor2_1 ss
 =================================  ===========  ===========  ===========  ===========
 Area                               11.29 um2    7.26 um2     11.29 um2    7.26 um2
-Delay, OUT rising                  134.6 ps     101.9 ps     196.8 ps     152.8 ps
-Delay, OUT falling                 87.5 ps      55.3 ps      135.9 ps     80.4 ps
+Delay, OUT rising                  134.5 ps     101.9 ps     196.8 ps     152.8 ps
+Delay, OUT falling                 87.6 ps      55.3 ps      136.1 ps     80.4 ps
 Input capacitance                  2.20 fF      3.04 fF      2.10 fF      2.84 fF
 Leakage, mean over states          123 pW       83 pW        468 pW       409 pW
 =================================  ===========  ===========  ===========  ===========
@@ -169,7 +171,7 @@ ngspice run that was not repeated on the extracted netlist.
 The kit has no reconfigurable C-element. Its ``sg13g2_xnor2_1`` is set
 beside the XNOR mode, and ``fabiser_celem_1`` beside the C-element mode,
 in the following table. The fabiser figures are grid points of the
-committed Liberty of commit 650a043 at an input slew of 40 ps and a load
+committed Liberty at an input slew of 40 ps and a load
 of 10 fF, from IN1. The kit figures are the kit's own Liberty at the same
 slew and load, from pin A, interpolated linearly between its grid points,
 and its leakage is its mean over states.
@@ -178,10 +180,10 @@ and its leakage is its mean over states.
 Figure                                  rcelem tt    other tt     rcelem ss    other ss
 ======================================  ===========  ===========  ===========  ===========
 Area (beside xnor2_1)                   29.03 um2    14.52 um2    29.03 um2    14.52 um2
-XNOR mode, OUT rising (xnor2_1)         220.6 ps     108.8 ps     326.5 ps     165.4 ps
+XNOR mode, OUT rising (xnor2_1)         220.5 ps     108.8 ps     326.4 ps     165.4 ps
 XNOR mode, OUT falling (xnor2_1)        1083 ps      119.8 ps     2075 ps      181.7 ps
-C-element mode, OUT rising (celem)      135.0 ps     134.6 ps     201.2 ps     196.8 ps
-C-element mode, OUT falling (celem)     133.1 ps     87.5 ps      214.7 ps     135.9 ps
+C-element mode, OUT rising (celem)      135.1 ps     134.5 ps     201.5 ps     196.8 ps
+C-element mode, OUT falling (celem)     133.1 ps     87.6 ps      214.8 ps     136.1 ps
 Input capacitance of IN1 (xnor2_1)      2.16 fF      5.62 fF      2.07 fF      5.20 fF
 Leakage, C-element mode, worst state    0.32 nW      0.19 nW      1.70 nW      0.86 nW
 Leakage, XNOR mode, equal inputs        10.6 uW      0.19 nW      4.59 uW      0.86 nW

@@ -318,17 +318,45 @@ that covers it.
        library's fastest output edge at its load, from 10 ps to 40 ps. A
        run that integrates a pin's charge takes 0.6 of its input ramp, up
        to 40 ps, and one that integrates the supply's charge takes 10 ps.
-       A search or pulse trial takes 20 ps. Every deck but the leakage
-       deck sets ngspice's charge tolerance to 0.01 fC, because the
-       default of 10 fC leaves the step control idle on the cell's own
-       nodes. Decks of several copies use the sparse solver. A cell set by
-       its nets reads its leakage 1 us after its operating point instead
-       of 18 us. Runs start longest first. Coarser settings were tried and
-       dropped: a 12.5 ps floor moved the C-element's OUT slew by 1.6 ps,
-       40 ps search trials without the charge tolerance ended some
-       searches one step on the optimistic side, and a shorter window for
-       the reconfigurable C-element's fast arcs moved their energies by up
-       to 4.5%.
+       A search or pulse trial takes 20 ps; its bisection runs under a
+       1 ns ceiling, where ngspice's own step control sets the step, and
+       its two ends are then judged again at 20 ps and walk a step at a
+       time where a verdict turns, so that every search ends where one at
+       20 ps throughout ends. An arc deck of a C-element runs with
+       ngspice's truncation-error factor (trtol) at 1 and a 20 ps ceiling.
+       Every deck but the leakage deck sets ngspice's charge tolerance to
+       0.01 fC, because the default of 10 fC leaves the step control idle
+       on the cell's own nodes. Decks of several copies use the sparse
+       solver. A cell set by its nets reads its leakage 1 us after its
+       operating point instead of 18 us. Runs start longest first.
+
+       The two later settings were measured on the decks of commit
+       508b562 and of the change that made them, with ngspice's
+       ``rusage``, one deck to a core. Over the 160 searches of the two
+       flip-flops the coarse bisection took 11.6% fewer Newton iterations
+       than 20 ps throughout, 19% fewer where both ramps are slow and 5%
+       fewer where both are fast, and no search ended at another step.
+       The 40 arc decks of the C-elements, run four at a time, took 244
+       core-seconds against 792 for the 5 ps reference run beside them,
+       and 450 at the former ceilings in the eight-core characterisation
+       of the CI run of commit 508b562; every delay, slew and energy
+       stayed within the limits below.
+
+       Coarser settings were tried and dropped: a 12.5 ps floor moved the
+       C-element's OUT slew by 1.6 ps, 40 ps search trials without the
+       charge tolerance ended some searches one step on the optimistic
+       side, 50 ps and 100 ps trials throughout moved 5 and 9 of the 160
+       searches by a step, a shorter window for the reconfigurable
+       C-element's fast arcs moved their energies by up to 4.5%, trtol at
+       1 with four times the ceilings moved C-element slews by up to
+       1.7 ps and made the flip-flops' arcs no cheaper, a relative
+       tolerance of 1% in the coarse trials ended 100 of the 160 coarse
+       bisections at another step, and ngspice snapshots (``snsave`` and
+       ``snload``), which would run each trial's warm start once, reload
+       the circuit at a cost near what they save. In a coarse trial of a
+       hold search of ``fabiser_bilbo_1`` the first 2 ns, where the warm
+       state is set, hold 61% of the time points, so the warm starts,
+       and not the ceiling, are now the larger cost of a search.
      - ``make char-settings`` writes ``char/settings.txt``, which compares
        one deck of each kind of ``fabiser_bilbo_1`` at tt and ss, and the
        most sensitive arc, power and pin decks of the other three cells,

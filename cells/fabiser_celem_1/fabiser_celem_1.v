@@ -32,8 +32,8 @@ module fabiser_celem_1 (IN1, IN2, OUT
     assign OUT = IQ;
 
     specify
-        (IN1 => OUT) = (0.1346, 0.0875);
-        (IN2 => OUT) = (0.1393, 0.0923);
+        (IN1 => OUT) = (0.1345, 0.0876);
+        (IN2 => OUT) = (0.1393, 0.0924);
     endspecify
 endmodule
 `endcelldefine

@@ -38,11 +38,11 @@ module fabiser_rcelem_1 (IN1, IN1_N, IN2, IN2_N, B2, OUT
     assign OUT = ((IN1 ^ IN1_N) & (IN2 ^ IN2_N)) ? IQ : 1'bx;
 
     specify
-        (IN1 => OUT) = (0.2206, 1.1369);
-        (IN1_N => OUT) = (0.2206, 1.1369);
-        (IN2 => OUT) = (0.2069, 1.0849);
-        (IN2_N => OUT) = (0.2069, 1.0849);
-        (B2 => OUT) = (0.2349, 1.4225);
+        (IN1 => OUT) = (0.2205, 1.1369);
+        (IN1_N => OUT) = (0.2205, 1.1369);
+        (IN2 => OUT) = (0.2067, 1.0846);
+        (IN2_N => OUT) = (0.2067, 1.0846);
+        (B2 => OUT) = (0.2350, 1.4228);
     endspecify
 endmodule
 `endcelldefine

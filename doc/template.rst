@@ -34,8 +34,8 @@ Metal2 tracks      vertical at x = 0.24 + 0.48 k
 1.2 Rails, ties and wells
 -------------------------
 
-Every cell ties both wells under its own rails. The rails, ties and
-implants are listed in the following table.
+Every cell ties both wells under its own rails. The rails, ties,
+implants and rail bands are listed in the following table.
 
 =================  =================  =================  =================================
 Layer              x                  y                  Remark
@@ -47,6 +47,10 @@ Well tie           0.24 to W - 0.24   3.21 to 3.51       n+ Activ, Magic ``nsd``
 NWell              0 to W             1.57 to 3.75
 pSD band           0 to W             -0.18 to 0.18      added by the pSD step
 pSD band           0 to W             1.58 to 3.18       added by the pSD step
+Metal2 band        0 to W             -0.57 to 0.57      no cell Metal2, Via1 or Via2
+Metal2 band        0 to W             2.79 to 3.93       no cell Metal2, Via1 or Via2
+Metal3 band        0 to W             -0.355 to 0.355    no cell Metal3 or Via2
+Metal3 band        0 to W             3.005 to 3.715     no cell Metal3 or Via2
 =================  =================  =================  =================================
 
 Tie contacts sit on every site boundary inside the cell that the tie
@@ -86,6 +90,61 @@ reconfigurable C-element, horizontally on a 0.42 pitch, and appears as
 OBS as well. The reconfigurable C-element needs it for the same reason as
 the flip-flops: six signal pins and two long nets over one row of
 devices are more than the free Metal1 tracks and vertical Metal2 carry.
+
+1.5 Rail bands
+--------------
+
+A block crosses every cell with power straps at a pitch that ignores
+where the cells stand, and its power grid drops a via stack from each
+strap onto the rail wherever the two cross. Each rail therefore has a band
+on Metal2 and a band on Metal3, over the whole cell width, that holds no
+cell Metal2, Metal3 or via pad (section 1.2). Via1 must stay out of the
+Metal2 band and Via2 out of both. A shape that touches the edge of a band
+lies outside it.
+
+Each band reaches from the rail's centre line as far as the widest Metal
+pad of a stack, plus the layer's space of 0.21 (M2.b, M3.b). OpenROAD's
+power grid generator, with the via rules of the kit's OpenROAD platform,
+centres one cut of each via on the rail, 0.19 wide (V1.a, V2.a, V3.a),
+with a Metal enclosure of 0.05 on two opposite sides (M2.c1 and V2.c1 on
+Metal2, M3.c1 and V3.c1 on Metal3) and 0.005 on the others (M2.c, V2.c,
+M3.c, V3.c). The band takes the 0.05 on the sides that face the cell,
+because the platform may turn a pad either way, so a pad reaches 0.145.
+OpenROAD then grows the Metal2 pad to the minimum area of M2.d at the
+width of M2.a, 0.20 x 0.72 along the Metal2 track, and grows the Metal3
+pad along the rail. The Metal2 band therefore reaches 0.36 + 0.21 = 0.57
+from the rail's centre, and the Metal3 band 0.145 + 0.21 = 0.355. The
+grown pads appear as ``DRCFILL`` shapes, 0.72 long, in the routed DEF of
+``make block`` at commit ``650a043``. A Metal3 lane on Metal1 track 1 or
+7 enters its band by 0.035, and a Metal2 strap must end at least 0.57
+from the centre of each rail.
+
+The rail band check (``template/rail_band.py``, run with KLayout's Python
+module) takes the bands from ``template/template.tcl``, reads the GDS of
+each cell it is given and prints every Metal2, Metal3, Via1 and Via2
+shape inside a band with its cell, layer, box and depth, deepest first.
+It exits with status 1 when it finds such a shape, and when a GDS is
+missing, is not a GDS file or lacks its cell, with the file named. The
+unit tests run it on the GDS of every cell of ``CELLS``. The cells drawn
+before this rule enter the bands, as the following table gives for the
+GDS of ``make cells`` at commit ``01b45b1``. A shape that enters the
+bands of both rails counts twice.
+
+=================  ======  ==========  =======
+Cell               Layer   Intrusions  Deepest
+=================  ======  ==========  =======
+fabiser_celem_1    none    0
+fabiser_rcelem_1   Metal2  4           0.085
+fabiser_rcelem_1   Via1    4           0.035
+fabiser_biser_1    Metal2  24          0.295
+fabiser_biser_1    Metal3  3           0.035
+fabiser_biser_1    Via1    14          0.035
+fabiser_biser_1    Via2    12          0.190
+fabiser_bilbo_1    Metal2  35          0.295
+fabiser_bilbo_1    Metal3  5           0.035
+fabiser_bilbo_1    Via1    21          0.035
+fabiser_bilbo_1    Via2    17          0.190
+=================  ======  ==========  =======
 
 2 Design notes
 ==============

@@ -28,6 +28,12 @@ namespace eval ::template {
     variable nwell_y        {1.57 3.75}
     variable psd_bands      {{-0.18 0.18} {1.58 3.18}}
 
+    # rail bands, free of cell Metal2, Metal3 and via pads
+    # A via stack of the power grid carries Metal2 grown to M2.d at M2.a,
+    # 0.72 um along the track, so the Metal2 band is the wider one.
+    variable m2_rail_bands  {{-0.57 0.57} {2.79 3.93}}
+    variable m3_rail_bands  {{-0.355 0.355} {3.005 3.715}}
+
     # device zones
     variable nmos_zone      {0.48 1.26}
     variable pmos_zone      {1.88 2.88}
@@ -59,7 +65,12 @@ namespace eval ::template {
     variable m2_width       0.20    ;# M2.a
     variable m2_space       0.21    ;# M2.b
     variable m2_area        0.144   ;# M2.d
+    variable m2_endcap      0.05    ;# M2.c1, V2.c1
+    variable via2           0.19    ;# V2.a
+    variable m3_width       0.20    ;# M3.a
     variable m3_space       0.21    ;# M3.b
+    variable m3_endcap      0.05    ;# M3.c1, V3.c1
+    variable via3           0.19    ;# V3.a
 }
 
 # ----------------------------------------------------------------------

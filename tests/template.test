@@ -166,4 +166,53 @@ test template-activ-1.7 {an unknown device kind is refused} -body {
     template::check_activ diode 0.31 1.88 0.65 2.88 0.96
 } -returnCodes error -match glob -result {*unknown device kind diode*}
 
+# ----------------------------------------------------------------------
+# Rail bands
+# ----------------------------------------------------------------------
+# A band reaches from the rail's centre line as far as the widest pad of
+# a strap's via stack, plus the layer's space.
+
+proc rail_bands {reach} {
+    lmap y [list $template::vss_y $template::vdd_y] {
+        list [format %.3f [expr {$y - $reach}]] [format %.3f [expr {$y + $reach}]]
+    }
+}
+
+proc stated_bands {bands} {
+    lmap band $bands {lmap y $band {format %.3f $y}}
+}
+
+test template-railband-1.1 {the Metal2 bands follow from the via pads, M2.d and M2.b} -body {
+    namespace eval template {
+        set pad [expr {max($via1, $via2) / 2.0 + $m2_endcap}]
+        set fill [expr {$m2_area / $m2_width / 2.0}]
+        set reach [expr {max($pad, $fill) + $m2_space}]
+    }
+    list [rail_bands $template::reach] [stated_bands $template::m2_rail_bands]
+} -cleanup {
+    namespace eval template {unset pad fill reach}
+} -result {{{-0.570 0.570} {2.790 3.930}} {{-0.570 0.570} {2.790 3.930}}}
+
+test template-railband-1.2 {the Metal3 bands follow from the via pads and M3.b} -body {
+    namespace eval template {
+        set pad [expr {max($via2, $via3) / 2.0 + $m3_endcap}]
+        set fill [expr {$m3_width / 2.0}]
+        set reach [expr {max($pad, $fill) + $m3_space}]
+    }
+    list [rail_bands $template::reach] [stated_bands $template::m3_rail_bands]
+} -cleanup {
+    namespace eval template {unset pad fill reach}
+} -result {{{-0.355 0.355} {3.005 3.715}} {{-0.355 0.355} {3.005 3.715}}}
+
+test template-railband-1.3 {every band edge lies on the 0.005 um grid} -body {
+    set off {}
+    foreach y [concat {*}$template::m2_rail_bands {*}$template::m3_rail_bands] {
+        set steps [expr {$y / 0.005}]
+        if {abs($steps - round($steps)) > 1e-6} {
+            lappend off $y
+        }
+    }
+    set off
+} -result {}
+
 cleanupTests

@@ -60,8 +60,27 @@ table says so, and ``signoff/pending`` holds a row for that part.
        the 258 runs of commit 7684de5, under the former fixed 5 ps step,
        and 3347 s of wall time. The same 258 runs took 1910 core-seconds in
        the run above, and the 68 searches that the MISR tables and B2's
-       falling edge added took 628 more. The strike benches that the
-       finding is also about are not built yet.
+       falling edge added took 628 more.
+
+       A second run of the same kind, on a clean clone of commit 01b45b1,
+       whose searches and C-element arcs take the settings of DR-10, took
+       2583 s in all, exit status 0, SIGNOFF OPEN, 588 unit tests passed,
+       while other work ran on two of the machine's other cores. Its
+       stages took 1 s, 14 s, 1415 s, 202 s, 198 s, 177 s and 576 s in the
+       order of the table above. ``char/cost.tcl`` counted 2601
+       core-seconds for its 326 runs: 1732 for ``fabiser_bilbo_1``, 593
+       for ``fabiser_biser_1``, 31 for ``fabiser_celem_1`` and 246 for
+       ``fabiser_rcelem_1``. The C-elements' arcs took less than half
+       their former core time and the searches 11.6% fewer Newton
+       iterations, yet the total rose, because the same runs cost more
+       on a busier machine: the pin decks, whose settings did not change,
+       took 199 core-seconds here against 134 in ``make bench-char`` an
+       hour before, with the same search settings and the former C-element
+       arc ceilings, which took 2405 core-seconds and 1292 s of wall time
+       with two jobs while other runs also shared the machine. The whole run now lies 183 s
+       past 40 minutes and characterisation 515 s past 15, so
+       ``signoff/pending`` keeps the budget open. The strike benches that
+       the finding is also about are not built yet.
    * - DR-2
      - In the BILBO flip-flop, Q falls with no clock edge when B2 falls
        while CLK is high, which an ``ff`` group cannot describe.

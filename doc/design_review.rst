@@ -381,7 +381,10 @@ that covers it.
        tolerance of 1% in the coarse trials ended 100 of the 160 coarse
        bisections at another step, and ngspice snapshots (``snsave`` and
        ``snload``), which would run each trial's warm start once, reload
-       the circuit at a cost near what they save. In a coarse trial of a
+       the circuit at a cost near what they save. Searches of
+       ``fabiser_bilbo_1`` without the clock cycle of their warm start took
+       24% fewer Newton iterations, but 7 of 122 ended a step away, five
+       of them on the optimistic side. In a coarse trial of a
        hold search of ``fabiser_bilbo_1`` the first 2 ns, where the warm
        state is set, hold 61% of the time points, so the warm starts,
        and not the ceiling, are now the larger cost of a search.

@@ -142,6 +142,32 @@ proc gate_pad {name x y} {
 }
 
 # ----------------------------------------------------------------------
+# Rail bands
+# ----------------------------------------------------------------------
+# Metal2 and Metal3 keep out of the bands of the template at any x, with
+# the via pads they carry.
+
+proc rail_band {layer y} {
+    foreach band [set ::template::${layer}_rail_bands] {
+        lassign $band low high
+        if {$y >= $low - 1e-6 && $y <= $high + 1e-6} {
+            return $band
+        }
+    }
+    error "$::cell: no $layer rail band holds y = $y"
+}
+
+proc band_clear {layer y0 y1 what} {
+    global cell sizes_file
+    foreach band [set ::template::${layer}_rail_bands] {
+        lassign $band low high
+        if {$y0 < $high - 1e-6 && $y1 > $low + 1e-6} {
+            error "$cell: $what from y = [format %.3f $y0] to [format %.3f $y1] enters the [dict get {m2 Metal2 m3 Metal3} $layer] rail band $low to $high, see $sizes_file"
+        }
+    }
+}
+
+# ----------------------------------------------------------------------
 # Frame and devices
 # ----------------------------------------------------------------------
 
@@ -224,13 +250,25 @@ foreach name {c3 c8} {
     draw::rect metal1 $x0 [expr {$top_lane - $m1_width / 2}] $x1 $y1
 }
 
+# Link heights of the OUT and B2_N straps
+# Each link's via1 stands at the middle of its drain contact unless its
+# Metal2 pad would then enter a rail band. It then moves to the band's
+# edge, and the drain's Metal1 is stretched to reach it.
+set link_pad [expr {$pin_pad / 2}]
+set n_y [expr {max(($n_cut0 + $n_cut1) / 2, [lindex [rail_band m2 $::template::vss_y] 1] + $link_pad)}]
+set p_y [expr {min(($p_cut0 + $p_cut1) / 2, [lindex [rail_band m2 $::template::vdd_y] 0] - $link_pad)}]
+if {$n_y + $link_pad + $m1_space > $pin_low + 1e-6} {
+    error "$cell: the nMOS links at y = [format %.3f $n_y] come within M1.b of the pins, see $sizes_file"
+}
+if {$p_y - $link_pad - $m1_space < $lane_top - 1e-6} {
+    error "$cell: the pMOS links at y = [format %.3f $p_y] come within M1.b of the top lane, see $sizes_file"
+}
+band_clear m2 [expr {$n_y - $link_pad}] [expr {$p_y + $link_pad}] "the Metal2 of the drain links"
+
 # c8's nMOS drain reaches the lane through Metal2 at the cell's right
 set link_x [track OUT_LINK]
-set link_pad [expr {$pin_pad / 2}]
-set n_y [expr {($n_cut0 + $n_cut1) / 2}]
-set p_y [expr {($p_cut0 + $p_cut1) / 2}]
 lassign $n_metal(c8) x0 y0 x1 y1
-draw::rect metal1 $x0 [expr {$n_y - $link_pad}] $link_x [expr {$n_y + $link_pad}]
+draw::rect metal1 $x0 [expr {min($y0, $n_y - $link_pad)}] [expr {$link_x + $link_pad}] [expr {max($y1, $n_y + $link_pad)}]
 lassign $p_metal(c8) x0 y0 x1 y1
 draw::rect metal1 $x0 [expr {$p_y - $link_pad}] $link_x [expr {$p_y + $link_pad}]
 draw::via1 $link_x $n_y
@@ -260,13 +298,15 @@ draw::via2 $b2n_x $m3_lane
 # Metal1 and Metal2 there grow to their least areas (M1.d, M2.d)
 draw::rect metal1 [expr {$b2n_x - $link_pad}] [expr {$b2n_y - 0.2}] [expr {$b2n_x + $link_pad}] [expr {$b2n_y + 0.2}]
 draw::metal2 [dict get $tracks B2_N_GATE] [expr {$m3_lane - 0.26}] [expr {$b2n_y + $link_pad}]
+band_clear m2 [expr {$m3_lane - 0.26}] [expr {$b2n_y + $link_pad}] "the Metal2 of the long gate's contact"
 
 set strap_x [track B2_N]
 draw::via2 $strap_x $m3_lane
 draw::metal3 $m3_lane $b2n_x $strap_x
+band_clear m3 [expr {$m3_lane - $::template::m3_width / 2}] [expr {$m3_lane + $::template::m3_width / 2}] "the Metal3 of B2_N"
 
 lassign $n_metal(c6) x0 y0 x1 y1
-draw::rect metal1 [expr {$strap_x - $link_pad}] [expr {$n_y - $link_pad}] $x1 [expr {$n_y + $link_pad}]
+draw::rect metal1 [expr {$strap_x - $link_pad}] [expr {min($y0, $n_y - $link_pad)}] $x1 [expr {max($y1, $n_y + $link_pad)}]
 draw::via1 $strap_x $n_y
 lassign $p_metal(c5) x0 y0 x1 y1
 draw::via1 $strap_x $p_y

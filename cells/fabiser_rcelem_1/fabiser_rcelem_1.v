@@ -38,11 +38,11 @@ module fabiser_rcelem_1 (IN1, IN1_N, IN2, IN2_N, B2, OUT
     assign OUT = ((IN1 ^ IN1_N) & (IN2 ^ IN2_N)) ? IQ : 1'bx;
 
     specify
-        (IN1 => OUT) = (0.2205, 1.1369);
-        (IN1_N => OUT) = (0.2205, 1.1369);
-        (IN2 => OUT) = (0.2067, 1.0846);
-        (IN2_N => OUT) = (0.2067, 1.0846);
-        (B2 => OUT) = (0.2350, 1.4228);
+        (IN1 => OUT) = (0.2204, 1.1365);
+        (IN1_N => OUT) = (0.2204, 1.1365);
+        (IN2 => OUT) = (0.2066, 1.0848);
+        (IN2_N => OUT) = (0.2066, 1.0848);
+        (B2 => OUT) = (0.2350, 1.4237);
     endspecify
 endmodule
 `endcelldefine

@@ -16,11 +16,14 @@ section 1). Every timing, capacitance and leakage figure below is taken
 from the committed Liberty files, which ``char/characterise.tcl`` wrote
 from the netlists that ``signoff extract`` made of the drawn layout. The
 figures of the two flip-flops come from the characterisation at commit
-650a043, which the present Liberty files repeat, and those of the two
-C-elements from the characterisation after their arc decks took the
-settings of DR-10 in the design review. Every CI run repeats that characterisation and compares the
-committed files with its output in signoff's ``rebuilt`` check. The
-characterisation corners are given in the following table.
+650a043, which the present Liberty files repeat, those of
+``fabiser_celem_1`` from the characterisation after its arc decks took
+the settings of DR-10 in the design review, and those of
+``fabiser_rcelem_1`` from the characterisation committed as 64977ef,
+after its redraw for the rail bands. Every CI run repeats that
+characterisation and compares the committed files with its output in
+signoff's ``rebuilt`` check. The characterisation corners are given in
+the following table.
 
 ======  ===========  ======  ============  ================================
 Corner  MOS models   VDD     Temperature   Liberty
@@ -143,11 +146,11 @@ rise and fall, from the committed Liberty.
 =====  =========  ============  ============
 Pin    Direction  C at tt       C at ss
 =====  =========  ============  ============
-IN1    input      2.16 fF       2.07 fF
-IN1_N  input      1.05 fF       1.03 fF
-IN2    input      1.95 fF       1.88 fF
+IN1    input      2.16 fF       2.08 fF
+IN1_N  input      1.06 fF       1.04 fF
+IN2    input      1.95 fF       1.90 fF
 IN2_N  input      1.04 fF       1.02 fF
-B2     input      2.98 fF       2.87 fF
+B2     input      2.98 fF       2.89 fF
 OUT    output     up to 20 fF   up to 20 fF
 VDD    power
 VSS    ground
@@ -180,11 +183,11 @@ and its leakage is its mean over states.
 Figure                                  rcelem tt    other tt     rcelem ss    other ss
 ======================================  ===========  ===========  ===========  ===========
 Area (beside xnor2_1)                   29.03 um2    14.52 um2    29.03 um2    14.52 um2
-XNOR mode, OUT rising (xnor2_1)         220.5 ps     108.8 ps     326.4 ps     165.4 ps
-XNOR mode, OUT falling (xnor2_1)        1083 ps      119.8 ps     2075 ps      181.7 ps
-C-element mode, OUT rising (celem)      135.1 ps     134.5 ps     201.5 ps     196.8 ps
-C-element mode, OUT falling (celem)     133.1 ps     87.6 ps      214.8 ps     136.1 ps
-Input capacitance of IN1 (xnor2_1)      2.16 fF      5.62 fF      2.07 fF      5.20 fF
+XNOR mode, OUT rising (xnor2_1)         220.4 ps     108.8 ps     326.2 ps     165.4 ps
+XNOR mode, OUT falling (xnor2_1)        1083 ps      119.8 ps     2074 ps      181.7 ps
+C-element mode, OUT rising (celem)      135.0 ps     134.5 ps     201.4 ps     196.8 ps
+C-element mode, OUT falling (celem)     133.0 ps     87.6 ps      214.7 ps     136.1 ps
+Input capacitance of IN1 (xnor2_1)      2.16 fF      5.62 fF      2.08 fF      5.20 fF
 Leakage, C-element mode, worst state    0.32 nW      0.19 nW      1.70 nW      0.86 nW
 Leakage, XNOR mode, equal inputs        10.6 uW      0.19 nW      4.59 uW      0.86 nW
 ======================================  ===========  ===========  ===========  ===========

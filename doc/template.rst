@@ -125,17 +125,18 @@ each cell it is given and prints every Metal2, Metal3, Via1 and Via2
 shape inside a band with its cell, layer, box and depth, deepest first.
 It exits with status 1 when it finds such a shape, and when a GDS is
 missing, is not a GDS file or lacks its cell, with the file named. The
-unit tests run it on the GDS of every cell of ``CELLS``. The cells drawn
-before this rule enter the bands, as the following table gives for the
-GDS of ``make cells`` at commit ``01b45b1``. A shape that enters the
-bands of both rails counts twice.
+unit tests run it on the GDS of every cell of ``CELLS``. The two
+flip-flops were drawn before this rule and enter the bands. The following
+table gives the shapes inside a band for the GDS of ``make cells``, at
+commit ``85d3d61`` for ``fabiser_rcelem_1`` and at commit ``01b45b1`` for
+the other cells. A shape that enters the bands of both rails counts
+twice.
 
 =================  ======  ==========  =======
 Cell               Layer   Intrusions  Deepest
 =================  ======  ==========  =======
 fabiser_celem_1    none    0
-fabiser_rcelem_1   Metal2  4           0.085
-fabiser_rcelem_1   Via1    4           0.035
+fabiser_rcelem_1   none    0
 fabiser_biser_1    Metal2  24          0.295
 fabiser_biser_1    Metal3  3           0.035
 fabiser_biser_1    Via1    14          0.035
@@ -336,6 +337,10 @@ OUT runs along Metal1 track 5, under the pMOS contacts, so every pMOS
 column holds one contact. OUT_N takes a lane at y = 1.20 to the keeper's
 gate. B2_N leaves the long gate through via1 and via2 onto Metal3 at
 Metal1 track 3 and reaches the inverter's drains through a Metal2 strap.
+The Metal2 straps of B2_N and OUT take their via1 at y = 0.715 and
+2.645, where their pads meet the edges of the Metal2 bands (section 1.5),
+rather than at the middles of the drain contacts, and the Metal1 of each
+nMOS drain is stretched up to its via1.
 The pins are given in the following table, with their Metal2 tracks at
 the committed sizes. The layout script picks the tracks from the placed
 columns, and a stretch of diffusion after c3 and after c6 sets the input

@@ -253,7 +253,7 @@ foreach name {c3 c8} {
 # Link heights of the OUT and B2_N straps
 # Each link's via1 stands at the middle of its drain contact unless its
 # Metal2 pad would then enter a rail band. It then moves to the band's
-# edge, and the drain's Metal1 is stretched to reach it.
+# edge, and the Metal1 of an nMOS drain is stretched up to it.
 set link_pad [expr {$pin_pad / 2}]
 set n_y [expr {max(($n_cut0 + $n_cut1) / 2, [lindex [rail_band m2 $::template::vss_y] 1] + $link_pad)}]
 set p_y [expr {min(($p_cut0 + $p_cut1) / 2, [lindex [rail_band m2 $::template::vdd_y] 0] - $link_pad)}]

@@ -325,14 +325,18 @@ that covers it.
      - The band of each rail, widened by the Metal2 and Metal3 spacing,
        holds no cell Metal2, Metal3 or via pad, and the block's straps
        cross every kind of cell at a fixed pitch.
-     - The rule is built, and the cells are not yet redrawn to it. The
+     - The rule is built, and the flip-flops are not yet redrawn to it. The
        bands are in ``template/template.tcl`` and section 1.5 of
        ``doc/template.rst``, and ``template/rail_band.py`` reads each
        cell's GDS and prints every Metal2, Metal3, Via1 and Via2 shape
        inside a band. ``tests/test_rail_band.py`` tests the check at one
        grid step inside and at the edge of each band, and with a missing,
        garbled and truncated GDS, and runs it on every cell:
-       ``fabiser_celem_1`` passes, and ``fabiser_rcelem_1``,
+       ``fabiser_celem_1`` and ``fabiser_rcelem_1``, whose Metal2 links now
+       end at the band edges, pass at their committed sizes (the
+       reconfigurable C-element also passed at every point of
+       ``tests/cases/fabiser_rcelem_1.points`` in one run of the check on
+       each point's GDS, which the design points stage does not repeat), and
        ``fabiser_biser_1`` and ``fabiser_bilbo_1`` fail and are listed in
        ``tests/misses``. ``signoff/pending`` holds
        ``brief:block:straps_over_flipflops``, and the block's straps stand

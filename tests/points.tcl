@@ -6,18 +6,20 @@
 # Each point of tests/cases/CELL.points is drawn from its own sizes file
 # in its own folder under DIR/points, given the pSD step, and its views
 # are renamed to a cell of its own, CELL__POINT. One signoff run then
-# checks drc, lvs and lef on every drawn point at once, and one run for
-# each batch of a cell's drawn points checks abutment. The outcome of each
-# point goes to result.txt beside it, for tests/points.test to judge
-# against the list. DIR is relative to the project's root, because the
-# cell rules join it to the root.
+# checks drc, lvs and lef on every drawn point at once, one run for each
+# batch of a cell's drawn points checks abutment, and one call of
+# template/rail_band.py checks the rail bands on the GDS of every drawn
+# point of a cell. The outcome of each point goes to result.txt beside
+# it, for tests/points.test to judge against the list. DIR is relative to
+# the project's root, because the cell rules join it to the root.
 
 package require json
 
 namespace eval ::points {
     variable root      [file dirname [file dirname [file normalize [info script]]]]
-    variable checks    {drc lvs abutment lef}
+    variable checks    {drc lvs abutment lef rail_band}
     variable shared    {drc lvs lef}
+    variable parts     {shared abutment band}
     variable junctions 500
     variable current   {}
 }
@@ -417,9 +419,9 @@ proc ::points::read_part {file} {
     return $text
 }
 
-# The outcome dict of a point from the parts of its signoff runs, each a
-# dict of check to failure. Every wanted check must be judged in one of
-# them.
+# The outcome dict of a point from its parts, the outcomes of its signoff
+# runs and of its rail band check, each a dict of check to failure. Every
+# wanted check must be judged in one of them.
 proc ::points::merge_parts {parts wanted} {
     set failures {}
     foreach check $wanted {
@@ -440,7 +442,7 @@ proc ::points::merge_parts {parts wanted} {
     if {[llength $failures] == 0} {
         return [dict create outcome drawn step "" message ""]
     }
-    return [dict create outcome failed step signoff message [join $failures "; "]]
+    return [dict create outcome failed step checks message [join $failures "; "]]
 }
 
 # ----------------------------------------------------------------------
@@ -599,6 +601,165 @@ proc ::points::junction_failure {rows notes count} {
 }
 
 # ----------------------------------------------------------------------
+# Rail band check
+# ----------------------------------------------------------------------
+# template/rail_band.py takes the GDS files of a cell's drawn points in one
+# call. For each cell it prints its intrusions, deepest first, and their
+# count, or a line that it keeps the bands clear, and it names the file
+# of any GDS that it cannot read.
+
+proc ::points::gds_file {build cell name} {
+    set own [point_cell $cell $name]
+    file join $build points $cell $name views $own.gds
+}
+
+# Runs the rail band check on every drawn point of a cell and writes each
+# point's part.
+proc ::points::check_band {cell names build} {
+    set files [lmap name $names {gds_file $build $cell $name}]
+    set owns  [lmap name $names {point_cell $cell $name}]
+    set found [run_band $files $owns]
+    foreach name $names {
+        files::write_text [part_file $build $cell $name band] \
+            [dict create rail_band [dict get $found [point_cell $cell $name]]]
+    }
+}
+
+# Runs the check on the GDS files, whose cells are names, and returns a
+# dict of each name to its failure, empty for a pass.
+proc ::points::run_band {files names} {
+    variable root
+    set script [file join $root template rail_band.py]
+    set status 0
+    if {[catch {exec [python] $script {*}$files 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        switch -- [lindex $code 0] {
+            CHILDSTATUS { set status [lindex $code 2] }
+            CHILDKILLED { set status "killed by [lindex $code 2]" }
+            default {
+                set found [dict create]
+                foreach name $names {
+                    dict set found $name "rail_band error: [python] $script could not run: [last_lines $output]"
+                }
+                return $found
+            }
+        }
+        regsub {\n?child (process exited abnormally|killed: [^\n]*|suspended: [^\n]*)$} $output {} output
+    }
+    return [band_outcomes $output $status $names]
+}
+
+# A dict of each name to its failure from the check's output and exit
+# status, empty for a pass. A point passes on its own line that it keeps
+# the bands clear, and fails on its intrusions with the deepest line of
+# each layer, deepest first, and their count. A line of no known form,
+# or an exit status that the lines do not explain, fails every point that
+# the check did not fail itself, because its cause is unknown. Status 1
+# needs a point with intrusions or an error, status 0 a clear line of
+# every point.
+proc ::points::band_outcomes {output status names} {
+    set number {-?[0-9]+\.[0-9]+}
+    set intrusion "^rail_band: (\\S+) (Metal2|Metal3|Via1|Via2) \\($number $number $number $number\\)\
+        enters the (?:VSS|VDD) band $number to $number by ($number) um\$"
+    foreach name $names {
+        set lines($name)   {}
+        set counts($name)  {}
+        set clear($name)   0
+        set errors($name)  {}
+    }
+
+    # lines of each point, and those of none
+    set unparsed {}
+    foreach line [split [string trim $output] \n] {
+        set line [string trimright $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {[regexp $intrusion $line -> cell layer depth] && $cell in $names} {
+            lappend lines($cell) [list $layer $depth [string range $line [string length "rail_band: "] end]]
+        } elseif {[regexp {^rail_band: (\S+) enters the rail bands ([0-9]+) times$} $line -> cell count]
+                  && $cell in $names} {
+            lappend counts($cell) $count
+        } elseif {[regexp {^rail_band: (\S+) keeps the rail bands clear$} $line -> cell] && $cell in $names} {
+            incr clear($cell)
+        } elseif {[regexp {^rail_band: (.+)$} $line -> text] && [llength [named_points $text $names]] > 0} {
+            foreach cell [named_points $text $names] {
+                lappend errors($cell) $text
+            }
+        } else {
+            lappend unparsed $line
+        }
+    }
+
+    # each point on its own lines
+    set found [dict create]
+    foreach name $names {
+        set total [llength $lines($name)]
+        if {[llength $errors($name)] > 0} {
+            set failure "rail_band error: [lindex $errors($name) 0]"
+        } elseif {$total > 0 && $counts($name) ne [list $total]} {
+            set counted [join $counts($name) " and "]
+            if {$counted eq ""} {
+                set counted none
+            }
+            set failure "rail_band error: the check lists $total intrusions of $name but counts $counted"
+        } elseif {$total > 0} {
+            set deepest [dict create]
+            foreach entry $lines($name) {
+                lassign $entry layer depth
+                if {![dict exists $deepest $layer] || $depth > [lindex [dict get $deepest $layer] 1]} {
+                    dict set deepest $layer $entry
+                }
+            }
+            set shown [lmap entry [lsort -real -decreasing -index 1 [dict values $deepest]] {lindex $entry 2}]
+            lappend shown "$name enters the rail bands $total times"
+            set failure "rail_band fail: [join $shown { | }]"
+        } elseif {$clear($name) == 1 && [llength $counts($name)] == 0} {
+            set failure ""
+        } elseif {$clear($name) > 0 || [llength $counts($name)] > 0} {
+            set failure "rail_band error: the check gives $name more than one outcome"
+        } else {
+            set failure "rail_band error: the check gives no outcome of $name"
+        }
+        dict set found $name $failure
+    }
+
+    # failures of the run as a whole
+    set failed   {}
+    set reported {}
+    foreach name $names {
+        if {[dict get $found $name] ne ""} {
+            lappend failed $name
+        }
+        if {[llength $errors($name)] > 0 || [llength $lines($name)] > 0} {
+            lappend reported $name
+        }
+    }
+    set run_failure ""
+    set kept $reported
+    if {[llength $unparsed] > 0} {
+        set run_failure "rail_band error: output of no known form: [last_lines [join $unparsed \n]]"
+    } elseif {$status eq "0" && [llength $failed] > 0} {
+        set run_failure "rail_band error: the check exits with status 0 but does not clear [join $failed {, }]"
+        set kept $failed
+    } elseif {$status ne "0" && ($status ne "1" || [llength $reported] == 0)} {
+        set said [last_lines $output]
+        if {$said eq ""} {
+            set said "no output"
+        }
+        set run_failure "rail_band error: the check exits with status $status: $said"
+    }
+    if {$run_failure ne ""} {
+        foreach name $names {
+            if {$name ni $kept} {
+                dict set found $name $run_failure
+            }
+        }
+    }
+    return $found
+}
+
+# ----------------------------------------------------------------------
 # Results
 # ----------------------------------------------------------------------
 
@@ -639,13 +800,15 @@ proc ::points::compare {point result} {
 # Pool
 # ----------------------------------------------------------------------
 # Every point is drawn as a task of its own. Once the last point of a
-# cell is drawn, its abutment batches go to the front of the queue, and
-# once every point is drawn, so does the run of the other checks. A point
-# is judged when both of its parts are written.
+# cell is drawn, its abutment batches and its rail band check go to the
+# front of the queue, and once every point is drawn, so does the run of
+# the other checks. A point is judged when all three of its parts are
+# written.
 
 proc ::points::main {argv} {
     variable root
     variable checks
+    variable parts
     variable junctions
     set jobs  2
     set build build
@@ -680,6 +843,12 @@ proc ::points::main {argv} {
             -shared {
                 cd $root
                 check_shared $argv $build
+                return
+            }
+            -band {
+                set names [lassign $argv cell]
+                cd $root
+                check_band $cell $names $build
                 return
             }
             default {
@@ -755,19 +924,21 @@ proc ::points::main {argv} {
                 }
             } else {
                 foreach {cell name} $points {
-                    set files [lmap part {shared abutment} {part_file $build $cell $name $part}]
-                    if {[file exists [lindex $files 0]] && [file exists [lindex $files 1]]} {
-                        if {[catch {lmap file $files {read_part $file}} parts]} {
-                            lappend errors "points: $cell $name: $parts"
+                    set files [lmap part $parts {part_file $build $cell $name $part}]
+                    set written [lmap file $files {file exists $file}]
+                    if {0 ni $written} {
+                        if {[catch {lmap file $files {read_part $file}} contents]} {
+                            lappend errors "points: $cell $name: $contents"
                             continue
                         }
-                        files::write_text [result_file $build $cell $name] [merge_parts $parts $checks]
+                        files::write_text [result_file $build $cell $name] [merge_parts $contents $checks]
                         Report $build $cell $name
                     }
                 }
             }
 
-            # a cell's batches once it is drawn, the shared run once all are
+            # a cell's batches and band check once it is drawn, the shared
+            # run once all are
             if {[lindex $task 0] eq "draw"} {
                 set cell [lindex $task 1]
                 incr drawing -1
@@ -775,6 +946,9 @@ proc ::points::main {argv} {
                     set index 0
                     foreach batch [split_batches $drawn($cell) $limit] {
                         set queue [linsert $queue 0 [list abutment $cell [incr index] {*}$batch]]
+                    }
+                    if {[llength $drawn($cell)] > 0} {
+                        set queue [linsert $queue 0 [list band $cell {*}$drawn($cell)]]
                     }
                 }
                 if {$drawing == 0 && [llength $every] > 0} {
@@ -810,6 +984,7 @@ proc ::points::Describe {task} {
         draw     { return [join $words " "] }
         shared   { return "run of [join $::points::shared {, }]" }
         abutment { return "[lindex $words 0] abutment batch [lindex $words 1]" }
+        band     { return "[lindex $words 0] rail band check" }
     }
 }
 
@@ -821,6 +996,10 @@ proc ::points::Points {task} {
         shared   { return $words }
         abutment {
             set names [lassign $words cell index]
+            return [concat {*}[lmap name $names {list $cell $name}]]
+        }
+        band {
+            set names [lassign $words cell]
             return [concat {*}[lmap name $names {list $cell $name}]]
         }
     }

@@ -128,8 +128,8 @@ test points-outcome-2.4 {a refusal for another reason differs} -body {
 } -result {refused with "off the grid", not "too wide"}
 
 test points-outcome-2.5 {a refused point that failed differs} -body {
-    points::compare {expect refused reason "too wide"} {outcome failed step signoff message "drc fail"}
-} -result {expected refused, got failed in signoff: drc fail}
+    points::compare {expect refused reason "too wide"} {outcome failed step checks message "drc fail"}
+} -result {expected refused, got failed in checks: drc fail}
 
 test points-outcome-3.1 {a missing result fails} -body {
     points::read_result [file join $trial absent result.txt]
@@ -387,22 +387,31 @@ test points-report-2.4 {an item without a status fails} -body {
 # ----------------------------------------------------------------------
 
 test points-parts-1.1 {passing parts of every check draw the point} -body {
-    points::merge_parts {{drc {} lvs {} lef {}} {abutment {}}} {drc lvs abutment lef}
+    points::merge_parts {{drc {} lvs {} lef {}} {abutment {}} {rail_band {}}} $points::checks
 } -result {outcome drawn step {} message {}}
 
-test points-parts-1.2 {failures of both parts are given in the order of the checks} -body {
-    points::merge_parts {{drc {} lvs {lvs fail: c__low net OUT differs} lef {}} {abutment {abutment fail: rows_3.36um/M1.b 1 of 'M1.b'}}} \
-        {drc lvs abutment lef}
-} -result {outcome failed step signoff message {lvs fail: c__low net OUT differs; abutment fail: rows_3.36um/M1.b 1 of 'M1.b'}}
+test points-parts-1.2 {failures of every part are given in the order of the checks} -body {
+    points::merge_parts {{drc {} lvs {lvs fail: c__low net OUT differs} lef {}} {abutment {abutment fail: rows_3.36um/M1.b 1 of 'M1.b'}}
+        {rail_band {rail_band fail: c__low Metal2 (1.200 0.565 1.400 1.680) enters the VSS band -0.570 to 0.570 by 0.005 um}}} \
+        $points::checks
+} -result {outcome failed step checks message {lvs fail: c__low net OUT differs; abutment fail: rows_3.36um/M1.b 1 of 'M1.b'; rail_band fail: c__low Metal2 (1.200 0.565 1.400 1.680) enters the VSS band -0.570 to 0.570 by 0.005 um}}
 
 test points-parts-1.3 {a check that no part judged fails} -body {
-    points::merge_parts {{drc {} lvs {} lef {}}} {drc lvs abutment lef}
-} -result {outcome failed step signoff message {abutment has no outcome}}
+    points::merge_parts {{drc {} lvs {} lef {}} {rail_band {}}} $points::checks
+} -result {outcome failed step checks message {abutment has no outcome}}
 
 test points-parts-1.4 {a failure of a whole run is given once} -body {
-    points::merge_parts {{drc {signoff wrote no report: crash} lvs {signoff wrote no report: crash} lef {signoff wrote no report: crash}} {abutment {}}} \
-        {drc lvs abutment lef}
-} -result {outcome failed step signoff message {signoff wrote no report: crash}}
+    points::merge_parts {{drc {signoff wrote no report: crash} lvs {signoff wrote no report: crash} lef {signoff wrote no report: crash}} {abutment {}} {rail_band {}}} \
+        $points::checks
+} -result {outcome failed step checks message {signoff wrote no report: crash}}
+
+test points-parts-1.5 {a rail band failure alone fails the point} -body {
+    points::merge_parts {{drc {} lvs {} lef {}} {abutment {}} {rail_band {rail_band error: no GDS file c__low.gds}}} $points::checks
+} -result {outcome failed step checks message {rail_band error: no GDS file c__low.gds}}
+
+test points-parts-1.6 {a point without its rail band part fails} -body {
+    points::merge_parts {{drc {} lvs {} lef {}} {abutment {}}} $points::checks
+} -result {outcome failed step checks message {rail_band has no outcome}}
 
 test points-parts-2.1 {a missing part fails} -body {
     points::read_part [file join $trial absent shared.txt]
@@ -470,6 +479,207 @@ test points-abutment-2.6 {two groups of rows fail} -body {
 test points-abutment-2.7 {a row item without a count fails} -body {
     points::junction_failure {{no violation}} {} 1
 } -result {abutment gives no count of junctions in "no violation"}
+
+# ----------------------------------------------------------------------
+# Rail band check
+# ----------------------------------------------------------------------
+
+# Lines of the check for a point's shapes, as it prints them.
+proc band_line {name layer box depth {rail VSS}} {
+    set band [dict get {VSS {-0.570 to 0.570} VDD {2.790 to 3.930}} $rail]
+    return "rail_band: $name $layer ($box) enters the $rail band $band by $depth um"
+}
+
+set deep    [band_line c__high Metal2 {1.580 0.275 1.780 1.395} 0.295]
+set shallow [band_line c__high Metal2 {2.060 0.520 2.260 1.395} 0.050]
+set via     [band_line c__high Via2 {1.585 0.325 1.775 0.515} 0.190]
+
+test points-band-1.1 {a point that keeps the bands clear passes} -body {
+    points::band_outcomes "rail_band: c__low keeps the rail bands clear" 0 {c__low}
+} -result {c__low {}}
+
+test points-band-1.2 {a point that enters the bands fails with the deepest line of each layer and the count, and the other passes} -body {
+    points::band_outcomes [join [list "rail_band: c__low keeps the rail bands clear" $deep $via $shallow \
+        "rail_band: c__high enters the rail bands 3 times"] \n] 1 {c__low c__high}
+} -result {c__low {} c__high {rail_band fail: c__high Metal2 (1.580 0.275 1.780 1.395) enters the VSS band -0.570 to 0.570 by 0.295 um | c__high Via2 (1.585 0.325 1.775 0.515) enters the VSS band -0.570 to 0.570 by 0.190 um | c__high enters the rail bands 3 times}}
+
+test points-band-1.3 {the deepest line of a layer is given when it comes last} -body {
+    points::band_outcomes [join [list $shallow $deep "rail_band: c__high enters the rail bands 2 times"] \n] 1 {c__high}
+} -result {c__high {rail_band fail: c__high Metal2 (1.580 0.275 1.780 1.395) enters the VSS band -0.570 to 0.570 by 0.295 um | c__high enters the rail bands 2 times}}
+
+test points-band-1.3b {the deepest line of a layer is given when it comes first} -body {
+    points::band_outcomes [join [list $deep $shallow "rail_band: c__high enters the rail bands 2 times"] \n] 1 {c__high}
+} -result {c__high {rail_band fail: c__high Metal2 (1.580 0.275 1.780 1.395) enters the VSS band -0.570 to 0.570 by 0.295 um | c__high enters the rail bands 2 times}}
+
+test points-band-1.4 {a count that differs from the lines fails} -body {
+    points::band_outcomes [join [list $deep $via "rail_band: c__high enters the rail bands 3 times"] \n] 1 {c__high}
+} -result {c__high {rail_band error: the check lists 2 intrusions of c__high but counts 3}}
+
+test points-band-1.5 {intrusions without a count fail} -body {
+    points::band_outcomes $deep 1 {c__high}
+} -result {c__high {rail_band error: the check lists 1 intrusions of c__high but counts none}}
+
+test points-band-1.6 {an error that names a point's GDS fails that point alone} -body {
+    points::band_outcomes [join [list "rail_band: c__low keeps the rail bands clear" \
+        "rail_band: no GDS file build/points/c/high/views/c__high.gds"] \n] 1 {c__low c__high}
+} -result {c__low {} c__high {rail_band error: no GDS file build/points/c/high/views/c__high.gds}}
+
+test points-band-1.7 {an error of a longer name does not fail the shorter one} -body {
+    points::band_outcomes [join [list "rail_band: c__low keeps the rail bands clear" \
+        "rail_band: build/c__low_x.gds is not a GDS file"] \n] 1 {c__low c__low_x}
+} -result {c__low {} c__low_x {rail_band error: build/c__low_x.gds is not a GDS file}}
+
+test points-band-1.8 {a point with no line of its own fails} -body {
+    points::band_outcomes [join [list "rail_band: c__low keeps the rail bands clear" $deep \
+        "rail_band: c__high enters the rail bands 1 times"] \n] 1 {c__low c__high c__odd}
+} -result {c__low {} c__high {rail_band fail: c__high Metal2 (1.580 0.275 1.780 1.395) enters the VSS band -0.570 to 0.570 by 0.295 um | c__high enters the rail bands 1 times} c__odd {rail_band error: the check gives no outcome of c__odd}}
+
+test points-band-1.8b {a point with no line of its own fails the others when the check exits with 0} -body {
+    points::band_outcomes "rail_band: c__low keeps the rail bands clear" 0 {c__low c__high}
+} -result {c__low {rail_band error: the check exits with status 0 but does not clear c__high} c__high {rail_band error: the check gives no outcome of c__high}}
+
+test points-band-1.9 {a point given two outcomes fails} -body {
+    points::band_outcomes [join [list "rail_band: c__low keeps the rail bands clear" \
+        "rail_band: c__low keeps the rail bands clear"] \n] 0 {c__low}
+} -result {c__low {rail_band error: the check gives c__low more than one outcome}}
+
+test points-band-2.1 {a traceback fails every point, clear ones included} -body {
+    points::band_outcomes [join [list "rail_band: c__low keeps the rail bands clear" \
+        "Traceback (most recent call last):" "  File \"template/rail_band.py\", line 138, in intrusions" \
+        "RuntimeError: out of memory"] \n] 1 {c__low}
+} -result {c__low {rail_band error: output of no known form: Traceback (most recent call last): |   File "template/rail_band.py", line 138, in intrusions | RuntimeError: out of memory}}
+
+test points-band-2.2 {no output at all fails every point} -body {
+    points::band_outcomes "" 0 {c__low c__high}
+} -result {c__low {rail_band error: the check gives no outcome of c__low} c__high {rail_band error: the check gives no outcome of c__high}}
+
+test points-band-2.2b {no output and status 1 fails every point} -body {
+    points::band_outcomes "" 1 {c__low c__high}
+} -result {c__low {rail_band error: the check exits with status 1: no output} c__high {rail_band error: the check exits with status 1: no output}}
+
+test points-band-2.3 {an error that names no point fails every point} -body {
+    points::band_outcomes "rail_band: template template/template.tcl sets no m2_rail_bands" 1 {c__low c__high}
+} -result {c__low {rail_band error: output of no known form: rail_band: template template/template.tcl sets no m2_rail_bands} c__high {rail_band error: output of no known form: rail_band: template template/template.tcl sets no m2_rail_bands}}
+
+test points-band-2.4 {a line of a cell outside the run fails every point} -body {
+    points::band_outcomes [join [list "rail_band: c__low keeps the rail bands clear" \
+        "rail_band: d__low keeps the rail bands clear"] \n] 0 {c__low}
+} -result {c__low {rail_band error: output of no known form: rail_band: d__low keeps the rail bands clear}}
+
+test points-band-2.5 {a status of 1 with every point clear fails every point} -body {
+    points::band_outcomes "rail_band: c__low keeps the rail bands clear" 1 {c__low}
+} -result {c__low {rail_band error: the check exits with status 1: rail_band: c__low keeps the rail bands clear}}
+
+test points-band-2.6 {a status of 0 with a failing point fails the others} -body {
+    points::band_outcomes [join [list "rail_band: c__low keeps the rail bands clear" $deep \
+        "rail_band: c__high enters the rail bands 1 times"] \n] 0 {c__low c__high}
+} -result {c__low {rail_band error: the check exits with status 0 but does not clear c__high} c__high {rail_band fail: c__high Metal2 (1.580 0.275 1.780 1.395) enters the VSS band -0.570 to 0.570 by 0.295 um | c__high enters the rail bands 1 times}}
+
+test points-band-2.7 {a killed check fails every point} -body {
+    points::band_outcomes "rail_band: c__low keeps the rail bands clear" "killed by SIGKILL" {c__low}
+} -result {c__low {rail_band error: the check exits with status killed by SIGKILL: rail_band: c__low keeps the rail bands clear}}
+
+test points-band-2.8 {a usage error fails every point} -body {
+    points::band_outcomes "usage: rail_band.py \[-h\] gds \[gds ...\]" 2 {c__low}
+} -result {c__low {rail_band error: output of no known form: usage: rail_band.py [-h] gds [gds ...]}}
+
+# ----------------------------------------------------------------------
+# Rail band check on GDS files
+# ----------------------------------------------------------------------
+
+set band_build [file join $trial band]
+
+# The GDS of a point with one Metal2 strap from bottom up to 1.68 um.
+proc band_gds {cell name bottom} {
+    global band_build
+    set path [points::gds_file $band_build $cell $name]
+    file mkdir [file dirname $path]
+    exec [points::python] - $path [points::point_cell $cell $name] $bottom << {
+import sys
+import klayout.db as db
+path, name, bottom = sys.argv[1], sys.argv[2], float(sys.argv[3])
+layout = db.Layout()
+layout.dbu = 0.001
+cell = layout.create_cell(name)
+cell.shapes(layout.layer(10, 0)).insert(db.Box(1200, round(bottom * 1000), 1400, 1680))
+layout.write(path)
+}
+    return $path
+}
+
+# Parts that check_band writes for names of cell c.
+proc band_parts {names} {
+    global band_build
+    points::check_band c $names $band_build
+    lmap name $names {points::read_part [points::part_file $band_build c $name band]}
+}
+
+# A stand-in for the Python interpreter, which runs script under sh.
+proc fake_python {script} {
+    set path [write_file fake_python.sh "#!/bin/sh\n$script\n"]
+    file attributes $path -permissions 0755
+    return $path
+}
+
+test points-band-3.1 {a strap at the band's edge passes and one a grid step inside fails} -setup {
+    file delete -force $band_build
+    band_gds c low 0.570
+    band_gds c high 0.565
+} -body {
+    band_parts {low high}
+} -result {{rail_band {}} {rail_band {rail_band fail: c__high Metal2 (1.200 0.565 1.400 1.680) enters the VSS band -0.570 to 0.570 by 0.005 um | c__high enters the rail bands 1 times}}}
+
+test points-band-3.2 {a missing GDS fails its point with the file named} -setup {
+    file delete -force $band_build
+    band_gds c low 0.570
+    file mkdir [file join $band_build points c high]
+} -body {
+    band_parts {low high}
+} -match glob -result {{rail_band {}} {rail_band {rail_band error: no GDS file */points/c/high/views/c__high.gds}}}
+
+test points-band-3.3 {a check that crashes fails every point} -setup {
+    file delete -force $band_build
+    band_gds c low 0.570
+    set saved $::env(PYTHON_EXE)
+    set ::env(PYTHON_EXE) [fake_python "echo 'Traceback (most recent call last):' >&2\necho 'ImportError: No module named klayout' >&2\nexit 1"]
+} -body {
+    band_parts {low}
+} -cleanup {
+    set ::env(PYTHON_EXE) $saved
+} -result {{rail_band {rail_band error: output of no known form: Traceback (most recent call last): | ImportError: No module named klayout}}}
+
+test points-band-3.4 {a check that prints nothing fails every point} -setup {
+    file delete -force $band_build
+    band_gds c low 0.570
+    set saved $::env(PYTHON_EXE)
+    set ::env(PYTHON_EXE) [fake_python "exit 0"]
+} -body {
+    band_parts {low}
+} -cleanup {
+    set ::env(PYTHON_EXE) $saved
+} -result {{rail_band {rail_band error: the check gives no outcome of c__low}}}
+
+test points-band-3.5 {a check that is killed fails every point} -setup {
+    file delete -force $band_build
+    band_gds c low 0.570
+    set saved $::env(PYTHON_EXE)
+    set ::env(PYTHON_EXE) [fake_python "echo 'rail_band: c__low keeps the rail bands clear'\nkill -9 \$\$"]
+} -body {
+    band_parts {low}
+} -cleanup {
+    set ::env(PYTHON_EXE) $saved
+} -result {{rail_band {rail_band error: the check exits with status killed by SIGKILL: rail_band: c__low keeps the rail bands clear}}}
+
+test points-band-3.6 {a check that cannot start fails every point} -setup {
+    file delete -force $band_build
+    band_gds c low 0.570
+    set saved $::env(PYTHON_EXE)
+    set ::env(PYTHON_EXE) [file join $trial absent_python]
+} -body {
+    band_parts {low}
+} -cleanup {
+    set ::env(PYTHON_EXE) $saved
+} -match glob -result {{rail_band {rail_band error: *absent_python *rail_band.py could not run: *}}}
 
 file delete -force $trial
 cleanupTests

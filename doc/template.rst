@@ -125,12 +125,13 @@ each cell it is given and prints every Metal2, Metal3, Via1 and Via2
 shape inside a band with its cell, layer, box and depth, deepest first.
 It exits with status 1 when it finds such a shape, and when a GDS is
 missing, is not a GDS file or lacks its cell, with the file named. The
-unit tests run it on the GDS of every cell of ``CELLS``. The two
-flip-flops were drawn before this rule and enter the bands. The following
-table gives the shapes inside a band for the GDS of ``make cells``, at
-commit ``85d3d61`` for ``fabiser_rcelem_1`` and at commit ``01b45b1`` for
-the other cells. A shape that enters the bands of both rails counts
-twice.
+unit tests run it on the GDS of every cell of ``CELLS``, and the design
+points stage runs it on the GDS of every drawn point (section 3.2). The
+two flip-flops were drawn before this rule and enter the bands. The
+following table gives the shapes inside a band for the GDS of
+``make cells``, at commit ``85d3d61`` for ``fabiser_rcelem_1`` and at
+commit ``01b45b1`` for the other cells. A shape that enters the bands of
+both rails counts twice.
 
 =================  ======  ==========  =======
 Cell               Layer   Intrusions  Deepest
@@ -146,6 +147,12 @@ fabiser_bilbo_1    Metal3  5           0.035
 fabiser_bilbo_1    Via1    21          0.035
 fabiser_bilbo_1    Via2    17          0.190
 =================  ======  ==========  =======
+
+In a run of the design points stage on the layout scripts of commit
+``f01bf00``, every drawn point of a flip-flop gave the same counts and
+depths as its cell in the table, and every drawn point of the two
+C-elements kept the bands clear. The failing points are listed in
+``tests/misses``.
 
 2 Design notes
 ==============
@@ -232,14 +239,20 @@ which draws each point from its own sizes file with the cell rules above,
 in its own project folder under ``build/points/NAME/``, with the pSD step.
 Each drawn point's schematic, LEF and GDS are then renamed to a cell of
 its own, ``NAME__POINT``, with nothing else changed. One
-``signoff run --only drc,lvs,lef`` checks every drawn point, and one
+``signoff run --only drc,lvs,lef`` checks every drawn point, one
 ``signoff run --only abutment`` for each cell checks its points side by
 side in every flip, so that each point meets itself and the other points
-of its cell. A batch fails unless signoff reports a junction for every
-ordered pair of its cells, and a cell's batch is split before it passes
-signoff's limit of 500 junctions. A point listed as ``refused`` must stop
-the netlist or layout script with an error that names its sizes file and
-gives the listed reason. ``tests/points.test`` judges every outcome
+of its cell, and one call of the rail band check (section 1.5) checks the
+GDS of every drawn point of a cell. A batch fails unless signoff reports a
+junction for every ordered pair of its cells, and a cell's batch is split
+before it passes signoff's limit of 500 junctions. A rail band failure
+gives the check's deepest line for each layer that enters a band and the
+count of intrusions. A crash of the check, a missing GDS, a line of no
+known form or an exit status that its lines do not explain fails the
+point. A point listed as ``drawn`` must pass drc, lvs, abutment, lef and
+the rail band check. A point listed as ``refused`` must stop the netlist
+or layout script with an error that names its sizes file and gives the
+listed reason. ``tests/points.test`` judges every outcome
 against the list, one test a point.
 
 3.3 Gate contacts and routes

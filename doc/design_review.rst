@@ -333,12 +333,11 @@ that covers it.
        grid step inside and at the edge of each band, and with a missing,
        garbled and truncated GDS, and runs it on every cell:
        ``fabiser_celem_1`` and ``fabiser_rcelem_1``, whose Metal2 links now
-       end at the band edges, pass at their committed sizes (the
-       reconfigurable C-element also passed at every point of
-       ``tests/cases/fabiser_rcelem_1.points`` in one run of the check on
-       each point's GDS, which the design points stage does not repeat), and
+       end at the band edges, pass at their committed sizes, and
        ``fabiser_biser_1`` and ``fabiser_bilbo_1`` fail and are listed in
-       ``tests/misses``. ``signoff/pending`` holds
+       ``tests/misses``. The design points stage runs the check on every
+       drawn point: every point of both C-elements passes, and every drawn
+       point of the two flip-flops fails, each listed in ``tests/misses``. ``signoff/pending`` holds
        ``brief:block:straps_over_flipflops``, and the block's straps stand
        left of the flip-flops.
    * - DR-10

@@ -27,6 +27,9 @@ namespace eval ::sequential {
     # search's own ceiling before the search counts as unverified.
     variable walk_limit 4
 
+    # results that Bisection echoes
+    variable search_keys {bound_passes failures high low verified walks}
+
     # CLK-Q may grow by this share at a setup or hold.
     variable pushout 0.1
 
@@ -146,9 +149,10 @@ proc ::sequential::clock_arc_job {spec edge out corner netlist ports dir} {
 # A search runs inside one ngspice session: a reference trial, a trial at
 # the bound that must pass, then a bisection that moves one edge by
 # alter, and the judging of its two ends again under the search's own
-# ceiling (Bisection). A trial passes when Q has crossed half way to the captured value
-# within the reference CLK-Q and its allowed growth, Q still holds it at
-# the end of the high phase, and so does every probed inner net.
+# ceiling (Bisection). A trial passes when Q has crossed half way to the
+# captured value within the reference CLK-Q and its allowed growth, Q
+# still holds it at the end of the high phase, and so does every probed
+# inner net.
 
 proc ::sequential::Search_control {ceiling vdd value clock output probes trial reference low high check_ns end_ns edge_ns} {
     variable pushout
@@ -222,6 +226,7 @@ proc ::sequential::Judge {ceiling vdd value output probes end_ns {early ""} {at 
 proc ::sequential::Bisection {trial judges low high} {
     variable steps
     variable walk_limit
+    variable search_keys
     lassign $judges coarse fine
     set text "let offset = [Number $high]\n"
     append text [{*}$trial "\$&offset"]
@@ -258,7 +263,7 @@ proc ::sequential::Bisection {trial judges low high} {
     append text "let walks = walks + 1\nend\n"
     append text "if pass eq 0\nlet failures = failures + 1\nlet verified = 1\nend\n"
     append text "end\nend\n"
-    foreach key {bound_passes failures high low verified walks} {
+    foreach key $search_keys {
         append text "echo \"@@ $key \$&$key\"\n"
     }
     return $text
@@ -349,7 +354,7 @@ proc ::sequential::constraint_job {spec constraint kind data_edge data_slew cloc
     append text [Search_control [measure::search_step] $vdd $value $clock $output [dict get $spec probes] $trial \
         $reference $low $high $clock_50 $end_ns [expr {$clock_50 - $clock_ramp}]]
     return [dict create name [file tail $dir] dir $dir deck $text kind constraint \
-        keys {clock_to_q bound_passes failures high low verified walks} constraint $constraint type $kind \
+        keys [concat clock_to_q $::sequential::search_keys] constraint $constraint type $kind \
         data_edge $data_edge data_slew $data_slew clock_slew $clock_slew range [list $low $high]]
 }
 
@@ -384,7 +389,7 @@ proc ::sequential::pulse_job {spec clock level corner netlist ports dir} {
         $end_ns "" [expr {$end_ns - 0.001}]] $low $high]
     append text [Deck_end]
     return [dict create name [file tail $dir] dir $dir deck $text kind pulse \
-        keys {bound_passes failures high low verified walks} clock $clock level $level range [list $low $high]]
+        keys $::sequential::search_keys clock $clock level $level range [list $low $high]]
 }
 
 # Alter lines of a pulse trial of the width given as a vector. The 50%
@@ -688,7 +693,7 @@ proc ::sequential::state_constraint_job {spec constraint kind data_edge data_sle
     append text "echo \"@@ clock_to_q \$&clock_to_q\"\n"
     append text [Deck_end]
     return [dict create name [file tail $dir] dir $dir deck $text kind constraint \
-        keys {clock_to_q bound_passes failures high low verified walks} constraint $constraint type $kind \
+        keys [concat clock_to_q $::sequential::search_keys] constraint $constraint type $kind \
         data_edge $data_edge data_slew $data_slew clock_slew $clock_slew range [list $low $high]]
 }
 
@@ -775,7 +780,7 @@ proc ::sequential::state_closing_job {spec constraint kind data_edge data_slew c
     append text "echo \"@@ pin_to_q \$&pin_to_q\"\n"
     append text [Deck_end]
     return [dict create name [file tail $dir] dir $dir deck $text kind constraint \
-        keys {pin_to_q bound_passes failures high low verified walks} constraint $constraint type $kind \
+        keys [concat pin_to_q $::sequential::search_keys] constraint $constraint type $kind \
         data_edge $data_edge data_slew $data_slew clock_slew $clock_slew range [list $low $high]]
 }
 
@@ -817,7 +822,7 @@ proc ::sequential::state_pulse_job {spec pulse level corner netlist ports dir} {
         [expr {$end_ns - 0.001}]] $low $high]
     append text [Deck_end]
     return [dict create name [file tail $dir] dir $dir deck $text kind pulse \
-        keys {bound_passes failures high low verified walks} clock $clock level $level range [list $low $high]]
+        keys $::sequential::search_keys clock $clock level $level range [list $low $high]]
 }
 
 # Energy of an input's own rise and fall in the state of a power entry.

@@ -248,26 +248,17 @@ def test_template_bands():
     assert rail_band.template_bands() == BANDS
 
 
-def test_garbled_template_band_fails(tmp_path):
+@pytest.mark.parametrize("text, message", [
+    ("    variable m2_rail_bands  {{-0.57 0.57} {2.79}}\n"
+     "    variable m3_rail_bands  {{-0.355 0.355} {3.005 3.715}}\n", "template.tcl has a garbled band"),
+    ("    variable m2_rail_bands  {{-0.57 0.57}}\n"
+     "    variable m3_rail_bands  {{-0.355 0.355} {3.005 3.715}}\n", "gives 1 bands in m2_rail_bands"),
+    ("    variable m2_rail_bands  {{-0.57 0.57} {2.79 3.93}}\n", "sets no m3_rail_bands"),
+], ids=["garbled_band", "one_band", "no_metal3_bands"])
+def test_bad_template_fails(tmp_path, text, message):
     template = tmp_path / "template.tcl"
-    template.write_text("    variable m2_rail_bands  {{-0.57 0.57} {2.79}}\n"
-                        "    variable m3_rail_bands  {{-0.355 0.355} {3.005 3.715}}\n")
-    with pytest.raises(rail_band.RailBandError, match="template.tcl has a garbled band"):
-        rail_band.template_bands(str(template))
-
-
-def test_template_with_one_band_fails(tmp_path):
-    template = tmp_path / "template.tcl"
-    template.write_text("    variable m2_rail_bands  {{-0.57 0.57}}\n"
-                        "    variable m3_rail_bands  {{-0.355 0.355} {3.005 3.715}}\n")
-    with pytest.raises(rail_band.RailBandError, match="gives 1 bands in m2_rail_bands"):
-        rail_band.template_bands(str(template))
-
-
-def test_template_without_metal3_bands_fails(tmp_path):
-    template = tmp_path / "template.tcl"
-    template.write_text("    variable m2_rail_bands  {{-0.57 0.57} {2.79 3.93}}\n")
-    with pytest.raises(rail_band.RailBandError, match="sets no m3_rail_bands"):
+    template.write_text(text)
+    with pytest.raises(rail_band.RailBandError, match=message):
         rail_band.template_bands(str(template))
 
 

@@ -39,9 +39,9 @@ namespace eval ::measure {
     # reference, past what the plain runs of tests/ allow. The bisection
     # itself runs under the coarse ceiling, where ngspice's own step
     # control sets the step, and its two ends are then judged again at
-    # 20 ps (sequential::Bisection), so that a search ends where one at
-    # 20 ps throughout would end. char/settings.tcl compares the results
-    # with the reference, a fixed 5 ps and the default solver.
+    # 20 ps (sequential::Bisection), so that a search ends on a failing
+    # step beside a passing one at 20 ps. char/settings.tcl compares the
+    # results with the reference, a fixed 5 ps and the default solver.
     variable step_floor_ns      0.01
     variable crossing_share     0.125
     variable crossing_cap_ns    0.04

@@ -352,9 +352,10 @@ that covers it.
        A search or pulse trial takes 20 ps; its bisection runs under a
        1 ns ceiling, where ngspice's own step control sets the step, and
        its two ends are then judged again at 20 ps and walk a step at a
-       time where a verdict turns, so that every search ends where one at
-       20 ps throughout ends. An arc deck of a C-element runs with
-       ngspice's truncation-error factor (trtol) at 1 and a 20 ps ceiling.
+       time where a verdict turns, so that every search ends on a failing
+       step beside a passing one at 20 ps. An arc deck of a C-element runs
+       with ngspice's truncation-error factor (trtol) at 1 and a 20 ps
+       ceiling.
        Every deck but the leakage deck sets ngspice's charge tolerance to
        0.01 fC, because the default of 10 fC leaves the step control idle
        on the cell's own nodes. Decks of several copies use the sparse

@@ -11,10 +11,14 @@ CHAR_SOURCES := $(wildcard char/*.tcl)
 lib: $(CHAR_LIBS:%=$(BUILD)/lib/%.lib) $(CELLS:%=$(BUILD)/verilog/%.v)
 
 # Both corners come from one run, so that one pool of $(JOBS) ngspice
-# runs serves every cell and corner.
-$(CHAR_LIBS:%=$(BUILD)/lib/%.lib) &: $(CELLS:%=$(BUILD)/extracted/%.spice) \
+# runs serves every cell and corner. A search starts from its passing
+# end in $(CHAR_STARTS), which sets where it looks and not what it
+# finds, so the file is no prerequisite.
+CHAR_STARTS  := char/starts.txt
+
+$(CHAR_LIBS:%=$(BUILD)/lib/%.lib) $(BUILD)/lib/starts.txt &: $(CELLS:%=$(BUILD)/extracted/%.spice) \
 		$(foreach cell,$(CELLS),cells/$(cell)/$(cell).cell.tcl) $(CELLS:%=lef/%.lef) $(CHAR_SOURCES)
-	OMP_NUM_THREADS=1 tclsh char/characterise.tcl -jobs $(JOBS) -build $(BUILD) $(CELLS)
+	OMP_NUM_THREADS=1 tclsh char/characterise.tcl -jobs $(JOBS) -build $(BUILD) -starts $(CHAR_STARTS) $(CELLS)
 
 # A pattern rule replaces only the first % of a prerequisite, so each
 # cell gets its own Verilog rule.
@@ -31,6 +35,7 @@ $(foreach cell,$(CELLS),$(eval $(call CHAR_VERILOG,$(cell))))
 update-lib: lib
 	mkdir -p lib
 	$(foreach name,$(CHAR_LIBS),cp $(BUILD)/lib/$(name).lib lib/$(name).lib;)
+	cp $(BUILD)/lib/starts.txt $(CHAR_STARTS)
 	$(foreach cell,$(CELLS),cp $(BUILD)/verilog/$(cell).v cells/$(cell)/$(cell).v;)
 
 # ----------------------------------------------------------------------
@@ -40,11 +45,13 @@ update-lib: lib
 # taken from an earlier build, and prints the core-seconds of the runs.
 
 BENCH_CHAR := $(BUILD)/bench-char
+# With BENCH_STARTS= every search bisects its whole range.
+BENCH_STARTS ?= $(CHAR_STARTS)
 
 bench-char: $(CELLS:%=$(BUILD)/extracted/%.spice)
 	rm -rf $(BENCH_CHAR)
 	OMP_NUM_THREADS=1 tclsh char/characterise.tcl -jobs $(JOBS) -build $(BENCH_CHAR) \
-		-netlist '$(BUILD)/extracted/{cell}.spice' $(CELLS)
+		-netlist '$(BUILD)/extracted/{cell}.spice' $(if $(BENCH_STARTS),-starts $(BENCH_STARTS)) $(CELLS)
 	tclsh char/cost.tcl $(BENCH_CHAR)/char
 
 # One deck of each kind of fabiser_bilbo_1 and the most sensitive decks

@@ -595,6 +595,7 @@ proc ::characterise::main {argv} {
     set netlist  "{build}/extracted/{cell}.spice"
     set lef      "lef/{cell}.lef"
     set cells    {}
+    set starts   ""
     while {[llength $argv] > 0} {
         set argv [lassign $argv word]
         switch -- $word {
@@ -603,6 +604,7 @@ proc ::characterise::main {argv} {
             -corners { set argv [lassign $argv corners] }
             -netlist { set argv [lassign $argv netlist] }
             -lef     { set argv [lassign $argv lef] }
+            -starts  { set argv [lassign $argv starts] }
             default  {
                 if {[string match -* $word]} {
                     error "characterise: unknown option $word"
@@ -619,6 +621,9 @@ proc ::characterise::main {argv} {
     }
     set netlist [string map [list \{build\} $build] $netlist]
     set root [file join $build char]
+    if {$starts ne ""} {
+        sequential::read_starts $starts
+    }
 
     # cells
     set specs {}
@@ -687,6 +692,14 @@ proc ::characterise::main {argv} {
             $sequential::constraint_slews]
         dict set texts [file join $build lib $library.lib] [liberty::library $header $data]
     }
+    set runs {}
+    dict for {cell by_corner} $all_jobs {
+        dict for {corner jobs} $by_corner {
+            lappend runs {*}$jobs
+        }
+    }
+    dict set texts [file join $build lib starts.txt] [sequential::starts_text $runs $results $generator]
+
     file mkdir [file join $build lib]
     dict for {file text} $texts {
         files::write_text $file $text

@@ -40,7 +40,9 @@ namespace eval ::measure {
     # itself runs under the coarse ceiling, where ngspice's own step
     # control sets the step, and its two ends are then judged again at
     # 20 ps (sequential::Bisection), so that a search ends on a failing
-    # step beside a passing one at 20 ps. char/settings.tcl compares the
+    # step beside a passing one at 20 ps. A search with a start from the
+    # last characterisation runs at 20 ps throughout
+    # (sequential::Started). char/settings.tcl compares the
     # results with the reference, a fixed 5 ps and the default solver.
     variable step_floor_ns      0.01
     variable crossing_share     0.125

@@ -30,6 +30,9 @@ namespace eval ::sequential {
     # results that Bisection echoes
     variable search_keys {bound_passes failures high low verified walks}
 
+    # passing ends of the last characterisation, by corner, cell and run
+    variable starts {}
+
     # CLK-Q may grow by this share at a setup or hold.
     variable pushout 0.1
 
@@ -154,7 +157,7 @@ proc ::sequential::clock_arc_job {spec edge out corner netlist ports dir} {
 # still holds it at the end of the high phase, and so does every probed
 # inner net.
 
-proc ::sequential::Search_control {ceiling vdd value clock output probes trial reference low high check_ns end_ns edge_ns} {
+proc ::sequential::Search_control {ceiling vdd value clock output probes trial reference low high check_ns end_ns edge_ns start} {
     variable pushout
     set half [expr {$vdd / 2.0}]
     set out  [expr {$value ? "rise" : "fall"}]
@@ -173,7 +176,7 @@ proc ::sequential::Search_control {ceiling vdd value clock output probes trial r
     append text "destroy all\n"
 
     append text [Bisection $trial [Judges $vdd $value $output $probes $end_ns check [expr {$end_ns - 0.001}]] \
-        $low $high]
+        $low $high $start]
     append text "echo \"@@ clock_to_q \$&clock_to_q\"\n"
     append text [Deck_end]
     return $text
@@ -223,11 +226,14 @@ proc ::sequential::Judge {ceiling vdd value output probes end_ns {early ""} {at 
 # search's own ceiling would have ended. A walk of more than
 # `walk_limit` steps leaves the search unverified. The results are
 # echoed as bound_passes, failures, high, low, verified and walks.
-proc ::sequential::Bisection {trial judges low high} {
+proc ::sequential::Bisection {trial judges low high {start ""}} {
     variable steps
     variable walk_limit
     variable search_keys
     lassign $judges coarse fine
+    if {$start ne ""} {
+        return [Started $trial $fine $low $high $start]
+    }
     set text "let offset = [Number $high]\n"
     append text [{*}$trial "\$&offset"]
     append text $coarse
@@ -265,6 +271,104 @@ proc ::sequential::Bisection {trial judges low high} {
     append text "end\nend\n"
     foreach key $search_keys {
         append text "echo \"@@ $key \$&$key\"\n"
+    }
+    return $text
+}
+
+# A search that starts at the step of an earlier passing end, on the
+# same steps as Bisection and under the search's own ceiling throughout.
+# It doubles its reach from the start until a failing step lies below a
+# passing one, then halves the gap between them. Where the verdict turns
+# once over the range, it ends on the same two steps as Bisection. The
+# bound is tried only when the reach gets there, so bound_passes tells
+# whether a passing step was found up to the bound. No end walks, as
+# every trial takes the search's own ceiling.
+proc ::sequential::Started {trial judge low high start} {
+    variable steps
+    variable search_keys
+    set low   [Number $low]
+    set high  [Number $high]
+    set count [expr {2 ** $steps}]
+    set width [expr {($high - $low) / $count}]
+    set first [expr {round(($start - $low) / $width)}]
+    set first [expr {min($count, max(0, $first))}]
+
+    # the bounds as Bisection writes them, and the step in full, so
+    # that both search the same steps
+    set text "let width = [format %.17g $width]\nlet failures = 0\nlet walks = 0\n"
+    append text "let below = -1\nlet above = [expr {$count + 1}]\nlet reach = 1\nlet k = $first\n"
+    set verdict [{*}$trial "\$&offset"]
+    append verdict $judge
+    append verdict "if pass\nlet above = k\nelse\nlet below = k\nlet failures = failures + 1\nend\n"
+    set at "let offset = [format %.17g $low] + k * width\n"
+
+    # first trial, then a reach that doubles
+    append text $at $verdict
+    append text "while ((below lt 0) and (above gt 0)) or ((above gt $count) and (below lt $count))\n"
+    append text "if below lt 0\nlet k = above - reach\nif k lt 0\nlet k = 0\nend\n"
+    append text "else\nlet k = below + reach\nif k gt $count\nlet k = $count\nend\nend\n"
+    append text $at $verdict
+    append text "let reach = 2 * reach\nend\n"
+
+    # halving between the two ends
+    append text "while (below ge 0) and (above le $count) and (above - below gt 1)\n"
+    append text "let k = floor((below + above) / 2)\n"
+    append text $at $verdict
+    append text "end\n"
+
+    append text "let bound_passes = above le $count\n"
+    append text "let verified = (below ge 0) and (above - below eq 1)\n"
+    append text "let high = [format %.17g $low] + min(above, $count) * width\n"
+    append text "let low = [format %.17g $low] + max(below, 0) * width\n"
+    foreach key $search_keys {
+        append text "echo \"@@ $key \$&$key\"\n"
+    }
+    return $text
+}
+
+# The passing end of a run's last characterisation, ns, or "" where
+# there is none. A run is named by its folder's corner, cell and name.
+proc ::sequential::Start {dir} {
+    variable starts
+    set key [lrange [file split $dir] end-2 end]
+    if {[dict exists $starts $key]} {
+        return [dict get $starts $key]
+    }
+    return ""
+}
+
+# Reads a starts file into starts: lines of corner, cell, run and the
+# passing end in ns, after comment lines.
+proc ::sequential::read_starts {file} {
+    variable starts
+    set text [files::read_text $file "sequential: the starts file $file is missing"]
+    set result {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string match #* $line]} { continue }
+        if {[llength $line] != 4 || ![string is double -strict [lindex $line 3]]} {
+            error "sequential: $file line $number is garbled: \"$line\""
+        }
+        set key [lrange $line 0 2]
+        if {[dict exists $result $key]} {
+            error "sequential: $file line $number names run \"$key\" a second time"
+        }
+        dict set result $key [lindex $line 3]
+    }
+    set starts $result
+    return [dict size $result]
+}
+
+# Text of a starts file: the passing end of every search among jobs,
+# one line a run, in the order of the jobs.
+proc ::sequential::starts_text {jobs results generator} {
+    set text "# [string repeat - 70]\n# starts.txt   Search starts from the last characterisation\n"
+    append text "# [string repeat - 70]\n# Written by $generator; make update-lib copies it to char/.\n"
+    foreach job $jobs {
+        if {[dict get $job kind] ni {constraint pulse} || [dict exists $job shared]} { continue }
+        set value [search_value $job [dict get $results [dict get $job dir]]]
+        append text "[join [lrange [file split [dict get $job dir]] end-2 end]] [Number $value]\n"
     }
     return $text
 }
@@ -352,7 +456,7 @@ proc ::sequential::constraint_job {spec constraint kind data_edge data_slew cloc
     append text "cload $output 0 [Number $load_pf]p\n"
     set trial [list ::sequential::Trial $pin $step $base $sign $data_ramp]
     append text [Search_control [measure::search_step] $vdd $value $clock $output [dict get $spec probes] $trial \
-        $reference $low $high $clock_50 $end_ns [expr {$clock_50 - $clock_ramp}]]
+        $reference $low $high $clock_50 $end_ns [expr {$clock_50 - $clock_ramp}] [Start $dir]]
     return [dict create name [file tail $dir] dir $dir deck $text kind constraint \
         keys [concat clock_to_q $::sequential::search_keys] constraint $constraint type $kind \
         data_edge $data_edge data_slew $data_slew clock_slew $clock_slew range [list $low $high]]
@@ -386,7 +490,7 @@ proc ::sequential::pulse_job {spec clock level corner netlist ports dir} {
     append text "\n.control\nset num_threads=1\nlet pass = 0\nlet bound_passes = 0\n"
     set trial [list ::sequential::Pulse_trial $clock $step $edge_ns $ramp]
     append text [Bisection $trial [Judges $vdd 1 $output [dict get $spec probes] \
-        $end_ns "" [expr {$end_ns - 0.001}]] $low $high]
+        $end_ns "" [expr {$end_ns - 0.001}]] $low $high [Start $dir]]
     append text [Deck_end]
     return [dict create name [file tail $dir] dir $dir deck $text kind pulse \
         keys $::sequential::search_keys clock $clock level $level range [list $low $high]]
@@ -425,7 +529,24 @@ proc ::sequential::search_value {job results} {
         error "sequential: $deck: the failing end walked below [format %.4g $low] ns,\
             so the search has no failing end"
     }
-    return [dict get $results high]
+    return [On_step $deck $low $high [dict get $results high]]
+}
+
+# The step of a search nearest to an echoed end, which ngspice rounds to
+# six digits, again to six digits. Both kinds of search then give one
+# value for one step, whatever sums reached it. An end off every step
+# fails.
+proc ::sequential::On_step {deck low high value} {
+    variable steps
+    set low   [Number $low]
+    set high  [Number $high]
+    set width [expr {($high - $low) / (2 ** $steps)}]
+    set k     [expr {round(($value - $low) / $width)}]
+    set step  [expr {$low + $k * $width}]
+    if {abs($value - $step) > $width / 1000.0} {
+        error "sequential: $deck: the passing end [format %.6g $value] ns lies on no step of the search"
+    }
+    return [Number $step]
 }
 
 # ----------------------------------------------------------------------
@@ -689,7 +810,7 @@ proc ::sequential::state_constraint_job {spec constraint kind data_edge data_sle
 
     set trial [list ::sequential::Trial $pin $step $base $sign $data_ramp]
     append text [Bisection $trial [Judges $vdd $value $output $probes $end_ns check [expr {$end_ns - 0.001}]] \
-        $low $high]
+        $low $high [Start $dir]]
     append text "echo \"@@ clock_to_q \$&clock_to_q\"\n"
     append text [Deck_end]
     return [dict create name [file tail $dir] dir $dir deck $text kind constraint \
@@ -776,7 +897,7 @@ proc ::sequential::state_closing_job {spec constraint kind data_edge data_slew c
         set trial [list ::sequential::Trial $pin $step $base $sign $data_ramp]
         set judges [Judges $vdd $value $output $probes $end_ns "" $at [expr {$clock_50 - $clock_ramp / 2}]]
     }
-    append text [Bisection $trial $judges $low $high]
+    append text [Bisection $trial $judges $low $high [Start $dir]]
     append text "echo \"@@ pin_to_q \$&pin_to_q\"\n"
     append text [Deck_end]
     return [dict create name [file tail $dir] dir $dir deck $text kind constraint \
@@ -819,7 +940,7 @@ proc ::sequential::state_pulse_job {spec pulse level corner netlist ports dir} {
     set trial [list ::sequential::Pulse_trial $clock $step $start $ramp]
     set probes [Node_probes $spec $value [dict get $state pass]]
     append text [Bisection $trial [Judges $vdd $value $output $probes $end_ns "" \
-        [expr {$end_ns - 0.001}]] $low $high]
+        [expr {$end_ns - 0.001}]] $low $high [Start $dir]]
     append text [Deck_end]
     return [dict create name [file tail $dir] dir $dir deck $text kind pulse \
         keys $::sequential::search_keys clock $clock level $level range [list $low $high]]

@@ -272,8 +272,11 @@ to both clock buffers.
 Setup and hold are the offsets of D from CLK, at 50% of VDD, at which
 CLK-Q grows by 10%. A trial counts as passing only when Q also keeps the
 new value, and both masters keep its complement, to the end of a 2 ns
-high phase. Each value is the passing end of a bisection of seven steps,
-which resolves 8 ps at the smallest slews. The tables are 2 x 2, over data
+high phase. Each value is the passing end on a grid of 128 steps over the
+search's range, which resolves 8 ps at the smallest slews. A search
+starts at the step that the last characterisation found
+(``char/starts.txt``) and ends on the step that a bisection of the whole
+range finds. The tables are 2 x 2, over data
 and clock slews of 20 ps and 1.2 ns. The least clock pulses are those that
 still store a new D, with 20 ps edges.
 

@@ -362,6 +362,45 @@ that covers it.
        solver. A cell set by its nets reads its leakage 1 us after its
        operating point instead of 18 us. Runs start longest first.
 
+       A search starts at the step of the passing end that the last
+       characterisation wrote to ``char/starts.txt``. It tries that step
+       at 20 ps, doubles its reach from there until a failing step lies
+       below a passing one, and halves the gap between them, so that a
+       start on the right step costs the reference and two trials instead
+       of eleven. Where the verdict turns once over the range, it ends on
+       the step that the bisection of the whole range ends on, and a
+       search with no start bisects as before. Each search's value is its
+       step, rounded to six digits, so that both kinds give one text.
+       ``make bench-char`` with four jobs, run on commit 8e0a8c5,
+       which made this change, gave the following core-seconds, first
+       for every search bisecting its whole range and then for every
+       search starting from ``char/starts.txt``, while a second
+       characterisation ran on the machine's other four cores.
+
+       ===========================  ==========  ==========
+       Cell and corner              Bisection   Started
+       ===========================  ==========  ==========
+       ``fabiser_celem_1`` tt       12.2        12.4
+       ``fabiser_celem_1`` ss       14.4        13.9
+       ``fabiser_rcelem_1`` tt      116.0       115.4
+       ``fabiser_rcelem_1`` ss      115.0       112.9
+       ``fabiser_biser_1`` tt       267.8       175.4
+       ``fabiser_biser_1`` ss       279.9       190.3
+       ``fabiser_bilbo_1`` tt       894.7       505.2
+       ``fabiser_bilbo_1`` ss       861.3       483.3
+       all, 326 runs                2561.3      1608.9
+       ===========================  ==========  ==========
+
+       The runs took 3465 and 2180 transients in all. The same started
+       characterisation with two jobs on two cores, while other work shared
+       the machine, took 1468 core-seconds and 784 s of wall
+       time.
+
+       Both runs wrote byte-identical Liberty files and starts, which
+       differ from those of commit 869be55 only in the sixth digit of six
+       constraints, where the bisection's sums had rounded the other
+       way.
+
        The two later settings were measured on the decks of commit
        508b562 and of the change that made them, with ngspice's
        ``rusage``, one deck to a core. Over the 160 searches of the two

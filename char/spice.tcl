@@ -9,6 +9,7 @@ namespace eval ::spice {
     variable finished {}
     variable kit_init {}
     variable started
+    variable digests  {}
 }
 
 # ----------------------------------------------------------------------
@@ -60,11 +61,19 @@ proc ::spice::subckt_nets {file cell} {
     error "spice: netlist $file has no subckt $cell"
 }
 
+# The pure-Tcl digest takes some 40 ms on a netlist, and every deck
+# names one, so each file is read once for as long as it is unchanged.
 proc ::spice::file_sha1 {file} {
+    variable digests
     if {![file readable $file]} {
         error "spice: cannot read $file"
     }
-    sha1::sha1 -hex -file $file
+    file stat $file info
+    set key [list [file normalize $file] $info(ino) $info(mtime) $info(size)]
+    if {![dict exists $digests $key]} {
+        dict set digests $key [sha1::sha1 -hex -file $file]
+    }
+    dict get $digests $key
 }
 
 # ----------------------------------------------------------------------

@@ -2,11 +2,15 @@
 # flipflop.tcl   Shared Magic procedures of the flip-flop layouts
 # ----------------------------------------------------------------------
 # The cell script sources template/magic.tcl first and sets the globals
-# columns, slack, sizes_file, low, high, ck_run and shift. Column names
+# columns, slack, sizes_file, low, high, ck_run and shift, and n_y and
+# p_y, the heights of its source and drain contacts, for straps. Column names
 # follow the latch, buffer and C-element parts of template/netlist.tcl.
 
 namespace eval ::ff {
-    namespace export col dev centre push place track gate slim_drop via_pad
+    namespace export col dev centre push place track gate slim_drop slim_via via_pad
+
+    # Metal3 drawn by route: net x0 y0 x1 y1
+    variable metal3 {}
 
     variable cut_half  [expr {$::template::contact / 2.0}]
     variable pad_half  [expr {$::template::contact / 2.0 + $::template::poly_cover}]
@@ -189,20 +193,53 @@ proc ::ff::drop {track y x} {
 }
 
 # A via1 at a track and y with Metal1 only V1.c wider than the cut at its
-# sides, grown to M1.d along the track, and Metal2 up to the net's Metal3
-# lane. A Metal1 strap beside it may stand 0.04 closer than to a square
-# pad.
-proc ::ff::slim_drop {net track y lane} {
+# sides, grown to M1.d along the track. A Metal1 strap beside it may
+# stand 0.04 closer than to a square pad. As a drop of route it takes
+# only its Metal2.
+proc ::ff::slim_via {track y} {
     variable slim_half
     set x    [::template::m2_track_x $track]
     set cut  [expr {$::template::via1 / 2.0 + 0.005}]
     set tall [expr {ceil($::template::m1_area / (2 * $slim_half) / 2.0 / 0.005) * 0.005}]
-    set pad  [expr {$::template::pin_pad / 2.0}]
-    set y_lane [::template::m1_track_y $lane]
     draw::rect metal1 [expr {$x - $slim_half}] [expr {$y - $tall}] [expr {$x + $slim_half}] [expr {$y + $tall}]
     draw::rect via1 [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+    return [list $track $y slim]
+}
+
+# A slim via1 with Metal2 up to the net's Metal3 lane on a Metal1 track
+proc ::ff::slim_drop {net track y lane} {
+    slim_via $track $y
+    set pad    [expr {$::template::pin_pad / 2.0}]
+    set y_lane [::template::m1_track_y $lane]
     draw::metal2_run $net $track [expr {min($y, $y_lane) - $pad}] [expr {max($y, $y_lane) + $pad}]
     return [list $track strap]
+}
+
+# A Metal2 strap joining the contacts of a column that stands on a
+# Metal2 track. Each via1 stands at its contact, or at the nearest
+# height where its Metal2 pad keeps out of the rail band, with the
+# contact's Metal1 stretched to it.
+proc ::ff::strap {net name} {
+    set x [centre $name]
+    set k [track $x]
+    if {abs($x - [::template::m2_track_x $k]) > 1e-6} {
+        error "$::draw::cell: the $net column $name stands off its Metal2 track, see $::sizes_file"
+    }
+    lassign [::template::m2_via_span] low high
+    set pad  [expr {$::template::via1 / 2.0 + $::template::m2_endcap}]
+    set half [expr {$::template::contact / 2.0}]
+    set ys {}
+    foreach contact [list $::n_y $::p_y] y [list [expr {max($::n_y, $low)}] [expr {min($::p_y, $high)}]] {
+        if {abs($y - $contact) > 1e-6} {
+            draw::rect metal1 [expr {$x - $half}] [expr {min($y, $contact)}] [expr {$x + $half}] [expr {max($y, $contact)}]
+        }
+        draw::via1 $x $y
+        draw::via1_pad $x $y
+        lappend ys $y
+    }
+    lassign $ys y0 y1
+    metal2 $net $k [expr {$y0 - $pad}] [expr {$y1 + $pad}] "the Metal2 strap of $net"
+    return [list $k strap]
 }
 
 # Metal1 as tall as a gate contact's, from a contact at x0 to a jog or
@@ -337,4 +374,133 @@ proc ::ff::labels {pairs y} {
     foreach {net name} $pairs {
         draw::node_label $net [centre $name] $y
     }
+}
+
+# ----------------------------------------------------------------------
+# Rail bands and Metal3 lanes
+# ----------------------------------------------------------------------
+# Lanes count from 1 at the bottom of ::template::m3_lanes.
+
+proc ::ff::band_clear {layer y0 y1 what} {
+    set band [::template::band_entered $layer $y0 $y1]
+    if {[llength $band] > 0} {
+        lassign $band low high
+        error "$::draw::cell: $what from y = [draw::um $y0] to [draw::um $y1] enters the [dict get {m2 Metal2 m3 Metal3} $layer] rail band $low to $high, see $::sizes_file"
+    }
+}
+
+proc ::ff::lane_y {lane} {
+    set lanes [::template::m3_lanes]
+    if {![string is integer -strict $lane] || $lane < 1 || $lane > [llength $lanes]} {
+        error "ff: Metal3 lane $lane does not exist (lanes 1 to [llength $lanes])"
+    }
+    return [lindex $lanes [expr {$lane - 1}]]
+}
+
+# Metal2 of a net on a track, grown to M2.d away from the nearer rail
+# band where it is short, and kept out of both bands
+proc ::ff::metal2 {net track y0 y1 what} {
+    set least [expr {$::template::m2_area / $::template::m2_width}]
+    if {$y1 - $y0 < $least} {
+        set middle [expr {($y0 + $y1) / 2.0}]
+        if {$middle < $::template::height / 2.0} {
+            set y1 [expr {$y0 + $least}]
+        } else {
+            set y0 [expr {$y1 - $least}]
+        }
+    }
+    band_clear m2 $y0 $y1 $what
+    draw::metal2_run $net $track $y0 $y1
+}
+
+# Metal3 of a net, kept M3.b from every other net's Metal3, corner to
+# corner as well
+proc ::ff::metal3 {net x0 y0 x1 y1} {
+    variable metal3
+    foreach drawn $metal3 {
+        lassign $drawn other other_x0 other_y0 other_x1 other_y1
+        set dx [expr {max(0.0, $other_x0 - $x1, $x0 - $other_x1)}]
+        set dy [expr {max(0.0, $other_y0 - $y1, $y0 - $other_y1)}]
+        if {$other ne $net && hypot($dx, $dy) < $::template::m3_space - 1e-6} {
+            error "$::draw::cell: $net and $other meet on Metal3 at x = [draw::um $x0] to [draw::um $x1], see $::sizes_file"
+        }
+    }
+    band_clear m3 $y0 $y1 "the Metal3 of $net"
+    lappend metal3 [list $net $x0 $y0 $x1 $y1]
+    draw::rect metal3 $x0 $y0 $x1 $y1
+}
+
+# A via2 with its Metal2 pad along the track. Magic draws the via 0.005
+# um larger on each side than its cut.
+proc ::ff::via2 {net x y} {
+    set cut  [expr {$::template::via2 / 2.0 + 0.005}]
+    set pad  [expr {$::template::via2 / 2.0 + $::template::m2_endcap}]
+    set line [expr {$::template::m2_width / 2.0}]
+    band_clear m2 [expr {$y - $pad}] [expr {$y + $pad}] "the via2 of $net"
+    draw::rect metal2 [expr {$x - $line}] [expr {$y - $pad}] [expr {$x + $line}] [expr {$y + $pad}]
+    draw::rect via2 [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+}
+
+# One net on a Metal3 lane. Each drop is a Metal2 track and the height of
+# a via1 there onto Metal1 that the cell draws, with "slim" after it where
+# the cell has drawn the via1 too, or "strap" where the net's Metal2
+# already crosses the via2 on that track. A lane below the lowest via2
+# takes its vias at that height instead, each joined to the lane by a
+# stub of Metal3 as wide as the lane, which closes the lane above there.
+proc ::ff::route {net lane drops} {
+    set y [lane_y $lane]
+    lassign [::template::m2_via_span] via_low via_high
+    if {$y > $via_high + 1e-6} {
+        error "ff: Metal3 lane $lane at y = $y lies above the highest via2 at $via_high"
+    }
+    set stub  [expr {$y < $via_low - 1e-6}]
+    set y_via [expr {$stub ? $via_low : $y}]
+    set m2_pad [expr {$::template::via2 / 2.0 + $::template::m2_endcap}]
+    set m3_pad [expr {$::template::via2 / 2.0 + $::template::m3_endcap}]
+    set half   [expr {$::template::m3_width / 2.0}]
+    set xs {}
+    foreach drop $drops {
+        lassign $drop track height kind
+        set x [::template::m2_track_x $track]
+        lappend xs $x
+        if {$height ne "strap"} {
+            if {$kind ne "slim"} {
+                draw::via1 $x $height
+            }
+            metal2 $net $track [expr {min($y_via, $height) - $m2_pad}] [expr {max($y_via, $height) + $m2_pad}] \
+                "the Metal2 of $net on track $track"
+        }
+        via2 $net $x $y_via
+        if {$stub} {
+            metal3 $net [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y_via + $m3_pad}]
+        } else {
+            metal3 $net [expr {$x - $m3_pad}] [expr {$y - $half}] [expr {$x + $m3_pad}] [expr {$y + $half}]
+        }
+    }
+    set reach [expr {$stub ? $half : $m3_pad}]
+    metal3 $net [expr {[tcl::mathfunc::min {*}$xs] - $reach}] [expr {$y - $half}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + $reach}] [expr {$y + $half}]
+}
+
+# A net that changes lanes at its Metal2 strap on track strap: the drops
+# up to the strap take lane left and those from it lane right.
+proc ::ff::route_split {net strap left right drops} {
+    set before {}
+    set after  {}
+    foreach drop $drops {
+        set track [lindex $drop 0]
+        if {$track <= $strap} {
+            lappend before $drop
+        }
+        if {$track >= $strap} {
+            lappend after $drop
+        }
+    }
+    foreach part [list $before $after] {
+        if {[lsearch -exact $part [list $strap strap]] < 0 || [llength $part] < 2} {
+            error "ff: $net changes lanes on track $strap, where it has no strap between two drops"
+        }
+    }
+    route $net $left $before
+    route $net $right $after
 }

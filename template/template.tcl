@@ -111,6 +111,78 @@ proc ::template::check_pin_track {pin k} {
     return $k
 }
 
+# ----------------------------------------------------------------------
+# Rail bands and Metal3 lanes
+# ----------------------------------------------------------------------
+
+# The band of m2_rail_bands or m3_rail_bands that a shape from y0 to y1
+# enters, or an empty list. A shape that touches a band's edge stays
+# outside it.
+proc ::template::band_entered {layer y0 y1} {
+    variable m2_rail_bands
+    variable m3_rail_bands
+    switch -- $layer {
+        m2 { set bands $m2_rail_bands }
+        m3 { set bands $m3_rail_bands }
+        default { error "template: no rail band of layer $layer (m2 or m3)" }
+    }
+    foreach band $bands {
+        lassign $band low high
+        if {$y0 < $high - 1e-6 && $y1 > $low + 1e-6} {
+            return $band
+        }
+    }
+    return {}
+}
+
+# Lowest and highest centre of a via1 or via2 whose Metal2 pad, the cut
+# and its M2.c1 endcap along the track, keeps out of the Metal2 bands
+proc ::template::m2_via_span {} {
+    variable m2_rail_bands
+    variable via1
+    variable via2
+    variable m2_endcap
+    set pad [expr {max($via1, $via2) / 2.0 + $m2_endcap}]
+    lassign $m2_rail_bands vss vdd
+    list [format %.3f [expr {[lindex $vss 1] + $pad}]] [format %.3f [expr {[lindex $vdd 0] - $pad}]]
+}
+
+# Metal3 lane centres between the Metal3 bands, bottom first. The bottom
+# lane lies on the VSS band's edge, below the lowest via2, so its net
+# reaches each via on a stub. The lanes above it take via2 and are spread
+# evenly up to the highest via2, on the grid, at least M3.a plus M3.b
+# apart.
+proc ::template::m3_lanes {} {
+    variable m3_rail_bands
+    variable m3_width
+    variable m3_space
+    set grid  0.005
+    set pitch [expr {$m3_width + $m3_space}]
+    lassign $m3_rail_bands vss vdd
+    set bottom [expr {[lindex $vss 1] + $m3_width / 2.0}]
+    set top    [expr {[lindex $vdd 0] - $m3_width / 2.0}]
+    lassign [m2_via_span] via_low via_high
+    set lanes {}
+    set first $bottom
+    if {$bottom < $via_low - 1e-6} {
+        lappend lanes [format %.3f $bottom]
+        set first [expr {max($bottom + $pitch, $via_low)}]
+    }
+    set last [expr {min($top, $via_high)}]
+    if {$last < $first - 1e-6} {
+        error "template: no Metal3 lane takes a via2 between y = [format %.3f $first] and [format %.3f $last]"
+    }
+    set count [expr {int(floor(($last - $first) / $pitch + 1e-6)) + 1}]
+    set step $pitch
+    if {$count > 1} {
+        set step [expr {floor(($last - $first) / ($count - 1) / $grid + 1e-6) * $grid}]
+    }
+    for {set i 0} {$i < $count} {incr i} {
+        lappend lanes [format %.3f [expr {$first + $i * $step}]]
+    }
+    return $lanes
+}
+
 proc ::template::check_width {cell width} {
     variable site_width
     set sites [expr {$width / $site_width}]

@@ -215,4 +215,101 @@ test template-railband-1.3 {every band edge lies on the 0.005 um grid} -body {
     set off
 } -result {}
 
+
+test template-railband-1.4 {a shape that touches a band's edge stays outside it} -body {
+    list [template::band_entered m2 0.570 0.860] [template::band_entered m2 2.500 2.790] \
+        [template::band_entered m3 0.355 0.555] [template::band_entered m3 2.805 3.005]
+} -result {{} {} {} {}}
+
+test template-railband-1.5 {a shape one grid step into a band enters it} -body {
+    list [template::band_entered m2 0.565 0.860] [template::band_entered m2 2.500 2.795] \
+        [template::band_entered m3 0.350 0.550] [template::band_entered m3 2.810 3.010]
+} -result {{-0.57 0.57} {2.79 3.93} {-0.355 0.355} {3.005 3.715}}
+
+test template-railband-1.6 {a shape across both bands enters the first} -body {
+    template::band_entered m3 -1.0 4.0
+} -result {-0.355 0.355}
+
+test template-railband-1.7 {a band of another layer is refused} -body {
+    template::band_entered m4 1.0 2.0
+} -returnCodes error -match glob -result {*no rail band of layer m4*}
+
+# ----------------------------------------------------------------------
+# Via heights and Metal3 lanes
+# ----------------------------------------------------------------------
+
+# Runs script with the template's rail bands set to the given ones, and
+# puts the template's own back afterwards.
+proc with_bands {m2 m3 script} {
+    set saved [list $template::m2_rail_bands $template::m3_rail_bands]
+    set template::m2_rail_bands $m2
+    set template::m3_rail_bands $m3
+    set failed [catch {uplevel 1 $script} result options]
+    lassign $saved template::m2_rail_bands template::m3_rail_bands
+    return -options $options $result
+}
+
+test template-lane-1.1 {a via's Metal2 pad meets the Metal2 band edges} -body {
+    namespace eval template {
+        set pad [expr {max($via1, $via2) / 2.0 + $m2_endcap}]
+        set span [list [format %.3f [expr {[lindex $m2_rail_bands 0 1] + $pad}]] \
+                       [format %.3f [expr {[lindex $m2_rail_bands 1 0] - $pad}]]]
+    }
+    list $template::span [template::m2_via_span]
+} -cleanup {
+    namespace eval template {unset pad span}
+} -result {{0.715 2.645} {0.715 2.645}}
+
+test template-lane-1.2 {six lanes: one on the VSS band edge, five spread over the via heights} -body {
+    template::m3_lanes
+} -result {0.455 0.865 1.310 1.755 2.200 2.645}
+
+test template-lane-1.3 {lanes keep M3.a and M3.b apart and out of the Metal3 bands} -body {
+    set lanes [template::m3_lanes]
+    set half [expr {$template::m3_width / 2.0}]
+    set faults {}
+    foreach low [lrange $lanes 0 end-1] high [lrange $lanes 1 end] {
+        if {$high - $low < $template::m3_width + $template::m3_space - 1e-6} {
+            lappend faults "$low and $high too close"
+        }
+    }
+    foreach y $lanes {
+        if {[llength [template::band_entered m3 [expr {$y - $half}] [expr {$y + $half}]]] > 0} {
+            lappend faults "$y in a band"
+        }
+        if {abs($y / 0.005 - round($y / 0.005)) > 1e-6} {
+            lappend faults "$y off the grid"
+        }
+    }
+    set faults
+} -result {}
+
+test template-lane-1.4 {only the bottom lane lies below the lowest via height} -body {
+    lassign [template::m2_via_span] low high
+    lmap y [template::m3_lanes] {expr {$y >= $low - 1e-6 && $y <= $high + 1e-6}}
+} -result {0 1 1 1 1 1}
+
+test template-lane-1.5 {a bottom lane at the lowest via height takes vias like the others} -body {
+    with_bands {{-0.30 0.30} {3.06 3.66}} {{-0.355 0.355} {3.005 3.715}} {
+        list [template::m2_via_span] [template::m3_lanes]
+    }
+} -result {{0.445 2.915} {0.455 0.945 1.435 1.925 2.415 2.905}}
+
+test template-lane-1.6 {room for one lane of via2 gives one} -body {
+    with_bands {{-1.15 1.15} {1.44 4.51}} {{-0.355 0.355} {3.005 3.715}} {
+        template::m3_lanes
+    }
+} -result {0.455 1.295}
+
+test template-lane-1.7 {no room for a lane of via2 is refused} -body {
+    with_bands {{-1.16 1.16} {1.44 4.51}} {{-0.355 0.355} {3.005 3.715}} {
+        template::m3_lanes
+    }
+} -returnCodes error -match glob -result {*no Metal3 lane takes a via2*}
+
+test template-lane-1.8 {the template keeps its bands after a trial} -body {
+    catch {with_bands {{-1.16 1.16} {1.46 4.51}} {} {template::m3_lanes}}
+    list $template::m2_rail_bands $template::m3_rail_bands
+} -result {{{-0.57 0.57} {2.79 3.93}} {{-0.355 0.355} {3.005 3.715}}}
+
 cleanupTests

@@ -31,23 +31,23 @@ set slim_clear [expr {$slim_half + $m1_space + $m1_width / 2.0}]
 # ----------------------------------------------------------------------
 # Columns, left to right
 # ----------------------------------------------------------------------
-# M1 CKa S1 K1 S2 CKb M2 K2, where K2's output is Q. No two components
-# whose upsets add up stand side by side. Each latch turns its clock
-# columns towards its own clock buffer, and the buffers face their
-# latches with the ckn strap.
+# M1 CKa S1 K1 K2 M2 CKb S2, where K2's output is Q. No two components
+# whose upsets add up stand side by side. Both halves run the same way:
+# each latch turns its input end towards its own clock buffer, which
+# faces its master with the ckn strap.
 
 namespace import ::ff::col ::ff::dev ::ff::centre ::ff::push ::ff::place ::ff::track \
-    ::ff::gate ::ff::slim_drop ::ff::via_pad
+    ::ff::gate ::ff::via_pad
 
 set columns [concat \
     [ff::reversed [ff::latch_columns m1]] [ff::gap gap1] \
     [ff::buffer_columns a] [ff::gap gap2] \
     [ff::latch_columns s1] [ff::gap gap3] \
     [ff::celement_columns k1 c1 c1 c1 c1n c1_n] [ff::gap gap4] \
-    [ff::reversed [ff::latch_columns s2]] [ff::gap gap5] \
-    [ff::reversed [ff::buffer_columns b]] [ff::gap gap6] \
-    [ff::latch_columns m2] [ff::gap gap7] \
-    [ff::reversed [ff::celement_columns k2 c2 q Q c2n c2_n]]]
+    [ff::celement_columns k2 c2 q Q c2n c2_n] [ff::gap gap5] \
+    [ff::reversed [ff::latch_columns m2]] [ff::gap gap6] \
+    [ff::buffer_columns b] [ff::gap gap7] \
+    [ff::latch_columns s2]]
 
 # ----------------------------------------------------------------------
 # Placement
@@ -59,11 +59,12 @@ set columns [concat \
 
 set break_slack [expr {$::template::activ_space - 2 * $::template::contact_gate + 2 * $cover}]
 set slack [dict create]
-foreach name {m1n m1v m1x m1 m1y m1w ckan ckav ckap s1w s1y s1 s1x s1v s1n k1v k1x c1 k1w c1n \
-              s2n s2v s2x s2 s2y s2w ckbp ckbv ckbn m2w m2y m2 m2x m2v m2n c2n k2w q k2x k2v} {
-    dict set slack $name 0.0
+foreach column $columns {
+    if {[lindex $column 0] eq "d"} {
+        dict set slack [lindex $column 1] 0.0
+    }
 }
-foreach name {m1w ckap s1n c1n s2w ckbn m2n} {
+foreach name {m1w ckap s1n c1n c2n m2w ckbp} {
     dict set slack $name $break_slack
 }
 
@@ -85,22 +86,22 @@ push ckao ckav [expr {$t_clk + $clear}] 0
 push ckao ckav [expr {$t_clk + $pad_half + $poly_space + [dev ckao n l] / 2.0}] 0
 set t_ckap [push ckap ckav [expr {$t_clk + 2 * $pitch}]]
 
-# S1, K1, S2 on their tracks
+# S1, K1 and K2 on their tracks
 set t_s1 [push s1 ckap [expr {$t_ckap + 4 * $pitch}]]
 set t_c1 [push c1 s1n 0.0]
-set t_s2 [push s2 c1n 0.0]
+set t_q  [push q c1n 0.0]
 
-# CKb: the CLK contact on the track two past ckp, clear of the ckn strap.
-# Its via takes the slim pad, which brings M2 one track to the left.
-set t_ckbp [push ckbp s2w 0.0]
-set t_clkb [expr {$t_ckbp + 2 * $pitch}]
-push ckbn ckbv [expr {$t_clkb + $slim_clear}] 0
+# M2 and CKb as M1 and CKa. CKb's CLK contact takes a slim via where
+# CKa holds the pin, and the via may stand 0.04 nearer to the ckn strap.
+set t_m2   [push m2 c2n 0.0]
+set x_ckbn [push ckbn m2w [expr {$t_m2 + 2 * $pitch + $clear}] 0]
+set t_clkb [::template::m2_track_x [expr {int(ceil(($x_ckbn + $slim_clear - $::template::m2_offset) / $pitch - 1e-6))}]]
+push ckbo ckbv [expr {$t_clkb + $clear}] 0
+push ckbo ckbv [expr {$t_clkb + $pad_half + $poly_space + [dev ckbo n l] / 2.0}] 0
+set t_ckbp [push ckbp ckbv 0.0]
+set t_s2   [push s2 ckbp [expr {$t_ckbp + 4 * $pitch}]]
 
-# M2, and K2 with the Q pin on its output
-set t_m2 [push m2 ckbn 0.0]
-set t_q  [push q k2w 0.0]
-
-set right [expr {[col k2v x1] + $cover + $::template::pmos_side}]
+set right [expr {[col s2n x1] + $cover + $::template::pmos_side}]
 set sites [expr {int(ceil($right / $::template::site_width - 1e-6))}]
 set width [expr {$sites * $::template::site_width}]
 
@@ -122,10 +123,8 @@ set k1_pad 1.53
 set k2_pad 1.52
 set clk_pad 1.47
 
-# Metal3 lanes by Metal1 track. D switches against the masters, and the
-# masters against c1, so D takes the top lane beside CLK alone; this order
-# gave the least setup and CLK-Q of the orders extracted.
-set lane [dict create ckp_a 1 ckp_b 1 c1 2 m1 3 s2 3 s1 4 m2 5 CLK 6 D 7]
+# Metal3 lanes, counted from the bottom, two for each ckp net
+set lane [dict create CLK 1 m2 2 m1 3 s2 3 s1 4 D 5 c1 6 ckp_a {4 2} ckp_b {4 5}]
 
 # ----------------------------------------------------------------------
 # Frame and devices
@@ -138,13 +137,13 @@ draw::devices $placed
 ff::sd_contacts $n_cut0 $p_cut1
 
 # outputs joined on Metal1 where nothing crosses them
-foreach name {m1n ckan s1n c1n s2n ckbn m2n c2n q} {
+foreach name {m1n ckan s1n c1n q c2n m2n ckbn s2n} {
     draw::metal1_strap [centre $name] [expr {$n_cut0 - $::template::m1_end}] [expr {$p_cut1 + $::template::m1_end}]
 }
 
 # and on Metal2 where Metal1 runs cross them
-foreach {name net} {m1 m1 ckap ckp_a s1 s1 c1 c1 s2 s2 ckbp ckp_b m2 m2} {
-    draw::metal2_strap $net [track [centre $name]] $n_y $p_y
+foreach {name net} {m1 m1 ckap ckp_a s1 s1 c1 c1 m2 m2 ckbp ckp_b s2 s2} {
+    ff::strap $net $name
 }
 
 # Contacts moved off their gate by this much keep M1.b to a neighbouring
@@ -163,8 +162,8 @@ proc add {net list} {
     dict lappend ::drops $net {*}$list
 }
 
-foreach {node half side} {m1 a 1 m2 b -1} {
-    set part [ff::master $node $half $side $d_pad]
+foreach {node half} {m1 a m2 b} {
+    set part [ff::master $node $half 1 $d_pad]
     add $node [dict get $part $node]
     add ckp_$half [dict get $part ckp_$half]
     add D [dict get $part input]
@@ -172,8 +171,8 @@ foreach {node half side} {m1 a 1 m2 b -1} {
 add ckp_a [list [list [track $t_ckap] strap]]
 add ckp_b [list [list [track $t_ckbp] strap]]
 
-foreach {node half side} {s1 a 1 s2 b -1} {
-    set part [ff::slave $node $half $side]
+foreach {node half} {s1 a s2 b} {
+    set part [ff::slave $node $half 1]
     add $node [dict get $part $node]
     add ckp_$half [dict get $part ckp_$half]
     add c1 [dict get $part input]
@@ -191,7 +190,7 @@ ff::buffer_output a $t_s1
 
 # CKb: a slim via beside the ckn strap
 gate ckbi [expr {$low + 0.10}] $t_clkb
-add CLK [list [slim_drop CLK [track $t_clkb] [expr {$low + 0.10}] [dict get $lane CLK]]]
+add CLK [list [ff::slim_via [track $t_clkb] [expr {$low + 0.10}]]]
 ff::buffer_output b $t_s2
 
 # ----------------------------------------------------------------------
@@ -203,7 +202,7 @@ add m1 [list [list $k_m1 $k1_pad]]
 add m2 [list [list $k_m2 $k1_pad]]
 add c1 [list [list [track $t_c1] strap]]
 
-lassign [ff::celement {k2a k2b} c2n k2k k2f $t_q $k2_pad 1 0] k_s2 k_s1
+lassign [ff::celement {k2a k2b} c2n k2k k2f $t_q $k2_pad -1 0] k_s2 k_s1
 add s1 [list [list $k_s1 $k2_pad]]
 add s2 [list [list $k_s2 $k2_pad]]
 
@@ -219,8 +218,15 @@ draw::pin Q [track $t_q] {2 3} output
 # Metal3
 # ----------------------------------------------------------------------
 
-foreach net {ckp_a ckp_b c1 m1 s2 s1 m2 CLK D} {
-    draw::metal3_route $net [dict get $lane $net] [dict get $drops $net]
+# CLK takes lane 1, whose stubs close lane 2 at CKa and CKb. Each ckp
+# net changes lanes at its buffer's strap: ckp_a takes lane 2 over S1,
+# past the CLK stub, and ckp_b lane 5 over S2, past the end of D. c1 then
+# has D alone beside it, and s2 meets ckp_b only over M2 and CKb.
+foreach net {CLK m2 m1 s2 s1 D c1} {
+    ff::route $net [dict get $lane $net] [dict get $drops $net]
+}
+foreach {net strap} [list ckp_a $t_ckap ckp_b $t_ckbp] {
+    ff::route_split $net [track $strap] {*}[dict get $lane $net] [dict get $drops $net]
 }
 
 # ----------------------------------------------------------------------

@@ -27,10 +27,10 @@ module fabiser_biser_1 (D, CLK, Q
     assign Q = IQ;
 
     specify
-        (posedge CLK => (Q +: D)) = (0.3284, 0.2636);
-        $setuphold(posedge CLK, D, 0.2279, -0.0247);
-        $width(posedge CLK, 0.1042);
-        $width(negedge CLK, 0.1219);
+        (posedge CLK => (Q +: D)) = (0.3353, 0.2581);
+        $setuphold(posedge CLK, D, 0.2115, -0.0173);
+        $width(posedge CLK, 0.1130);
+        $width(negedge CLK, 0.1174);
     endspecify
 endmodule
 `endcelldefine

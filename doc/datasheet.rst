@@ -15,15 +15,15 @@ fabiser cells are drawn for IHP SG13G2 on a 3.36 um template with
 section 1). Every timing, capacitance and leakage figure below is taken
 from the committed Liberty files, which ``char/characterise.tcl`` wrote
 from the netlists that ``signoff extract`` made of the drawn layout. The
-figures of the two flip-flops come from the characterisation at commit
+figures of ``fabiser_bilbo_1`` come from the characterisation at commit
 650a043, which the present Liberty files repeat, those of
 ``fabiser_celem_1`` from the characterisation after its arc decks took
 the settings of DR-10 in the design review, and those of
-``fabiser_rcelem_1`` from the characterisation committed as 64977ef,
-after its redraw for the rail bands. Every CI run repeats that
-characterisation and compares the committed files with its output in
-signoff's ``rebuilt`` check. The characterisation corners are given in
-the following table.
+``fabiser_rcelem_1`` and ``fabiser_biser_1`` from the characterisations
+committed as 64977ef and f0cc410, after their redraws for the rail
+bands. Every CI run repeats that characterisation and compares the
+committed files with its output in signoff's ``rebuilt`` check. The
+characterisation corners are given in the following table.
 
 ======  ===========  ======  ============  ================================
 Corner  MOS models   VDD     Temperature   Liberty
@@ -253,18 +253,18 @@ rise and fall, from the committed Liberty.
 =====  =========  ============  ============
 Pin    Direction  C at tt       C at ss
 =====  =========  ============  ============
-D      input      8.02 fF       7.88 fF
-CLK    input      10.44 fF      10.25 fF
+D      input      8.24 fF       8.14 fF
+CLK    input      8.34 fF       8.17 fF
 Q      output     up to 150 fF  up to 150 fF
 VDD    power
 VSS    ground
 =====  =========  ============  ============
 
 The cell is 25.92 um wide, fifty-four sites, and has an area of 87.09 um2.
-Its components stand in the order M1, CKa, S1, K1, S2, CKb, M2 and K2
-(fabiser template, section 6). About half of each input capacitance is
-wiring, because D runs to both masters at the two ends of the cell and CLK
-to both clock buffers.
+Its components stand in the order M1, CKa, S1, K1, K2, M2, CKb and S2
+(fabiser template, section 6). More than half of each input capacitance
+is wiring, because D runs from M1 at the left end of the cell to M2
+beyond its middle, and CLK to both clock buffers.
 
 4.3 Timing
 ----------
@@ -285,7 +285,7 @@ still store a new D, with 20 ps edges.
 
 The kit's ``sg13g2_dfrbp_1`` is set beside the flip-flop in the following
 table. The kit cell also has a reset and a second output. The fabiser
-figures are taken from the committed Liberty of commit 650a043: CLK-Q at
+figures are taken from the committed Liberty of commit f0cc410: CLK-Q at
 an input slew of 40 ps and a load of 10 fF, constraints and pulse widths
 at the 20 ps grid point. The kit figures are the kit's own Liberty at the
 same slews and load, interpolated linearly between its grid points, and
@@ -295,27 +295,36 @@ its leakage is its mean over states.
 Figure                             biser tt     dfrbp_1 tt   biser ss     dfrbp_1 ss
 =================================  ===========  ===========  ===========  ===========
 Area                               87.09 um2    52.62 um2    87.09 um2    52.62 um2
-CLK-Q, Q rising                    328.4 ps     223.9 ps     518.3 ps     342.4 ps
-CLK-Q, Q falling                   263.6 ps     203.3 ps     422.1 ps     315.9 ps
-Setup, D rising                    203.3 ps     112.7 ps     318.1 ps     188.6 ps
-Setup, D falling                   227.9 ps     115.1 ps     359.1 ps     183.5 ps
-Hold, D rising                     -61.8 ps     -56.5 ps     -113.8 ps    -93.2 ps
-Hold, D falling                    -24.7 ps     -31.9 ps     -47.0 ps     -46.6 ps
-Least high pulse of CLK            104.2 ps     113.9 ps     170.6 ps     177.8 ps
-Least low pulse of CLK             121.9 ps     133.1 ps     197.1 ps     216.2 ps
-Capacitance of CLK                 10.44 fF     2.80 fF      10.25 fF     2.61 fF
-Capacitance of D                   8.02 fF      1.55 fF      7.88 fF      1.46 fF
-Leakage, mean over states          713 pW       567 pW       2747 pW      2634 pW
+CLK-Q, Q rising                    335.3 ps     223.9 ps     528.5 ps     342.4 ps
+CLK-Q, Q falling                   258.1 ps     203.3 ps     411.9 ps     315.9 ps
+Setup, D rising                    203.3 ps     112.7 ps     334.5 ps     188.6 ps
+Setup, D falling                   211.5 ps     115.1 ps     334.5 ps     183.5 ps
+Hold, D rising                     -69.3 ps     -56.5 ps     -121.2 ps    -93.2 ps
+Hold, D falling                    -17.3 ps     -31.9 ps     -24.7 ps     -46.6 ps
+Least high pulse of CLK            113.0 ps     113.9 ps     179.4 ps     177.8 ps
+Least low pulse of CLK             117.4 ps     133.1 ps     188.3 ps     216.2 ps
+Capacitance of CLK                 8.34 fF      2.80 fF      8.17 fF      2.61 fF
+Capacitance of D                   8.24 fF      1.55 fF      8.14 fF      1.46 fF
+Leakage, mean over states          709 pW       567 pW       2747 pW      2634 pW
 =================================  ===========  ===========  ===========  ===========
 
-The flip-flop takes 1.64 times the kit cell's CLK-Q plus setup at tt and
-1.65 times at ss, taking the slower edge of each. Each edge passes a
+The flip-flop takes 1.61 times the kit cell's CLK-Q plus setup at tt and
+1.63 times at ss, taking the slower edge of each. Each edge passes a
 C-element, whose series stack of two devices is slower than an inverter,
 and the redundant latches stand far apart, so their nets are long. Its
 area is 1.66 times the kit cell's. Its leakage is close to the kit
 cell's, because its keepers have 1 um channels and every latch path is a
 stack of two devices. These figures are not yet the ``ffchar_biser``
 bench's, which will simulate both cells side by side.
+
+The redraw that keeps the rail bands clear, characterised as commit
+f0cc410, left the width at 54 sites. Against the Liberty before it, of
+commit 650a043, CLK-Q grew by 6.9 ps for a rising Q and shrank by 5.5 ps
+for a falling one at tt, and setup stayed at 203.3 ps for a rising D and
+shrank by 16.4 ps for a falling one. CLK-Q plus setup of the slower
+edges fell from 556.3 ps to 546.7 ps at tt and from 877.5 ps to 863.0 ps
+at ss. CLK's capacitance fell by 2.1 fF at tt, because CLK no longer
+runs beside D.
 
 5 fabiser_bilbo_1
 =================

@@ -81,15 +81,17 @@ NW.c, pSD.i and the well tie.
 ------------------------
 
 A signal pin is Metal1 on one Metal2 track, across two Metal1 tracks
-between 2 and 6. Around each of its two crossings it holds 0.29 x 0.29 of
-Metal1, room for a via1 with its M1.c1 enclosure, so that a router can
-reach the pin from either track. Metal2 inside a cell runs vertically on
-Metal2 tracks, leaves the Metal2 track of every pin free and appears as
-OBS in the LEF. Metal3 is used only inside the flip-flops and the
-reconfigurable C-element, horizontally on a 0.42 pitch, and appears as
-OBS as well. The reconfigurable C-element needs it for the same reason as
-the flip-flops: six signal pins and two long nets over one row of
-devices are more than the free Metal1 tracks and vertical Metal2 carry.
+between 2 and 6. Around each of its two crossings it holds 0.29 x 0.29
+of Metal1, room for a via1 with its M1.c1 enclosure, so that a router
+can reach the pin from either track. Metal2 inside a cell runs
+vertically on Metal2 tracks, leaves the Metal2 track of every pin free
+and appears as OBS in the LEF. Metal3 is used only inside the flip-flops
+and the reconfigurable C-element, horizontally, and appears as OBS as
+well. The BISER flip-flop runs it on the lanes of section 1.6, and the
+other two cells at the heights of Metal1 tracks. The reconfigurable
+C-element needs it for the same reason as the flip-flops: six signal
+pins and two long nets over one row of devices are more than the free
+Metal1 tracks and vertical Metal2 carry.
 
 1.5 Rail bands
 --------------
@@ -117,7 +119,9 @@ from the rail's centre, and the Metal3 band 0.145 + 0.21 = 0.355. The
 grown pads appear as ``DRCFILL`` shapes, 0.72 long, in the routed DEF of
 ``make block`` at commit ``650a043``. A Metal3 lane on Metal1 track 1 or
 7 enters its band by 0.035, and a Metal2 strap must end at least 0.57
-from the centre of each rail.
+from the centre of each rail. The procedures of ``template/flipflop.tcl``
+that draw straps and Metal3 routes refuse a Metal2 or Metal3 shape inside
+a band, with the sizes file named.
 
 The rail band check (``template/rail_band.py``, run with KLayout's Python
 module) takes the bands from ``template/template.tcl``, reads the GDS of
@@ -127,21 +131,18 @@ It exits with status 1 when it finds such a shape, and when a GDS is
 missing, is not a GDS file or lacks its cell, with the file named. The
 unit tests run it on the GDS of every cell of ``CELLS``, and the design
 points stage runs it on the GDS of every drawn point (section 3.2). The
-two flip-flops were drawn before this rule and enter the bands. The
+BILBO flip-flop was drawn before this rule and enters the bands. The
 following table gives the shapes inside a band for the GDS of
-``make cells``, at commit ``85d3d61`` for ``fabiser_rcelem_1`` and at
-commit ``01b45b1`` for the other cells. A shape that enters the bands of
-both rails counts twice.
+``make cells``, at commit ``85d3d61`` for ``fabiser_rcelem_1``, at commit
+``2dccb7e`` for ``fabiser_biser_1`` and at commit ``01b45b1`` for the
+other cells. A shape that enters the bands of both rails counts twice.
 
 =================  ======  ==========  =======
 Cell               Layer   Intrusions  Deepest
 =================  ======  ==========  =======
 fabiser_celem_1    none    0
 fabiser_rcelem_1   none    0
-fabiser_biser_1    Metal2  24          0.295
-fabiser_biser_1    Metal3  3           0.035
-fabiser_biser_1    Via1    14          0.035
-fabiser_biser_1    Via2    12          0.190
+fabiser_biser_1    none    0
 fabiser_bilbo_1    Metal2  35          0.295
 fabiser_bilbo_1    Metal3  5           0.035
 fabiser_bilbo_1    Via1    21          0.035
@@ -149,10 +150,51 @@ fabiser_bilbo_1    Via2    17          0.190
 =================  ======  ==========  =======
 
 In a run of the design points stage on the layout scripts of commit
-``f01bf00``, every drawn point of a flip-flop gave the same counts and
-depths as its cell in the table, and every drawn point of the two
-C-elements kept the bands clear. The failing points are listed in
-``tests/misses``.
+``f01bf00``, every drawn point of the BILBO flip-flop gave the same counts
+and depths as its cell in the table, and every drawn point of the two
+C-elements kept the bands clear. In a run on the scripts of commit
+``2dccb7e``, the BILBO flip-flop's points did so again, and every drawn
+point of ``fabiser_biser_1`` kept the bands clear. The failing points are
+listed in ``tests/misses``.
+
+The BILBO flip-flop cannot be drawn clear of the bands in its present
+component order. Seven nets cross on Metal3 over its K1 and its selector
+(x = 22.18 to 28.23 in the GDS of commit ``2dccb7e``), where six lanes
+fit between the bands (section 1.6). Whether another order of its
+components needs only six is not yet studied.
+
+1.6 Metal3 lanes
+----------------
+
+Metal3 between the two Metal3 bands spans y = 0.355 to 3.005, which holds
+six lanes of M3.a at M3.b. Seven would need 2.66. A via1 or via2 keeps its
+Metal2 pad, the cut and its endcap of M2.c1, 0.145 along the track, out of
+the Metal2 bands only for centres from y = 0.715 to 2.645, which holds
+five lanes. ``::template::m3_lanes`` gives the lanes of the following
+table, counted from the bottom, and ``::template::m2_via_span`` the via
+heights.
+
+=====  =====  =============================================
+Lane   y      Via2
+=====  =====  =============================================
+1      0.455  at 0.715, on a stub of Metal3 up from the lane
+2      0.865  on the lane
+3      1.310  on the lane
+4      1.755  on the lane
+5      2.200  on the lane
+6      2.645  on the lane
+=====  =====  =============================================
+
+Lane 1 lies on the edge of the VSS band, below the lowest via2. Its net
+reaches each via2 at 0.715 on a stub as wide as the lane, which closes
+lane 2 at that x, so a net of lane 2 must end at least one Metal2 track
+away from the stub. Lanes 2 to 6 are spread evenly from lane 1 plus M3.a
+and M3.b to the highest via2, which leaves 0.245 between neighbouring
+lanes rather than 0.21 and lowers their coupling. A Metal2 strap that
+joins the n and p contacts of a column takes its via1 at 0.715 and
+2.645, and the Metal1 of each contact is stretched to reach its via. A
+net may change lanes at one of its straps, whose Metal2 crosses every
+lane.
 
 2 Design notes
 ==============
@@ -385,10 +427,11 @@ and a length between grid steps.
 
 The BISER flip-flop is 25.92 wide, 54 sites, and 87.1 um2 in area. Its 64
 devices stand in one row of components, from left to right M1, CKa, S1,
-K1, S2, CKb, M2 and K2, as given in the following table. Each latch is a
+K1, K2, M2, CKb and S2, as given in the following table. Each latch is a
 clocked inverter with a forward inverter and a clocked feedback, and each
 K holds the C-element's stack with its keeper. The latches of half a take
-their clocks from CKa and those of half b from CKb.
+their clocks from CKa and those of half b from CKb. Both halves run the
+same way, each latch with its input end towards its own clock buffer.
 
 =========  ==========================================================  ==============
 Component  Columns, left to right                                      Storage nets
@@ -400,21 +443,22 @@ S1         supply, c1 gate, input clocks, s1, feedback clocks,         s1, s1_n
            s1_n gate, supply, s1 gate, s1_n
 K1         supply, m1 gate, m2 gate, c1, keeper gate, supply,          c1, c1_n
            c1 gate, c1_n
-S2         S1 mirrored                                                 s2, s2_n
-CKb        CKa mirrored                                                ckn_b, ckp_b
-M2         M1 mirrored                                                 m2, m2_n
-K2         c2_n, Q gate, supply, keeper gate, Q, s2 gate, s1 gate,     Q, c2_n
-           supply
+K2         supply, s1 gate, s2 gate, Q, keeper gate, supply, Q gate,   Q, c2_n
+           c2_n
+M2         as M1                                                       m2, m2_n
+CKb        as CKa                                                      ckn_b, ckp_b
+S2         as S1                                                       s2, s2_n
 =========  ==========================================================  ==============
 
 No two components whose single upsets add up at Q stand side by side. The
 two masters, the two slaves, each master and K1, each slave and K2, and
 the two clock buffers are at least one component apart. Each clock buffer
 stands between its own two latches, away from the other half's latches
-and from both keepers. A KLayout script that is not committed measured
-the GDS at the committed sizes once. The least edge-to-edge distance
+and from both keepers. K1 and K2 stand side by side, which these rules
+allow. A KLayout script that is not committed measured the GDS of commit
+``2dccb7e`` at the committed sizes once. The least edge-to-edge distance
 between the contacted source and drain regions of such a pair came to
-3.42 um, between CKb and K2 across M2, and each master stood at least
+3.54 um, between CKb and K2 across M2, and each master stood at least
 2.4 um from each slave. The ``distance_biser`` bench, which will measure
 these pairs in every run, is not built yet. The storage nets carry plain
 labels on the Metal1 of their nMOS contacts, beside the cut, where Magic
@@ -423,50 +467,64 @@ keeps them on Metal1 rather than on the Metal2 of a strap's via.
 6.2 Routing
 -----------
 
-Each latch turns its two clock columns towards its own clock buffer. The
-ckn net runs on Metal1 from the buffer's ckn strap to both clock columns,
-with a jog over the latch node, which joins the n and p contacts on a
-Metal2 strap. The ckp net, the latch outputs, C1, D and CLK run on Metal3.
-The C-element inputs take their contacts on the two Metal2 tracks beside
-their output and rise to Metal3 through stacked vias. The Metal3 lanes
-are given in the following table.
+The ckn net runs on Metal1 from the buffer's ckn strap to both clock
+columns, with a jog over the latch node, which joins the n and p contacts
+on a Metal2 strap. The ckp net, the latch outputs, c1, D and CLK run on
+the Metal3 lanes of section 1.6. The C-element inputs take their contacts
+on the two Metal2 tracks beside their output and rise to Metal3 through
+stacked vias. The lanes are given in the following table.
 
-=========  =====  ==================
-Lane       y      Nets
-=========  =====  ==================
-track 1    0.42   ckp_a, ckp_b
-track 2    0.84   c1
-track 3    1.26   m1, s2
-track 4    1.68   s1
-track 5    2.10   m2
-track 6    2.52   CLK
-track 7    2.94   D
-=========  =====  ==================
+=====  =====  ==============================================
+Lane   y      Nets
+=====  =====  ==============================================
+1      0.455  CLK
+2      0.865  ckp_a over S1, m2
+3      1.310  m1, s2
+4      1.755  ckp_a over M1 and CKa, s1, ckp_b over M2 and CKb
+5      2.200  D, ckp_b over S2
+6      2.645  c1
+=====  =====  ==============================================
 
-The order keeps the setup path free of nets that switch the other way at
-the same time. D falls as the masters rise, and the masters rise as c1
-falls, so D runs on the top lane beside CLK alone, and m1 meets c1 only
-over K1. Three orders were extracted and characterised at the committed
-sizes. With CLK-Q and setup at their 40 ps and 20 ps grid points, the
-sum of the slower of each came to 556 ps at tt and 877 ps at ss for this
-order, 568 ps and 898 ps with c1, D, CLK, m1 and the slaves on tracks 2
-to 7, and 609 ps and 964 ps with CLK and D swapped in that order, which
-puts D beside m1.
+Six nets cross on Metal3 over S1, K1, K2 and M2, which fills every lane.
+Lane 1 takes CLK, whose only vias stand at the two clock buffers, where
+fewer nets cross, so that lane 2 is free for its stubs there. A search
+by a script that is not committed, over every assignment of the nets to
+the lanes at the committed sizes, found none in which each net keeps one
+lane, because lane 2 must then hold s1 over S1 and m2 over M2, and the
+two overlap over K1 and K2. Each ckp net therefore changes lanes at its
+buffer's strap, ckp_a to lane 2 over S1, past the CLK stub at CKa, and
+ckp_b to lane 5 over S2, past the end of D.
 
-The price is coupling into held storage nets. m2 runs beside s1, which
-switches while the masters hold, and beside CLK. The extraction gives
-2.3 fF between m2 and s1 and 1.7 fF between CLK and m2, of 6.3 fF of
-wiring capacitance on m2. Every setup and hold trial of the
-characteriser probes m1 and m2 to the end of a 2 ns high phase, so the
-Liberty's setup and hold are offsets at which both masters kept their
-value through the slaves' switching, at tt and ss. m1 and m2 cannot share a lane, because their
-contacts on K1 stand on neighbouring Metal2 tracks, where two via2 pads
-would break M3.b.
+The assignment keeps the setup path and the slaves away from nets that
+switch the other way at the same time. D falls as the masters rise, the
+masters rise as c1 falls, and near the setup limit ckp rises as c1
+falls, so c1 takes lane 6 with D alone beside it, which switches the
+same way. s2 falls as ckp rises for a rising Q, and meets ckp_b only
+over M2 and CKb. Five assignments were extracted and characterised at tt
+at the committed sizes, on the scripts of commit ``2dccb7e`` with their
+lanes changed. With CLK-Q and setup at their 40 ps and 20 ps grid
+points, the sum of the slower of each came to 546.7 ps for this
+assignment, 553.4 ps with ckp_b on lane 4 throughout, beside s2 over S2,
+and ckp_a changing lanes on a Metal2 jog one track past its strap,
+569.0 ps with c1 on lane 3 between D and s1, 587.0 ps with c1 on lane 6
+beside m1 and s2, and 595.7 ps with c1 beside CLK over S1.
+
+The price is coupling into held storage nets. m2 runs beside CLK, which
+rises as the masters close, and beside s2, which switches while the
+masters hold, and m1 runs beside ckp_a. The extraction of commit
+``2dccb7e`` gives 2.0 fF between CLK and m2 and 1.0 fF between m2 and
+s2, of 5.3 fF of wiring capacitance on m2, and 1.8 fF between ckp_a and
+m1, of 4.2 fF on m1. Every setup and hold trial of the characteriser
+probes m1 and m2 to the end of a 2 ns high phase, so the Liberty's setup
+and hold are offsets at which both masters kept their value through the
+clock edge and the slaves' switching, at tt and ss. m1 and m2 cannot
+share a lane, because their contacts on K1 stand on neighbouring Metal2
+tracks, where two via2 pads would break M3.b.
 
 The CLK contact of CKb rises through a via1 whose Metal1 has its end caps
 above and below and only V1.c beside the cut. The ckn_b strap then stands
-0.365 from the contact rather than 0.405, which brings M2 and K2 one
-Metal2 track to the left and saves one site.
+0.365 from the contact rather than 0.405, which brings the contact, and
+CKb and S2 with it, one Metal2 track to the left and saves one site.
 
 The pins are given in the following table, with their Metal2 tracks at the
 committed sizes.
@@ -476,7 +534,7 @@ Pin    Direction  Metal2 track   Metal1 tracks
 =====  =========  =============  ==============
 D      input      7              4 and 5
 CLK    input      9              3 and 4
-Q      output     50             2 and 3
+Q      output     30             2 and 3
 VDD    power      rail           rail
 VSS    ground     rail           rail
 =====  =========  =============  ==============
@@ -484,15 +542,20 @@ VSS    ground     rail           rail
 6.3 Design points
 -----------------
 
-Every listed point of the knob box draws clean, so no knob is narrowed.
+Every listed point of the knob box draws clean and keeps the rail bands
+clear, so no knob is narrowed. Against the order before the redraw, at
+the layout scripts of commit ``869be55``, the committed point and nine
+of the eleven drawn points keep their width, and ``odd_lengths`` and
+``odd_steps_b`` take one site more, 57, because K2's output, now placed
+after K1, falls just past a Metal2 track there and moves on to the next.
 The design points of ``tests/cases/fabiser_biser_1.points`` are the two
 corners of the knob box, the corners with wide latches and clock buffers
 beside narrow C-elements and the reverse, mixed feedback and keeper
 lengths, two points off the 0.01 grid, gate lengths whose centres fall
-between grid steps, keeper gates of unequal lengths, a width between grid
-steps, and the widest feedback nMOS that the gate contacts beside it hold
-together with one grid step past it. The feedback width is no knob, and
-the layout script refuses 0.555 with its sizes file named.
+between grid steps, keeper gates of unequal lengths, a width between
+grid steps, and the widest feedback nMOS that the gate contacts beside
+it hold together with one grid step past it. The feedback width is no
+knob, and the layout script refuses 0.555 with its sizes file named.
 
 7 fabiser_bilbo_1
 =================
@@ -503,16 +566,14 @@ the layout script refuses 0.555 with its sizes file named.
 The BILBO flip-flop is 38.88 um wide, 81 sites, and 130.6 um2 in area. Its
 80 devices stand in the order S1, CKa, M1, K2, K1, SEL, M2, CKb and S2.
 Both halves are drawn by the procedures of ``template/flipflop.tcl`` that
-draw the BISER flip-flop: S1, CKa and M1 as the BISER flip-flop's S2, CKb
-and M2, and M2, CKb and S2 as its M1, CKa and S1. The parts that are new
-are given in the following table.
+draw the BISER flip-flop: S1, CKa and M1 as the mirror image of the BISER
+flip-flop's M1, CKa and S1, M2, CKb and S2 as its M1, CKa and S1, and K2
+as its K2. The parts that are new are given in the following table.
 
 =========  ==========================================================  ==============
 Component  Columns, left to right                                      Storage nets
 =========  ==========================================================  ==============
 M1         the reset pMOS's drain m1, B1 gate, supply, then the latch  m1, m1_n
-K2         supply, s1 gate, s2 gate, Q, keeper gate, supply, Q gate,   Q, c2_n
-           c2_n
 K1         c1_n, c1 gate, supply, keeper gate, N3 under the gated      c1, c1_n
            pull-up, c1, m1 gate, m2 gate, b2_n, B2 gate, supply,
            m1_n gate, m2_n gate, c1
@@ -537,8 +598,9 @@ distance bench of this cell is not built yet.
 -----------
 
 Nets that share a Metal3 lane end at least two Metal2 tracks apart, which
-the slack inside K2, K1 and the selector sets. The lanes are given in the
-following table.
+the slack inside K2, K1 and the selector sets. The lanes lie at the
+heights of Metal1 tracks, and those of tracks 1 and 7 enter the Metal3
+bands (section 1.5). The lanes are given in the following table.
 
 =========  =====  ==========================
 Lane       y      Nets

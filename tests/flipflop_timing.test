@@ -50,9 +50,11 @@ proc pulse_widths {file cell clock} {
 # inside a high phase. The last level of Q says whether it did.
 #
 # The decks print every 5 ps but let the step grow to 9 ps, which takes
-# 43% fewer steps. Against a 5 ps ceiling, no crossing of Q in these
-# decks moved by more than 0.5 ps and no verdict changed; a 10 ps ceiling
-# moved one by 0.51 ps.
+# 43% fewer steps. On the layout of commit 869be55, against a 5 ps
+# ceiling, no crossing of Q in these decks moved by more than 0.5 ps and
+# no verdict changed; a 10 ps ceiling moved one by 0.51 ps. On the layout
+# redrawn for the rail bands, D rising at the Liberty setup fails at 9 ps
+# and works at 5, 2 and 1 ps, which tests/misses lists.
 
 proc pulse_deck {netlist cell level widths} {
     global ceiling

@@ -29,6 +29,128 @@ set slim_half  [expr {$::template::via1 / 2.0 + $::template::via1_cover}]
 set slim_clear [expr {$slim_half + $m1_space + $m1_width / 2.0}]
 
 # ----------------------------------------------------------------------
+# Rail bands and Metal3 lanes
+# ----------------------------------------------------------------------
+# A via1 or via2 keeps its Metal2 pad out of the Metal2 bands. The bottom
+# Metal3 lane lies on the VSS band's edge, below the lowest via2, so its
+# net reaches each via2 on a Metal3 stub up to the lane above, which must
+# be free there. The five lanes above it take via2 and are spread evenly
+# up to the highest via2, on the grid.
+
+lassign $::template::m2_rail_bands m2_vss m2_vdd
+lassign $::template::m3_rail_bands m3_vss m3_vdd
+set m2_low   [lindex $m2_vss 1]
+set m2_high  [lindex $m2_vdd 0]
+set via_low  [expr {$m2_low + $via_half}]
+set via_high [expr {$m2_high - $via_half}]
+
+set m3_pitch [expr {$::template::m3_width + $::template::m3_space}]
+set lanes [list [expr {[lindex $m3_vss 1] + $::template::m3_width / 2.0}]]
+set first [expr {max([lindex $lanes 0] + $m3_pitch, $via_low)}]
+set step  [expr {floor(($via_high - $first) / 4 / 0.005 + 1e-6) * 0.005}]
+if {$step < $m3_pitch - 1e-6 || $via_high + $::template::m3_width / 2.0 > [lindex $m3_vdd 0] + 1e-6} {
+    error "$cell: five Metal3 lanes with via2 do not fit between y = $first and $via_high"
+}
+for {set i 0} {$i < 5} {incr i} {
+    lappend lanes [expr {$first + $i * $step}]
+}
+set lanes [lmap y $lanes {format %.3f $y}]
+
+# Metal2 of a net on a track from y0 to y1, grown to M2.d inside the
+# Metal2 bands' edges
+proc metal2_run {net track y0 y1} {
+    global m2_low m2_high
+    set least [expr {$::template::m2_area / $::template::m2_width}]
+    set low  [expr {min($y0, $y1)}]
+    set high [expr {max($y0, $y1)}]
+    if {$high - $low < $least} {
+        set middle [expr {($low + $high) / 2.0}]
+        set middle [expr {min(max($middle, $m2_low + $least / 2.0), $m2_high - $least / 2.0)}]
+        set low  [expr {min($low, floor(($middle - $least / 2.0) / 0.005 + 1e-6) * 0.005)}]
+        set high [expr {max($high, ceil(($middle + $least / 2.0) / 0.005 - 1e-6) * 0.005)}]
+    }
+    if {$low < $m2_low - 1e-6 || $high > $m2_high + 1e-6} {
+        error "$::cell: Metal2 of $net on track $track from y = [draw::um $low] to [draw::um $high] enters a rail band, see $::sizes_file"
+    }
+    draw::metal2_run $net $track $low $high
+}
+
+# A Metal2 strap joining the contacts of one column at y0 and y1, each via1
+# at its contact or at the nearest height clear of the Metal2 bands
+proc strap {net track y0 y1} {
+    global via_low via_high via_half
+    set x    [::template::m2_track_x $track]
+    set low  [expr {max(min($y0, $y1), $via_low)}]
+    set high [expr {min(max($y0, $y1), $via_high)}]
+    draw::via1 $x $low
+    draw::via1 $x $high
+    metal2_run $net $track [expr {$low - $via_half}] [expr {$high + $via_half}]
+}
+
+# A via1 whose Metal1 has only V1.c beside the cut, grown to M1.d along
+# the track, so that a Metal1 strap beside it may stand 0.04 closer than
+# to a square pad. The route draws its Metal2.
+proc slim_via {track y} {
+    global slim_half
+    set x    [::template::m2_track_x $track]
+    set cut  [expr {$::template::via1 / 2.0 + 0.005}]
+    set tall [expr {ceil($::template::m1_area / (2 * $slim_half) / 2.0 / 0.005) * 0.005}]
+    draw::rect metal1 [expr {$x - $slim_half}] [expr {$y - $tall}] [expr {$x + $slim_half}] [expr {$y + $tall}]
+    draw::rect via1 [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+    return [list $track $y drawn]
+}
+
+# One net on a Metal3 lane, by its index in lanes. Each drop is a Metal2
+# track and the height of a via1 there onto Metal1 that the cell draws,
+# with "drawn" where the cell drew that via1 too, or "strap" where the
+# net's Metal2 strap already crosses the lane. A net on the bottom lane
+# takes its via2 at the next lane's height, on a stub. Nets that share a
+# lane, and a stub and the lane it reaches, must keep M3.b apart.
+set m3_spans {}
+proc route {net lane drops} {
+    global lanes m3_spans via_half
+    set line [expr {$::template::m3_width / 2.0}]
+    set y     [lindex $lanes $lane]
+    set y_via [lindex $lanes [expr {max($lane, 1)}]]
+    set xs {}
+    set spans {}
+    foreach drop $drops {
+        lassign $drop track height kind
+        set x [::template::m2_track_x $track]
+        lappend xs $x
+        if {$height ne "strap"} {
+            if {$kind ne "drawn"} {
+                draw::via1 $x $height
+            }
+            metal2_run $net $track [expr {min($height, $y_via) - $via_half}] [expr {max($height, $y_via) + $via_half}]
+        }
+        draw::via2 $x $y_via
+        if {$lane == 0} {
+            draw::rect metal3 [expr {$x - $via_half}] [expr {$y - $line}] [expr {$x + $via_half}] [expr {$y_via + $line}]
+            lappend spans [list 1 [expr {$x - $via_half}] [expr {$x + $via_half}]]
+        }
+    }
+    set x0 [expr {[tcl::mathfunc::min {*}$xs] - $via_half}]
+    set x1 [expr {[tcl::mathfunc::max {*}$xs] + $via_half}]
+    lappend spans [list $lane $x0 $x1]
+    foreach span $spans {
+        lassign $span own_lane own_x0 own_x1
+        foreach other $m3_spans {
+            lassign $other other_lane other_net other_x0 other_x1
+            if {$other_lane == $own_lane && $other_net ne $net
+                    && $own_x0 < $other_x1 + $::template::m3_space - 1e-6
+                    && $other_x0 < $own_x1 + $::template::m3_space - 1e-6} {
+                error "$::cell: $net and $other_net meet on Metal3 lane $own_lane"
+            }
+        }
+    }
+    foreach span $spans {
+        lappend m3_spans [linsert $span 1 $net]
+    }
+    draw::rect metal3 $x0 [expr {$y - $line}] $x1 [expr {$y + $line}]
+}
+
+# ----------------------------------------------------------------------
 # Columns, left to right
 # ----------------------------------------------------------------------
 # S1 CKa M1 K2 K1 SEL M2 CKb S2. The halves are the BISER flip-flop's
@@ -38,7 +160,7 @@ set slim_clear [expr {$slim_half + $m1_space + $m1_width / 2.0}]
 # its reset at its input end.
 
 namespace import ::ff::col ::ff::dev ::ff::centre ::ff::push ::ff::place ::ff::track \
-    ::ff::gate ::ff::slim_drop ::ff::via_pad
+    ::ff::gate ::ff::via_pad
 
 # C1, the reconfigurable C-element: keeper, N3 under the keeper's gated
 # pull-up, the transmission-gate pMOS over a VSS strip, the B2_N
@@ -63,9 +185,13 @@ set c1_columns {
     {d k1z  c1        c1}
 }
 
-# the selector: D, its transmission gate, sel, the SCI transmission gate,
-# the SCI inverter and the B2 inverter
+# the selector: the B2 inverter, D, its transmission gate, sel, the SCI
+# transmission gate and the SCI inverter
 set sel_columns {
+    {d ssw  VDD       VSS}
+    {g ssb  scan_p    scan_n}
+    {d ssz  sel_b     sel_b}
+    {g sgap ""        ""}
     {d sd   D         D}
     {g sgd  mux_p     mux_n  {split 1}}
     {d sel  sel       sel}
@@ -73,8 +199,6 @@ set sel_columns {
     {d ssn  sci_n     sci_n}
     {g ssc  scan_p    scan_n}
     {d ssv  VDD       VSS}
-    {g ssb  scan_p    scan_n}
-    {d ssz  sel_b     sel_b}
 }
 
 set columns [concat \
@@ -102,7 +226,7 @@ foreach column $columns {
         dict set slack [lindex $column 1] 0.0
     }
 }
-foreach name {s1w ckan m1n c2n k1z ssz m2w ckbp s2n} {
+foreach name {s1w ckan m1n c2n k1z ssz ssv m2w ckbp s2n} {
     dict set slack $name $break_slack
 }
 place
@@ -140,17 +264,19 @@ set t_a   [push k1a k1s 0.0]
 set t_c   [expr {$t_a + 2 * $pitch}]
 push k1c k1x [expr {$t_c + $clear}] 0 [expr {[centre k1z] - [centre k1c]}]
 
-# Selector: D's drop on the track before D's pin, sel two tracks after
-# it, and the sel strap wide enough for sel_b's jog
-set t_d   [push sd k1z [expr {[centre k1z] + $clear + $pitch}]]
-set t_sel [push sel sd [expr {$t_d + 2 * $pitch}]]
+# Selector: B2's pin on the supply track before its inverter, one track
+# after c1's strap, D's strap clear of sel_b's Metal1 and D's pin one
+# track after it, the sel strap at least one track after D's pin, and
+# the sel strap wide enough for sel_b's jog
+set t_b2pin [push ssw k1z [::template::m2_track_x [expr {[track [centre k1z]] + 1}]]]
+set t_d   [push sd ssz [expr {[centre ssz] + $clear + $pitch}]]
+push sel sd [expr {$t_d + $pitch}] 0
+set t_sel [::template::m2_track_x [track [centre sel]]]
 set t_ssn [push ssn sel [expr {$t_sel + 2 * $pitch}]]
 set t_sci [push ssc ssn [expr {$t_ssn + $pitch}]]
-set t_ssb [push ssb ssv [expr {$t_sci + 2 * $pitch}]]
 
 # M2, CKb and S2 as the BISER flip-flop's first half
-set t_sel_b [expr {$t_ssb + $pitch}]
-set t_m2n  [push m2n ssz [expr {$t_sel_b + $pitch}]]
+set t_m2n  [push m2n ssv [expr {$t_sci + $pitch}]]
 set t_m2   [push m2 m2v 0.0]
 set x_ckbn [push ckbn m2w [expr {$t_m2 + 2 * $pitch + $clear}] 0]
 set t_clk [::template::m2_track_x [expr {int(ceil(($x_ckbn + $clear - $::template::m2_offset) / $pitch - 1e-6))}]]
@@ -179,8 +305,13 @@ set k2_pad 1.52
 set d_pad  1.95
 set shift  0.09
 
-# Metal3 lanes by Metal1 track
-set lane [dict create ckp_a 1 B2 1 ckp_b 1 c1_n 2 m1 3 m2 3 s1 4 s2 4 m1_n 5 m2_n 5 CLK 6 D 7 sel 7]
+# Metal3 lanes by index in lanes, bottom first. CLK takes the bottom
+# lane, since it drops only at the clock buffers, where the lane above
+# is free. D and sel run beside CLK and the masters' complements, which
+# move with D. The slaves' storage nets take the top lane, where they
+# have one neighbour, because their load sets CLK-Q.
+set lane [dict create CLK 0 D 1 sel 1 m1_n 2 m2_n 2 ckp_a 2 ckp_b 2 \
+    c1_n 3 m1 4 m2 4 s1 5 s2 5]
 
 # ----------------------------------------------------------------------
 # Frame and devices
@@ -197,13 +328,13 @@ set strip_h [expr {$contact + 2 * $cover}]
 draw::diffusion nmos [expr {[col k1q x1] + $cover}] $n_low [expr {[col k1b x0] - $cover}] [expr {$n_low + $strip_h}]
 
 # outputs joined on Metal1 where nothing crosses them
-foreach name {s1n ckan m1n c2n q k1o k1z sd m2n ckbn s2n} {
+foreach name {s1n ckan m1n c2n q k1o ssz ssn m2n ckbn s2n} {
     draw::metal1_strap [centre $name] [expr {$n_cut0 - $::template::m1_end}] [expr {$p_cut1 + $::template::m1_end}]
 }
 
 # and on Metal2 where Metal1 runs cross them
-foreach {name net} {s1 s1 ckap ckp_a m1 m1 sel sel ssn sci_n m2 m2 ckbp ckp_b s2 s2} {
-    draw::metal2_strap $net [track [centre $name]] $n_y $p_y
+foreach {name net} {s1 s1 ckap ckp_a m1 m1 sel sel m2 m2 ckbp ckp_b s2 s2} {
+    strap $net [track [centre $name]] $n_y $p_y
 }
 
 # ----------------------------------------------------------------------
@@ -233,7 +364,7 @@ foreach {node half side} {s1 a -1 s2 b 1} {
 
 # CKa: a slim via beside the ckn strap
 gate ckai [expr {$low + 0.10}] $t_clka
-add CLK [list [slim_drop CLK [track $t_clka] [expr {$low + 0.10}] [dict get $lane CLK]]]
+add CLK [list [slim_via [track $t_clka] [expr {$low + 0.10}]]]
 ff::buffer_output a $t_s1
 
 # CKb: the CLK pin holds the input's contact
@@ -251,7 +382,7 @@ ff::buffer_output b $t_s2
 
 gate m1r [::template::m1_track_y 4] $t_b1
 draw::pin B1 [track $t_b1] {4 5} input
-add m1 [list [ff::drop [expr {[track $t_b1] - 1}] $p_y [centre m1z]]]
+add m1 [list [ff::drop [expr {[track $t_b1] - 1}] $via_high [centre m1z]]]
 
 # ----------------------------------------------------------------------
 # K2 and Q
@@ -263,7 +394,7 @@ add s1 [list [list $k_s1 $k2_pad]]
 add s2 [list [list $k_s2 $k2_pad]]
 draw::pin Q [track $t_q] {2 3} output
 
-# The masters' complements go up from their straps.
+# the masters' complements, from their straps
 set m_n_y 2.40
 foreach {net t} [list m1_n $t_m1n m2_n $t_m2n] {
     draw::via1 $t $m_n_y
@@ -286,7 +417,7 @@ draw::via1_pad $t_k1o $c1_n_y
 add c1_n [list [list [track $t_k1o] $c1_n_y]]
 
 # c1: the top lane from the forward gate's contact over k1v to the drains
-set top_lane 2.25
+set top_lane 2.23
 set forward_x [expr {[dev k1k p x0] - $poly_space - $pad_half}]
 set forward_y 1.86
 if {$forward_x - $pad_half > [dev k1f p x1] - 1e-6} {
@@ -297,6 +428,10 @@ draw::metal1_strap $forward_x $forward_y $top_lane
 draw::metal1_lane $top_lane $forward_x [centre k1z]
 draw::metal1_strap [centre k1p] [expr {$n_cut0 - $::template::m1_end}] $top_lane
 draw::metal1_strap [centre k1q] $top_lane [expr {$p_cut1 + $::template::m1_end}]
+
+# B2 crosses the stack's drains, so c1 joins them on Metal2.
+draw::metal1_strap [centre k1z] $top_lane [expr {$p_cut1 + $::template::m1_end}]
+strap c1 [track [centre k1z]] $n_y $p_y
 
 # the transmission-gate pMOS: their poly reaches down to contacts on
 # their tracks, which go up to the m lane
@@ -318,21 +453,24 @@ draw::metal1_strap $x_long $long_y $b2n_y
 draw::metal1_lane $b2n_y $x_long $t_b2n
 draw::via1 $t_b2n $b2n_y
 draw::via1_pad $t_b2n $b2n_y
-foreach {name row y} [list k1b p $p_y k1s n $n_y] {
+foreach {name y via} [list k1b $p_y $via_high k1s $n_y $via_low] {
     draw::metal1_join $y [centre $name] $t_b2n $pin_pad
-    draw::via1 $t_b2n $y
+    draw::via1 $t_b2n $via
 }
-draw::metal2_run b2_n [track $t_b2n] [expr {$n_y - $via_half}] [expr {$p_y + $via_half}]
+metal2_run b2_n [track $t_b2n] [expr {$via_low - $via_half}] [expr {$via_high + $via_half}]
 
-# B2 between the rows, down to lane 1
-set b2_y 1.40
+# B2: down from its contact between the rows to a Metal1 lane under the
+# stack inputs' via pads and on to the selector. The lane keeps far from
+# the c1 lane, because c1 falls through the weak N3 alone in the XNOR
+# mode, where every fF on it delays the setups of SCI, B1 and B2.
+set b2_y    1.40
+set b2_lane 1.24
 gate k1i $b2_y $t_b2
-via_pad $t_b2 $b2_y
-add B2 [list [list [track $t_b2] $b2_y]]
+draw::metal1_strap $t_b2 $b2_y $b2_lane
+draw::metal1_lane $b2_lane $t_b2 $t_b2pin
 
-# the stack inputs between the rows, up to the m_n lane, at the height of
-# the B2 contact's via pad
-set stack_y 1.43
+# the stack inputs between the rows, down to the m_n lane
+set stack_y 1.66
 foreach {name net t} [list k1a m1_n $t_a k1c m2_n $t_c] {
     gate $name $stack_y $t
     via_pad $t $stack_y
@@ -342,68 +480,60 @@ foreach {name net t} [list k1a m1_n $t_a k1c m2_n $t_c] {
 # ----------------------------------------------------------------------
 # Selector
 # ----------------------------------------------------------------------
-# B2 crosses from the D gate's nMOS to the SCI gate's pMOS in poly under
-# its contact; sel_b comes back from its inverter on Metal1 below it and
-# jogs over the sel strap to the D gate's pMOS.
+# B2's pin holds its inverter's gate contact, and B2 goes on in poly
+# between the rows, under the sel_b, D and sel columns, to the D gate's
+# nMOS and across to the SCI gate's pMOS. sel_b leaves its inverter on
+# Metal1 above that poly and jogs over the sel strap down to the SCI
+# gate's nMOS. That gate's contact stands at the jog, left of the gate,
+# where it clears the via pad of the sel strap and the sci_n strap.
 
-# D: the pin on its strap, the drop one track before it
-draw::pin D [track $t_d] {3 4} input
-add D [list [ff::drop [expr {[track $t_d] - 1}] 2.40 $t_d]]
+set cross_y  1.50
+gate ssb $cross_y $t_b2pin
+draw::pin B2 [track $t_b2pin] {3 4} input
+
+# D: the pin on the nMOS drain's Metal1, below sel_b, and the strap on
+# the track before it
+set k_d [expr {[track $t_d] - 1}]
+draw::pin D [track $t_d] {2 3} input
+foreach y [list $via_low $via_high] {
+    draw::metal1_join $y [centre sd] [::template::m2_track_x $k_d] $pin_pad
+}
+strap D $k_d $n_y $p_y
+add D [list [list $k_d strap]]
 add sel [list [list [track $t_sel] strap]]
 
 set gd_n [dict get $placed sgd n]
 set gd_p [dict get $placed sgd p]
 set gs_n [dict get $placed sgs n]
 set gs_p [dict get $placed sgs p]
-set cross_y  1.50
 set sel_b_hi 2.00
 set sel_b_lo 1.10
 
-# B2: the D gate's nMOS up to its contact, the crossing, the SCI gate's pMOS
-set x_gd [::template::m2_track_x [expr {[track $t_d] + 1}]]
+# B2: from the inverter's gate to the D gate's nMOS, and the crossing to
+# the SCI gate's pMOS
 draw::half_gate nmos $gd_n $cross_y $sizes_file
-draw::gate_contact $x_gd $cross_y [dict get $gd_n x0] [dict get $gd_n x1] $sizes_file
 draw::half_gate pmos $gs_p $cross_y $sizes_file
-draw::rect poly [dict get $gd_n x0] [expr {$cross_y - 0.065}] [dict get $gs_p x1] [expr {$cross_y + 0.065}]
-via_pad $x_gd $cross_y
-add B2 [list [list [track $x_gd] $cross_y]]
+draw::rect poly [col ssb x1] [expr {$cross_y - 0.065}] [dict get $gs_p x1] [expr {$cross_y + 0.065}]
 
 # sel_b: the D gate's pMOS down to its contact, the SCI gate's nMOS up
 draw::half_gate pmos $gd_p $sel_b_hi $sizes_file
 draw::gate_contact [centre sgd] $sel_b_hi [dict get $gd_p x0] [dict get $gd_p x1] $sizes_file
+set x_jog [expr {max(round(([centre sel] + [centre sgs]) / 2.0 / 0.005) * 0.005, $t_sel + $clear)}]
 draw::half_gate nmos $gs_n $sel_b_lo $sizes_file
-draw::gate_contact [centre sgs] $sel_b_lo [dict get $gs_n x0] [dict get $gs_n x1] $sizes_file
-set x_jog [expr {round(([centre sel] + [centre sgs]) / 2.0 / 0.005) * 0.005}]
-draw::metal1_lane $sel_b_hi [centre sgd] $x_jog
+draw::gate_contact $x_jog $sel_b_lo [dict get $gs_n x0] [dict get $gs_n x1] $sizes_file
+draw::metal1_lane $sel_b_hi [centre ssz] $x_jog
 draw::metal1_strap $x_jog $sel_b_lo $sel_b_hi
-ff::tie $x_jog [centre sgs] $sel_b_lo
-draw::metal1_lane $sel_b_lo [centre sgs] $t_sel_b
-foreach y [list $n_y $sel_b_lo $p_y] {
-    if {$y != $sel_b_lo} {
-        draw::metal1_join $y [centre ssz] $t_sel_b $pin_pad
-    }
-    draw::via1 $t_sel_b $y
-    draw::via1_pad $t_sel_b $y
-}
-draw::rect metal1 [expr {$t_sel_b - $via_half}] $n_y [expr {$t_sel_b + $via_half}] $sel_b_lo
-draw::metal2_run sel_b [track $t_sel_b] [expr {$n_y - $via_half}] [expr {$p_y + $via_half}]
 
-# The pins of SCI and B2 hold their inverters' gate contacts. B2 leaves
-# for lane 1 on the track between the pins. sel_b's drains join on
-# Metal2 on the track after B2's pin, where Metal1 would crowd the pin.
-set t_b2pin $t_ssb
-foreach {name pin t} [list ssc SCI $t_sci ssb B2 $t_b2pin] {
-    gate $name [::template::m1_track_y 4] $t
-    draw::pin $pin [track $t] {4 5} input
-}
-add B2 [list [ff::drop [expr {[track $t_b2pin] - 1}] [::template::m1_track_y 4] $t_b2pin]]
+# SCI's pin holds its inverter's gate contact.
+gate ssc [::template::m1_track_y 4] $t_sci
+draw::pin SCI [track $t_sci] {4 5} input
 
 # ----------------------------------------------------------------------
 # Metal3
 # ----------------------------------------------------------------------
 
 dict for {net list} $drops {
-    draw::metal3_route $net [dict get $lane $net] $list
+    route $net [dict get $lane $net] $list
 }
 
 # ----------------------------------------------------------------------

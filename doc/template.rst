@@ -127,11 +127,12 @@ It exits with status 1 when it finds such a shape, and when a GDS is
 missing, is not a GDS file or lacks its cell, with the file named. The
 unit tests run it on the GDS of every cell of ``CELLS``, and the design
 points stage runs it on the GDS of every drawn point (section 3.2). The
-two flip-flops were drawn before this rule and enter the bands. The
+BISER flip-flop was drawn before this rule and enters the bands. The
 following table gives the shapes inside a band for the GDS of
-``make cells``, at commit ``85d3d61`` for ``fabiser_rcelem_1`` and at
-commit ``01b45b1`` for the other cells. A shape that enters the bands of
-both rails counts twice.
+``make cells``, at commit ``85d3d61`` for ``fabiser_rcelem_1``, at
+commit ``e212c36`` for ``fabiser_bilbo_1`` and at commit ``01b45b1`` for
+the other cells. A shape that enters the bands of both rails counts
+twice.
 
 =================  ======  ==========  =======
 Cell               Layer   Intrusions  Deepest
@@ -142,16 +143,15 @@ fabiser_biser_1    Metal2  24          0.295
 fabiser_biser_1    Metal3  3           0.035
 fabiser_biser_1    Via1    14          0.035
 fabiser_biser_1    Via2    12          0.190
-fabiser_bilbo_1    Metal2  35          0.295
-fabiser_bilbo_1    Metal3  5           0.035
-fabiser_bilbo_1    Via1    21          0.035
-fabiser_bilbo_1    Via2    17          0.190
+fabiser_bilbo_1    none    0
 =================  ======  ==========  =======
 
 In a run of the design points stage on the layout scripts of commit
-``f01bf00``, every drawn point of a flip-flop gave the same counts and
-depths as its cell in the table, and every drawn point of the two
-C-elements kept the bands clear. The failing points are listed in
+``f01bf00``, every drawn point of ``fabiser_biser_1`` gave the same
+counts and depths as its cell in the table, and every drawn point of the
+two C-elements kept the bands clear. Every drawn point of
+``fabiser_bilbo_1`` kept them clear in a run on the layout script of
+commit ``e212c36`` (section 7.3). The failing points are listed in
 ``tests/misses``.
 
 2 Design notes
@@ -516,8 +516,8 @@ K2         supply, s1 gate, s2 gate, Q, keeper gate, supply, Q gate,   Q, c2_n
 K1         c1_n, c1 gate, supply, keeper gate, N3 under the gated      c1, c1_n
            pull-up, c1, m1 gate, m2 gate, b2_n, B2 gate, supply,
            m1_n gate, m2_n gate, c1
-SEL        D, B2 and sel_b gates, sel, sel_b and B2 gates, sci_n,
-           SCI gate, supply, B2 gate, sel_b
+SEL        supply, B2 gate, sel_b, D, B2 and sel_b gates, sel,
+           sel_b and B2 gates, sci_n, SCI gate, supply
 =========  ==========================================================  ==============
 
 K2 stands between the masters and away from both slaves, and K1 stands
@@ -525,51 +525,101 @@ between K2 and the selector, away from both masters. The reset's foot
 shares the diffusion of M1's input nMOS, and the reset pMOS stands beyond
 it, at the end facing CKa. C1's pMOS transmission gates stand over a VSS
 strip that gives the B2_N inverter's nMOS its source, as in
-``fabiser_rcelem_1``, and its pMOS chain is crossed, so that both of M1's
-gates stand left of both of M2's. In the selector, B2 crosses from the D
-gate's nMOS to the SCI gate's pMOS in poly under its contact, and sel_b
-comes back from its inverter on Metal1 below it, with a jog over the sel
-strap to the D gate's pMOS. sel_b's drains join on Metal2 on the track
-after B2's pin, where a Metal1 strap would stand too near the pin. The
-distance bench of this cell is not built yet.
+``fabiser_rcelem_1``, and its pMOS chain is crossed, so that M1's gate
+stands left of M2's in both chains. The selector's B2 inverter stands
+first, facing K1. B2's pin holds its gate contact, and B2 goes on in poly
+between the rows, under the sel_b, D and sel columns, to the D gate's
+nMOS and across to the SCI gate's pMOS. sel_b leaves its inverter on
+Metal1 above that poly, over the D column to the D gate's pMOS, and jogs
+over the sel strap down to the SCI gate's nMOS. That gate's contact
+stands at the jog, left of the gate, where it clears the via pad of the
+sel strap and the sci_n strap. D joins its drains on Metal2 on the track
+before its pin. The distance bench of this cell is not built yet.
 
 7.2 Routing
 -----------
 
-Nets that share a Metal3 lane end at least two Metal2 tracks apart, which
-the slack inside K2, K1 and the selector sets. The lanes are given in the
-following table.
+Metal3 runs on six lanes between the Metal3 bands of section 1.5, off the
+0.42 pitch of section 1.4. The bottom lane lies on the VSS band's edge,
+below the lowest via2 whose Metal2 pad keeps out of the Metal2 band, so
+its net reaches each of its via2 on a Metal3 stub up to the height of
+lane 1, which must be free there. The five lanes above it take via2 and
+are spread evenly on the 0.005 grid from the lowest via2 centre to the
+highest, 0.715 and 2.645. The lanes are given in the following table,
+with their nets from left to right.
 
-=========  =====  ==========================
+=========  =====  ==============================
 Lane       y      Nets
-=========  =====  ==========================
-track 1    0.42   ckp_a, B2, ckp_b
-track 2    0.84   c1_n
-track 3    1.26   m1, m2
-track 4    1.68   s1, s2
-track 5    2.10   m1_n, m2_n
-track 6    2.52   CLK
-track 7    2.94   D, sel
-=========  =====  ==========================
+=========  =====  ==============================
+bottom     0.455  CLK
+1          0.865  D, sel
+2          1.310  ckp_a, m1_n, m2_n, ckp_b
+3          1.755  c1_n
+4          2.200  m1, m2
+5          2.645  s1, s2
+=========  =====  ==============================
 
-Inside K1, c1 runs on a Metal1 lane at 2.25 from the keeper's forward
-gate to its drains, and b2_n on a Metal1 lane at 1.80 from N3's long gate
-over the transmission gates to the B2_N strap. The contact of m2_n stands
-left of its gate, so that the strap of c1 beside it clears its via. The pins are given in the
-following table, with their Metal2 tracks at the committed sizes.
+CLK takes the bottom lane, because it drops only at the two clock
+buffers, where no net runs on lane 1. No x is crossed by more than six
+Metal3 nets, and CLK is the sixth wherever six cross. The nets that share
+a lane are fixed by where they start and end, and only the order of the
+lanes is free. D and sel run beside CLK and the masters' complements,
+which move with D, and away from the masters' true outputs. The slaves'
+storage nets take the top lane, where they have one neighbour, because
+their load sets CLK-Q. The order has not been compared with others by
+characterisation. The stretches where six cross are given in the
+following table, from the Metal3 of the GDS of ``make cells`` at commit
+``e212c36``.
+
+===============  =======================  ==============================
+x                Components               Nets on lanes 1 to 5
+===============  =======================  ==============================
+6.82 to 8.54     M1                       D, ckp_a, c1_n, m1, s1
+9.70 to 10.95    M1, K2                   D, m1_n, c1_n, m1, s1
+11.62 to 20.54   K2, K1                   D, m1_n, c1_n, m1, s2
+21.21 to 22.95   K1                       D, m1_n, c1_n, m2, s2
+23.62 to 26.30   K1, SEL                  D, m2_n, c1_n, m2, s2
+26.98 to 29.66   SEL, M2                  sel, m2_n, c1_n, m2, s2
+30.82 to 31.59   M2                       sel, ckp_b, c1_n, m2, s2
+===============  =======================  ==============================
+
+B2 stays off Metal3, because six nets cross most of its way from K1 to
+the selector's transmission gates. It runs on a Metal1 lane at 1.24 from
+its contact in K1, under the via pads of the stack inputs, to its pin,
+and on in poly through the selector (section 7.1). The lane keeps 1 um
+from the c1 lane, because c1 falls through the weak N3 alone in the XNOR
+mode, so every fF on c1 delays the setups of SCI, B1 and B2. Nets that
+share a lane end at least two Metal2 tracks apart, which the slack inside
+K2, K1 and the selector sets. The layout script stops with an error where
+two nets of a lane, or a stub and a net of lane 1, come nearer than M3.b.
+
+Every via1 and via2 keeps its Metal2 pad out of the Metal2 bands. A
+Metal2 strap that joins the contacts of a column takes its via1 at 0.715
+and 2.645, where the pads meet the bands' edges and overlap the contacts'
+Metal1, and a Metal2 run shorter than M2.d allows is grown away from the
+bands. Inside K1, c1 runs on a Metal1 lane at 2.23 from the keeper's
+forward gate to its drains, and b2_n on a Metal1 lane at 1.80 from N3's
+long gate over the transmission gates to the B2_N strap. The stack inputs
+take their contacts at 1.66, above B2's lane, which crosses the stack's
+drains, so c1 joins them on Metal2. The contact of m2_n stands left of
+its gate, so that the strap of c1 beside it clears its via. The pins are
+given in the following table, with their Metal2 tracks at the committed
+sizes.
 
 =====  =========  =============  ==============
 Pin    Direction  Metal2 track   Metal1 tracks
 =====  =========  =============  ==============
 B1     input      13             4 and 5
 Q      output     25             2 and 3
-D      input      52             3 and 4
-SCI    input      57             4 and 5
-B2     input      59             4 and 5
+B2     input      51             3 and 4
+D      input      55             2 and 3
+SCI    input      59             4 and 5
 CLK    input      70             3 and 4
 VDD    power      rail           rail
 VSS    ground     rail           rail
 =====  =========  =============  ==============
+
+D's pin stands on its nMOS drain's Metal1, below sel_b's lane.
 
 7.3 Design points
 -----------------
@@ -580,4 +630,7 @@ narrow C-elements and the reverse, two points off the 0.01 grid, the widest
 selector devices that the crossing between their gates holds together
 with one grid step past each, and a width between grid steps. The crossing
 limits the selector's pMOS to 0.66 um and its nMOS to 0.40 um, and the
-knobs stop at 0.60 and 0.40.
+knobs stop at 0.60 and 0.40. In the design points stage on the layout
+script of commit ``e212c36``, every drawn point passed drc, lvs,
+abutment, lef and the rail band check, and each refused point stopped its
+script with its sizes file named and its listed reason.

@@ -12,13 +12,13 @@ BLOCK_TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech
 block: $(BLOCK_DIR)/fabiser_block.gds $(BLOCK_DIR)/report.txt
 
 # place and route
-$(BLOCK_DIR)/fabiser_block.odb $(BLOCK_DIR)/fabiser_block.def $(BLOCK_DIR)/report.txt &: \
+$(BLOCK_DIR)/fabiser_block.odb $(BLOCK_DIR)/fabiser_block.def $(BLOCK_DIR)/report.txt $(BLOCK_DIR)/straps.txt &: \
 		block/fabiser_block.v block/fabiser_block.tcl lef/fabiser_site.lef $(BLOCK_LEF)
 	@mkdir -p $(BLOCK_DIR)
 	BLOCK_DIR=$(BLOCK_DIR) BLOCK_LEF="$(BLOCK_LEF)" \
 		openroad -exit -no_init -threads 2 block/fabiser_block.tcl > $(BLOCK_DIR)/openroad.log 2>&1 \
 		|| { tail -n 20 $(BLOCK_DIR)/openroad.log; echo "block: OpenROAD failed, see $(BLOCK_DIR)/openroad.log"; exit 1; }
-	@cat $(BLOCK_DIR)/report.txt
+	@cat $(BLOCK_DIR)/report.txt $(BLOCK_DIR)/straps.txt
 
 # GDS merge
 $(BLOCK_DIR)/fabiser_block.gds: $(BLOCK_DIR)/fabiser_block.def block/merge.py \

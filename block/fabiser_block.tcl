@@ -134,25 +134,62 @@ global_connect
 set_voltage_domain -name CORE -power VDD -ground VSS
 define_pdn_grid -name core -voltage_domains CORE -pins Metal4
 add_pdn_stripe -grid core -layer Metal1 -width 0.30 -followpins
-# The flip-flops' Metal2 and Metal3 come nearer their rails than a via
-# stack from Metal4 allows, so the straps stand left of the first one.
-set first_flipflop Inf
-foreach inst [$block getInsts] {
-    if {[regexp {^fabiser_(biser|bilbo)_} [[$inst getMaster] getName]]} {
-        set first_flipflop [expr {min($first_flipflop, [um [lindex [$inst getLocation] 0]])}]
-    }
-}
-set straps 0
-while {$margin_x + $strap_offset + $straps * $strap_pitch + 2 * $strap_width + $strap_spacing < $first_flipflop} {
-    incr straps
-}
-if {$straps == 0} {
-    fail "no Metal4 strap fits left of the first flip-flop at x = $first_flipflop um"
-}
+# Straps over the whole core, as the kit's platform draws them, each
+# with a via stack onto every rail it crosses
 add_pdn_stripe -grid core -layer Metal4 -width $strap_width -spacing $strap_spacing \
-    -pitch $strap_pitch -offset $strap_offset -starts_with POWER -number_of_straps $straps
+    -pitch $strap_pitch -offset $strap_offset -starts_with POWER
 add_pdn_connect -grid core -layers {Metal1 Metal4}
 pdngen
+
+# Offsets of the straps into each instance, um from its left edge. Every
+# kind of cell must meet a strap, so that its rail bands are tried.
+set strap_boxes {}
+foreach net [$block getNets] {
+    if {[$net getSigType] ni {POWER GROUND}} { continue }
+    foreach swire [$net getSWires] {
+        foreach box [$swire getWires] {
+            if {[$box isVia] || [[$box getTechLayer] getName] ne "Metal4"} { continue }
+            lappend strap_boxes [list [$net getName] [um [$box xMin]] [um [$box xMax]]]
+        }
+    }
+}
+if {[llength $strap_boxes] == 0} {
+    fail "pdngen drew no Metal4 strap"
+}
+set crossings {}
+set crossed {}
+foreach inst [$block getInsts] {
+    set master [[$inst getMaster] getName]
+    set bbox [$inst getBBox]
+    set x0 [um [$bbox xMin]]
+    set x1 [um [$bbox xMax]]
+    set offsets {}
+    foreach strap $strap_boxes {
+        lassign $strap net low high
+        if {$high > $x0 && $low < $x1} {
+            lappend offsets [list $net [format %.2f [expr {$low - $x0}]]]
+        }
+    }
+    set offsets [lmap offset [lsort -real -index 1 $offsets] {join $offset " "}]
+    lappend crossings [list [$inst getName] $master $offsets]
+    if {[llength $offsets] > 0} {
+        dict set crossed $master 1
+    }
+}
+set handle [open $out_dir/straps.txt.tmp w]
+puts $handle "# straps.txt   Strap offsets into each instance, by block/fabiser_block.tcl"
+foreach entry [lsort -index 0 $crossings] {
+    lassign $entry name master offsets
+    puts $handle [format "%-12s %-18s %s" $name $master [expr {[llength $offsets] ? [join $offsets ", "] : "none"}]]
+}
+close $handle
+file rename -force $out_dir/straps.txt.tmp $out_dir/straps.txt
+foreach inst [$block getInsts] {
+    set master [[$inst getMaster] getName]
+    if {![dict exists $crossed $master]} {
+        fail "no Metal4 strap crosses any $master, so its rail bands are not tried"
+    }
+}
 
 # ----------------------------------------------------------------------
 # Pins and routing

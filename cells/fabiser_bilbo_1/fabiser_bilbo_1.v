@@ -63,17 +63,17 @@ module fabiser_bilbo_1 (D, SCI, B1, B2, CLK, Q
     assign Q = ~S;
 
     specify
-        (posedge CLK => (Q : ~S)) = (0.3886, 0.3458);
-        (B2 => Q) = (1.5180, 0.6909);
-        (B1 => Q) = (1.3304, 0.8580);
-        $setuphold(posedge CLK &&& when_D, D, 0.4493, -0.1064);
-        $setuphold(posedge CLK &&& when_D_1, D, 1.2122, -0.0990);
-        $setuphold(posedge CLK &&& when_SCI, SCI, 1.1417, -0.2057);
-        $setuphold(posedge CLK &&& when_B1, B1, 0.5167, -0.1198);
-        $setuphold(posedge CLK &&& when_B2, B2, 1.0917, -0.1354);
-        $setuphold(negedge CLK &&& when_B2_falling, B2, 0.5839, -0.4534);
-        $width(posedge CLK, 0.1440);
-        $width(negedge CLK, 0.1573);
+        (posedge CLK => (Q : ~S)) = (0.3436, 0.2985);
+        (B2 => Q) = (1.5239, 0.6560);
+        (B1 => Q) = (1.3304, 0.7922);
+        $setuphold(posedge CLK &&& when_D, D, 0.4329, -0.1064);
+        $setuphold(posedge CLK &&& when_D_1, D, 1.2369, -0.0693);
+        $setuphold(posedge CLK &&& when_SCI, SCI, 1.1917, -0.2135);
+        $setuphold(posedge CLK &&& when_B1, B1, 0.5417, -0.1120);
+        $setuphold(posedge CLK &&& when_B2, B2, 1.1667, -0.1354);
+        $setuphold(negedge CLK &&& when_B2_falling, B2, 0.5307, -0.4534);
+        $width(posedge CLK, 0.1219);
+        $width(negedge CLK, 0.1617);
     endspecify
 endmodule
 `endcelldefine

@@ -15,15 +15,14 @@ fabiser cells are drawn for IHP SG13G2 on a 3.36 um template with
 section 1). Every timing, capacitance and leakage figure below is taken
 from the committed Liberty files, which ``char/characterise.tcl`` wrote
 from the netlists that ``signoff extract`` made of the drawn layout. The
-figures of ``fabiser_bilbo_1`` come from the characterisation at commit
-650a043, which the present Liberty files repeat, those of
-``fabiser_celem_1`` from the characterisation after its arc decks took
-the settings of DR-10 in the design review, and those of
-``fabiser_rcelem_1`` and ``fabiser_biser_1`` from the characterisations
-committed as 64977ef and f0cc410, after their redraws for the rail
-bands. Every CI run repeats that characterisation and compares the
-committed files with its output in signoff's ``rebuilt`` check. The
-characterisation corners are given in the following table.
+figures of ``fabiser_celem_1`` come from the characterisation after its
+arc decks took the settings of DR-10 in the design review, and those of
+``fabiser_rcelem_1``, ``fabiser_biser_1`` and ``fabiser_bilbo_1`` from
+the characterisations committed as 64977ef, f0cc410 and 5603550, after
+their redraws for the rail bands. Every CI run repeats that
+characterisation and compares the committed files with its output in
+signoff's ``rebuilt`` check. The characterisation corners are given in
+the following table.
 
 ======  ===========  ======  ============  ================================
 Corner  MOS models   VDD     Temperature   Liberty
@@ -379,11 +378,11 @@ rise and fall, from the committed Liberty.
 =====  =========  ============  ============
 Pin    Direction  C at tt       C at ss
 =====  =========  ============  ============
-D      input      11.21 fF      11.26 fF
-SCI    input      1.21 fF       1.18 fF
-B1     input      1.94 fF       1.87 fF
-B2     input      8.38 fF       8.14 fF
-CLK    input      16.51 fF      16.37 fF
+D      input      13.21 fF      13.20 fF
+SCI    input      1.30 fF       1.27 fF
+B1     input      1.94 fF       1.86 fF
+B2     input      5.96 fF       5.80 fF
+CLK    input      12.20 fF      12.04 fF
 Q      output     up to 150 fF  up to 150 fF
 VDD    power
 VSS    ground
@@ -408,7 +407,7 @@ slew. B2 and B1 reach Q while CLK is high through arcs split by the
 masters' states.
 
 The figures of the BISER mode are given in the following table, from the
-committed Liberty of commit 650a043: CLK-Q at an input slew of 40 ps and
+committed Liberty of commit 5603550: CLK-Q at an input slew of 40 ps and
 a load of 10 fF, constraints of D at the 20 ps grid point, and the kit
 cell's figures as in section 4.4.
 
@@ -416,24 +415,24 @@ cell's figures as in section 4.4.
 Figure                             bilbo tt     dfrbp_1 tt   bilbo ss     dfrbp_1 ss
 =================================  ===========  ===========  ===========  ===========
 Area                               130.64 um2   52.62 um2    130.64 um2   52.62 um2
-CLK-Q, Q rising                    388.6 ps     223.9 ps     619.1 ps     342.4 ps
-CLK-Q, Q falling                   345.8 ps     203.3 ps     547.5 ps     315.9 ps
-Setup of D, rising                 359.1 ps     112.7 ps     588.8 ps     188.6 ps
-Setup of D, falling                449.3 ps     115.1 ps     720.1 ps     183.5 ps
-Hold of D, rising                  -128.6 ps    -56.5 ps     -225.1 ps    -93.2 ps
-Hold of D, falling                 -106.4 ps    -31.9 ps     -180.6 ps    -46.6 ps
-Setup of SCI, rising and falling   541.7 ps,                 866.7 ps,
-                                   1141.7 ps                 2066.7 ps
-Setup of B1, rising                516.7 ps                  791.7 ps
+CLK-Q, Q rising                    343.6 ps     223.9 ps     542.8 ps     342.4 ps
+CLK-Q, Q falling                   298.5 ps     203.3 ps     471.4 ps     315.9 ps
+Setup of D, rising                 350.9 ps     112.7 ps     572.4 ps     188.6 ps
+Setup of D, falling                432.9 ps     115.1 ps     695.4 ps     183.5 ps
+Hold of D, rising                  -136.1 ps    -56.5 ps     -232.6 ps    -93.2 ps
+Hold of D, falling                 -106.4 ps    -31.9 ps     -173.2 ps    -46.6 ps
+Setup of SCI, rising and falling   541.7 ps,                 891.7 ps,
+                                   1191.7 ps                 2191.7 ps
+Setup of B1, rising                541.7 ps                  841.7 ps
 Setup of B2, rising and falling    466.7 ps,                 741.7 ps,
-                                   1091.7 ps                 1991.7 ps
-Least high pulse of CLK            144.0 ps     113.9 ps     241.4 ps     177.8 ps
-Least low pulse of CLK             157.3 ps     133.1 ps     250.3 ps     216.2 ps
+                                   1166.7 ps                 2116.7 ps
+Least high pulse of CLK            121.9 ps     113.9 ps     192.7 ps     177.8 ps
+Least low pulse of CLK             161.7 ps     133.1 ps     263.5 ps     216.2 ps
 Leakage, BISER mode, mean          956 pW       567 pW       4313 pW      2634 pW
 =================================  ===========  ===========  ===========  ===========
 
-In the BISER mode the flip-flop takes 2.47 times the kit cell's CLK-Q plus
-setup at tt and 2.52 times at ss, taking the slower edge of each, where
+In the BISER mode the flip-flop takes 2.29 times the kit cell's CLK-Q plus
+setup at tt and 2.33 times at ss, taking the slower edge of each, where
 the ``bilbo_clkq_setup_vs_kit`` row of the specification asks for 1.8
 once the ``ffchar_bilbo`` bench exists. D passes the masters, their
 forward inverters, C1's transmission-gate stack and C1's keeper inverter,
@@ -441,9 +440,28 @@ which drives both slaves over the whole cell, before the slaves can take
 it. The characterisation of the schematic before the layout gave a D
 setup of 212 ps at tt, so most of the difference is the wiring of the
 lanes that cross the cell. The MISR and scan modes draw a static current
-while C1's inputs are equal, 10.6 uW at tt and 4.6 uW at ss, through N3
-against the XNOR pull-up, as in ``fabiser_rcelem_1``. The slow edges of
+while C1's inputs are equal, up to 10.6 uW at tt and 4.6 uW at ss, through
+N3 against the XNOR pull-up, as in ``fabiser_rcelem_1``. The slow edges of
 SCI and B2 are C1's fall through N3.
+
+The redraw that keeps the rail bands clear, characterised as commit
+5603550, left the width at 81 sites. Against the Liberty before it, of
+commit 869be55, CLK-Q shrank by 45.0 ps for a rising Q and by 47.3 ps for
+a falling one at tt, and the least high pulse of CLK by 22.1 ps, because
+the slaves' storage nets now take the top lane, where they have one
+neighbour. In the BISER mode, setup shrank by 8.2 ps for a rising D and
+by 16.4 ps for a falling one, one and two steps of the search grid.
+CLK-Q plus setup of the slower edges fell from 837.9 ps to 776.6 ps at
+tt and from 1339.2 ps to 1238.2 ps at ss. The setups that wait for C1's
+fall through N3 grew, those of D in the MISR mode by up to 73.8 ps at tt
+and 98.4 ps at ss, and the falling setups of SCI and B2 by 50 ps and
+75 ps at tt and by 125 ps at ss. C1's output c1 now joins the drains of
+its stack on Metal2 over B2's Metal1 lane, which adds wiring to c1, and
+every fF on c1 slows that fall. B2's capacitance fell by 2.4 fF at tt,
+because B2 left its Metal3 lane beside c1_n for Metal1 and poly. CLK's
+fell by 4.3 fF, because on the bottom lane it no longer runs beside the
+masters' complements, and D's rose by 2.0 fF, because D now runs beside
+them.
 
 In the MISR mode each table of D is searched at both levels of SCI and
 takes the greater value. At every grid point and at both corners the
@@ -460,17 +478,17 @@ close. The ``reset_bilbo`` bench drops B2 at that setup of each corner's
 Liberty.
 
 The constraints of the MISR mode and of the reset step are given in the
-following table, from the committed Liberty of commit 650a043, with those
+following table, from the committed Liberty of commit 5603550, with those
 of D at the 20 ps grid point.
 
 =================================  ===========  ===========
 Figure                             bilbo tt     bilbo ss
 =================================  ===========  ===========
-Setup of D in MISR mode, rising    1212.2 ps    2245.8 ps
-Setup of D in MISR mode, falling   892.3 ps     1679.8 ps
-Hold of D in MISR mode, rising     -121.2 ps    -195.4 ps
-Hold of D in MISR mode, falling    -99.0 ps     -150.9 ps
-Setup of B2 to CLK falling         583.9 ps     902.6 ps
+Setup of D in MISR mode, rising    1236.9 ps    2319.7 ps
+Setup of D in MISR mode, falling   966.1 ps     1778.3 ps
+Hold of D in MISR mode, rising     -113.8 ps    -188.0 ps
+Hold of D in MISR mode, falling    -69.3 ps     -106.4 ps
+Setup of B2 to CLK falling         530.7 ps     836.2 ps
 Hold of B2 to CLK falling          -453.4 ps    -705.7 ps
 =================================  ===========  ===========
 
@@ -479,6 +497,7 @@ at tt and ss, every level within 1.4% of its rail, and ``reset_bilbo`` a
 highest Q of 0.33% of VDD after the reset and through the following low
 phase, from both stored values and both levels of D. The same rows held at
 ``mos_sf`` and ``mos_fs``. B2 reaches Q in 1.06 ns at ss in the reset.
-These figures are of the earlier ``reset_bilbo`` deck. The present deck
-drops B2 at the setup in the table above, and no run of it is quoted
-here.
+These figures are of the layout before the redraw for the rail bands and
+of the earlier ``reset_bilbo`` deck. The present deck drops B2 at the
+setup in the table above, and no run of it or of the redrawn cell is
+quoted here.

@@ -18,6 +18,21 @@ namespace eval ::ff {
     variable slim_half [expr {$::template::via1 / 2.0 + $::template::via1_cover}]
 }
 
+# Options of a call, given as name and value pairs, over the defaults
+proc ::ff::options {words defaults} {
+    if {[llength $words] % 2 != 0} {
+        error "ff: options \"$words\" do not come as pairs of name and value"
+    }
+    set options $defaults
+    foreach {name value} $words {
+        if {![dict exists $defaults $name]} {
+            error "ff: unknown option $name, expected [join [dict keys $defaults] {, }]"
+        }
+        dict set options $name $value
+    }
+    return $options
+}
+
 # ----------------------------------------------------------------------
 # Columns
 # ----------------------------------------------------------------------
@@ -218,13 +233,26 @@ proc ::ff::slim_drop {net track y lane} {
 # A Metal2 strap joining the contacts of a column that stands on a
 # Metal2 track. Each via1 stands at its contact, or at the nearest
 # height where its Metal2 pad keeps out of the rail band, with the
-# contact's Metal1 stretched to it.
-proc ::ff::strap {net name} {
-    set x [centre $name]
-    set k [track $x]
-    if {abs($x - [::template::m2_track_x $k]) > 1e-6} {
-        error "$::draw::cell: the $net column $name stands off its Metal2 track, see $::sizes_file"
+# contact's Metal1 stretched to it. With -track the strap stands on that
+# track instead, and the cell must see that the column's Metal1 reaches
+# its vias. With -pad square each via keeps the Metal1 of its square pad
+# alone, which the contact's Metal1 brings to M1.d, rather than a pad
+# grown to it.
+proc ::ff::strap {net name args} {
+    set options [options $args {-track "" -pad grown}]
+    set pad_kind [dict get $options -pad]
+    if {$pad_kind ni {grown square}} {
+        error "ff: the via pads of a strap are grown or square, not \"$pad_kind\""
     }
+    set x [centre $name]
+    set k [dict get $options -track]
+    if {$k eq ""} {
+        set k [track $x]
+        if {abs($x - [::template::m2_track_x $k]) > 1e-6} {
+            error "$::draw::cell: the $net column $name stands off its Metal2 track, see $::sizes_file"
+        }
+    }
+    set t [::template::m2_track_x $k]
     lassign [::template::m2_via_span] low high
     set pad  [expr {$::template::via1 / 2.0 + $::template::m2_endcap}]
     set half [expr {$::template::contact / 2.0}]
@@ -233,8 +261,10 @@ proc ::ff::strap {net name} {
         if {abs($y - $contact) > 1e-6} {
             draw::rect metal1 [expr {$x - $half}] [expr {min($y, $contact)}] [expr {$x + $half}] [expr {max($y, $contact)}]
         }
-        draw::via1 $x $y
-        draw::via1_pad $x $y
+        draw::via1 $t $y
+        if {$pad_kind eq "grown"} {
+            draw::via1_pad $t $y
+        }
         lappend ys $y
     }
     lassign $ys y0 y1
@@ -397,13 +427,22 @@ proc ::ff::lane_y {lane} {
     return [lindex $lanes [expr {$lane - 1}]]
 }
 
-# Metal2 of a net on a track, grown to M2.d away from the nearer rail
-# band where it is short, and kept out of both bands
-proc ::ff::metal2 {net track y0 y1 what} {
+# Metal2 of a net on a track, kept out of both rail bands. A run too
+# short for M2.d grows away from the nearer band, or with grow middle
+# about its middle, moved only as far as keeps it between the bands.
+proc ::ff::metal2 {net track y0 y1 what {grow away}} {
+    if {$grow ni {away middle}} {
+        error "ff: Metal2 grows away or middle, not \"$grow\""
+    }
     set least [expr {$::template::m2_area / $::template::m2_width}]
     if {$y1 - $y0 < $least} {
         set middle [expr {($y0 + $y1) / 2.0}]
-        if {$middle < $::template::height / 2.0} {
+        if {$grow eq "middle"} {
+            lassign $::template::m2_rail_bands vss vdd
+            set middle [expr {min(max($middle, [lindex $vss 1] + $least / 2.0), [lindex $vdd 0] - $least / 2.0)}]
+            set y0 [expr {min($y0, floor(($middle - $least / 2.0) / 0.005 + 1e-6) * 0.005)}]
+            set y1 [expr {max($y1, ceil(($middle + $least / 2.0) / 0.005 - 1e-6) * 0.005)}]
+        } elseif {$middle < $::template::height / 2.0} {
             set y1 [expr {$y0 + $least}]
         } else {
             set y0 [expr {$y1 - $least}]
@@ -447,17 +486,38 @@ proc ::ff::via2 {net x y} {
 # already crosses the via2 on that track. A lane below the lowest via2
 # takes its vias at that height instead, each joined to the lane by a
 # stub of Metal3 as wide as the lane, which closes the lane above there.
-proc ::ff::route {net lane drops} {
+# With -stub lane the vias stand on the lane above instead, and each
+# stub is as wide as a via2 pad along a lane. -grow gives the growth
+# rule of metal2 for the drops.
+proc ::ff::route {net lane drops args} {
+    set options [options $args {-stub via -grow away}]
+    set stub_to [dict get $options -stub]
+    if {$stub_to ni {via lane}} {
+        error "ff: a stub reaches the lowest via or the lane above, not \"$stub_to\""
+    }
     set y [lane_y $lane]
     lassign [::template::m2_via_span] via_low via_high
     if {$y > $via_high + 1e-6} {
         error "ff: Metal3 lane $lane at y = $y lies above the highest via2 at $via_high"
     }
-    set stub  [expr {$y < $via_low - 1e-6}]
-    set y_via [expr {$stub ? $via_low : $y}]
     set m2_pad [expr {$::template::via2 / 2.0 + $::template::m2_endcap}]
     set m3_pad [expr {$::template::via2 / 2.0 + $::template::m3_endcap}]
     set half   [expr {$::template::m3_width / 2.0}]
+
+    # via2 height, and its Metal3 along the lane or along the stub
+    set stub   [expr {$y < $via_low - 1e-6}]
+    set y_via  $y
+    set across $m3_pad
+    set along  $half
+    if {$stub && $stub_to eq "lane"} {
+        set y_via [lane_y [expr {$lane + 1}]]
+    } elseif {$stub} {
+        set y_via  $via_low
+        set across $half
+        set along  $m3_pad
+    }
+    set bottom [expr {$stub ? $y - $half : $y_via - $along}]
+
     set xs {}
     foreach drop $drops {
         lassign $drop track height kind
@@ -468,23 +528,19 @@ proc ::ff::route {net lane drops} {
                 draw::via1 $x $height
             }
             metal2 $net $track [expr {min($y_via, $height) - $m2_pad}] [expr {max($y_via, $height) + $m2_pad}] \
-                "the Metal2 of $net on track $track"
+                "the Metal2 of $net on track $track" [dict get $options -grow]
         }
         via2 $net $x $y_via
-        if {$stub} {
-            metal3 $net [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y_via + $m3_pad}]
-        } else {
-            metal3 $net [expr {$x - $m3_pad}] [expr {$y - $half}] [expr {$x + $m3_pad}] [expr {$y + $half}]
-        }
+        metal3 $net [expr {$x - $across}] $bottom [expr {$x + $across}] [expr {$y_via + $along}]
     }
-    set reach [expr {$stub ? $half : $m3_pad}]
-    metal3 $net [expr {[tcl::mathfunc::min {*}$xs] - $reach}] [expr {$y - $half}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + $reach}] [expr {$y + $half}]
+    metal3 $net [expr {[tcl::mathfunc::min {*}$xs] - $across}] [expr {$y - $half}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + $across}] [expr {$y + $half}]
 }
 
 # A net that changes lanes at its Metal2 strap on track strap: the drops
-# up to the strap take lane left and those from it lane right.
-proc ::ff::route_split {net strap left right drops} {
+# up to the strap take lane left and those from it lane right. Further
+# words are options of route.
+proc ::ff::route_split {net strap left right drops args} {
     set before {}
     set after  {}
     foreach drop $drops {
@@ -501,6 +557,6 @@ proc ::ff::route_split {net strap left right drops} {
             error "ff: $net changes lanes on track $strap, where it has no strap between two drops"
         }
     }
-    route $net $left $before
-    route $net $right $after
+    route $net $left $before {*}$args
+    route $net $right $after {*}$args
 }

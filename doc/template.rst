@@ -591,27 +591,31 @@ before its pin. The distance bench of this cell is not built yet.
 -----------
 
 Metal3 runs on the six lanes of section 1.6, off the 0.42 pitch of
-section 1.4, here named bottom and 1 to 5 from the VSS rail up. The
-bottom lane lies on the VSS band's edge, below the lowest via2 whose
-Metal2 pad keeps out of the Metal2 band, so its net reaches each of its
-via2 on a Metal3 stub up to the height of lane 1, which must be free
-there. The cell's script draws its routes with procedures of its own at
-the heights of ``::template::m3_lanes``. The lanes are given in the
-following table, with their nets from left to right.
+section 1.4. Lane 1 lies on the VSS band's edge, below the lowest via2
+whose Metal2 pad keeps out of the Metal2 band, so its net reaches each
+of its via2 on a Metal3 stub up to the height of lane 2, which must be
+free there. The routes and straps are drawn by the procedures of
+``template/flipflop.tcl`` that draw those of the BISER flip-flop, with
+two options of ``ff::route``. Each stub of lane 1 takes its via2 on lane
+2 and is as wide as the via's Metal3 pad, where the BISER flip-flop's
+stubs end at 0.715 and are as wide as the lane. A Metal2 drop too short
+for M2.d grows about its middle rather than away from the nearer band.
+The lanes are given in the following table, with their nets from left to
+right.
 
-=========  =====  ==============================
-Lane       y      Nets
-=========  =====  ==============================
-bottom     0.455  CLK
-1          0.865  D, sel
-2          1.310  ckp_a, m1_n, m2_n, ckp_b
-3          1.755  c1_n
-4          2.200  m1, m2
-5          2.645  s1, s2
-=========  =====  ==============================
+=====  =====  ==============================
+Lane   y      Nets
+=====  =====  ==============================
+1      0.455  CLK
+2      0.865  D, sel
+3      1.310  ckp_a, m1_n, m2_n, ckp_b
+4      1.755  c1_n
+5      2.200  m1, m2
+6      2.645  s1, s2
+=====  =====  ==============================
 
-CLK takes the bottom lane, because it drops only at the two clock
-buffers, where no net runs on lane 1. No x is crossed by more than six
+CLK takes lane 1, because it drops only at the two clock
+buffers, where no net runs on lane 2. No x is crossed by more than six
 Metal3 nets, and CLK is the sixth wherever six cross. The nets that share
 a lane are fixed by where they start and end, and only the order of the
 lanes is free. D and sel run beside CLK and the masters' complements,
@@ -623,7 +627,7 @@ following table, from the Metal3 of the GDS of ``make cells`` at commit
 ``e212c36``.
 
 ===============  =======================  ==============================
-x                Components               Nets on lanes 1 to 5
+x                Components               Nets on lanes 2 to 6
 ===============  =======================  ==============================
 6.82 to 8.54     M1                       D, ckp_a, c1_n, m1, s1
 9.70 to 10.95    M1, K2                   D, m1_n, c1_n, m1, s1
@@ -642,20 +646,20 @@ from the c1 lane, because c1 falls through the weak N3 alone in the XNOR
 mode, so every fF on c1 delays the setups of SCI, B1 and B2. Nets that
 share a lane end at least two Metal2 tracks apart, which the slack inside
 K2, K1 and the selector sets. The layout script stops with an error where
-two nets of a lane, or a stub and a net of lane 1, come nearer than M3.b.
+two nets of a lane, or a stub and a net of lane 2, come nearer than M3.b.
 
 Every via1 and via2 keeps its Metal2 pad out of the Metal2 bands. A
 Metal2 strap that joins the contacts of a column takes its via1 at 0.715
-and 2.645, where the pads meet the bands' edges and overlap the contacts'
-Metal1, and a Metal2 run shorter than M2.d allows is grown away from the
-bands. Inside K1, c1 runs on a Metal1 lane at 2.23 from the keeper's
-forward gate to its drains, and b2_n on a Metal1 lane at 1.80 from N3's
-long gate over the transmission gates to the B2_N strap. The stack inputs
-take their contacts at 1.66, above B2's lane, which crosses the stack's
-drains, so c1 joins them on Metal2. The contact of m2_n stands left of
-its gate, so that the strap of c1 beside it clears its via. The pins are
-given in the following table, with their Metal2 tracks at the committed
-sizes.
+and 2.645, where the pads meet the bands' edges and overlap the
+contacts' Metal1, and a Metal2 run shorter than M2.d allows is grown
+about its middle and kept between the bands. Inside K1, c1 runs on a
+Metal1 lane at 2.23 from the keeper's forward gate to its drains, and
+b2_n on a Metal1 lane at 1.80 from N3's long gate over the transmission
+gates to the B2_N strap. The stack inputs take their contacts at 1.66,
+above B2's lane, which crosses the stack's drains, so c1 joins them on
+Metal2. The contact of m2_n stands left of its gate, so that the strap
+of c1 beside it clears its via. The pins are given in the following
+table, with their Metal2 tracks at the committed sizes.
 
 =====  =========  =============  ==============
 Pin    Direction  Metal2 track   Metal1 tracks

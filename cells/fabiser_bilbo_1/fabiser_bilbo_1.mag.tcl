@@ -28,109 +28,8 @@ set clear [expr {$via_half + $m1_space + $m1_width / 2.0}]
 set slim_half  [expr {$::template::via1 / 2.0 + $::template::via1_cover}]
 set slim_clear [expr {$slim_half + $m1_space + $m1_width / 2.0}]
 
-# ----------------------------------------------------------------------
-# Rail bands and Metal3 lanes
-# ----------------------------------------------------------------------
-# lanes and via heights of the template
-lassign $::template::m2_rail_bands m2_vss m2_vdd
-set m2_low  [lindex $m2_vss 1]
-set m2_high [lindex $m2_vdd 0]
+# lowest and highest via1 and via2 clear of the Metal2 bands
 lassign [::template::m2_via_span] via_low via_high
-set lanes [::template::m3_lanes]
-
-# Metal2 of a net on a track from y0 to y1, grown to M2.d inside the
-# Metal2 bands' edges
-proc metal2_run {net track y0 y1} {
-    global m2_low m2_high
-    set least [expr {$::template::m2_area / $::template::m2_width}]
-    set low  [expr {min($y0, $y1)}]
-    set high [expr {max($y0, $y1)}]
-    if {$high - $low < $least} {
-        set middle [expr {($low + $high) / 2.0}]
-        set middle [expr {min(max($middle, $m2_low + $least / 2.0), $m2_high - $least / 2.0)}]
-        set low  [expr {min($low, floor(($middle - $least / 2.0) / 0.005 + 1e-6) * 0.005)}]
-        set high [expr {max($high, ceil(($middle + $least / 2.0) / 0.005 - 1e-6) * 0.005)}]
-    }
-    if {$low < $m2_low - 1e-6 || $high > $m2_high + 1e-6} {
-        error "$::cell: Metal2 of $net on track $track from y = [draw::um $low] to [draw::um $high] enters a rail band, see $::sizes_file"
-    }
-    draw::metal2_run $net $track $low $high
-}
-
-# A Metal2 strap joining the contacts of one column at y0 and y1, each via1
-# at its contact or at the nearest height clear of the Metal2 bands
-proc strap {net track y0 y1} {
-    global via_low via_high via_half
-    set x    [::template::m2_track_x $track]
-    set low  [expr {max(min($y0, $y1), $via_low)}]
-    set high [expr {min(max($y0, $y1), $via_high)}]
-    draw::via1 $x $low
-    draw::via1 $x $high
-    metal2_run $net $track [expr {$low - $via_half}] [expr {$high + $via_half}]
-}
-
-# A via1 whose Metal1 has only V1.c beside the cut, grown to M1.d along
-# the track, so that a Metal1 strap beside it may stand 0.04 closer than
-# to a square pad. The route draws its Metal2.
-proc slim_via {track y} {
-    global slim_half
-    set x    [::template::m2_track_x $track]
-    set cut  [expr {$::template::via1 / 2.0 + 0.005}]
-    set tall [expr {ceil($::template::m1_area / (2 * $slim_half) / 2.0 / 0.005) * 0.005}]
-    draw::rect metal1 [expr {$x - $slim_half}] [expr {$y - $tall}] [expr {$x + $slim_half}] [expr {$y + $tall}]
-    draw::rect via1 [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
-    return [list $track $y drawn]
-}
-
-# One net on a Metal3 lane, by its index in lanes. Each drop is a Metal2
-# track and the height of a via1 there onto Metal1 that the cell draws,
-# with "drawn" where the cell drew that via1 too, or "strap" where the
-# net's Metal2 strap already crosses the lane. A net on the bottom lane
-# takes its via2 at the next lane's height, on a stub. Nets that share a
-# lane, and a stub and the lane it reaches, must keep M3.b apart.
-set m3_spans {}
-proc route {net lane drops} {
-    global lanes m3_spans via_half
-    set line [expr {$::template::m3_width / 2.0}]
-    set y     [lindex $lanes $lane]
-    set y_via [lindex $lanes [expr {max($lane, 1)}]]
-    set xs {}
-    set spans {}
-    foreach drop $drops {
-        lassign $drop track height kind
-        set x [::template::m2_track_x $track]
-        lappend xs $x
-        if {$height ne "strap"} {
-            if {$kind ne "drawn"} {
-                draw::via1 $x $height
-            }
-            metal2_run $net $track [expr {min($height, $y_via) - $via_half}] [expr {max($height, $y_via) + $via_half}]
-        }
-        draw::via2 $x $y_via
-        if {$lane == 0} {
-            draw::rect metal3 [expr {$x - $via_half}] [expr {$y - $line}] [expr {$x + $via_half}] [expr {$y_via + $line}]
-            lappend spans [list 1 [expr {$x - $via_half}] [expr {$x + $via_half}]]
-        }
-    }
-    set x0 [expr {[tcl::mathfunc::min {*}$xs] - $via_half}]
-    set x1 [expr {[tcl::mathfunc::max {*}$xs] + $via_half}]
-    lappend spans [list $lane $x0 $x1]
-    foreach span $spans {
-        lassign $span own_lane own_x0 own_x1
-        foreach other $m3_spans {
-            lassign $other other_lane other_net other_x0 other_x1
-            if {$other_lane == $own_lane && $other_net ne $net
-                    && $own_x0 < $other_x1 + $::template::m3_space - 1e-6
-                    && $other_x0 < $own_x1 + $::template::m3_space - 1e-6} {
-                error "$::cell: $net and $other_net meet on Metal3 lane $own_lane"
-            }
-        }
-    }
-    foreach span $spans {
-        lappend m3_spans [linsert $span 1 $net]
-    }
-    draw::rect metal3 $x0 [expr {$y - $line}] $x1 [expr {$y + $line}]
-}
 
 # ----------------------------------------------------------------------
 # Columns, left to right
@@ -142,7 +41,7 @@ proc route {net lane drops} {
 # its reset at its input end.
 
 namespace import ::ff::col ::ff::dev ::ff::centre ::ff::push ::ff::place ::ff::track \
-    ::ff::gate ::ff::via_pad
+    ::ff::gate ::ff::slim_via ::ff::via_pad
 
 # C1, the reconfigurable C-element: keeper, N3 under the keeper's gated
 # pull-up, the transmission-gate pMOS over a VSS strip, the B2_N
@@ -287,13 +186,13 @@ set k2_pad 1.52
 set d_pad  1.95
 set shift  0.09
 
-# Metal3 lanes by index in lanes, bottom first. CLK takes the bottom
-# lane, since it drops only at the clock buffers, where the lane above
-# is free. D and sel run beside CLK and the masters' complements, which
-# move with D. The slaves' storage nets take the top lane, where they
-# have one neighbour, because their load sets CLK-Q.
-set lane [dict create CLK 0 D 1 sel 1 m1_n 2 m2_n 2 ckp_a 2 ckp_b 2 \
-    c1_n 3 m1 4 m2 4 s1 5 s2 5]
+# Metal3 lanes, counted from the bottom. CLK takes lane 1, since it
+# drops only at the clock buffers, where lane 2 is free for its stubs.
+# D and sel run beside CLK and the masters' complements, which move with
+# D. The slaves' storage nets take the top lane, where they have one
+# neighbour, because their load sets CLK-Q.
+set lane [dict create CLK 1 D 2 sel 2 m1_n 3 m2_n 3 ckp_a 3 ckp_b 3 \
+    c1_n 4 m1 5 m2 5 s1 6 s2 6]
 
 # ----------------------------------------------------------------------
 # Frame and devices
@@ -314,10 +213,12 @@ foreach name {s1n ckan m1n c2n q k1o ssz ssn m2n ckbn s2n} {
     draw::metal1_strap [centre $name] [expr {$n_cut0 - $::template::m1_end}] [expr {$p_cut1 + $::template::m1_end}]
 }
 
-# and on Metal2 where Metal1 runs cross them
-foreach {name net} {s1 s1 ckap ckp_a m1 m1 sel sel m2 m2 ckbp ckp_b s2 s2} {
-    strap $net [track [centre $name]] $n_y $p_y
+# and on Metal2 where Metal1 runs cross them, sel on the track nearest
+# its column. The contacts' Metal1 gives the via pads M1.d.
+foreach {name net} {s1 s1 ckap ckp_a m1 m1 m2 m2 ckbp ckp_b s2 s2} {
+    ff::strap $net $name -pad square
 }
+ff::strap sel sel -track [track [centre sel]] -pad square
 
 # ----------------------------------------------------------------------
 # Latches and clock buffers
@@ -413,7 +314,7 @@ draw::metal1_strap [centre k1q] $top_lane [expr {$p_cut1 + $::template::m1_end}]
 
 # B2 crosses the stack's drains, so c1 joins them on Metal2.
 draw::metal1_strap [centre k1z] $top_lane [expr {$p_cut1 + $::template::m1_end}]
-strap c1 [track [centre k1z]] $n_y $p_y
+ff::strap c1 k1z -track [track [centre k1z]] -pad square
 
 # the transmission-gate pMOS: their poly reaches down to contacts on
 # their tracks, which go up to the m lane
@@ -439,7 +340,7 @@ foreach {name y via} [list k1b $p_y $via_high k1s $n_y $via_low] {
     draw::metal1_join $y [centre $name] $t_b2n $pin_pad
     draw::via1 $t_b2n $via
 }
-metal2_run b2_n [track $t_b2n] [expr {$via_low - $via_half}] [expr {$via_high + $via_half}]
+ff::metal2 b2_n [track $t_b2n] [expr {$via_low - $via_half}] [expr {$via_high + $via_half}] "the Metal2 of b2_n"
 
 # B2: down from its contact between the rows to a Metal1 lane under the
 # stack inputs' via pads and on to the selector. The lane keeps far from
@@ -480,7 +381,7 @@ draw::pin D [track $t_d] {2 3} input
 foreach y [list $via_low $via_high] {
     draw::metal1_join $y [centre sd] [::template::m2_track_x $k_d] $pin_pad
 }
-strap D $k_d $n_y $p_y
+ff::strap D sd -track $k_d -pad square
 add D [list [list $k_d strap]]
 add sel [list [list [track $t_sel] strap]]
 
@@ -514,8 +415,10 @@ draw::pin SCI [track $t_sci] {4 5} input
 # Metal3
 # ----------------------------------------------------------------------
 
+# CLK's stubs reach up to lane 2, and a short Metal2 drop grows about its
+# middle.
 dict for {net list} $drops {
-    route $net [dict get $lane $net] $list
+    ff::route $net [dict get $lane $net] $list -stub lane -grow middle
 }
 
 # ----------------------------------------------------------------------

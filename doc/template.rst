@@ -306,10 +306,7 @@ Procedure                   Draws
 ``draw::metal1_join``       Metal1 as tall as a contact or via pad, where a narrow
                             run would leave a notch under M1.b
 ``draw::via1_pad``          the Metal1 of a via1 pad, grown to M1.d
-``draw::metal2_strap``      a Metal2 strap on a track between the contacts of a column
 ``draw::metal2_run``        Metal2 of one net on a track, grown to M2.d
-``draw::metal3_route``      one net on a Metal3 lane, with a via1, Metal2 and via2 at
-                            each drop, or a via2 alone on a Metal2 strap
 ``draw::node_label``        a plain Metal1 label of an inner net, no port
 ==========================  ===========================================================
 

@@ -7,7 +7,7 @@
 # follow the latch, buffer and C-element parts of template/netlist.tcl.
 
 namespace eval ::ff {
-    namespace export col dev centre push place track gate slim_drop slim_via via_pad
+    namespace export col dev centre push place track gate slim_via via_pad
 
     # Metal3 drawn by route: net x0 y0 x1 y1
     variable metal3 {}
@@ -219,15 +219,6 @@ proc ::ff::slim_via {track y} {
     draw::rect metal1 [expr {$x - $slim_half}] [expr {$y - $tall}] [expr {$x + $slim_half}] [expr {$y + $tall}]
     draw::rect via1 [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
     return [list $track $y slim]
-}
-
-# A slim via1 with Metal2 up to the net's Metal3 lane on a Metal1 track
-proc ::ff::slim_drop {net track y lane} {
-    slim_via $track $y
-    set pad    [expr {$::template::pin_pad / 2.0}]
-    set y_lane [::template::m1_track_y $lane]
-    draw::metal2_run $net $track [expr {min($y, $y_lane) - $pad}] [expr {max($y, $y_lane) + $pad}]
-    return [list $track strap]
 }
 
 # A Metal2 strap joining the contacts of a column that stands on a

@@ -15,7 +15,6 @@ namespace eval ::draw {
     variable activ       {}
     variable gates       {}
     variable m2_spans    {}
-    variable m3_spans    {}
 }
 
 # Sizes file and build folder of a layout script, the cell's own or those
@@ -67,7 +66,6 @@ proc ::draw::begin {name width port_order} {
     set ::draw::activ    {}
     set ::draw::gates    {}
     set ::draw::m2_spans {}
-    set ::draw::m3_spans {}
 
     # A fixed seed keeps rebuilt views equal to the committed ones.
     random seed 1
@@ -562,50 +560,6 @@ proc ::draw::metal2_run {net track y0 y1} {
     }
     lappend m2_spans [list $track $net $low $high]
     metal2 $track $low $high
-}
-
-# A Metal2 strap joining the contacts of one column at y0 and y1
-proc ::draw::metal2_strap {net track y0 y1} {
-    set x [::template::m2_track_x $track]
-    set pad [expr {$::template::pin_pad / 2.0}]
-    foreach y [list $y0 $y1] {
-        via1 $x $y
-        via1_pad $x $y
-    }
-    metal2_run $net $track [expr {min($y0, $y1) - $pad}] [expr {max($y0, $y1) + $pad}]
-}
-
-# One net on a Metal3 lane at the height of Metal1 track lane. Each drop
-# is a Metal2 track and the height of a via1 there onto Metal1 that the
-# cell draws, or "strap" where the net's Metal2 strap already crosses the
-# lane on that track. Another net on the same lane must keep M3.b away.
-proc ::draw::metal3_route {net lane drops} {
-    variable m3_spans
-    set y    [::template::m1_track_y $lane]
-    set pad  [expr {$::template::pin_pad / 2.0}]
-    set xs   {}
-    foreach drop $drops {
-        lassign $drop track height
-        set x [::template::m2_track_x $track]
-        lappend xs $x
-        if {$height ne "strap"} {
-            via1 $x $height
-            metal2_run $net $track [expr {min($y, $height) - $pad}] [expr {max($y, $height) + $pad}]
-        }
-        via2 $x $y
-    }
-    set x0 [expr {[tcl::mathfunc::min {*}$xs] - $pad}]
-    set x1 [expr {[tcl::mathfunc::max {*}$xs] + $pad}]
-    foreach span $m3_spans {
-        lassign $span other_lane other_net other_x0 other_x1
-        if {$other_lane == $lane && $other_net ne $net
-                && $x0 < $other_x1 + $::template::m3_space - 1e-6
-                && $other_x0 < $x1 + $::template::m3_space - 1e-6} {
-            error "draw: $net and $other_net meet on the Metal3 lane of track $lane"
-        }
-    }
-    lappend m3_spans [list $lane $net $x0 $x1]
-    metal3 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
 
 # A plain label of an inner net on Metal1, for the steps that read the

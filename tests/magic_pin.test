@@ -112,21 +112,6 @@ test magic-gate-1.4 {a contact away from its gate is bridged to it} -body {
     probe "$device; draw::gate_contact 0.90 1.50 0.50 0.63 probe.sizes.tcl; set done placed"
 } -result placed
 
-test magic-route-1.1 {two nets on one Metal3 lane that overlap are refused} -body {
-    probe {
-        draw::metal3_route A 3 {{0 strap} {2 strap}}
-        draw::metal3_route B 3 {{1 strap} {3 strap}}
-    }
-} -result {error: draw: B and A meet on the Metal3 lane of track 3}
-
-test magic-route-1.2 {two nets share a Metal3 lane on separate stretches} -body {
-    probe {
-        draw::metal3_route A 3 {{0 strap} {1 strap}}
-        draw::metal3_route B 3 {{3 strap}}
-        set done placed
-    }
-} -result placed
-
 test magic-route-1.3 {two nets on one Metal2 track within M2.b are refused} -body {
     probe {
         draw::metal2_run A 1 0.50 1.50
@@ -140,13 +125,6 @@ test magic-route-1.4 {a short Metal2 run grows to M2.d about its middle} -body {
         format "%.3f %.3f" $y0 $y1
     }
 } -result {0.690 1.410}
-
-test magic-route-1.5 {a route drops onto Metal1 and rises to its lane} -body {
-    probe {
-        draw::metal3_route A 6 {{0 1.25} {2 1.80}}
-        set done placed
-    }
-} -result placed
 
 file delete -force $folder
 cleanupTests

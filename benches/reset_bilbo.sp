@@ -29,8 +29,8 @@ reset_bilbo  three-step reset of fabiser_bilbo_1 from both stored values and bot
 * The rising edge at the end of each third cycle takes Q to 1 in the MISR
 * mode, so a stored 0 is entered from 1.
 
-.param b2_setup_tt = 0.583856
-.param b2_setup_ss = 0.902606
+.param b2_setup_tt = 0.530731
+.param b2_setup_ss = 0.8362
 .param b2_setup    = {vdd > 1.14 ? b2_setup_tt : b2_setup_ss}
 
 * B2 and CLK fall with the same ramp, so their 50% points lie as far

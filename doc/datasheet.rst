@@ -359,8 +359,9 @@ B1, B2, D and SCI must change only while CLK is low, apart from the fall
 of B2 in the reset's third step. While CLK is high the slaves are
 transparent and C1 is not clocked, so Q follows a change of B2, and of B1
 through the reset of M1, with no clock edge. In MISR and scan mode, C1
-falls through its weak N3 alone, which takes up to 2.6 ns at ss on the
-extracted netlist (``modes_bilbo``, ``c1_settle_ns``). The setups of D,
+falls through its weak N3 alone, which took up to 2.7 ns at ss on the
+extracted netlist in the ``signoff run`` of the CI run of commit fbf18f6
+(``modes_bilbo``, ``c1_settle_ns``). The setups of D,
 SCI and B2 in those modes cover that fall.
 
 The flip-flop is reset in three steps. B1 and B2 are set to 1 while CLK is

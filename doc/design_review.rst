@@ -170,17 +170,14 @@ table says so, and ``signoff/pending`` holds a row for that part.
      - high
      - Horizontal Metal3 inside the flip-flops, declared as OBS, with Metal2
        vertical and clear of every pin's track.
-     - The ``lef``, ``drc`` and ``routed`` checks of ``signoff`` on
-       ``fabiser_rcelem_1`` and ``fabiser_biser_1``. The flip-flop routes
-       its latch outputs, C1, D, CLK and ckp on seven Metal3 lanes, all
-       declared as OBS, and the block routes two of them beside both
-       C-elements. A via stack from a Metal4 strap to a rail over the
-       flip-flop meets the Metal2 of its outermost lanes, so the block's
-       straps stand left of the flip-flops, and ``signoff/pending`` holds
-       the clearance that the cell still needs. ``fabiser_bilbo_1`` routes
-       thirteen nets on the same seven lanes, where nets that share a lane
-       end at least two Metal2 tracks apart, and the block routes two of
-       them. Its straps also stand left of both kinds of flip-flop.
+     - The ``lef``, ``drc`` and ``routed`` checks of ``signoff`` on every
+       cell and the block. Both flip-flops route
+       on the six Metal3 lanes that fit between the rail bands (section 1.6
+       of ``doc/template.rst``), all declared as OBS, with no more than six
+       nets over any point: ``fabiser_biser_1`` its latch outputs, C1, D,
+       CLK and ckp, ``fabiser_bilbo_1`` twelve nets, with B2 on Metal1
+       and poly. The block routes over both and crosses both with its
+       Metal4 straps (DR-9).
 
 2 Cases of the second review
 ============================
@@ -204,7 +201,7 @@ holds the case.
        over clock buffer 1 and M2 while CLK is high opens M1 to D as M2
        flips, so C1 sees two equal wrong inputs.
      - The layout of ``fabiser_biser_1`` stands its components in the
-       order M1, CKa, S1, K1, S2, CKb, M2, K2, so that no such pair are
+       order M1, CKa, S1, K1, K2, M2, CKb, S2, so that no such pair are
        neighbours. The distance benches must also measure each clock
        buffer against the other half's latches and both keepers, and each
        master against each slave, all to the 2 um limit.
@@ -325,21 +322,26 @@ that covers it.
      - The band of each rail, widened by the Metal2 and Metal3 spacing,
        holds no cell Metal2, Metal3 or via pad, and the block's straps
        cross every kind of cell at a fixed pitch.
-     - The rule is built, and the flip-flops are not yet redrawn to it. The
-       bands are in ``template/template.tcl`` and section 1.5 of
+     - The bands are in ``template/template.tcl`` and section 1.5 of
        ``doc/template.rst``, and ``template/rail_band.py`` reads each
        cell's GDS and prints every Metal2, Metal3, Via1 and Via2 shape
        inside a band. ``tests/test_rail_band.py`` tests the check at one
        grid step inside and at the edge of each band, and with a missing,
-       garbled and truncated GDS, and runs it on every cell:
-       ``fabiser_celem_1`` and ``fabiser_rcelem_1``, whose Metal2 links now
-       end at the band edges, pass at their committed sizes, and
-       ``fabiser_biser_1`` and ``fabiser_bilbo_1`` fail and are listed in
-       ``tests/misses``. The design points stage runs the check on every
-       drawn point: every point of both C-elements passes, and every drawn
-       point of the two flip-flops fails, each listed in ``tests/misses``. ``signoff/pending`` holds
-       ``brief:block:straps_over_flipflops``, and the block's straps stand
-       left of the flip-flops.
+       garbled and truncated GDS, and runs it on every cell, and the
+       design points stage runs it on every drawn point. Every cell and
+       every drawn point keeps the bands clear: ``fabiser_rcelem_1``,
+       whose Metal2 links end at the band edges, ``fabiser_biser_1`` in
+       the order M1, CKa, S1, K1, K2, M2, CKb, S2 and ``fabiser_bilbo_1``
+       in its former order, both flip-flops on the six Metal3 lanes of
+       section 1.6. ``block/fabiser_block.tcl`` draws its Metal4 straps at
+       a fixed pitch of 7.68 um over the whole core, as the kit's platform
+       does, writes the offset of every strap into every instance to
+       ``straps.txt`` and stops where a kind of cell meets no strap. In the
+       block of the CI run of commit fbf18f6, on a clean clone with eight
+       cores, the straps crossed both C-elements, the
+       BISER flip-flops at seven offsets from 1.94 um to 24.98 um and the
+       BILBO flip-flops at eleven from 0.02 um to 38.42 um, and ``signoff
+       run`` passed ``routed`` with the via stacks on every crossing.
    * - DR-10
      - A fixed 5 ps ceiling on the time step made characterisation of four
        cells at two corners take about 44 minutes of two cores.

@@ -31,56 +31,52 @@ table says so, and ``signoff/pending`` holds a row for that part.
      - D constraint tables of 2 x 2, SCI, B1 and B2 scalar. Seven-step
        bisection in one ngspice session with ``alter``. Strikes at 1000 fC
        first, bisection only where a net upsets, states set with ``.ic``.
-     - A whole ``.ci/run`` held to two cores with ``taskset -c 0,1``, on a
-       clean clone of commit 650a043 with an empty HOME, on 2026-12-20:
-       2730 s in all, exit status 0, SIGNOFF OPEN, 578 unit tests passed.
-       The library holds ``fabiser_celem_1``, ``fabiser_rcelem_1``,
-       ``fabiser_biser_1`` and ``fabiser_bilbo_1``, with the BILBO
-       flip-flop's D tables in the BISER and MISR modes. Its stage times,
-       which ``.ci/run`` prints from the stamps of ``make check``, are given
-       in the following table, beside the plan's budget.
+     - Whole ``.ci/run`` runs held to two cores with ``taskset -c 0,1``, on
+       clean clones with an empty HOME, on 2026-12-20 and 21. Their stage
+       times, which ``.ci/run`` prints from the stamps of ``make check``,
+       are given in the following table beside the plan's budget. The run
+       of commit 64a2c0a shared the machine with layout and
+       characterisation work on four to six of its other cores. The run of
+       commit 104cac1, whose flip-flops are redrawn for the rail bands, had
+       the machine to itself, but the machine ran slower then: a search
+       deck of ``fabiser_bilbo_1`` that took 3.2 s of one core at 21:45
+       took 4.0 s to 5.2 s during the run, and the run's 326
+       characterisation runs took 2160 core-seconds against 1468 for the
+       same runs of ``make bench-char`` at 21:50.
 
-       ==================  ========  ==========
-       Stage               Run       Budget
-       ==================  ========  ==========
-       install             1 s       2 min
-       draw and extract    11 s      3 min
-       characterise        1360 s    15 min
-       block               154 s     5 min
-       design points       230 s     none
-       unit tests          214 s     3 min
-       ``signoff run``     760 s     30 min
-       ==================  ========  ==========
+       ==================  ==========  ==========  ==========
+       Stage               64a2c0a     104cac1     Budget
+       ==================  ==========  ==========  ==========
+       install             1 s         1 s         2 min
+       draw and extract    12 s        15 s        3 min
+       characterise        938 s       1133 s      15 min
+       block               209 s       87 s        5 min
+       design points       249 s       256 s       none
+       unit tests          222 s       239 s       3 min
+       ``signoff run``     734 s       809 s       30 min
+       whole run           2364 s      2539 s      40 min
+       ==================  ==========  ==========  ==========
 
-       The design points and unit tests together take 444 s, past the
-       plan's 3 minutes for the unit tests and inside the whole run's 60
-       minutes. Characterisation takes 22.7 minutes against 15, so
-       ``signoff/pending`` keeps the budget open. ``make bench-char`` with
-       two jobs on two otherwise idle cores counted 6033 core-seconds for
-       the 258 runs of commit 7684de5, under the former fixed 5 ps step,
-       and 3347 s of wall time. The same 258 runs took 1910 core-seconds in
-       the run above, and the 68 searches that the MISR tables and B2's
-       falling edge added took 628 more.
+       Both ended with exit status 0 and SIGNOFF OPEN, with every
+       ``liberty`` and ``arcs`` item passing. The run of 64a2c0a ended
+       inside 40 minutes with the design points and unit tests together
+       inside 8, and characterisation took 38 s past its 15 minutes. The
+       run of 104cac1 took 139 s past 40 minutes, characterisation 233 s
+       past 15 and the design points and unit tests together 15 s past 8.
+       ``signoff/pending`` keeps the budget open.
 
-       A second run of the same kind, on a clean clone of commit 01b45b1,
-       whose searches and C-element arcs take the settings of DR-10, took
-       2583 s in all, exit status 0, SIGNOFF OPEN, 588 unit tests passed,
-       while other work ran on two of the machine's other cores. Its
-       stages took 1 s, 14 s, 1415 s, 202 s, 198 s, 177 s and 576 s in the
-       order of the table above. ``char/cost.tcl`` counted 2601
-       core-seconds for its 326 runs: 1732 for ``fabiser_bilbo_1``, 593
-       for ``fabiser_biser_1``, 31 for ``fabiser_celem_1`` and 246 for
-       ``fabiser_rcelem_1``. The C-elements' arcs took less than half
-       their former core time and the searches 11.6% fewer Newton
-       iterations, yet the total rose, because the same runs cost more
-       on a busier machine: the pin decks, whose settings did not change,
-       took 199 core-seconds here against 134 in ``make bench-char`` an
-       hour before, with the same search settings and the former C-element
-       arc ceilings, which took 2405 core-seconds and 1292 s of wall time
-       with two jobs while other runs also shared the machine. The whole run now lies 183 s
-       past 40 minutes and characterisation 515 s past 15, so
-       ``signoff/pending`` keeps the budget open. The strike benches that
-       the finding is also about are not built yet.
+       The whole run's budget is the 40 minutes of the issue that set it,
+       inside the plan's 60. ``make bench-char`` with two jobs on two
+       cores, with the search starts of commit 8e0a8c5, took 1468
+       core-seconds and 784 s of wall time, inside
+       15 minutes, while other work shared the machine. The same benchmark
+       took 6033 core-seconds and 3347 s for the 258 runs of commit
+       7684de5 under the former fixed 5 ps step, and 2405 core-seconds and
+       1292 s for the 326 runs of commit 01b45b1. Earlier two-core runs
+       took 2730 s (commit 650a043, characterisation 1360 s) and 2583 s
+       (commit 01b45b1, characterisation 1415 s). DR-10 gives the
+       settings and the search starts that made the difference. The strike
+       benches that the finding is also about are not built yet.
    * - DR-2
      - In the BILBO flip-flop, Q falls with no clock edge when B2 falls
        while CLK is high, which an ``ff`` group cannot describe.

@@ -87,8 +87,8 @@ can reach the pin from either track. Metal2 inside a cell runs
 vertically on Metal2 tracks, leaves the Metal2 track of every pin free
 and appears as OBS in the LEF. Metal3 is used only inside the flip-flops
 and the reconfigurable C-element, horizontally, and appears as OBS as
-well. The BISER flip-flop runs it on the lanes of section 1.6, and the
-other two cells at the heights of Metal1 tracks. The reconfigurable
+well. Both flip-flops run it on the lanes of section 1.6, and the
+reconfigurable C-element at the height of a Metal1 track. The reconfigurable
 C-element needs it for the same reason as the flip-flops: six signal
 pins and two long nets over one row of devices are more than the free
 Metal1 tracks and vertical Metal2 carry.

@@ -286,6 +286,9 @@ proc ::sequential::Bisection {trial judges low high {start ""}} {
 proc ::sequential::Started {trial judge low high start} {
     variable steps
     variable search_keys
+
+    # the bounds as Bisection writes them, and the step in full, so
+    # that both search the same steps
     set low   [Number $low]
     set high  [Number $high]
     set count [expr {2 ** $steps}]
@@ -293,8 +296,6 @@ proc ::sequential::Started {trial judge low high start} {
     set first [expr {round(($start - $low) / $width)}]
     set first [expr {min($count, max(0, $first))}]
 
-    # the bounds as Bisection writes them, and the step in full, so
-    # that both search the same steps
     set text "let width = [format %.17g $width]\nlet failures = 0\nlet walks = 0\n"
     append text "let below = -1\nlet above = [expr {$count + 1}]\nlet reach = 1\nlet k = $first\n"
     set verdict [{*}$trial "\$&offset"]

@@ -18,8 +18,10 @@ set crashed  {}
 set long_files {
     bilbo_timing.test
     truth_mixed.test
+    pulse_moves_bilbo.test
     bilbo_timing_hold.test
     flipflop_timing.test
+    pulse_moves_biser.test
     truth_rcelem.test
     magic_pin.test
     run.test

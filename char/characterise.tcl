@@ -201,9 +201,12 @@ proc ::characterise::clocked_jobs {spec corner netlist ports dir chosen} {
         }
     }
     foreach pulse [dict get $spec pulses] {
+        set clock [dict get $pulse clock]
         foreach level {high low} {
-            lappend jobs [sequential::state_pulse_job $spec $pulse $level $corner $netlist $ports \
-                [file join $dir pulse_[dict get $pulse clock]_$level]]
+            foreach data_edge {rise fall} {
+                lappend jobs [sequential::state_pulse_job $spec $pulse $level $data_edge $corner $netlist $ports \
+                    [file join $dir [sequential::pulse_name $clock $level $data_edge]]]
+            }
         }
     }
     set k 0
@@ -247,8 +250,10 @@ proc ::characterise::flipflop_jobs {spec corner netlist ports dir} {
     foreach pulse [dict get $spec pulses] {
         set pin [dict get $pulse clock]
         foreach level {high low} {
-            lappend jobs [sequential::pulse_job $spec $pin $level $corner $netlist $ports \
-                [file join $dir pulse_${pin}_$level]]
+            foreach data_edge {rise fall} {
+                lappend jobs [sequential::pulse_job $spec $pin $level $data_edge $corner $netlist $ports \
+                    [file join $dir [sequential::pulse_name $pin $level $data_edge]]]
+            }
         }
     }
     foreach {d q} {0 0 1 1 1 0 0 1} {
@@ -364,6 +369,26 @@ proc ::characterise::clock_arc_tables {spec measured} {
     return [list $timing $power]
 }
 
+# Least pulse widths of each clock, from searches by clock, level and
+# edge of the data pin: a pulse must store a rise and a fall of the data
+# pin, so each level takes the greater width of the two. A level without
+# both searches fails.
+proc ::characterise::Pulse_widths {spec data widths} {
+    dict for {clock levels} $widths {
+        dict for {level moves} $levels {
+            foreach data_edge {rise fall} {
+                if {![dict exists $moves $data_edge]} {
+                    error "characterise: [dict get $spec file]: no $level pulse search of $clock\
+                        that stores a $data_edge of the data pin"
+                }
+            }
+            dict set data inputs $clock min_pulse_width_$level \
+                [expr {max([dict get $moves rise], [dict get $moves fall])}]
+        }
+    }
+    return $data
+}
+
 # Setup, hold, pulse widths and input power of a flip-flop's pins.
 proc ::characterise::flipflop_data {spec data corner jobs results} {
     set clock [dict get $spec ff clock]
@@ -371,6 +396,7 @@ proc ::characterise::flipflop_data {spec data corner jobs results} {
     dict set data ff [dict get $spec ff]
     dict set data inputs $clock clock 1
     set constraint {}
+    set widths {}
     foreach job $jobs {
         set values [dict get $results [dict get $job dir]]
         switch -- [dict get $job kind] {
@@ -382,7 +408,7 @@ proc ::characterise::flipflop_data {spec data corner jobs results} {
                     [sequential::search_value $job $values]
             }
             pulse {
-                dict set data inputs [dict get $job clock] min_pulse_width_[dict get $job level] \
+                dict set widths [dict get $job clock] [dict get $job level] [dict get $job data_edge] \
                     [sequential::search_value $job $values]
             }
             clock_power {
@@ -400,6 +426,7 @@ proc ::characterise::flipflop_data {spec data corner jobs results} {
             }
         }
     }
+    set data [Pulse_widths $spec $data $widths]
     dict for {pin kinds} $constraint {
         dict set data inputs $pin next_state 1
         foreach kind {setup hold} {
@@ -432,6 +459,7 @@ proc ::characterise::clocked_data {spec data corner jobs results} {
     set clock [cellspec::clock $spec]
     dict set data inputs $clock clock 1
     set found {}
+    set widths {}
     foreach job $jobs {
         set values [dict get $results [dict get $job dir]]
         switch -- [dict get $job kind] {
@@ -445,7 +473,7 @@ proc ::characterise::clocked_data {spec data corner jobs results} {
                 dict set found $key $value
             }
             pulse {
-                dict set data inputs [dict get $job clock] min_pulse_width_[dict get $job level] \
+                dict set widths [dict get $job clock] [dict get $job level] [dict get $job data_edge] \
                     [sequential::search_value $job $values]
             }
             state_power {
@@ -455,6 +483,7 @@ proc ::characterise::clocked_data {spec data corner jobs results} {
             }
         }
     }
+    set data [Pulse_widths $spec $data $widths]
     foreach constraint [dict get $spec constraints] {
         set pin [dict get $constraint pin]
         set slews $sequential::constraint_slews

@@ -463,10 +463,12 @@ proc ::sequential::constraint_job {spec constraint kind data_edge data_slew cloc
         data_edge $data_edge data_slew $data_slew clock_slew $clock_slew range [list $low $high]]
 }
 
-# Least high or low pulse of the clock that still stores the new value.
-# A high pulse follows a low phase in which D has moved; a low pulse
-# interrupts a high phase in which D has moved.
-proc ::sequential::pulse_job {spec clock level corner netlist ports dir} {
+# Least high or low pulse of the clock that still stores the new value
+# of the data pin, which rises or falls as data_edge says. A high pulse
+# follows a low phase in which the data pin has moved; a low pulse
+# interrupts a high phase in which it has moved. The Liberty takes the
+# greater width of the two moves.
+proc ::sequential::pulse_job {spec clock level data_edge corner netlist ports dir} {
     variable data_ns
     variable edge_ns
     variable load_pf
@@ -475,26 +477,46 @@ proc ::sequential::pulse_job {spec clock level corner netlist ports dir} {
     set output [lindex [lmap edge [dict get $spec edges] {dict get $edge output}] 0]
     set ramp   [expr {[lindex $measure::slews 0] / 0.6}]
     set end_ns [expr {$edge_ns + 3.0}]
+    set new    [Data_move $data_edge]
 
     if {$level eq "high"} {
-        set history [history $spec 0 [list $data [list $data_ns 1]]]
+        set history [history $spec [expr {!$new}] [list $data [list $data_ns $new]]]
         set step $vdd
     } else {
-        set history [history $spec 0 [list $clock [list $data_ns 1] $data [list [expr {$data_ns + 1.0}] 1]]]
+        set history [history $spec [expr {!$new}] [list $clock [list $data_ns 1] $data [list [expr {$data_ns + 1.0}] $new]]]
         set step [expr {-$vdd}]
     }
     set low  $ramp
     set high 0.6
-    set text [measure::header [dict get $spec name] "$level pulse of $clock" $corner $netlist]
+    set text [measure::header [dict get $spec name] "$level pulse of $clock[Pulse_title $data $data_edge]" $corner $netlist]
     append text [sources $spec $ports $vdd $history [list $clock [pulse $step $edge_ns $ramp [expr {$high - $ramp}]]]]
     append text "cload $output 0 [Number $load_pf]p\n"
     append text "\n.control\nset num_threads=1\nlet pass = 0\nlet bound_passes = 0\n"
     set trial [list ::sequential::Pulse_trial $clock $step $edge_ns $ramp]
-    append text [Bisection $trial [Judges $vdd 1 $output [dict get $spec probes] \
+    append text [Bisection $trial [Judges $vdd $new $output [dict get $spec probes] \
         $end_ns "" [expr {$end_ns - 0.001}]] $low $high [Start $dir]]
     append text [Deck_end]
     return [dict create name [file tail $dir] dir $dir deck $text kind pulse \
-        keys $::sequential::search_keys clock $clock level $level range [list $low $high]]
+        keys $::sequential::search_keys clock $clock level $level data_edge $data_edge range [list $low $high]]
+}
+
+# New level of the data pin in a pulse search, from its edge.
+proc ::sequential::Data_move {data_edge} {
+    switch -- $data_edge {
+        rise { return 1 }
+        fall { return 0 }
+        default { error "sequential: a pulse search moves its data pin by rise or fall, not \"$data_edge\"" }
+    }
+}
+
+# The folder and title of a pulse search name the data pin's fall; a
+# rise is the move they leave unnamed.
+proc ::sequential::Pulse_title {data data_edge} {
+    expr {$data_edge eq "fall" ? ", $data falling" : ""}
+}
+
+proc ::sequential::pulse_name {clock level data_edge} {
+    expr {$data_edge eq "fall" ? "pulse_${clock}_${level}_fall" : "pulse_${clock}_$level"}
 }
 
 # Alter lines of a pulse trial of the width given as a vector. The 50%
@@ -916,14 +938,14 @@ proc ::sequential::Closing_trial {pin step base sign ramp growth offset} {
 }
 
 # Least high or low pulse of the clock that still stores the data pin's
-# move, from the warm state that the model gives. Each move settles for
-# 1 ns before the pulse.
-proc ::sequential::state_pulse_job {spec pulse level corner netlist ports dir} {
+# move, a rise or a fall as data_edge says, from the warm state that the
+# model gives. Each move settles for 1 ns before the pulse.
+proc ::sequential::state_pulse_job {spec pulse level data_edge corner netlist ports dir} {
     variable load_pf
     set vdd    [dict get [measure::corner $corner] vdd]
     set clock  [dict get $pulse clock]
     set output [lindex [cellspec::outputs $spec] 0]
-    set state  [cellspec::pulse_state $spec $pulse $level]
+    set state  [cellspec::pulse_state $spec $pulse $level [Data_move $data_edge]]
     set value  [dict get $state out]
     set ramp   [expr {[lindex $measure::slews 0] / 0.6}]
     lassign [Warm_history $spec [dict get $state warm] [dict get $state moves] 1.0] history start
@@ -933,7 +955,8 @@ proc ::sequential::state_pulse_job {spec pulse level corner netlist ports dir} {
     set high 0.6
 
     lassign [dict get $state warm] warm_values warm_q
-    set text [measure::header [dict get $spec name] "$level pulse of $clock" $corner $netlist]
+    set title "$level pulse of $clock[Pulse_title [dict get $pulse data] $data_edge]"
+    set text [measure::header [dict get $spec name] $title $corner $netlist]
     append text [sources $spec $ports $vdd $history [list $clock [pulse $step $start $ramp [expr {$high - $ramp}]]]]
     append text [measure::ic_lines "" $spec $warm_values $warm_q $vdd]
     append text "cload $output 0 [Number $load_pf]p\n"
@@ -944,7 +967,7 @@ proc ::sequential::state_pulse_job {spec pulse level corner netlist ports dir} {
         [expr {$end_ns - 0.001}]] $low $high [Start $dir]]
     append text [Deck_end]
     return [dict create name [file tail $dir] dir $dir deck $text kind pulse \
-        keys $::sequential::search_keys clock $clock level $level range [list $low $high]]
+        keys $::sequential::search_keys clock $clock level $level data_edge $data_edge range [list $low $high]]
 }
 
 # Energy of an input's own rise and fall in the state of a power entry.

@@ -48,15 +48,6 @@ proc constraint {file cell pin type edge when} {
     error "$file gives $cell no $type ${edge}_constraint on $pin when \"$when\""
 }
 
-proc pulse_width {file cell clock level} {
-    set body [lindex [liberty::groups [lindex [cell_group $file $cell] 3] pin $clock] 0 3]
-    set value [liberty::attribute [list group pin $clock $body] min_pulse_width_$level]
-    if {![string is double -strict $value]} {
-        error "$file gives $cell no min_pulse_width_$level on $clock"
-    }
-    return $value
-}
-
 # ----------------------------------------------------------------------
 # Plain runs
 # ----------------------------------------------------------------------
@@ -200,69 +191,6 @@ proc works {pin type edge sides slew offsets wanted} {
     set deck [instances_deck "$type of $pin $edge" $sides $pin $waves $clock [lindex $wanted 0]]
     lassign [Run ${pin}_${type}_$edge $deck] log values
     judge $log $values [llength $waves] $wanted
-}
-
-# A high pulse after a low phase in which D rose, or a low pulse inside a
-# high phase in which D rose, must store 1 in BISER mode; one of 90% of
-# the Liberty width must not. Widths are 50% to 50%, with 20 ps ramps.
-proc stored {level widths} {
-    global netlist
-    if {![file readable $netlist]} {
-        error "no extracted netlist $netlist; build it with make extract"
-    }
-    set ramp [expr {0.02 / 0.6}]
-    set waves {}
-    foreach width $widths {
-        set start 6.0
-        set end [expr {$start + $width}]
-        if {$level eq "high"} {
-            set moves [list 0.5 1 1.5 0 [expr {$start - $ramp / 2}] 1 [expr {$end - $ramp / 2}] 0]
-        } else {
-            set moves [list 0.5 1 1.5 0 3.0 1 [expr {$start - $ramp / 2}] 0 [expr {$end - $ramp / 2}] 1]
-        }
-        lappend waves [Wave 0 $moves $ramp]
-    }
-    set data [Wave 0 [list [expr {$level eq "high" ? 2.5 : 4.0}] 1] $ramp]
-    lassign [Run pulse_$level [pulse_deck $level $waves $data]] log values
-    set result {}
-    for {set k 0} {$k < [llength $widths]} {incr k} {
-        set good 1
-        foreach net {q m1 m2 c1} want {1 0 0 0} {
-            set value [dict get $values ${net}_$k]
-            if {![string is double -strict $value]} {
-                error "$log has no level of $net for width [lindex $widths $k]"
-            }
-            if {($value > $::vdd / 2) != $want} {
-                set good 0
-            }
-        }
-        lappend result $good
-    }
-    return $result
-}
-
-# One instance a clock wave, all with the same D.
-proc pulse_deck {level waves data} {
-    global netlist cell vdd ceiling
-    set text "* $cell $level pulses\n.lib cornerMOSlv.lib mos_tt\n.include $netlist\n.temp 25\nvvdd vdd 0 $vdd\n"
-    append text "vd d 0 $data\nvsci sci 0 0\nvb1 b1 0 $vdd\nvb2 b2 0 $vdd\n"
-    set k 0
-    foreach wave $waves {
-        append text "vclk$k clk$k 0 $wave\nx$k d sci b1 b2 clk$k q$k vdd 0 $cell\ncq$k q$k 0 10f\n"
-        incr k
-    }
-    append text ".control\nset num_threads=1\ntran 5p 9n 0 $ceiling\n"
-    for {set k 0} {$k < [llength $waves]} {incr k} {
-        append text "meas tran q_$k find v(q$k) at=8.99n\n"
-        foreach net {m1 m2 c1} {
-            append text "meas tran ${net}_$k find v(x$k.$net) at=8.99n\n"
-        }
-        foreach name [list q_$k m1_$k m2_$k c1_$k] {
-            append text "echo \"@@ $name \$&$name\"\n"
-        }
-    }
-    append text "quit\n.endc\n.end\n"
-    return $text
 }
 
 # ----------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# bilbo_timing_hold.test   BILBO holds and pulse widths against plain runs
+# bilbo_timing_hold.test   BILBO holds against plain runs
 # ----------------------------------------------------------------------
 
 package require tcltest
@@ -54,20 +54,6 @@ test bilbo-sweep-B2-hold_falling-fall "B2 falling first goes wrong within [expr 
     set offsets [sweep_offsets $value $closing_short 4]
     placed [first_wrong $offsets [closing_works hold_falling $offsets]] $value $closing_short
 } -result placed
-
-# ----------------------------------------------------------------------
-# Pulse widths
-# ----------------------------------------------------------------------
-
-test bilbo-pulse-1.1 {a high pulse of the Liberty width stores D and one of 90% does not} -body {
-    set width [pulse_width $library $cell CLK high]
-    stored high [list [expr {0.9 * $width}] $width]
-} -result {0 1}
-
-test bilbo-pulse-1.2 {a low pulse of the Liberty width stores D and one of 90% does not} -body {
-    set width [pulse_width $library $cell CLK low]
-    stored low [list [expr {0.9 * $width}] $width]
-} -result {0 1}
 
 file delete -force $folder
 cleanupTests

@@ -72,8 +72,8 @@ module fabiser_bilbo_1 (D, SCI, B1, B2, CLK, Q
         $setuphold(posedge CLK &&& when_B1, B1, 0.5417, -0.1120);
         $setuphold(posedge CLK &&& when_B2, B2, 1.1667, -0.1354);
         $setuphold(negedge CLK &&& when_B2_falling, B2, 0.5307, -0.4534);
-        $width(posedge CLK, 0.1219);
-        $width(negedge CLK, 0.1617);
+        $width(posedge CLK, 0.1352);
+        $width(negedge CLK, 0.1883);
     endspecify
 endmodule
 `endcelldefine

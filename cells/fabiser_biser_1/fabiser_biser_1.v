@@ -30,7 +30,7 @@ module fabiser_biser_1 (D, CLK, Q
         (posedge CLK => (Q +: D)) = (0.3353, 0.2581);
         $setuphold(posedge CLK, D, 0.2115, -0.0173);
         $width(posedge CLK, 0.1130);
-        $width(negedge CLK, 0.1174);
+        $width(negedge CLK, 0.1396);
     endspecify
 endmodule
 `endcelldefine

@@ -276,19 +276,21 @@ search's range, which resolves 8 ps at the smallest slews. A search
 starts at the step that the last characterisation found
 (``char/starts.txt``) and ends on the step that a bisection of the whole
 range finds. The tables are 2 x 2, over data
-and clock slews of 20 ps and 1.2 ns. The least clock pulses are those that
-still store a new D, with 20 ps edges.
+and clock slews of 20 ps and 1.2 ns. The least high and low pulses of CLK
+are each the greater of the least pulse that stores a rise of D and the
+least pulse that stores a fall of D, with 20 ps edges.
 
 4.4 Timing and power beside the kit
 -----------------------------------
 
 The kit's ``sg13g2_dfrbp_1`` is set beside the flip-flop in the following
 table. The kit cell also has a reset and a second output. The fabiser
-figures are taken from the committed Liberty of commit f0cc410: CLK-Q at
-an input slew of 40 ps and a load of 10 fF, constraints and pulse widths
-at the 20 ps grid point. The kit figures are the kit's own Liberty at the
-same slews and load, interpolated linearly between its grid points, and
-its leakage is its mean over states.
+figures are taken from the committed Liberty of commit f0cc410, and the
+least pulses of CLK from that of commit 4467a34: CLK-Q at an input slew
+of 40 ps and a load of 10 fF, constraints and pulse widths at the 20 ps
+grid point. The kit figures are the kit's own Liberty at the same slews
+and load, interpolated linearly between its grid points, and its leakage
+is its mean over states.
 
 =================================  ===========  ===========  ===========  ===========
 Figure                             biser tt     dfrbp_1 tt   biser ss     dfrbp_1 ss
@@ -301,7 +303,7 @@ Setup, D falling                   211.5 ps     115.1 ps     334.5 ps     183.5 
 Hold, D rising                     -69.3 ps     -56.5 ps     -121.2 ps    -93.2 ps
 Hold, D falling                    -17.3 ps     -31.9 ps     -24.7 ps     -46.6 ps
 Least high pulse of CLK            113.0 ps     113.9 ps     179.4 ps     177.8 ps
-Least low pulse of CLK             117.4 ps     133.1 ps     188.3 ps     216.2 ps
+Least low pulse of CLK             139.6 ps     133.1 ps     223.7 ps     216.2 ps
 Capacitance of CLK                 8.34 fF      2.80 fF      8.17 fF      2.61 fF
 Capacitance of D                   8.24 fF      1.55 fF      8.14 fF      1.46 fF
 Leakage, mean over states          709 pW       567 pW       2747 pW      2634 pW
@@ -408,9 +410,10 @@ slew. B2 and B1 reach Q while CLK is high through arcs split by the
 masters' states.
 
 The figures of the BISER mode are given in the following table, from the
-committed Liberty of commit 5603550: CLK-Q at an input slew of 40 ps and
-a load of 10 fF, constraints of D at the 20 ps grid point, and the kit
-cell's figures as in section 4.4.
+committed Liberty of commit 5603550, and the least pulses of CLK from that
+of commit 4467a34: CLK-Q at an input slew of 40 ps and a load of 10 fF,
+constraints of D at the 20 ps grid point, and the kit cell's figures as
+in section 4.4.
 
 =================================  ===========  ===========  ===========  ===========
 Figure                             bilbo tt     dfrbp_1 tt   bilbo ss     dfrbp_1 ss
@@ -427,8 +430,8 @@ Setup of SCI, rising and falling   541.7 ps,                 891.7 ps,
 Setup of B1, rising                541.7 ps                  841.7 ps
 Setup of B2, rising and falling    466.7 ps,                 741.7 ps,
                                    1166.7 ps                 2116.7 ps
-Least high pulse of CLK            121.9 ps     113.9 ps     192.7 ps     177.8 ps
-Least low pulse of CLK             161.7 ps     133.1 ps     263.5 ps     216.2 ps
+Least high pulse of CLK            135.2 ps     113.9 ps     223.7 ps     177.8 ps
+Least low pulse of CLK             188.3 ps     133.1 ps     294.5 ps     216.2 ps
 Leakage, BISER mode, mean          956 pW       567 pW       4313 pW      2634 pW
 =================================  ===========  ===========  ===========  ===========
 
@@ -448,9 +451,9 @@ SCI and B2 are C1's fall through N3.
 The redraw that keeps the rail bands clear, characterised as commit
 5603550, left the width at 81 sites. Against the Liberty before it, of
 commit 869be55, CLK-Q shrank by 45.0 ps for a rising Q and by 47.3 ps for
-a falling one at tt, and the least high pulse of CLK by 22.1 ps, because
-the slaves' storage nets now take the top lane, where they have one
-neighbour. In the BISER mode, setup shrank by 8.2 ps for a rising D and
+a falling one at tt, and the least high pulse of CLK that stores a rise
+of D by 22.1 ps, because the slaves' storage nets now take the top lane,
+where they have one neighbour. In the BISER mode, setup shrank by 8.2 ps for a rising D and
 by 16.4 ps for a falling one, one and two steps of the search grid.
 CLK-Q plus setup of the slower edges fell from 837.9 ps to 776.6 ps at
 tt and from 1339.2 ps to 1238.2 ps at ss. The setups that wait for C1's

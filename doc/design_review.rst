@@ -218,7 +218,7 @@ holds the case.
        masters around each Liberty setup and hold. The searches of
        ``fabiser_bilbo_1`` probe m1, m2, c1, s1 and s2 for D, SCI, B1 and
        B2, and ``tests/bilbo_timing.test`` (setups) and
-       ``tests/bilbo_timing_hold.test`` (holds and pulse widths) reach each
+       ``tests/bilbo_timing_hold.test`` (holds) reach each
        state by its inputs in plain runs, where each limit must work 2 ps
        past the Liberty value and fail 12 ps short, or 30 ps short for the
        setups that wait for C1's fall through N3.
@@ -286,7 +286,7 @@ holds the case.
 3 Later findings
 ================
 
-Probes of the built cells gave three more findings, each handled as the
+Probes of the built cells gave four more findings, each handled as the
 plan review's were. The following table gives each with the test or run
 that covers it.
 
@@ -446,3 +446,9 @@ that covers it.
        the static current through N3 has not settled at the end of its
        window. ``signoff/pending`` holds it as
        ``brief:char:bilbo_xnor_arc_energy``.
+   * - DR-11
+     - A CLK pulse of the Liberty's least width stored a rise of D, not a
+       fall.
+     - high
+     - Each width is the greater of two searches, one for each move of D.
+     - ``tests/pulse_moves_biser.test``, ``tests/pulse_moves_bilbo.test``.

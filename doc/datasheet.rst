@@ -19,7 +19,9 @@ figures of ``fabiser_celem_1`` come from the characterisation after its
 arc decks took the settings of DR-10 in the design review, and those of
 ``fabiser_rcelem_1``, ``fabiser_biser_1`` and ``fabiser_bilbo_1`` from
 the characterisations committed as 64977ef, f0cc410 and 5603550, after
-their redraws for the rail bands. Every CI run repeats that
+their redraws for the rail bands, but for the least pulses of CLK of both
+flip-flops, which come from the characterisation committed as 4467a34.
+Every CI run repeats that
 characterisation and compares the committed files with its output in
 signoff's ``rebuilt`` check. The characterisation corners are given in
 the following table.

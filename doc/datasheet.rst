@@ -33,6 +33,11 @@ tt      ``mos_tt``   1.20 V  25 C          ``lib/fabiser_tt_1p20V_25C.lib``
 ss      ``mos_ss``   1.08 V  125 C         ``lib/fabiser_ss_1p08V_125C.lib``
 ======  ===========  ======  ============  ================================
 
+Each Liberty file holds at its own corner only. With ss devices at
+1.08 V some constraints of the flip-flops grow below 125 C, the fall of
+B2 in the reset among them, so the ss file does not bound them at lower
+temperatures.
+
 Delays are measured at 50% of VDD and slews from 20% to 80%, with input
 ramps whose 20% to 80% time is the table's slew.
 
@@ -87,9 +92,12 @@ The kit has no C-element. Its ``sg13g2_nor2_1`` is the nearest kit cell,
 because it also pulls up through two series pMOS, and it is set beside the
 C-element in the following table for scale. The fabiser figures are grid
 points of the committed Liberty at an input slew of
-40 ps and a load of 10 fF, from IN1. The kit figures are the kit's own
-Liberty files at the same slew and load, from pin A, interpolated
-linearly between its grid points.
+40 ps and a load of 10 fF, from IN1. The Liberty arcs have one input
+switching while the other holds. When both inputs switch together, as in
+a vote between two copies or with the inputs tied, OUT switches later
+than either arc gives, so static timing is optimistic for such a stage.
+The kit figures are the kit's own Liberty files at the same slew and
+load, from pin A, interpolated linearly between its grid points.
 
 =================================  ===========  ===========  ===========  ===========
 Figure                             celem tt     nor2_1 tt    celem ss     nor2_1 ss
@@ -176,9 +184,13 @@ The kit has no reconfigurable C-element. Its ``sg13g2_xnor2_1`` is set
 beside the XNOR mode, and ``fabiser_celem_1`` beside the C-element mode,
 in the following table. The fabiser figures are grid points of the
 committed Liberty at an input slew of 40 ps and a load
-of 10 fF, from IN1. The kit figures are the kit's own Liberty at the same
-slew and load, from pin A, interpolated linearly between its grid points,
-and its leakage is its mean over states.
+of 10 fF, from IN1. The Liberty arcs have one input switching while the
+other holds. When both inputs switch together, as in a vote between two
+copies or with the inputs tied, OUT switches later than either arc gives,
+so static timing is optimistic for such a stage. The kit figures are the
+kit's own Liberty at the same slew and load, from pin A, interpolated
+linearly between its grid points, and its leakage is its mean over
+states.
 
 ======================================  ===========  ===========  ===========  ===========
 Figure                                  rcelem tt    other tt     rcelem ss    other ss
@@ -312,7 +324,9 @@ Leakage, mean over states          709 pW       567 pW       2747 pW      2634 p
 =================================  ===========  ===========  ===========  ===========
 
 The flip-flop takes 1.61 times the kit cell's CLK-Q plus setup at tt and
-1.63 times at ss, taking the slower edge of each. Each edge passes a
+1.63 times at ss, taking the slower edge of each, where the
+``biser_clkq_setup_vs_kit`` row of the specification asks for 1.6 once
+the ``ffchar_biser`` bench exists. Each edge passes a
 C-element, whose series stack of two devices is slower than an inverter,
 and the redundant latches stand far apart, so their nets are long. Its
 area is 1.66 times the kit cell's. Its leakage is close to the kit

@@ -954,16 +954,16 @@ proc ::cellspec::constraint_tag {spec constraint} {
 }
 
 # The state before a pulse of the clock that must store a move of the
-# data pin to the level `new`, from its other level: for a high pulse the
+# data pin to the level `to`, from its other level: for a high pulse the
 # data moved in the low phase, for a low pulse in the high phase. Returns
 # before, q, pass, out, warm and moves as races does.
-proc ::cellspec::pulse_state {spec pulse level {new 1}} {
+proc ::cellspec::pulse_state {spec pulse level {to 1}} {
     set clock [dict get $pulse clock]
     set data  [dict get $pulse data]
     set output [lindex [outputs $spec] 0]
     set moves [expr {$level eq "high" ? [list $data] : [list $clock $data]}]
     foreach side [assignments [Without [inputs $spec] $clock $data]] {
-        set start [dict merge $side [list $data [expr {!$new}] $clock 0]]
+        set start [dict merge $side [list $data [expr {!$to}] $clock 0]]
         if {![legal_values $spec $start]} { continue }
         foreach q0 [stable_states $spec $start] {
             if {![evaluate [dict get $pulse when] [levels $spec $start $q0]]} { continue }
@@ -978,7 +978,7 @@ proc ::cellspec::pulse_state {spec pulse level {new 1}} {
         }
     }
     error "cellspec: [dict get $spec name] has no state in which a $level pulse of $clock stores a\
-        [expr {$new ? "rise" : "fall"}] of $data"
+        [expr {$to ? "rise" : "fall"}] of $data"
 }
 
 # The state of an input power entry, with the pin low, and a check that

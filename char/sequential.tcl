@@ -509,7 +509,7 @@ proc ::sequential::Data_move {data_edge} {
     }
 }
 
-# The folder and title of a pulse search name the data pin's fall; a
+# The title and the folder of a pulse search name the data pin's fall; a
 # rise is the move they leave unnamed.
 proc ::sequential::Pulse_title {data data_edge} {
     expr {$data_edge eq "fall" ? ", $data falling" : ""}

@@ -9,6 +9,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 foreach part {files liberty} {
     source [file join $root char $part.tcl]
 }
+source [file join $root tests plain_run.tcl]
 
 set cell    fabiser_biser_1
 set library [file join $root lib fabiser_tt_1p20V_25C.lib]
@@ -28,25 +29,6 @@ file mkdir $folder
 # redrawn for the rail bands, D rising at the Liberty setup fails at 9 ps
 # and works at 5, 2 and 1 ps, which tests/misses lists.
 
-# Runs a deck in its own folder and returns its log.
-proc Run {name text} {
-    global folder
-    set dir [file join $folder $name]
-    file mkdir $dir
-    files::write_text [file join $dir deck.sp] $text
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
-    set here [pwd]
-    cd $dir
-    set ::env(PDK) ihp-sg13g2
-    set ::env(OMP_NUM_THREADS) 1
-    set failed [catch {exec ngspice -b -o run.log deck.sp 2>@1} message]
-    cd $here
-    set log [file join $dir run.log]
-    if {$failed || ![file readable $log]} {
-        error "ngspice failed on [file join $dir deck.sp]: $message"
-    }
-    return $log
-}
 
 # Setup or hold of D at the smallest slews of its tables, ns.
 proc constraint {file cell pin type edge} {
@@ -137,14 +119,7 @@ proc works {type edge offsets} {
         error "no extracted netlist $netlist; build it with make extract"
     }
     lassign [offset_deck $netlist $cell $type $edge $offsets] text new
-    set log [Run ${type}_$edge $text]
-    set log_text [files::read_text $log]
-    set values {}
-    foreach line [split $log_text \n] {
-        if {[regexp {^@@ (\S+) (\S*)$} $line -> name value]} {
-            dict set values $name $value
-        }
-    }
+    lassign [Run ${type}_$edge $text] log values
     set reference [dict get $values t_0]
     if {![string is double -strict $reference]} {
         error "$log: Q never reaches the new value with D moved long before the edge"

@@ -10,6 +10,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 foreach part {files liberty} {
     source [file join $root char $part.tcl]
 }
+source [file join $root tests plain_run.tcl]
 
 # Conditions of the Liberty files: the kit's process section, supply in
 # volts, temperature in C, and the file.
@@ -123,31 +124,6 @@ proc pulse_deck {cell corner netlist cases} {
     return $text
 }
 
-# Runs a deck in its own folder and returns the echoed values.
-proc Run {name text} {
-    global folder
-    set dir [file join $folder $name]
-    file mkdir $dir
-    files::write_text [file join $dir deck.sp] $text
-    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $dir
-    set here [pwd]
-    cd $dir
-    set ::env(PDK) ihp-sg13g2
-    set ::env(OMP_NUM_THREADS) 1
-    set failed [catch {exec ngspice -b -o run.log deck.sp 2>@1} message]
-    cd $here
-    set log [file join $dir run.log]
-    if {$failed || ![file readable $log]} {
-        error "ngspice failed on [file join $dir deck.sp]: $message"
-    }
-    set values {}
-    foreach line [split [files::read_text $log] \n] {
-        if {[regexp {^@@ (\S+) (\S*)$} $line -> key value]} {
-            dict set values $key $value
-        }
-    }
-    return [list $log $values]
-}
 
 # Whether each case stores the new value of D, as 1 or 0.
 proc stored {cell corner cases {netlist ""}} {

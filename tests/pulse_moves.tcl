@@ -124,7 +124,6 @@ proc pulse_deck {cell corner netlist cases} {
     return $text
 }
 
-
 # Whether each case stores the new value of D, as 1 or 0.
 proc stored {cell corner cases {netlist ""}} {
     global root cells corners
